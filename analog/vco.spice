@@ -1,0 +1,144 @@
+* Trock LC oscillator: complementary pair, 3-bit MIM bank, MOS varactors
+.subckt vco tank_p tank_n vctrl band2 band1 band0 en vdd vss
+
+* cross-coupled pairs
+XMN1 tank_p tank_n tail vss sg13_lv_nmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ l=0.3u: lower Vth than l=0.13u (reverse short-channel effect), which leaves the tail its headroom
+XMN2 tank_n tank_p tail vss sg13_lv_nmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
+XMP1 tank_p tank_n top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u $ sets the tank common mode near 0.63 V at 2.5 mA
+XMP2 tank_n tank_p top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u
+XMH top enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=28.9p ad=27.2p ps=181.6u pd=170.9u $ header: about 30 mV drop at 2.5 mA
+
+* tail and its bias
+XMT tail tail_bias vss vss sg13_lv_nmos w=256u l=0.3u ng=64 as=44.88p ad=43.52p ps=286.4u pd=277.8u $ 64 diode fingers, wide to stay saturated down to 0.13 V
+XCT tail vss cap_cmim w=20u l=20u $ 0.6 pF holds the tail node over the cycle
+XMR ref_top enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRB ref_top tail_bias vss rppd w=1u l=55u b=0 $ 14 kohm, 50 uA reference
+XMD tail_bias tail_bias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one tail finger
+XMK tail_bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* enable
+XMEP enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ drives the header gate, about 0.3 pF
+XMEN enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold at common mode while disabled
+XMHT hold_top en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRH1 hold_top hold vss rppd w=0.5u l=28u b=0 $ holds 0.51 vdd, the running common mode
+XRH2 hold hold_bottom vss rppd w=0.5u l=32u b=0
+XMHB hold_bottom enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP tank_p enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, since the tank only needs a DC level
+XMSN tank_n enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* varactor bias
+* The varactor gates are AC coupled and biased apart: the low group at 0.48 of
+* top and the high group at top, which spreads the two C-V steps across the
+* window and keeps the gain within 1.5x from end to end.
+XRB1 top bias_low vss rppd w=0.5u l=40u b=0 $ 0.48 of top, about 0.56 V
+XRB2 bias_low vss vss rppd w=0.5u l=37u b=0
+XCB bias_low vss cap_cmim w=11.5u l=11.5u
+
+* varactors, low group, tank_p
+XVpL0 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1 $ one 5u finger: in rfmode the bulk resistance grows with fingers and the gate resistance with width, Q is 10 to 35 here
+XVpL1 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpL2 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpL3 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpL4 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpL5 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpL6 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpL7 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XCCpL tank_p gate_low_p cap_cmim w=22u l=22u $ 0.73 pF, about five times the group, so most of the swing reaches the gates
+XRGpL gate_low_p bias_low vss rppd w=0.5u l=38u b=0 $ 20 kohm adds about 1 % to the tank loss
+
+* varactors, high group, tank_p
+XVpH0 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH1 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH2 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH3 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH4 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH5 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH6 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH7 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XCCpH tank_p gate_high_p cap_cmim w=22u l=22u
+XRGpH gate_high_p top vss rppd w=0.5u l=38u b=0
+
+* varactors, low group, tank_n
+XVnL0 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL1 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL2 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL3 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL4 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL5 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL6 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL7 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XCCnL tank_n gate_low_n cap_cmim w=22u l=22u
+XRGnL gate_low_n bias_low vss rppd w=0.5u l=38u b=0
+
+* varactors, high group, tank_n
+XVnH0 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH1 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH2 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH3 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH4 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH5 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH6 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH7 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XCCnH tank_n gate_high_n cap_cmim w=22u l=22u
+XRGnH gate_high_n top vss rppd w=0.5u l=38u b=0
+
+* fixed capacitance
+XCF tank_p tank_n cap_cmim w=9.95u l=9.95u $ 150 fF across the tank centres the bank on 6.24 GHz
+
+* bank bit 2
+XB2P band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB2N band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC2P0 tank_p bank2_p cap_cmim w=5.5u l=5.5u $ 46 fF unit, a 1.6 % step at the top band
+XC2N0 tank_n bank2_n cap_cmim w=5.5u l=5.5u
+XC2P1 tank_p bank2_p cap_cmim w=5.5u l=5.5u
+XC2N1 tank_n bank2_n cap_cmim w=5.5u l=5.5u
+XC2P2 tank_p bank2_p cap_cmim w=5.5u l=5.5u
+XC2N2 tank_n bank2_n cap_cmim w=5.5u l=5.5u
+XC2P3 tank_p bank2_p cap_cmim w=5.5u l=5.5u
+XC2N3 tank_n bank2_n cap_cmim w=5.5u l=5.5u
+XS2 bank2_p band2 bank2_n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=9.18p ad=8.16p ps=60.12u pd=53.44u $ 12u per unit: on-state Q near 20, off-state 7 fF
+XR2P bank2_p band2_b vss rppd w=0.5u l=20u b=0 $ off-state bias at vdd keeps the switch junctions reverse biased
+XR2N bank2_n band2_b vss rppd w=0.5u l=20u b=0
+Cw2P bank2_p vss 1f
+Cw2N bank2_n vss 1f
+
+* bank bit 1
+XB1P band1_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB1N band1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC1P0 tank_p bank1_p cap_cmim w=5.5u l=5.5u
+XC1N0 tank_n bank1_n cap_cmim w=5.5u l=5.5u
+XC1P1 tank_p bank1_p cap_cmim w=5.5u l=5.5u
+XC1N1 tank_n bank1_n cap_cmim w=5.5u l=5.5u
+XS1 bank1_p band1 bank1_n vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u
+XR1P bank1_p band1_b vss rppd w=0.5u l=20u b=0
+XR1N bank1_n band1_b vss rppd w=0.5u l=20u b=0
+Cw1P bank1_p vss 1f
+Cw1N bank1_n vss 1f
+
+* bank bit 0
+XB0P band0_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB0N band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC0P0 tank_p bank0_p cap_cmim w=5.5u l=5.5u
+XC0N0 tank_n bank0_n cap_cmim w=5.5u l=5.5u
+XS0 bank0_p band0 bank0_n vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u
+XR0P bank0_p band0_b vss rppd w=0.5u l=20u b=0
+XR0N bank0_n band0_b vss rppd w=0.5u l=20u b=0
+Cw0P bank0_p vss 1f
+Cw0N bank0_n vss 1f
+
+* wire loads
+CwP tank_p vss 8f
+CwN tank_n vss 8f
+CwT tail vss 3f
+CwH top vss 3f
+CwB tail_bias vss 2f
+CwE enb vss 3f
+CwL bias_low vss 1f
+CwGLP gate_low_p vss 2f
+CwGLN gate_low_n vss 2f
+CwGHP gate_high_p vss 2f
+CwGHN gate_high_n vss 2f
+CwC hold vss 1f
+.ends

@@ -1,0 +1,15 @@
+# Oscillator tuning: varactor bias, tail headroom and gain
+
+## Varactors tied straight to the tank
+
+The first cut put the varactor gates on the tank nodes and their sources and drains on vctrl. The C-V step of an sg13_lv_nmos lies near Vgs = 0.3 V, and the gates sat at the 0.64 V tank common mode, so the devices were already depleted once vctrl passed about 0.5 V. In a tt sweep of band 0 on the schematic, the band moved 202 MHz over the lower half of the window and only 29 MHz over the upper half. We now couple each varactor group to the tank through a 0.73 pF MIM and bias the gates through 20 kohm, one group at 0.48 of the header node (about 0.56 V) and the other at the header node itself. The two C-V steps then fall at different points of the window, and the gain varies by at most 1.5x across it.
+
+Note that the coupled gate nodes keep their charge when the oscillation starts, so the frequency creeps up by about 0.2 % over the next 30 ns while they settle through the bias resistors. The bench measures between 1.4 and 2.9 ns after the kick and so reads slightly low, by about the same amount on every band.
+
+## Tail pushed into triode
+
+With both pairs at l=0.13u, the tail node settled at 0.05 V and the current was set by the stack, not by the mirror. The lv NMOS has a higher threshold at l=0.13u than at l=0.3u (reverse short-channel effect), and a complementary stack at 1.2 V has no room for that. The NMOS pair moved to l=0.3u, and the PMOS pair and the tail were widened. The tail node now sits at 0.13 to 0.17 V at tt. The current is still only partly set by the mirror, since a 9 % change of the reference resistor moves it by 4 %.
+
+## Gain above the planned value
+
+The loop was planned around 330 MHz/V. With a fixed varactor swing, a band's relative tuning range scales with 1/C and its gain in MHz/V with f^3. Holding the lowest band at 3.2 % of tuning therefore puts bands 3 and 4 at 411 and 392 MHz/V at mid-window (five-point vctrl sweep in the bench's set-up at tt, schematic). We kept the 3.2 % floor, because it is what protects the band overlap at ss_hot, so the loop should take the measured gain.
