@@ -37,55 +37,27 @@ XRB2 bias_low vss vss rppd w=0.5u l=37u b=0
 XCB bias_low vss cap_cmim w=11.5u l=11.5u
 
 * varactors, low group, tank_p
-XVpL0 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1 $ one 5u finger: in rfmode the bulk resistance grows with fingers and the gate resistance with width, Q is 10 to 35 here
-XVpL1 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpL2 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpL3 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpL4 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpL5 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpL6 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpL7 vctrl gate_low_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XCCpL tank_p gate_low_p cap_cmim w=22u l=22u $ 0.73 pF, about five times the group, so most of the swing reaches the gates
+XVpL vctrl gate_low_p vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1 $ 5u x 0.3u fingers have the best Q (10 to 35); one ng=14 device simulates three times faster than single fingers
+XCCpL tank_p gate_low_p cap_cmim w=22u l=22u $ 0.73 pF, several times the group, so most of the swing reaches the gates
 XRGpL gate_low_p bias_low vss rppd w=0.5u l=38u b=0 $ 20 kohm adds about 1 % to the tank loss
 
 * varactors, high group, tank_p
-XVpH0 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH1 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH2 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH3 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH4 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH5 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH6 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVpH7 vctrl gate_high_p vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVpH vctrl gate_high_p vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1
 XCCpH tank_p gate_high_p cap_cmim w=22u l=22u
 XRGpH gate_high_p top vss rppd w=0.5u l=38u b=0
 
 * varactors, low group, tank_n
-XVnL0 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL1 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL2 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL3 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL4 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL5 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL6 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnL7 vctrl gate_low_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnL vctrl gate_low_n vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1
 XCCnL tank_n gate_low_n cap_cmim w=22u l=22u
 XRGnL gate_low_n bias_low vss rppd w=0.5u l=38u b=0
 
 * varactors, high group, tank_n
-XVnH0 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH1 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH2 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH3 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH4 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH5 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH6 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
-XVnH7 vctrl gate_high_n vctrl vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u rfmode=1
+XVnH vctrl gate_high_n vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1
 XCCnH tank_n gate_high_n cap_cmim w=22u l=22u
 XRGnH gate_high_n top vss rppd w=0.5u l=38u b=0
 
 * fixed capacitance
-XCF tank_p tank_n cap_cmim w=9.95u l=9.95u $ 150 fF across the tank centres the bank on 6.24 GHz
+XCF tank_p tank_n cap_cmim w=9.3u l=9.3u $ 130 fF across the tank centres the bank on 6.24 GHz
 
 * bank bit 2
 XB2P band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -13,3 +13,7 @@ With both pairs at l=0.13u, the tail node settled at 0.05 V and the current was 
 ## Gain above the planned value
 
 The loop was planned around 330 MHz/V. With a fixed varactor swing, a band's relative tuning range scales with 1/C and its gain in MHz/V with f^3. Holding the lowest band at 3.2 % of tuning therefore puts bands 3 and 4 at 411 and 392 MHz/V at mid-window (five-point vctrl sweep in the bench's set-up at tt, schematic). We kept the 3.2 % floor, because it is what protects the band overlap at ss_hot, so the loop should take the measured gain.
+
+## Varactor fingers merged
+
+The loop deck spent most of its time in the 32 single-finger rf varactors, so each group of eight became one device with ng=8. That ran three times faster in a 20 ns oscillator transient at tt, but the rf model of a multi-finger device gives a smaller C-V swing, and the lowest band then tuned only 2.6 % (`signoff sim signoff/trock.toml vco --corner tt`, schematic). Each group is now one device of fourteen 5u x 0.3u fingers, and the fixed capacitor across the tank went from 150 fF to 130 fF to recentre the bank. The same bench then gives 3.45 % for the lowest band, steps of at most 1.6 %, and an overlap of 56.5 % at tt, 54.4 % at ss_hot and 59.5 % at ff_cold.
