@@ -1,0 +1,216 @@
+div4: divided input range with Ibias at its calibrated code
+
+* smallest oscillator swing, per side about vdd/2
+.param amp = 0.35
+.param fin = 6.24g
+.param drive = 0
+.param b4 = 1
+.param b3 = 0
+.param b2 = 0
+.param b1 = 0
+.param b0 = 0
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vctrl vctrl 0 {vdd/2}
+Vb4 ibias4 0 {vdd*b4}
+Vb3 ibias3 0 {vdd*b3}
+Vb2 ibias2 0 {vdd*b2}
+Vb1 ibias1 0 {vdd*b1}
+Vb0 ibias0 0 {vdd*b0}
+
+* bias block
+Iib ib 0 10u
+Iota ib_ota 0 20u
+
+Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
+
+* oscillator tank through 100 ohm a side
+Voscp oscp 0 sin({vdd/2} {amp*drive} {fin})
+Voscn oscn 0 sin({vdd/2} {-amp*drive} {fin})
+Roscp oscp clk_p 100
+Roscn oscn clk_n 100
+
+Xdiv clk_p clk_n vbiasp i_p i_n q_p q_n vdd 0 div4
+
+* converter input
+Cinp q_p 0 15f
+Cinn q_n 0 15f
+
+* small imbalance so the free-running ring starts
+.ic v(xdiv.l1_p)=0.9 v(xdiv.l1_n)=0.8
+
+.options method=trap
+
+.control
+set num_threads=1
+
+* Crossings are found by vector arithmetic, since meas prints its results in the form of
+* a figure. Every vector the loops use is made here, before the first simulation, so it lives in the
+* constant plot. A vector first made after a tran belongs to that plot and is gone after the next one.
+let target = 6.24e9/4
+let settle = 3n
+let cycles = 4
+let code = 0
+let bit4 = 0
+let bit3 = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let frequency = 0
+let shown = 0
+let best = 0
+let best_error = 1e12
+let trial = 0
+let low = 0
+let high = 31
+let ghz = 0
+let hz = 0
+let tstep = 0
+let stop = 0
+let window = 0
+let divided = 0
+let fmin = 0
+let fmax = 0
+let direction = -1
+let step = 0
+let open = 0
+
+* trim as the calibration does it: binary search on the free-running
+* frequency with the clock at its common mode, then the nearest of the
+* best code and its neighbours
+let freerun = vector(32)*0 - 1
+let pass = 0
+while pass lt 8
+  if pass lt 5
+    let code = floor((low + high + 1)/2)
+  else
+    let code = trial + pass - 6
+  end
+  if code ge 0 and code le 31
+    if freerun[code] lt 0
+      let bit4 = floor(code/16)
+      let bit3 = floor(code/8) - 2*floor(code/16)
+      let bit2 = floor(code/4) - 2*floor(code/8)
+      let bit1 = floor(code/2) - 2*floor(code/4)
+      let bit0 = code - 2*floor(code/2)
+      alterparam b4 = $&bit4
+      alterparam b3 = $&bit3
+      alterparam b2 = $&bit2
+      alterparam b1 = $&bit1
+      alterparam b0 = $&bit0
+      alterparam drive = 0
+      reset
+      tran 10p 11n
+      let qd = v(q_p) - v(q_n)
+      let n = length(qd)
+      let q0 = qd[0,n-2]
+      let q1 = qd[1,n-1]
+      let up = (q0 lt 0)*(q1 ge 0)
+      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+      let counted = up*(crossing ge settle)
+      let rises = mean(counted)*(n-1)
+      let frequency = 0
+      if rises ge 4
+        let frequency = (rises - 1)/(vecmax(crossing*counted) - vecmin(crossing*counted + 1 - counted))
+      end
+      let freerun[code] = frequency
+      let shown = frequency/1e9
+      echo "code $&code: $&shown GHz"
+    end
+    let frequency = freerun[code]
+    if abs(frequency - target) lt best_error
+      let best = code
+      let best_error = abs(frequency - target)
+    end
+    if pass lt 5
+      if frequency lt target
+        let low = code
+      else
+        let high = code - 1
+      end
+    end
+  end
+  if pass eq 4
+    let trial = best
+  end
+  let pass = pass + 1
+end
+let bit4 = floor(best/16)
+let bit3 = floor(best/8) - 2*floor(best/16)
+let bit2 = floor(best/4) - 2*floor(best/8)
+let bit1 = floor(best/2) - 2*floor(best/4)
+let bit0 = best - 2*floor(best/2)
+alterparam b4 = $&bit4
+alterparam b3 = $&bit3
+alterparam b2 = $&bit2
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+alterparam drive = 1
+echo "trimmed code $&best"
+
+* input sweep in 0.1 GHz steps, outward from 6.2 and 6.3 GHz until division fails; a pass
+* needs the mean output period in each of two windows of 4.5 output periods within 0.2 % of
+* four input periods
+while direction le 1
+  let step = 0
+  let open = 1
+  while open
+    if direction lt 0
+      let ghz = 6.2 - 0.1*step
+    else
+      let ghz = 6.3 + 0.1*step
+    end
+    let hz = ghz*1e9
+    let tstep = 1/(50*hz)
+    let window = (cycles + 0.5)*4/hz
+    let stop = settle + 2*window + 4/hz
+    alterparam fin = $&hz
+    reset
+    tran $&tstep $&stop
+    let qd = v(q_p) - v(q_n)
+    let n = length(qd)
+    let q0 = qd[0,n-2]
+    let q1 = qd[1,n-1]
+    let up = (q0 lt 0)*(q1 ge 0)
+    let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+    let early = up*(crossing ge settle)*(crossing lt settle + window)
+    let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
+    let early_rises = mean(early)*(n-1)
+    let late_rises = mean(late)*(n-1)
+    let divided = 0
+    if early_rises ge 3 and late_rises ge 3
+      let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
+      let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
+      if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
+        let divided = 1
+      end
+    end
+    echo "input $&ghz GHz: divided $&divided"
+    if divided
+      if direction lt 0
+        let fmin = ghz
+      else
+        let fmax = ghz
+      end
+    else
+      let open = 0
+    end
+    let step = step + 1
+    if step gt 12
+      let open = 0
+    end
+  end
+  let direction = direction + 2
+end
+if fmin eq 0
+  let fmin = fmax
+end
+if fmax eq 0
+  let fmax = fmin
+end
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+.endc
+
+.end

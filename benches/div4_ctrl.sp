@@ -1,0 +1,61 @@
+div4_ctrl: Idc against Ibias + Vctrl/R1 across the control window
+
+* R1 is the typical rppd value (260 ohm a square, 250 squares), so the error at the
+* resistor corners also contains the resistor's own spread
+.param r1 = {260*250}
+.param iunit = 8u
+.param base = 13
+.param code = 16
+.param ibias = {iunit*(base+code)}
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vctrl vctrl 0 {vdd/2}
+
+* code bits
+Vb4 ibias4 0 {vdd*floor(code/16)}
+Vb3 ibias3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vb2 ibias2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vb1 ibias1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vb0 ibias0 0 {vdd*(code - 2*floor(code/2))}
+
+* bias block
+Iib ib 0 10u
+Iota ib_ota 0 20u
+
+Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
+
+* copy of the divider's load diode, Idc measured in series
+Vidc vdiode vbiasp 0
+XMD vdiode vdiode vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
+
+* R1 and Ibias as node voltages, for the script
+Vpar1 par_r1 0 {r1}
+Vpar2 par_ibias 0 {ibias}
+
+.control
+op
+let vsupply = v(vdd)
+let vlow = vsupply/4
+let vhigh = 3*vsupply/4
+dc vctrl $&vlow $&vhigh 0.01
+let r1 = v(par_r1)[0]
+let ibias = v(par_ibias)[0]
+let inverse_r1 = 1/r1
+let idc = i(vidc)
+let expected = ibias + v(vctrl)/r1
+let error = 100*abs(idc - expected)/expected
+let n = length(idc)
+let slope = (idc[n-1] - idc[0])/(v(vctrl)[n-1] - v(vctrl)[0])
+let offset = idc[0] - slope*v(vctrl)[0]
+let mid = floor(n/2)
+let idc_mid = idc[mid]
+let expected_mid = expected[mid]
+echo "Idc at mid window $&idc_mid A, expected $&expected_mid A"
+echo "slope $&slope A/V, 1/R1 $&inverse_r1 A/V"
+echo "offset $&offset A, Ibias $&ibias A"
+let worst = vecmax(error)
+echo "idc_error_pct = $&worst"
+.endc
+
+.end
