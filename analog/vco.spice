@@ -57,7 +57,7 @@ XCCnH tank_n gate_high_n cap_cmim w=22u l=22u
 XRGnH gate_high_n top vss rppd w=0.5u l=38u b=0
 
 * fixed capacitance
-XCF tank_p tank_n cap_cmim w=9.3u l=9.3u $ 130 fF across the tank centres the bank on 6.24 GHz
+XCF tank_p tank_n cap_cmim w=8u l=8u $ 96 fF across the tank centres the bank on 6.24 GHz with the divide-by-4 attached
 
 * bank bit 2
 XB2P band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -21,7 +21,7 @@ REFERENCE_HZ = 195e6
 STEP_S = 3e-12
 PHASE_STEP_S = 200e-12
 PUMP_ON_S = 30e-9
-PRE_RUN_S = 45e-9
+PRE_RUN_S = 55e-9
 RUN_S = 400e-9
 IBIAS_MID = 16
 
@@ -110,10 +110,10 @@ class Bench:
             "Rcp ib_cp vdd 20k",
             "Cload_fb fb 0 20f", "Cload_fb2 fb2 0 20f",
             ".options method=trap",
-            f".tran {STEP_S} 20n 0 {STEP_S}",
-            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=8",
-            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=20",
-            ".meas tran period param='(t_last-t_first)/12'",
+            f".tran {STEP_S} 15n 0 {STEP_S}",
+            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=6",
+            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=14",
+            ".meas tran period param='(t_last-t_first)/8'",
         ]
         return 1 / self.measure(self.simulate(f"free_code{code}", lines), "period")
 
@@ -153,12 +153,11 @@ class Bench:
         return self.measure(self.simulate("vctrl_load", lines), "load")
 
     # whole loop
-    def loop_lines(self, title, band, code, vctrl, reference_delay, pump_on, stop, output):
+    def loop_lines(self, title, band, code, vctrl, reference_delay, period, pump_on, stop, output):
         top = (ROOT / "analog" / "trock_analog.spice").read_text()
         for block in self.behavioural:
             top = re.sub(rf"(?m)^(X\S+ .*) {block}$", rf"\1 {block}_behav", top)
         (self.folder / "trock_analog.spice").write_text(top)
-        period = 1 / REFERENCE_HZ
         pump = f"PULSE(0 {self.vdd} {pump_on} 50p 50p 1 2)" if pump_on < stop else "0"
         return self.preamble(title) + [
             f'.include "{self.folder / "trock_analog.spice"}"',
@@ -196,10 +195,22 @@ def preset(bench):
     target = N * REFERENCE_HZ
     middle = bench.vdd / 2
 
-    tuning = {band: bench.oscillator_hz(band, middle) for band in range(8)}
-    for band, hertz in tuning.items():
-        print(f"band {band} at mid-rail: {hertz / 1e9:.4f} GHz")
-    band = min(tuning, key=lambda code: abs(tuning[code] - target))
+    # binary band search at mid-rail, as the sequencer makes it; a higher code is a lower frequency
+    tuning = {}
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        tuning[trial] = bench.oscillator_hz(trial, middle)
+        if tuning[trial] >= target:
+            band = trial
+    if band not in tuning:
+        tuning[band] = bench.oscillator_hz(band, middle)
+    if band < 7:
+        tuning.setdefault(band + 1, bench.oscillator_hz(band + 1, middle))
+        if abs(tuning[band + 1] - target) < abs(tuning[band] - target):
+            band += 1
+    for code, hertz in sorted(tuning.items()):
+        print(f"band {code} at mid-rail: {hertz / 1e9:.4f} GHz")
 
     low, high = middle - 0.1, middle + 0.1
     slope = (bench.oscillator_hz(band, high) - bench.oscillator_hz(band, low)) / (high - low)
@@ -241,24 +252,29 @@ def finish(bench, band, slope, vctrl, code, free_hz):
 
 
 def run_loop(bench, setting):
-    period = 1 / REFERENCE_HZ
-    probe_delay = period / 4
+    # The open-loop run gives the feedback's phase and its period once the varactor bias has settled. The
+    # reference then takes that period, so the loop starts at the right frequency with a pure phase step.
+    probe_period = 1 / REFERENCE_HZ
+    probe_delay = probe_period / 4
     bench.simulate("loop_open", bench.loop_lines("open loop start-up", setting["band"], setting["code"], setting["vctrl"],
-                                                 probe_delay, PRE_RUN_S, PRE_RUN_S, "open.txt"))
+                                                 probe_delay, probe_period, PRE_RUN_S, PRE_RUN_S, "open.txt"))
     waves, reference, feedback = bench.edges("open.txt")
-    settled = feedback[feedback > PUMP_ON_S - 15e-9]
+    settled = feedback[feedback > PRE_RUN_S - 25e-9]
     if settled.size < 3:
         raise RuntimeError("the prescaler gave fewer than three feedback edges in the open-loop run")
     feedback_period = (settled[-1] - settled[0]) / (settled.size - 1)
+    if not 1 / 199e6 <= feedback_period <= 1 / 191e6:
+        raise RuntimeError(f"the preset puts the feedback at {1e-6 / feedback_period:.2f} MHz, outside the reference range")
+    period = feedback_period
     buffer_delay = reference[reference > probe_delay][0] - (probe_delay + 50e-12)
-    first = settled[-1] + math.ceil((PUMP_ON_S + 2e-9 - settled[-1]) / feedback_period) * feedback_period
+    first = feedback[feedback > PUMP_ON_S + 2e-9][0]
     wanted_reference = first - PHASE_STEP_S
     reference_delay = wanted_reference - buffer_delay - 50e-12
     reference_delay -= math.floor((reference_delay - 1e-9) / period) * period
     print(f"open loop: feedback period {feedback_period * 1e12:.1f} ps, reference buffer delay {buffer_delay * 1e12:.1f} ps")
 
     bench.simulate("loop", bench.loop_lines("loop near lock", setting["band"], setting["code"], setting["vctrl"],
-                                            reference_delay, PUMP_ON_S, RUN_S, "loop.txt"))
+                                            reference_delay, period, PUMP_ON_S, RUN_S, "loop.txt"))
     waves, reference, feedback = bench.edges("loop.txt")
     compared = reference[reference > PUMP_ON_S + 1e-9]
     fed = feedback[feedback > PUMP_ON_S + 1e-9 - period / 2]
@@ -276,6 +292,7 @@ def run_loop(bench, setting):
         "correction_pct": loopmeas.correction_pct(errors),
         "power_mw": power * 1e3,
         "start_error_ps": errors[0] * 1e12,
+        "reference_mhz": 1e-6 / period,
     }
 
 

@@ -1,10 +1,14 @@
 Trock oscillator bench: band coverage and overlap over the control window
 
-* oscillator, coil and the divide-by-4 input on each tank node
+* oscillator, coil and the divide-by-4 that it drives
 Xvco tank_p tank_n vctrl band2 band1 band0 en vdd 0 vco
 Xcoil tank_p tank_n 0 coil
-Cdiv_p tank_p 0 30f
-Cdiv_n tank_n 0 30f
+Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 div4
+Xctrl vctrl vdd 0 0 0 0 en ib ib_ota vbiasp vdd 0 div4_ctrl
+Iib ib 0 10u
+Iota ib_ota 0 20u
+Cc2c_p q_p 0 15f
+Cc2c_n q_n 0 15f
 Cw_p tank_p 0 5f
 Cw_n tank_n 0 5f
 

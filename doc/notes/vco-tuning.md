@@ -17,3 +17,7 @@ The loop was planned around 330 MHz/V. With a fixed varactor swing, a band's rel
 ## Varactor fingers merged
 
 The loop deck spent most of its time in the 32 single-finger rf varactors, so each group of eight became one device with ng=8. That ran three times faster in a 20 ns oscillator transient at tt, but the rf model of a multi-finger device gives a smaller C-V swing, and the lowest band then tuned only 2.6 % (`signoff sim signoff/trock.toml vco --corner tt`, schematic). Each group is now one device of fourteen 5u x 0.3u fingers, and the fixed capacitor across the tank went from 150 fF to 130 fF to recentre the bank. The same bench then gives 3.45 % for the lowest band, steps of at most 1.6 %, and an overlap of 56.5 % at tt, 54.4 % at ss_hot and 59.5 % at ff_cold.
+
+## The divider loads the tank more than assumed
+
+The oscillator was first tuned with 35 fF on each tank node for the divide-by-4 input. The divider's clocked tails and coupling network present about 124 fF a side at 6.24 GHz, and in the loop bench's tuning runs the bank came out 1.5 % lower than in the oscillator bench. The oscillator bench now drives the real divide-by-4 with its control unit at code 16, and the fixed capacitor across the tank went from 130 fF to 96 fF to recentre the bank. With that load the bench gives 5.789 to 6.686 GHz and a 57.0 % overlap at tt, 5.791 to 6.814 GHz and 56.1 % at ss_hot, and 5.718 to 6.489 GHz and 61.1 % at ff_cold (schematic). At tt the lowest band tunes 3.54 % and the largest step is 1.6 %.
