@@ -47,6 +47,15 @@ class Bench:
             lines += [f'.include "{ROOT}/benches/behavioural/{block}.spice"' for block in sorted(self.behavioural)]
         return lines
 
+    def nodesets(self, bias, pump=None, pump_bias=None):
+        """Starting guesses for the bias loops, which otherwise need source stepping."""
+        lines = []
+        if "bias" not in self.behavioural:
+            lines.append(f".nodeset v({bias}.vn)=0.36 v({bias}.vp)=0.69 v({bias}.vg)=0.46 v({bias}.nref)=0.43 v({bias}.ncas)=0.57")
+        if pump and "cp" not in self.behavioural:
+            lines.append(f".nodeset v({pump_bias})=0.7 v({pump}.pcas)=0.55 v({pump}.ncas)=0.6 v({pump}.nbias)=0.43 v({pump}.dummy)={self.vdd / 2}")
+        return lines
+
     def code_sources(self, prefix, bits, code):
         return [f"V{prefix}{bit} {prefix}{bit} 0 {self.vdd if code >> bit & 1 else 0}" for bit in reversed(range(bits))]
 
@@ -86,6 +95,7 @@ class Bench:
             f"Xc2c q_p q_n ib_c2c clk4 vdd 0 {self.cell('c2c')}",
             "Rcp ib_cp vdd 20k",
             "Cload_clk4 clk4 0 20f",
+            *self.nodesets("xbias"),
             f".ic v(tank_p)={self.vdd / 2 + 0.05} v(tank_n)={self.vdd / 2 - 0.05}",
             ".options method=trap",
             f".tran {STEP_S} 6n 0 {STEP_S}",
@@ -109,10 +119,11 @@ class Bench:
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
             "Rcp ib_cp vdd 20k",
             "Cload_fb fb 0 20f", "Cload_fb2 fb2 0 20f",
+            *self.nodesets("xbias"),
             ".options method=trap",
-            f".tran {STEP_S} 15n 0 {STEP_S}",
-            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=6",
-            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=14",
+            f".tran {STEP_S} 25n 0 {STEP_S}",
+            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=22",
+            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=30",
             ".meas tran period param='(t_last-t_first)/8'",
         ]
         return 1 / self.measure(self.simulate(f"free_code{code}", lines), "period")
@@ -126,6 +137,7 @@ class Bench:
             f"Xbias_dn on ib_cp_dn ib_ota_dn ib_dac_dn ib_c2c_dn vdd 0 {self.cell('bias')}",
             f"Xcp_dn off on on off on off ib_cp_dn vctrl_dn vdd 0 {self.cell('cp')}",
             *[f"Rspare_{port}_{side} {port}_{side} vdd 20k" for side in ("up", "dn") for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *self.nodesets("xbias_up", "xcp_up", "ib_cp_up"), *self.nodesets("xbias_dn", "xcp_dn", "ib_cp_dn"),
             ".op",
             ".control", "op", "let up_current = i(Vup_out)", "let down_current = -i(Vdn_out)",
             "print up_current down_current", ".endc",
@@ -146,6 +158,7 @@ class Bench:
             "Xcoil tank_p tank_n 0 coil",
             f"Xctrl vctrl i4 i3 i2 i1 i0 on ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             "Rvbiasp vbiasp vdd 5k",
+            *self.nodesets("xbias", "xcp", "ib_cp"),
             "Rc2c ib_c2c vdd 20k",
             f".ac lin 1 {frequency} {frequency}",
             ".control", "run", f"let load = -imag(i(Vvctrl))/(2*pi*{frequency})", "print load", ".endc",
@@ -174,6 +187,7 @@ class Bench:
             "+ sel_pll sel_ref ref_loss out_p out_n pll_on ref_on fb fb2 clk_half hi lo vdd 0 trock_analog",
             "Cout_p out_p 0 50f", "Cout_n out_n 0 50f",
             *[f"Clogic_{name} {name} 0 5f" for name in ("pll_on", "ref_on", "fb", "fb2", "clk_half", "hi", "lo")],
+            *self.nodesets("x1.xbias", "x1.xcp", "x1.ib_cp"),
             f".ic v(x1.vctrl)={vctrl} v(x1.xlpf.n1)={vctrl} v(x1.tank_p)={self.vdd / 2 + 0.05} v(x1.tank_n)={self.vdd / 2 - 0.05}",
             ".options method=trap",
             ".control",

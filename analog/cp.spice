@@ -1,0 +1,84 @@
+* cp: current-steering charge pump, 6 x ib, dummy branch held at vctrl
+.subckt cp up upb dn dnb en force ib vctrl vdd vss
+
+XMen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMen2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfo1 forceb force vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfo2 forceb force vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference diode, cascoded
+* No finger is wider than 8 um. A single finger much wider than 10 um is clamped by the
+* model and carries far less than its width suggests.
+XMref refc ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u $ 25 uA in moderate inversion
+XMrefc ib pcas refc vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+
+* pmos cascode gate
+XMpcb pcas pcas vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u $ leaves 0.17 V across the pmos mirror
+XMpcn pcas nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
+XMpcstart pcas vdd vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ start-up leak, about 1 uA
+
+* nmos reference, cascoded
+XMcopy copyc ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+XMcopyc nbias pcas copyc vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+XMndc nbias ncas nref vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
+XMndio nref nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
+
+* nmos cascode gate
+XMncp ncasc ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+XMncpc ncas pcas ncasc vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+XMncb ncas ncas vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leaves 0.17 V across the nmos mirror
+
+* output cascode gates
+* Disabling cuts only these two gates and the follower tails. The reference loops stay
+* biased, so the pump is back within 3 ns of en rising.
+XMpgn pcas en pcasm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpgp pcas enb pcasm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpmoff pcasm en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMngn ncas en ncasm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMngp ncas enb ncasm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnmoff ncasm enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* source and sink, 150 uA
+XMsrc srcc ib vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 6 x reference
+XMsrcc src pcasm srcc vdd sg13_lv_pmos w=96u l=0.3u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 0.3 V total headroom at vctrl = 0.9 V
+XMsnk snkc nbias vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ 6 x reference
+XMsnkc snk ncasm snkc vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ cascode against the nmos output slope
+
+* steering
+XMup vctrl upb src vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=0.68u $ 40 mV drop at vctrl = 0.9 V
+XMupd dummy up src vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=0.68u
+XMdn vctrl dn snk vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=0.68u $ 30 mV drop at vctrl = 0.3 V
+XMdnd dummy dnb snk vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=0.68u
+
+* dummy follower, nmos pair for the upper half of the range
+XMtn tailsn nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u $ 75 uA
+XMtnsw tailn en tailsn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
+XMin1 loadn vctrl tailn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMin2 dummy dummy tailn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMln1 loadn loadn vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMln2 dummy loadn vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* dummy follower, pmos pair for the lower half
+XMtp tailsw ib vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u $ 75 uA
+XMtpsw tailp enb tailsw vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+XMip1 loadp vctrl tailp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMip2 dummy dummy tailp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMlp1 loadp loadp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlp2 dummy loadp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCdum dummy vss cap_cmim w=18u l=18u $ 0.5 pF takes the charge of short one-sided pulses
+
+* mid-rail force
+* Both halves switch at the rails. The header is 3 x the footer so their resistances match
+* and the midpoint stays within 2 mV of vdd/2.
+XMfh fhi forceb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.44p ad=4.08p ps=18.72u pd=2.04u
+XRfh fhi vctrl vss rppd w=2u l=12u b=0 $ 1.6 kohm halves: 10 mV of the final value in 0.2 us
+XRfl vctrl flo vss rppd w=2u l=12u b=0
+XMfl flo force vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+
+Cwsrc src vss 3f
+Cwsnk snk vss 3f
+Cwdum dummy vss 5f
+Cwib ib vss 5f
+Cwnb nbias vss 5f
+Cwctl vctrl vss 5f
+.ends cp
