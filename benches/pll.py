@@ -2,7 +2,6 @@
 """Trock loop bench: preset from short block runs, then the whole transistor loop started near lock."""
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -19,10 +18,11 @@ BLOCKS = ["bias", "refdiv2", "pfd", "cp", "lpf", "vwin", "vco", "div4_ctrl", "di
 N = 32
 REFERENCE_HZ = 195e6
 STEP_S = 3e-12
-PHASE_STEP_S = 200e-12
-PUMP_ON_S = 30e-9
-PRE_RUN_S = 55e-9
-RUN_S = 400e-9
+PHASE_STEP_S = 150e-12
+PUMP_ON_S = 25e-9
+PROBE_S = 40e-9
+PRE_RUN_S = 42e-9
+RUN_S = 360e-9
 IBIAS_MID = 16
 
 
@@ -122,9 +122,9 @@ class Bench:
             *self.nodesets("xbias"),
             ".options method=trap",
             f".tran {STEP_S} 25n 0 {STEP_S}",
-            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=22",
-            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=30",
-            ".meas tran period param='(t_last-t_first)/8'",
+            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=1 td=15n",
+            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=7 td=15n",
+            ".meas tran period param='(t_last-t_first)/6'",
         ]
         return 1 / self.measure(self.simulate(f"free_code{code}", lines), "period")
 
@@ -238,13 +238,13 @@ def preset(bench):
     if "div4" in bench.behavioural:
         print("the stand-in divider does not free-run, so the middle Ibias code is kept")
         return finish(bench, band, slope, vctrl, IBIAS_MID, wanted)
-    counted = {0: bench.prescaler_hz(0, vctrl), 31: bench.prescaler_hz(31, vctrl)}
-    rising = counted[31] > counted[0]
+    # the free-running frequency rises with the code (benches/div4.sp)
+    counted = {}
     low_code, high_code = 0, 31
     while low_code < high_code:
         code = (low_code + high_code) // 2
         counted.setdefault(code, bench.prescaler_hz(code, vctrl))
-        if (counted[code] < wanted) == rising:
+        if counted[code] < wanted:
             low_code = code + 1
         else:
             high_code = code
@@ -266,32 +266,37 @@ def finish(bench, band, slope, vctrl, code, free_hz):
 
 
 def run_loop(bench, setting):
-    # The open-loop run gives the feedback's phase and its period once the varactor bias has settled. The
-    # reference then takes that period, so the loop starts at the right frequency with a pure phase step.
+    # The oscillator's start-up decides which of the 32 divider phases fb comes out in, and that choice
+    # turns on numerical noise. So no reference edge reaches the circuit before the pump is enabled:
+    # until then the open-loop run and the loop run are the same simulation, and the open-loop run's
+    # feedback edges tell where to put the reference. The reference takes the feedback period measured
+    # once the varactor bias has settled, so the loop starts at the right frequency with a phase step.
     probe_period = 1 / REFERENCE_HZ
-    probe_delay = probe_period / 4
     bench.simulate("loop_open", bench.loop_lines("open loop start-up", setting["band"], setting["code"], setting["vctrl"],
-                                                 probe_delay, probe_period, PRE_RUN_S, PRE_RUN_S, "open.txt"))
+                                                 PROBE_S, probe_period, PRE_RUN_S, PRE_RUN_S, "open.txt"))
     waves, reference, feedback = bench.edges("open.txt")
-    settled = feedback[feedback > PRE_RUN_S - 25e-9]
+    settled = feedback[(feedback > PROBE_S - 20e-9) & (feedback < PROBE_S)]
     if settled.size < 3:
         raise RuntimeError("the prescaler gave fewer than three feedback edges in the open-loop run")
     feedback_period = (settled[-1] - settled[0]) / (settled.size - 1)
     if not 1 / 199e6 <= feedback_period <= 1 / 191e6:
         raise RuntimeError(f"the preset puts the feedback at {1e-6 / feedback_period:.2f} MHz, outside the reference range")
     period = feedback_period
-    buffer_delay = reference[reference > probe_delay][0] - (probe_delay + 50e-12)
-    first = feedback[feedback > PUMP_ON_S + 2e-9][0]
-    wanted_reference = first - PHASE_STEP_S
-    reference_delay = wanted_reference - buffer_delay - 50e-12
-    reference_delay -= math.floor((reference_delay - 1e-9) / period) * period
+    probed = reference[reference > PROBE_S]
+    if probed.size == 0:
+        raise RuntimeError("no reference edge passed the reference buffer in the open-loop run")
+    buffer_delay = probed[0] - (PROBE_S + 50e-12)
+    # the detector is enabled half a period ahead of the first compared feedback edge, with no edge pending
+    first = feedback[feedback > PUMP_ON_S + period / 2][0]
+    pump_on = first - period / 2
+    reference_delay = first - PHASE_STEP_S - buffer_delay - 50e-12
     print(f"open loop: feedback period {feedback_period * 1e12:.1f} ps, reference buffer delay {buffer_delay * 1e12:.1f} ps")
 
     bench.simulate("loop", bench.loop_lines("loop near lock", setting["band"], setting["code"], setting["vctrl"],
-                                            reference_delay, period, PUMP_ON_S, RUN_S, "loop.txt"))
+                                            reference_delay, period, pump_on, RUN_S, "loop.txt"))
     waves, reference, feedback = bench.edges("loop.txt")
-    compared = reference[reference > PUMP_ON_S + 1e-9]
-    fed = feedback[feedback > PUMP_ON_S + 1e-9 - period / 2]
+    compared = reference[(reference > pump_on) & (reference < RUN_S - period / 2)]
+    fed = feedback[feedback > pump_on]
     errors = loopmeas.phase_errors(compared, fed, period)
     if errors.size != compared.size:
         raise RuntimeError(f"{compared.size - errors.size} reference edges had no feedback edge within half a period")
