@@ -2,8 +2,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/trock.toml
 CORNER ?= tt
+BLOCK_BENCHES := vco div4 div4_ctrl pfd_cp refdiv2 div8 c2c outgate
 
-.PHONY: all loop vco div4_ctrl test signoff lock clean
+.PHONY: all loop blocks $(BLOCK_BENCHES) test signoff lock clean
 
 all: test signoff
 
@@ -11,7 +12,10 @@ all: test signoff
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-vco div4_ctrl:
+# every block bench at one corner, one after another
+blocks: $(BLOCK_BENCHES)
+
+$(BLOCK_BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 test:

@@ -1,14 +1,14 @@
 pfd and charge pump with bias and loop filter
 .param per=5.1282n edge=30p tlead=200p
 .param t0=1n thalf={per/2-edge}
-.param c1=9.5p c2={c1/14}
+.param c1=13.6p c2={c1/14}
 
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Ven en 0 {vdd}
 Voff off 0 0
 
-* Cnode* stands for the rest of the vctrl load (varactors, divider control OTA, comparators).
+* Cnode* stands for the rest of the vctrl load (varactors and divider control), 0.77 pF in the loop bench's .ac run at tt.
 
 * ref leads fb by 200 ps
 Vrefa refa_s 0 PULSE(0 {vdd} {t0} {edge} {edge} {thalf} {per} 9)
@@ -19,7 +19,7 @@ Xba en ibcpa iota_a idac_a ic2c_a vdd 0 bias
 Xpa refa fba en off upa upba dna dnba vdd 0 pfd
 Xca upa upba dna dnba en off ibcpa vctrla vdd 0 cp
 Xfa vctrla vdd 0 lpf
-Cnodea vctrla 0 0.2p
+Cnodea vctrla 0 0.77p
 
 * fb leads ref by 200 ps
 Vrefb refb_s 0 PULSE(0 {vdd} {t0+tlead} {edge} {edge} {thalf} {per} 9)
@@ -30,7 +30,7 @@ Xbb en ibcpb iota_b idac_b ic2c_b vdd 0 bias
 Xpb refb fbb en off upb_ upbb dnb_ dnbb vdd 0 pfd
 Xcb upb_ upbb dnb_ dnbb en off ibcpb vctrlb vdd 0 cp
 Xfb vctrlb vdd 0 lpf
-Cnodeb vctrlb 0 0.2p
+Cnodeb vctrlb 0 0.77p
 
 * aligned, on its own supply for the power figure
 Vrefc refc_s 0 PULSE(0 {vdd} {t0} {edge} {edge} {thalf} {per} 9)
@@ -41,7 +41,7 @@ Xbc en ibcpc iota_c idac_c ic2c_c vddc 0 bias
 Xpc refc fbc en off upc upbc dnc dnbc vddc 0 pfd
 Xcc upc upbc dnc dnbc en off ibcpc vctrlc vddc 0 cp
 Xfc vctrlc vddc 0 lpf
-Cnodec vctrlc 0 0.2p
+Cnodec vctrlc 0 0.77p
 
 * guard on, locked at 3/4 vdd, ref stops low after cycle 1 and returns at cycle 7
 Vrefd1 refd_s refd_m PULSE(0 {vdd} {t0} {edge} {edge} {thalf} {per} 2)
@@ -54,7 +54,7 @@ Xpd refd fbd en en upd upbd dnd dnbd vdd 0 pfd
 Xcd upd upbd dnd dnbd en off ibcpd pumpd vdd 0 cp
 Vpumpd pumpd vctrld 0
 Xfd vctrld vdd 0 lpf
-Cnoded vctrld 0 0.2p
+Cnoded vctrld 0 0.77p
 
 * as above, with ref stopped high after cycle 2
 Vrefe1 refe_s refe_m PULSE(0 {vdd} {t0} {edge} {edge} {thalf} {per} 2)
@@ -68,7 +68,7 @@ Xpe refe fbe en en upe upbe dne dnbe vdd 0 pfd
 Xce upe upbe dne dnbe en off ibcpe pumpe vdd 0 cp
 Vpumpe pumpe vctrle 0
 Xfe vctrle vdd 0 lpf
-Cnodee vctrle 0 0.2p
+Cnodee vctrle 0 0.77p
 
 * static pump at vdd/2, up held on (f) and dn held on (g), then f idles for a ramp
 Vupf upf 0 PWL(0 {vdd} 34n {vdd} {34n+edge} 0)
@@ -86,8 +86,7 @@ Xcg off en dng dnbg en off ibcpg vctrlg vdd 0 cp
 Vrt rt 0 {vdd/2}
 XRt1 rt rt1 0 rppd w=1u l=15.3u b=0
 XRt2 rt1 rt2 0 rppd w=1u l=15.3u b=0
-XRt3 rt2 rt3 0 rppd w=1u l=15.3u b=0
-XRt4 rt3 0 0 rppd w=1u l=15.3u b=0
+XRt3 rt2 0 0 rppd w=1u l=15.3u b=0
 
 * other bias outputs into estimates of their consumers' diodes
 Rota_a iota_a vdd 25k
