@@ -59,7 +59,7 @@ class Bench:
     def code_sources(self, prefix, bits, code):
         return [f"V{prefix}{bit} {prefix}{bit} 0 {self.vdd if code >> bit & 1 else 0}" for bit in reversed(range(bits))]
 
-    def simulate(self, name, lines):
+    def simulate(self, name, lines, may_fail=()):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines + [".end", ""]))
@@ -67,7 +67,8 @@ class Bench:
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
         text = log.read_text(errors="replace") if log.exists() else ""
         bad = [line for line in text.splitlines()
-               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)
+               and not any(re.search(rf"measure\s+{name}\b", line) for name in may_fail)]
         if done.returncode != 0 or bad:
             raise RuntimeError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:2]}")
         return text
@@ -105,9 +106,10 @@ class Bench:
         ]
         return 1 / self.measure(self.simulate(f"tune_b{band}_{vctrl:.3f}", lines), "period")
 
-    # free-running prescaler with the oscillator off, as in the Ibias calibration
+    # free-running divider with the oscillator off, as in the Ibias calibration; a code at which it
+    # does not oscillate counts as zero, as it would in the counter
     def prescaler_hz(self, code, vctrl):
-        lines = self.preamble(f"free-running prescaler at code {code}") + [
+        lines = self.preamble(f"free-running divider at code {code}") + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}", "Voff off 0 0",
             *self.code_sources("i", 5, code),
             f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
@@ -116,17 +118,21 @@ class Bench:
             f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
             f"Xc2c q_p q_n ib_c2c clk4 vdd 0 {self.cell('c2c')}",
-            f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
             "Rcp ib_cp vdd 20k",
-            "Cload_fb fb 0 20f", "Cload_fb2 fb2 0 20f",
+            "Cload_clk4 clk4 0 20f",
             *self.nodesets("xbias"),
             ".options method=trap",
             f".tran {STEP_S} 25n 0 {STEP_S}",
-            f".meas tran t_first when v(clk4)={self.vdd / 2} rise=1 td=15n",
-            f".meas tran t_last when v(clk4)={self.vdd / 2} rise=7 td=15n",
-            ".meas tran period param='(t_last-t_first)/6'",
+            ".control", "run", "let swing = v(q_p) - v(q_n)",
+            "meas tran t_first when swing=0 rise=1 td=15n",
+            "meas tran t_last when swing=0 rise=7 td=15n",
+            "meas tran swing_pp pp swing from=15n to=25n",
+            "if swing_pp > 0.1", "let cycles = (t_last - t_first)/6", "print cycles", "end", ".endc",
         ]
-        return 1 / self.measure(self.simulate(f"free_code{code}", lines), "period")
+        text = self.simulate(f"free_code{code}", lines, may_fail=("t_first", "t_last"))
+        if "cycles =" not in text:
+            return 0.0
+        return 1 / self.measure(text, "cycles")
 
     def pump_amps(self, vctrl):
         lines = self.preamble("pump current") + [
