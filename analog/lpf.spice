@@ -1,12 +1,12 @@
 * lpf: passive second-order loop filter, vdd unused
 .subckt lpf vctrl vdd vss
 
-* R, 12 kohm
-* Three rppd segments w=1u l=15.3u, the same segment as Rb in the bias block, so Icp*R tracks.
-* 12 kohm rather than 16 kohm because the oscillator gain came out near 420 MHz/V, not 330.
+* R, 16 kohm
+* Four rppd segments w=1u l=15.3u, the same segment as Rb in the bias block, so Icp*R tracks.
 XR1 vctrl zr1 vss rppd w=1u l=15.3u b=0
 XR2 zr1 zr2 vss rppd w=1u l=15.3u b=0
-XR3 zr2 n1 vss rppd w=1u l=15.3u b=0
+XR3 zr2 zr3 vss rppd w=1u l=15.3u b=0
+XR4 zr3 n1 vss rppd w=1u l=15.3u b=0
 
 * C1, 13.6 pF
 * Fourteen times vctrl's whole capacitance. The node's own load (varactors, pump, follower,

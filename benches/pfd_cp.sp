@@ -86,7 +86,8 @@ Xcg off en dng dnbg en off ibcpg vctrlg vdd 0 cp
 Vrt rt 0 {vdd/2}
 XRt1 rt rt1 0 rppd w=1u l=15.3u b=0
 XRt2 rt1 rt2 0 rppd w=1u l=15.3u b=0
-XRt3 rt2 0 0 rppd w=1u l=15.3u b=0
+XRt3 rt2 rt3 0 rppd w=1u l=15.3u b=0
+XRt4 rt3 0 0 rppd w=1u l=15.3u b=0
 
 * other bias outputs into estimates of their consumers' diodes
 Rota_a iota_a vdd 25k

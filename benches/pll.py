@@ -17,7 +17,7 @@ BLOCKS = ["bias", "refdiv2", "pfd", "cp", "lpf", "vwin", "vco", "div4_ctrl", "di
 
 N = 32
 REFERENCE_HZ = 195e6
-STEP_S = 3e-12
+STEP_S = 3.2e-12
 PHASE_STEP_S = 150e-12
 PUMP_ON_S = 25e-9
 PROBE_S = 40e-9
