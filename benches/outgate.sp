@@ -70,7 +70,43 @@ let i = 1
 let last = -1
 let shortest = 1
 let edges = 0
+let runts = 0
+let settled = 0
+let excursion = 0
 while i < n
+  * runts: a swing that leaves a rail by a tenth of vdd and returns without reaching the other
+  let level = v(out_p)[i]/v(vdd)[0]
+  if settled eq 0
+    if level > 0.1
+      let excursion = 1
+    end
+    if level > 0.9
+      let settled = 1
+      let excursion = 0
+    end
+    if level < 0.1
+      if excursion eq 1
+        let runts = runts + 1
+        let where = time[i]
+      end
+      let excursion = 0
+    end
+  else
+    if level < 0.9
+      let excursion = 1
+    end
+    if level < 0.1
+      let settled = 0
+      let excursion = 0
+    end
+    if level > 0.9
+      if excursion eq 1
+        let runts = runts + 1
+        let where = time[i]
+      end
+      let excursion = 0
+    end
+  end
   if y[i-1]*y[i] < 0
     let cross = time[i-1] - y[i-1]*(time[i]-time[i-1])/(y[i]-y[i-1])
     if last > 0
@@ -84,11 +120,16 @@ while i < n
   end
   let i = i + 1
 end
+* a runt is a pulse too short to reach the other rail, so it counts as zero width
+if runts > 0
+  let shortest = 0
+end
 let min_pulse_ps = shortest*1e12
 let min_pulse_at_ns = where*1e9
 echo "min_pulse_ps = $&min_pulse_ps"
 echo "min_pulse_at_ns = $&min_pulse_at_ns"
 echo "out_edges = $&edges"
+echo "out_runts = $&runts"
 quit
 .endc
 .end

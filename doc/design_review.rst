@@ -92,12 +92,13 @@ First review
      - C2 left out the node's own load, about 0.95 pF, which cut the phase margin to 49 degrees.
      - Degrades margin and model agreement
      - C1 is 14 times vctrl's total capacitance and the drawn C2 is the remainder.
-     - ``loop`` bench prints the load on vctrl from an .ac run (``vctrl_load_pf``).
+     - ``loop`` bench prints the load on vctrl from an .ac run (``vctrl_load_pf``). It measured
+       0.85 pF, so C1 became 13.6 pF and the drawn C2 0.1 pF (``doc/notes/lpf-node-load.md``).
    * - R12
      - The transistor loop with re-characterisation needs about 39 minutes a corner, more than 30.
      - Blocks the lock rows by time-out
      - Loop run cut to 0.4 us started near lock, characterisation limited to the preset.
-     - CPU time of the ``loop`` bench, recorded in ``doc/notes/loop-cpu-time.md``.
+     - CPU time of the ``loop`` bench at tt, recorded in ``doc/notes/loop-cpu-time.md``.
 
 Second review
 -------------
