@@ -25,25 +25,30 @@ built yet. They stand in `signoff/pending` with the rest of what is open.
 ## Results
 
 All figures below come from the schematic (no layout is extracted yet). Each names the bench that made
-it, run with `signoff sim signoff/trock.toml BENCH --corner CORNER`.
+it. They were read from `spec/values.csv` of `signoff run signoff/trock.toml` as `.ci/run` calls it,
+except the loop's power at ss_hot and ff_cold, which the loop bench printed under
+`signoff sim signoff/trock.toml loop --corner CORNER` (the power row holds at tt only).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Oscillator lowest frequency | at most 6.112 GHz | 5.789 | 5.791 | 5.718 | `vco` |
 | Oscillator highest frequency | at least 6.368 GHz | 6.686 | 6.814 | 6.489 | `vco` |
 | Band overlap | at least 20 % | 57.0 | 56.1 | 61.1 | `vco` |
-| Divide-by-4 range at the calibrated code | 5.8 to 6.7 GHz | 5.0 to 7.5 (the sweep's ends) | | | `div4` |
-| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.14 | | | `div4_ctrl` |
+| Divide-by-4 range at the calibrated code | 5.8 to 6.7 GHz | 5.0 to 7.5 | 5.0 to 7.5 | 5.0 to 7.5 | `div4` |
+| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.14 | 3.34 | 6.96 | `div4_ctrl` |
 | Loop phase error, last 20 cycles | at most 50 ps | 36.7 | 41.0 | 22.9 | `loop` |
 | Loop count error | 0 | 0 | 0 | 0 | `loop` |
 | Share of a 150 ps step removed in 10 cycles | at least 10 % | 94.7 | 119.3 | 82.6 | `loop` |
 | Power of every analog block, locked | at most 36 mW at tt | 6.66 | 5.04 | 8.79 | `loop` |
-| Shortest output pulse in the gate's deck | at least 251 ps | 312 | | | `outgate` |
+| Shortest output pulse in the gate's deck | at least 251 ps | 312 | 308 | 311 | `outgate` |
+| Pulse after a reference restart before ref_loss | at least 251 ps | 1103 | 1535 | 830 | `outgate` |
 
 The loop figures come from the whole loop with every block as transistors, started near lock with a
 150 ps phase step, on the schematic. The pump current, the oscillator gain and the load on vctrl that
-the loop bench printed at tt were 152 uA, 423 MHz/V and 0.85 pF. An empty cell was not run at that
-corner with `signoff sim`; `signoff run` runs every row at every corner.
+the loop bench printed at tt were 152 uA, 423 MHz/V and 0.85 pF. The divide-by-4 range is the whole
+sweep of its bench (5.0 to 7.5 GHz in 0.1 GHz steps, vctrl at vdd/2), so the range is at least that
+wide there. The last
+`signoff run` ended in SIGNOFF OPEN: every failed row stands in `signoff/pending`.
 
 Rows that are not met or not built yet, with the reason for each, are listed in `signoff/pending`.
 

@@ -16,7 +16,8 @@ run length of the early rows differ from the final bench, which is why the start
 | the three above and cp | 838 ps | 92.8 ps | 73 % | bench fault, then 149 ps, 34.0 ps, 78 %, locked |
 | the three above and vwin | 679 ps | 69.8 ps | 78 % | bench fault, then 150 ps, 33.8 ps, 90 %, locked |
 | the three above and pfd | 151 ps | 38.4 ps | 64 % | locked, with a static error growing to about 40 ps |
-| every block (first filter change, 400 ns run) | 214 ps | 31.1 ps | 74 % | locked |
+| every block (filter at 12 kohm and 13.6 pF, 400 ns run) | 214 ps | 31.1 ps | 74 % | locked |
+| every block (final filter at 16 kohm and 13.6 pF, 360 ns run) | 150 ps | 36.7 ps | 95 % | locked |
 
 Three swaps broke something.
 
