@@ -68,7 +68,7 @@ class Bench:
         text = log.read_text(errors="replace") if log.exists() else ""
         bad = [line for line in text.splitlines()
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)
-               and not any(re.search(rf"measure\s+{name}\b", line) for name in may_fail)]
+               and not any(re.search(rf"measure\s+{measure}\b", line) for measure in may_fail)]
         if done.returncode != 0 or bad:
             raise RuntimeError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:2]}")
         return text
@@ -83,13 +83,11 @@ class Bench:
         except ValueError:
             raise RuntimeError(f"measure {name} failed") from None
 
-    # oscillator tuning at one band and control voltage, loaded by the prescaler
-    def oscillator_hz(self, band, vctrl):
-        lines = self.preamble(f"oscillator band {band} at {vctrl:.3f} V") + [
-            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
-            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
+    def oscillator_and_divider(self, band_and_enable):
+        """The oscillator, its coil and the divide-by-4 with its control and converter, as in the loop."""
+        return [
             f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xvco tank_p tank_n vctrl b2 b1 b0 en vdd 0 {self.cell('vco')}",
+            f"Xvco tank_p tank_n vctrl {band_and_enable} vdd 0 {self.cell('vco')}",
             "Xcoil tank_p tank_n 0 coil",
             f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
@@ -97,6 +95,14 @@ class Bench:
             "Rcp ib_cp vdd 20k",
             "Cload_clk4 clk4 0 20f",
             *self.nodesets("xbias"),
+        ]
+
+    # oscillator tuning at one band and control voltage, loaded by the prescaler
+    def oscillator_hz(self, band, vctrl):
+        lines = self.preamble(f"oscillator band {band} at {vctrl:.3f} V") + [
+            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
+            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
+            *self.oscillator_and_divider("b2 b1 b0 en"),
             f".ic v(tank_p)={self.vdd / 2 + 0.05} v(tank_n)={self.vdd / 2 - 0.05}",
             ".options method=trap",
             f".tran {STEP_S} 6n 0 {STEP_S}",
@@ -112,15 +118,7 @@ class Bench:
         lines = self.preamble(f"free-running divider at code {code}") + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}", "Voff off 0 0",
             *self.code_sources("i", 5, code),
-            f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xvco tank_p tank_n vctrl off off off off vdd 0 {self.cell('vco')}",
-            "Xcoil tank_p tank_n 0 coil",
-            f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
-            f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
-            f"Xc2c q_p q_n ib_c2c clk4 vdd 0 {self.cell('c2c')}",
-            "Rcp ib_cp vdd 20k",
-            "Cload_clk4 clk4 0 20f",
-            *self.nodesets("xbias"),
+            *self.oscillator_and_divider("off off off off"),
             ".options method=trap",
             f".tran {STEP_S} 25n 0 {STEP_S}",
             ".control", "run", "let swing = v(q_p) - v(q_n)",
@@ -243,7 +241,7 @@ def preset(bench):
     wanted = target / 4
     if "div4" in bench.behavioural:
         print("the stand-in divider does not free-run, so the middle Ibias code is kept")
-        return finish(bench, band, slope, vctrl, IBIAS_MID, wanted)
+        return finish(bench, band, slope, vctrl, IBIAS_MID)
     # the free-running frequency rises with the code (benches/div4.sp)
     counted = {}
     low_code, high_code = 0, 31
@@ -261,13 +259,13 @@ def preset(bench):
     for each in sorted(counted):
         print(f"ibias code {each}: free-running clk4 {counted[each] / 1e9:.4f} GHz")
 
-    return finish(bench, band, slope, vctrl, code, counted[code])
+    return finish(bench, band, slope, vctrl, code)
 
 
-def finish(bench, band, slope, vctrl, code, free_hz):
+def finish(bench, band, slope, vctrl, code):
     up, down = bench.pump_amps(vctrl)
     load = bench.vctrl_load_farads(band, code, vctrl)
-    return {"band": band, "gain": slope, "vctrl": vctrl, "code": code, "free_hz": free_hz,
+    return {"band": band, "gain": slope, "vctrl": vctrl, "code": code,
             "pump_up": up, "pump_down": down, "load": load}
 
 
