@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Pump bench: reference spur from the locked ripple and the oscillator gain, static phase under mismatch."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
+import pumpmeas  # noqa: E402
+from blocks import IBIAS_MID, STEP_S, Bench  # noqa: E402
+
+N = 32
+REFERENCE_HZ = 195e6
+PERIOD_S = 1 / REFERENCE_HZ
+EDGE_S = 50e-12
+SOURCE_OHM = 100
+FIRST_EDGE_S = 2e-9
+
+RIPPLE_PERIODS = 10
+RIPPLE_WINDOW = 4
+
+SETTLE_CYCLES = 2
+CHARGE_CYCLES = 4
+OFFSETS_S = (-20e-12, 20e-12)
+
+
+class PumpBench(Bench):
+    def clock_pair(self, feedback_trains):
+        """Reference and feedback through their source resistors. Each feedback train is (delay
+        after the reference, first cycle, cycles)."""
+        high = PERIOD_S / 2 - EDGE_S
+        lines = [f"Vref ref_source 0 PULSE(0 {self.vdd} {FIRST_EDGE_S} {EDGE_S} {EDGE_S} {high} {PERIOD_S})",
+                 f"Rref ref_source ref {SOURCE_OHM}"]
+        nodes = [f"fb_train{index}" for index in range(len(feedback_trains) - 1)] + ["0"]
+        for index, (delay, first, cycles) in enumerate(feedback_trains):
+            start = FIRST_EDGE_S + first * PERIOD_S + delay
+            lines.append(f"Vfb{index} {'fb_source' if index == 0 else nodes[index - 1]} {nodes[index]} "
+                         f"PULSE(0 {self.vdd} {start} {EDGE_S} {EDGE_S} {high} {PERIOD_S} {cycles})")
+        lines.append(f"Rfb fb_source fb {SOURCE_OHM}")
+        return lines
+
+    def detector_and_pump(self, output):
+        return [
+            f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
+            f"Xpfd ref fb on on up upb dn dnb vdd 0 {self.cell('pfd')}",
+            f"Xcp up upb dn dnb on off ib_cp {output} vdd 0 {self.cell('cp')}",
+            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
+            *self.nodesets("xbias", "xcp", "ib_cp"),
+        ]
+
+    # locked ripple on vctrl with the oscillator running on its varactors
+    def ripple(self, band, vctrl):
+        stop = FIRST_EDGE_S + RIPPLE_PERIODS * PERIOD_S
+        lines = self.preamble(f"locked pump ripple, band {band} at {vctrl:.3f} V") + [
+            f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
+            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
+            *self.clock_pair([(0, 0, RIPPLE_PERIODS + 1)]),
+            *self.detector_and_pump("vctrl"),
+            f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
+            f"Xvco tank_p tank_n vctrl b2 b1 b0 on vdd 0 {self.cell('vco')}",
+            "Xcoil tank_p tank_n 0 coil",
+            f"Xctrl vctrl i4 i3 i2 i1 i0 on ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
+            f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
+            f"Xc2c q_p q_n ib_c2c clk4 vdd 0 {self.cell('c2c')}",
+            "Cload_clk4 clk4 0 20f", "Clogic_hi hi 0 5f", "Clogic_lo lo 0 5f",
+            f".ic v(vctrl)={vctrl} v(xlpf.n1)={vctrl} v(tank_p)={self.vdd / 2 + 0.05} v(tank_n)={self.vdd / 2 - 0.05}",
+            ".options method=trap",
+            ".control",
+            "save v(vctrl)",
+            f"tran {STEP_S} {stop} 0 {STEP_S}",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata ripple.txt v(vctrl)",
+            ".endc",
+        ]
+        self.simulate("ripple", lines)
+        waves = loopmeas.read_wrdata(self.folder / "ripple.txt", ["time", "v(vctrl)"])
+        start = FIRST_EDGE_S + (RIPPLE_PERIODS - RIPPLE_WINDOW) * PERIOD_S - PERIOD_S / 2
+        # The tank's swing reaches vctrl through the varactors at twice the oscillator frequency,
+        # up to 35 mV peak to peak, so the ripple is averaged over one oscillator period first.
+        average = PERIOD_S / N
+        amplitude = pumpmeas.periodic_component(waves["time"], waves["v(vctrl)"], PERIOD_S, start, RIPPLE_WINDOW, average=average)
+        second = pumpmeas.periodic_component(waves["time"], waves["v(vctrl)"], PERIOD_S, start, RIPPLE_WINDOW, harmonic=2, average=average)
+        return amplitude, second, waves["v(vctrl)"][-1]
+
+    # net charge a cycle at two feedback delays, in one run so that both see the same mismatch
+    def charges(self, vctrl):
+        first, second = OFFSETS_S
+        switch = SETTLE_CYCLES + CHARGE_CYCLES
+        cycles = switch + 1 + CHARGE_CYCLES
+        stop = FIRST_EDGE_S + (cycles + 0.5) * PERIOD_S
+        lines = self.preamble("pump charge at two feedback delays") + [
+            f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
+            *self.clock_pair([(first, 0, switch), (second, switch, cycles - switch + 1)]),
+            *self.detector_and_pump("pump_out"),
+            # The comparators, the divider control and the varactors are left out. They would hang
+            # on vctrl beyond the meter and carry none of the pump's net charge.
+            "Vmeter pump_out vctrl 0",
+            *[f"Rspare_{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            f".ic v(vctrl)={vctrl} v(xlpf.n1)={vctrl}",
+            ".options method=trap",
+            ".control",
+            "save i(Vmeter)",
+            f"tran 2p {stop} 0 10p",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata charge.txt i(Vmeter)",
+            ".endc",
+        ]
+        self.simulate("charge", lines)
+        waves = loopmeas.read_wrdata(self.folder / "charge.txt", ["time", "i(vmeter)"])
+        measured = []
+        for offset, cycle in ((first, SETTLE_CYCLES), (second, switch + 1)):
+            start = FIRST_EDGE_S + (cycle - 0.5) * PERIOD_S
+            measured.append(pumpmeas.charge_per_cycle(waves["time"], waves["i(vmeter)"], start, PERIOD_S, CHARGE_CYCLES))
+            print(f"feedback delay {offset * 1e12:+.0f} ps: {measured[-1] * 1e15:+.3f} fC a cycle")
+        return measured
+
+
+def tuning(bench):
+    """Band that the sequencer's search keeps for 32 times the reference at mid-rail, the control
+    voltage that puts that band on frequency, and the gain there."""
+    target = N * REFERENCE_HZ
+    middle = bench.vdd / 2
+    mid_rail = {}
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        mid_rail[trial] = bench.oscillator_hz(trial, middle)
+        if mid_rail[trial] >= target:
+            band = trial
+    if band not in mid_rail:
+        mid_rail[band] = bench.oscillator_hz(band, middle)
+
+    # first guess from a point 0.1 V toward the target
+    side = middle + (0.1 if mid_rail[band] < target else -0.1)
+    slope = (bench.oscillator_hz(band, side) - mid_rail[band]) / (side - middle)
+    if slope <= 0:
+        raise RuntimeError(f"the oscillator gain at band {band} is not positive")
+    guess = middle + (target - mid_rail[band]) / slope
+
+    # The varactors' curve bends by nearly a factor of 2 across the window at ss_hot, so the gain
+    # is taken from two points 50 mV apart around the guess.
+    low, high = guess - 0.025, guess + 0.025
+    low_hz, high_hz = bench.oscillator_hz(band, low), bench.oscillator_hz(band, high)
+    gain = (high_hz - low_hz) / (high - low)
+    if gain <= 0:
+        raise RuntimeError(f"the oscillator gain at band {band} is not positive")
+    vctrl = guess + (target - (low_hz + high_hz) / 2) / gain
+    for volts, hertz in ((middle, mid_rail[band]), (low, low_hz), (high, high_hz)):
+        print(f"band {band} at {volts:.3f} V: {hertz / 1e9:.4f} GHz")
+    if not bench.vdd / 4 <= vctrl <= 3 * bench.vdd / 4:
+        raise RuntimeError(f"band {band} reaches {target / 1e9:.4f} GHz only at {vctrl:.3f} V, outside the control window")
+    return band, vctrl, gain
+
+
+def nominal(bench):
+    band, vctrl, gain = tuning(bench)
+    print(f"oscillator: band {band}, on frequency at {vctrl:.4f} V")
+    load = bench.vctrl_load_farads(band, IBIAS_MID, vctrl)
+    amplitude, second, final = bench.ripple(band, vctrl)
+    print(f"ripple at twice the reference {second * 1e6:.2f} uV, vctrl at the end {final:.4f} V")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"vctrl_load_pf = {load * 1e12:.4f}")
+    print(f"ripple_uv = {amplitude * 1e6:.3f}")
+    print(f"spur_dbc = {pumpmeas.spur_dbc(gain, amplitude, REFERENCE_HZ):.2f}")
+
+
+def mismatch(bench):
+    # Samples hold vctrl at mid-rail, where the band search puts it, because the lock voltage takes
+    # a minute of oscillator runs to find. At tt the nominal run locks 70 mV below it.
+    charges = bench.charges(bench.vdd / 2)
+    offset = pumpmeas.zero_charge_offset(OFFSETS_S, charges)
+    print(f"zero net charge with the feedback {abs(offset) * 1e12:.2f} ps {'behind' if offset > 0 else 'ahead of'} the reference")
+    print(f"static_phase_ps = {abs(offset) * 1e12:.3f}")
+
+
+def main():
+    bench = PumpBench([])
+    try:
+        if os.environ.get("SIGNOFF_SEED"):
+            mismatch(bench)
+        else:
+            nominal(bench)
+    except (RuntimeError, loopmeas.MeasurementError) as error:
+        print(f"pump bench: {error}", file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+// Charge pump into the second-order filter: icp_up_a in while up is set, icp_down_a out while dn is set,
+// vctrl on C2 and its own load, R and C1 behind it; force holds both nodes at force_v
+`timescale 1ps/1fs
+
+module pump_filter_model (
+  input  logic up,
+  input  logic dn,
+  input  logic en,
+  input  logic force_mid,
+  output real  vctrl,
+  output real  node1,
+  output real  amps,
+  output logic update
+);
+  import trock_model::*;
+
+  // Every change of current and every refresh advances the exact solution to now and publishes
+  // the new trajectory. update toggles in the NBA region, after the real outputs have settled.
+  localparam real REFRESH_PS = 1000;
+
+  real anchor_s;
+
+  initial begin
+    vctrl = 0;
+    node1 = 0;
+    amps = 0;
+    anchor_s = 0;
+    update = 0;
+  end
+
+  function automatic real clamp(input real volts);
+    return volts < 0 ? 0 : volts > vdd_v ? vdd_v : volts;
+  endfunction
+
+  task automatic advance();
+    real seconds = $realtime * 1e-12 - anchor_s;
+    real vctrl_after, node1_after, integral;
+    if (force_mid === 1'b1) begin
+      vctrl = force_v;
+      node1 = force_v;
+    end else if (seconds > 0) begin
+      filter_step(vctrl, node1, amps, seconds, vctrl_after, node1_after, integral);
+      vctrl = clamp(vctrl_after);
+      node1 = clamp(node1_after);
+    end
+    anchor_s = $realtime * 1e-12;
+  endtask
+
+  task automatic publish();
+    if (en === 1'b1 && force_mid !== 1'b1)
+      amps = (up === 1'b1 ? icp_up_a : 0) - (dn === 1'b1 ? icp_down_a : 0);
+    else
+      amps = 0;
+    update <= ~update;
+  endtask
+
+  // Starts both nodes at the given level, for benches that begin near lock
+  task automatic preset(input real volts);
+    advance();
+    vctrl = volts;
+    node1 = volts;
+    publish();
+  endtask
+
+  always @(up or dn or en or force_mid)
+    if (loaded) begin
+      advance();
+      publish();
+    end
+
+  always begin
+    #(REFRESH_PS);
+    if (loaded) begin
+      advance();
+      publish();
+    end
+  end
+endmodule

@@ -1,0 +1,220 @@
+"""Tests of the model runner: parsing of a run's printed lines, and short Icarus runs of the phase step."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import runner  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TYPICAL = CASES / "model_typical.txt"
+ZERO_PUMP = CASES / "model_zero_pump.txt"
+STEP_S = 150e-12
+BAND = 3
+VCTRL_V = 0.6
+
+
+# parsing
+
+GOOD_RUN = """open loop fb period 5132.755 ps
+model rule breach at 12.000 ns: output high time 100.0 ps under 40 % of 640.0 ps
+edge reference 2.274662200000000e-08
+edge feedback 2.289661800000000e-08
+result lock_time_s 4.5e-06
+result band 3
+result cal_fail 0
+result violations 1
+result done 1
+tb_trock.sv:120: $finish called at 14200000000 (1fs)
+"""
+
+
+def test_parse_reads_results_and_edges():
+    results, edges, = runner.parse(GOOD_RUN)
+    assert results == {"lock_time_s": 4.5e-06, "band": 3, "cal_fail": 0, "violations": 1, "done": 1}
+    assert edges["reference"] == [2.2746622e-08]
+    assert edges["feedback"] == [2.2896618e-08]
+
+
+def test_parse_reads_none_as_missing_value():
+    results, _ = runner.parse("result loss_periods none\nresult violations 0\nresult done 1\n")
+    assert results["loss_periods"] is None
+
+
+@pytest.mark.parametrize("text", [
+    GOOD_RUN.replace("result done 1\n", ""),
+    GOOD_RUN.replace("result violations 1\n", ""),
+    GOOD_RUN.replace("result band 3", "result band three"),
+    GOOD_RUN.replace("result band 3", "result band"),
+    GOOD_RUN.replace("result band 3", "result band 3 4"),
+    GOOD_RUN.replace("edge feedback", "edge fb"),
+    GOOD_RUN.replace("result cal_fail 0", "result band 4"),
+    GOOD_RUN.replace("4.5e-06", "nan"),
+    "",
+], ids=["no end", "no violations", "garbled value", "no value", "extra value", "unknown edge", "repeated",
+        "not a number", "empty"])
+def test_parse_rejects_a_missing_or_garbled_line(text):
+    with pytest.raises(RuntimeError):
+        runner.parse(text)
+
+
+# phase errors
+
+def test_phase_errors_take_the_nearest_feedback_edge_with_its_sign():
+    period = 5e-9
+    reference = [10e-9, 15e-9, 20e-9]
+    feedback = [7.6e-9, 10.15e-9, 14.9e-9, 17.6e-9, 20.02e-9]
+    errors = runner.phase_errors(reference, feedback, period, 3)
+    assert errors == pytest.approx([150e-12, -100e-12, 20e-12], abs=1e-15)
+
+
+def test_phase_errors_pick_the_nearer_edge_in_either_order():
+    period = 5e-9
+    assert runner.phase_errors([10e-9], [9.9e-9, 10.3e-9], period, 1) == pytest.approx([-100e-12])
+    assert runner.phase_errors([10e-9], [9.7e-9, 10.1e-9], period, 1) == pytest.approx([100e-12])
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([10e-9, 15e-9], [10.1e-9]),
+    ([10e-9], []),
+    ([10e-9], [12.6e-9]),
+], ids=["feedback missing for one edge", "no feedback", "beyond half a period"])
+def test_phase_errors_reject_missing_edges(reference, feedback):
+    with pytest.raises(RuntimeError):
+        runner.phase_errors(reference, feedback, 5e-9, len(reference))
+
+
+# real runs
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split()
+        if len(words) > 1 and words[0] != "corner":
+            values[words[0]] = [float(word) for word in words[1:]]
+    return values
+
+
+def tuning(values, band, vctrl):
+    volts, hertz = values["vco_vctrl_v"], values[f"vco_band{band}_hz"]
+    segment = max(index for index in range(len(volts) - 1) if index == 0 or vctrl > volts[index])
+    slope = (hertz[segment + 1] - hertz[segment]) / (volts[segment + 1] - volts[segment])
+    return hertz[segment] + slope * (vctrl - volts[segment])
+
+
+def loop_errors(values, band, vctrl, reference_hz, step, cycles, dt=0.25e-12):
+    """Independent cycle-by-cycle loop in plain time steps: pump current between the two edges, exact
+    filter step, oscillator phase by the midpoint rule, fb at every 32 oscillator cycles."""
+    current = values["icp_up_a"][0]
+    resistor, c1 = values["lpf_r_ohm"][0], values["lpf_c1_f"][0]
+    cv = values["lpf_c2_f"][0] + values["vctrl_load_f"][0]
+    tau = resistor * c1 * cv / (c1 + cv)
+    period = 1 / reference_hz
+    first_feedback = period / 2
+    phase = 32 - tuning(values, band, vctrl) * first_feedback
+    vctrl_now = node1 = vctrl
+    up = dn = False
+    reference = [first_feedback - step + index * period for index in range(cycles)]
+    feedback = []
+    time, next_reference = 0.0, 0
+    while len(feedback) < cycles:
+        if next_reference < cycles and time + dt >= reference[next_reference]:
+            if dn:
+                dn = False
+            else:
+                up = True
+            next_reference += 1
+        amps = current * (up - dn)
+        settled = amps * tau / cv
+        mean = (c1 * node1 + cv * vctrl_now + amps * dt) / (c1 + cv)
+        difference = settled + (vctrl_now - node1 - settled) * math.exp(-dt / tau)
+        middle = vctrl_now + (mean + c1 / (c1 + cv) * difference - vctrl_now) / 2
+        vctrl_now, node1 = mean + c1 / (c1 + cv) * difference, mean - cv / (c1 + cv) * difference
+        advance = tuning(values, band, middle) * dt
+        if phase + advance >= 32:
+            feedback.append(time + (32 - phase) / advance * dt)
+            phase -= 32
+            if up:
+                up = False
+            else:
+                dn = True
+        phase += advance
+        time += dt
+    return [edge - start for edge, start in zip(feedback, reference)]
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+def matched_reference(path):
+    return tuning(read_parameters(path), BAND, VCTRL_V) / 32
+
+
+def test_phase_step_holds_with_the_pump_at_zero(folder):
+    result = runner.phase_step(ZERO_PUMP, folder, BAND, 16, VCTRL_V, matched_reference(ZERO_PUMP), STEP_S, 12)
+    assert len(result["errors_s"]) == 12
+    assert result["errors_s"] == pytest.approx([STEP_S] * 12, abs=0.05e-12)
+    assert result["violations"] == 0
+
+
+@pytest.mark.parametrize("step", [STEP_S, -STEP_S], ids=["feedback lags", "feedback leads"])
+def test_phase_step_falls_toward_zero_as_the_loop_predicts(folder, step):
+    reference_hz = matched_reference(TYPICAL)
+    errors = runner.phase_step(TYPICAL, folder, BAND, 16, VCTRL_V, reference_hz, step, 12)["errors_s"]
+    expected = loop_errors(read_parameters(TYPICAL), BAND, VCTRL_V, reference_hz, step, 12)
+    assert errors[0] == pytest.approx(step, abs=0.05e-12)
+    assert 0 < errors[10] / step < 0.6
+    assert errors[5] == pytest.approx(expected[5], abs=0.01 * STEP_S)
+    assert errors[10] == pytest.approx(expected[10], abs=0.01 * STEP_S)
+
+
+@pytest.mark.parametrize("case", ["model_missing.txt", "model_garbled.txt", "no_such_file.txt"])
+def test_a_missing_or_garbled_parameter_stops_the_run(folder, case):
+    with pytest.raises(RuntimeError):
+        runner.phase_step(CASES / case, folder, BAND, 16, VCTRL_V, 195e6, STEP_S, 4)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("force_v 0.6", "force_v 0.6\nforce_v 0.6"),
+    ("force_v 0.6", "force_v 0.6 0.7"),
+    ("force_v 0.6", "force_v 0.6.1"),
+    ("force_v 0.6", "force_v 0.6\nforce_level_v 0.6"),
+    ("vco_vctrl_v 0.3 0.4", "vco_vctrl_v 0.4 0.3"),
+    ("div4_vctrl_v 0.3 ", "div4_vctrl_v 0.2 0.3 "),
+    ("vco_band7_hz", "vco_band8_hz"),
+], ids=["repeated", "two values", "two points", "unknown", "descending", "short table", "no band 7"])
+def test_a_wrong_parameter_file_stops_the_run(folder, tmp_path, old, new):
+    text = TYPICAL.read_text()
+    assert old in text
+    path = tmp_path / "params.txt"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(RuntimeError):
+        runner.phase_step(path, folder, BAND, 16, VCTRL_V, 195e6, STEP_S, 4)
+
+
+# rule checks
+
+@pytest.fixture(scope="module")
+def checks_bench(tmp_path_factory):
+    compiled = tmp_path_factory.mktemp("checks") / "checks.vvp"
+    files = [ROOT / "model" / "base.sv", ROOT / "model" / "trock_checks.sv", CASES / "model_checks_tb.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, files)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return compiled
+
+
+@pytest.mark.parametrize("case, count", [
+    ("clean", 0), ("pulse", 1), ("prescaler", 1), ("loss", 3), ("false_flag", 1), ("window", 1),
+])
+def test_checks_count_each_planted_breach(checks_bench, case, count):
+    result = subprocess.run(["vvp", "-n", str(checks_bench), f"+params={TYPICAL}", f"+case={case}"],
+                            capture_output=True, text=True, timeout=60)
+    results, _ = runner.parse(result.stdout)
+    assert results["violations"] == count, result.stdout

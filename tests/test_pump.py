@@ -1,0 +1,114 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pumpmeas  # noqa: E402
+from loopmeas import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 195e6
+PERIOD = 1 / FREF
+
+
+def ripple(stop, step=2e-12, first=0.0, second=0.0, drift=0.0, phase=0.3):
+    time = np.arange(0, stop, step)
+    volts = (0.55 + first * np.sin(2 * np.pi * FREF * time + phase)
+             + second * np.cos(4 * np.pi * FREF * time) + drift * (time / stop) ** 2)
+    return time, volts
+
+
+def test_the_reference_component_of_a_known_ripple():
+    time, volts = ripple(10 * PERIOD, first=100e-6, second=300e-6)
+    amplitude = pumpmeas.periodic_component(time, volts, PERIOD, 5.5 * PERIOD, 4)
+    assert amplitude == pytest.approx(100e-6, rel=0.01)
+
+
+def test_a_ripple_at_twice_the_reference_is_not_counted():
+    time, volts = ripple(10 * PERIOD, second=300e-6)
+    assert pumpmeas.periodic_component(time, volts, PERIOD, 5.5 * PERIOD, 4) < 1e-6
+    assert pumpmeas.periodic_component(time, volts, PERIOD, 5.5 * PERIOD, 4, harmonic=2) == pytest.approx(300e-6, rel=0.01)
+
+
+def test_a_settling_drift_does_not_leak_into_the_component():
+    time, volts = ripple(10 * PERIOD, first=50e-6, drift=5e-3)
+    amplitude = pumpmeas.periodic_component(time, volts, PERIOD, 5.5 * PERIOD, 4)
+    assert amplitude == pytest.approx(50e-6, rel=0.02)
+
+
+def test_the_reference_component_of_a_pulse_train():
+    # a quarter-period rectangle of 1 mV has a fundamental of 2/pi sin(pi/4) mV
+    time = np.arange(0, 10 * PERIOD, 1e-12)
+    volts = 0.6 + 1e-3 * (((time / PERIOD) % 1) < 0.25)
+    amplitude = pumpmeas.periodic_component(time, volts, PERIOD, 5 * PERIOD, 4, points=256)
+    assert amplitude == pytest.approx(2e-3 / math.pi * math.sin(math.pi / 4), rel=0.01)
+
+
+def test_the_oscillator_swing_on_vctrl_is_averaged_out():
+    # An oscillator 0.25 % off 32 times the reference puts 1.3 mV at its own frequency, 13 mV at
+    # twice and 3 mV at four times it on a 250 uV ripple. Sampled without the average, the last
+    # folds to a third of the reference frequency.
+    time, volts = ripple(10 * PERIOD, step=1e-12, first=250e-6)
+    oscillator = 32.08 * FREF
+    for harmonic, amplitude in ((1, 1.3e-3), (2, 13e-3), (4, 3e-3)):
+        volts += amplitude * np.sin(2 * np.pi * harmonic * oscillator * time)
+    averaged = pumpmeas.periodic_component(time, volts, PERIOD, 5.5 * PERIOD, 4, average=PERIOD / 32)
+    assert averaged == pytest.approx(250e-6, rel=0.02)
+
+
+def test_the_average_is_corrected_at_the_harmonic():
+    time, volts = ripple(10 * PERIOD, first=100e-6, second=300e-6)
+    wide = pumpmeas.periodic_component(time, volts, PERIOD, 5.5 * PERIOD, 4, harmonic=2, average=PERIOD / 8)
+    assert wide == pytest.approx(300e-6, rel=0.01)
+
+
+def test_the_ripple_window_must_lie_in_the_run():
+    time, volts = ripple(6 * PERIOD, first=100e-6)
+    with pytest.raises(MeasurementError):
+        pumpmeas.periodic_component(time, volts, PERIOD, 3 * PERIOD, 4)
+    with pytest.raises(MeasurementError):
+        pumpmeas.periodic_component(time, volts, PERIOD, 1 * PERIOD, 1)
+    volts[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pumpmeas.periodic_component(time, volts, PERIOD, 1 * PERIOD, 4)
+
+
+def test_spur_of_a_known_ripple():
+    # 400 MHz/V and 100 uV give a deviation of 40 kHz, beta = 2.05e-4 and sidebands at beta/2
+    assert pumpmeas.spur_dbc(400e6, 100e-6, FREF) == pytest.approx(20 * math.log10(400e6 * 100e-6 / (2 * FREF)))
+    assert pumpmeas.spur_dbc(400e6, 100e-6, FREF) == pytest.approx(-79.78, abs=0.01)
+    assert pumpmeas.spur_dbc(400e6, 200e-6, FREF) - pumpmeas.spur_dbc(400e6, 100e-6, FREF) == pytest.approx(6.02, abs=0.01)
+
+
+def test_spur_needs_a_gain_and_a_ripple():
+    with pytest.raises(MeasurementError):
+        pumpmeas.spur_dbc(0, 100e-6, FREF)
+    with pytest.raises(MeasurementError):
+        pumpmeas.spur_dbc(400e6, 0, FREF)
+
+
+def test_charge_of_a_pulse_train():
+    time = np.arange(0, 8 * PERIOD, 1e-12)
+    current = np.where((time % PERIOD) < 20e-12, 150e-6, 0.0)
+    assert pumpmeas.charge_per_cycle(time, current, 1.5 * PERIOD, PERIOD, 4) == pytest.approx(3e-15, rel=0.01)
+    assert pumpmeas.charge_per_cycle(time, -current, 1.5 * PERIOD, PERIOD, 4) == pytest.approx(-3e-15, rel=0.01)
+    with pytest.raises(MeasurementError):
+        pumpmeas.charge_per_cycle(time, current, 5.5 * PERIOD, PERIOD, 4)
+
+
+@pytest.mark.parametrize("zero", [7e-12, -7e-12])
+def test_zero_charge_offset_and_its_sign(zero):
+    offsets = [-20e-12, 20e-12]
+    charges = [150e-6 * (offset - zero) + 1e-18 for offset in offsets]
+    assert pumpmeas.zero_charge_offset(offsets, charges) == pytest.approx(zero, abs=0.05e-12)
+    assert pumpmeas.zero_charge_offset(offsets[::-1], charges[::-1]) == pytest.approx(zero, abs=0.05e-12)
+
+
+def test_a_reversed_charge_curve_fails():
+    with pytest.raises(MeasurementError):
+        pumpmeas.zero_charge_offset([-20e-12, 20e-12], [3e-15, -3e-15])
+    with pytest.raises(MeasurementError):
+        pumpmeas.zero_charge_offset([20e-12], [3e-15])
