@@ -1,19 +1,34 @@
-c2c check
-.param f=1.55e9 amp=0.2 cm=0.6 settle=300n
+c2c check, driven by the divide-by-4 at the locked frequency
+.param fin=6.24g amp=0.35 settle=80n
+
 Vdd vdd 0 {vdd}
+Vdd_c2c vdd_c2c 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
+Ven en 0 {vdd}
+Vctrl vctrl 0 {vdd/2}
 
-* divide-by-4 outputs, 0.2 V peak per side, through 100 ohm
-Vp srcp 0 dc {cm} sin({cm} {amp} {f} 0 0 0)
-Vn srcn 0 dc {cm} sin({cm} {amp} {f} 0 0 180)
-Rp srcp in_p 100
-Rn srcn in_n 100
+* the middle code
+Vb4 ibias4 0 {vdd}
+Vb3 ibias3 0 0
+Vb2 ibias2 0 0
+Vb1 ibias1 0 0
+Vb0 ibias0 0 0
 
-* bias block sink, with the output resistance of a transistor sink
-Ib ib 0 50u
-Rib ib 0 1meg
+* bias block sinks, with the output resistance of a transistor sink
+Iib ib 0 10u
+Iota ib_ota 0 20u
+Ic2c ib_c2c 0 50u
+Rib ib_c2c 0 1meg
 
-Xdut in_p in_n ib clk4 vdd 0 c2c
+* oscillator tank at its smallest swing, through 100 ohm a side
+Voscp oscp 0 sin({vdd/2} {amp} {fin})
+Voscn oscn 0 sin({vdd/2} {-amp} {fin})
+Roscp oscp clk_p 100
+Roscn oscn clk_n 100
+
+Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
+Xdiv clk_p clk_n vbiasp i_p i_n q_p q_n vdd 0 div4
+Xdut q_p q_n ib_c2c clk4 vdd_c2c 0 c2c
 
 * div8 and an estimate of the output gate
 Xload clk4 vdd_load fb fb2 vdd_load 0 div8
@@ -23,20 +38,26 @@ Cfb2 fb2 0 20f
 
 * The 10 Gohm shunts let gmin stepping finish on the floating TSPC nodes.
 .options method=trap rshunt=1e10
-.tran {0.02/f} {settle+10/f}
+.tran {0.02/fin} {settle+44/fin}
 
-* first full cycle after the loop has settled
+* duty at 40 ns and after the calibration's 80 ns of settling
+.meas tran early_rise when v(clk4)={vdd/2} rise=1 td=40n
+.meas tran early_next when v(clk4)={vdd/2} rise=2 td=40n
+.meas tran early_fall1 when v(clk4)={vdd/2} fall=1 td=40n
+.meas tran early_fall2 when v(clk4)={vdd/2} fall=2 td=40n
+.meas tran early_duty_pct param='((early_fall1 > early_rise ? early_fall1 : early_fall2) - early_rise)/(early_next - early_rise)*100'
 .meas tran rise1 when v(clk4)={vdd/2} rise=1 td={settle}
 .meas tran rise6 when v(clk4)={vdd/2} rise=6 td={settle}
 .meas tran fall1 when v(clk4)={vdd/2} fall=1 td={settle}
 .meas tran fall2 when v(clk4)={vdd/2} fall=2 td={settle}
-.meas tran duty_pct param='((fall1 > rise1 ? fall1 : fall2) - rise1)*f*100'
 .meas tran period_ps param='(rise6-rise1)/5*1e12'
+.meas tran duty_pct param='((fall1 > rise1 ? fall1 : fall2) - rise1)/(period_ps*1e-12)*100'
 
-* from the input crossing to the clk4 rising edge
-.meas tran cross when v(in_p)={cm} rise=1 td={settle}
-.meas tran delay_ps param='(rise1 > cross ? rise1 - cross : rise1 - cross + 1/f)*1e12'
+* from the divider's output crossing to the clk4 rising edge
+.meas tran cross when v(q_p)=v(q_n) rise=1 td={settle}
+.meas tran cross2 when v(q_p)=v(q_n) rise=2 td={settle}
+.meas tran delay_ps param='(rise1 > cross ? rise1 - cross : rise1 - cross + (cross2 - cross))*1e12'
 
-.meas tran supply avg i(Vdd) from={settle} to={settle+10/f}
+.meas tran supply avg i(Vdd_c2c) from={settle} to={settle+40/fin}
 .meas tran power_uw param='-supply*vdd*1e6'
 .end

@@ -1,24 +1,45 @@
-div8 check
+div8 check, clocked by the converter
+.param amp=0.0625 cm=1.0
 Vdd_a vdd_a 0 {vdd}
 Vdd_b vdd_b 0 {vdd}
 Vdd_c vdd_c 0 {vdd}
+Vdd_conv vdd_conv 0 {vdd}
 
 * held off for 3 ns, then counting
 Ven en 0 pwl(0 0 3n 0 3.05n {vdd})
 
-* clk4 at 1.0, 1.55 and 2.5 GHz through 100 ohm, 50 ps edges
-Vclk_a src_a 0 pulse(0 {vdd} 0.2n 50p 50p {0.5n-50p} 1n)
-Vclk_b src_b 0 pulse(0 {vdd} 0.2n 50p 50p {0.5n/1.55-50p} {1n/1.55})
-Vclk_c src_c 0 pulse(0 {vdd} 0.2n 50p 50p {0.2n-50p} 0.4n)
-Rclk_a src_a clk_a 100
-Rclk_b src_b clk_b 100
-Rclk_c src_c clk_c 100
+* Divider outputs at 0.75, 1.55 and 2.7 GHz, the ends of the free-running span and the locked
+* frequency, through 100 ohm. 0.25 V peak to peak across the pair is the smallest swing of a running ring.
+Vp_a srcp_a 0 dc {cm} sin({cm} {amp} 0.75g 0 0 0)
+Vn_a srcn_a 0 dc {cm} sin({cm} {amp} 0.75g 0 0 180)
+Vp_b srcp_b 0 dc {cm} sin({cm} {amp} 1.55g 0 0 0)
+Vn_b srcn_b 0 dc {cm} sin({cm} {amp} 1.55g 0 0 180)
+Vp_c srcp_c 0 dc {cm} sin({cm} {amp} 2.7g 0 0 0)
+Vn_c srcn_c 0 dc {cm} sin({cm} {amp} 2.7g 0 0 180)
+Rp_a srcp_a in_p_a 100
+Rn_a srcn_a in_n_a 100
+Rp_b srcp_b in_p_b 100
+Rn_b srcn_b in_n_b 100
+Rp_c srcp_c in_p_c 100
+Rn_c srcn_c in_n_c 100
+
+* bias block sinks
+Ib_a ib_a 0 50u
+Ib_b ib_b 0 50u
+Ib_c ib_c 0 50u
+
+Xconv_a in_p_a in_n_a ib_a clk_a vdd_conv 0 c2c
+Xconv_b in_p_b in_n_b ib_b clk_b vdd_conv 0 c2c
+Xconv_c in_p_c in_n_c ib_c clk_c vdd_conv 0 c2c
 
 Xa clk_a en fb_a fb2_a vdd_a 0 div8
 Xb clk_b en fb_b fb2_b vdd_b 0 div8
 Xc clk_c en fb_c fb2_c vdd_c 0 div8
 
-* detector and logic on fb, logic on fb2
+* output gate on clk4, detector and logic on fb, logic on fb2
+Cgate_a clk_a 0 20f
+Cgate_b clk_b 0 20f
+Cgate_c clk_c 0 20f
 Cfb_a fb_a 0 30f
 Cfb_b fb_b 0 30f
 Cfb_c fb_c 0 30f
@@ -26,8 +47,9 @@ Cfb2_a fb2_a 0 20f
 Cfb2_b fb2_b 0 20f
 Cfb2_c fb2_c 0 20f
 
-.options method=trap
-.tran 8p 50n
+* The 10 Gohm shunts let gmin stepping finish on the floating TSPC nodes.
+.options method=trap rshunt=1e10
+.tran 7p 60n
 
 * outputs held low while en is low
 .meas tran idle_fb max v(fb_c) from=0.5n to=3n
@@ -35,7 +57,7 @@ Cfb2_c fb2_c 0 20f
 .meas tran idle_mv param='max(idle_fb,idle_fb2)*1000'
 
 * input periods over 24 cycles
-.meas tran period_clk_a trig v(clk_a) val={vdd/2} rise=10 targ v(clk_a) val={vdd/2} rise=34
+.meas tran period_clk_a trig v(clk_a) val={vdd/2} rise=5 targ v(clk_a) val={vdd/2} rise=29
 .meas tran period_clk_b trig v(clk_b) val={vdd/2} rise=10 targ v(clk_b) val={vdd/2} rise=34
 .meas tran period_clk_c trig v(clk_c) val={vdd/2} rise=10 targ v(clk_c) val={vdd/2} rise=34
 
@@ -58,7 +80,7 @@ Cfb2_c fb2_c 0 20f
 .meas tran fb2_ratio_min param='min(min(ratio2_a,ratio2_b),ratio2_c)'
 .meas tran fb2_ratio_max param='max(max(ratio2_a,ratio2_b),ratio2_c)'
 
-* power at 1.55 GHz
+* div8 alone at 1.55 GHz
 .meas tran supply_b avg i(Vdd_b) from=10n to={10n+32n/1.55}
 .meas tran power_uw param='-supply_b*vdd*1e6'
 .end

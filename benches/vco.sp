@@ -1,4 +1,4 @@
-Trock oscillator bench: band coverage and overlap over the control window
+Trock oscillator bench: steady-state tuning curves over the control window
 
 * oscillator, coil and the divide-by-4 that it drives
 Xvco tank_p tank_n vctrl band2 band1 band0 en vdd 0 vco
@@ -18,107 +18,308 @@ Ven en_source 0 {vdd}
 Ren en_source en 1k
 
 * control voltage, with the filter's C2 at the port
-Vctrl vctrl_source 0 {vdd/4}
+.param vc = 0.3
+Vctrl vctrl_source 0 {vc}
 Rctrl vctrl_source vctrl 1k
 Cfilter vctrl 0 0.7p
 
 * band code from logic drivers
-Vband2 band2_source 0 0
-Vband1 band1_source 0 0
-Vband0 band0_source 0 0
+.param b2 = 0 b1 = 0 b0 = 0
+Vband2 band2_source 0 {b2*vdd}
+Vband1 band1_source 0 {b1*vdd}
+Vband0 band0_source 0 {b0*vdd}
 Rband2 band2_source band2 1k
 Rband1 band1_source band1 1k
 Rband0 band0_source band0 1k
 
-* released after the operating point, so the tank starts from a 50 mV kick
-.ic v(tank_p)={vdd/2+0.025} v(tank_n)={vdd/2-0.025}
+* starting state of the running oscillator
+* The tank starts at its common mode with a differential step across the coil, whose current
+* then holds about the energy of the final swing. Every slow node starts where it runs, so the
+* AC-coupled varactor and divider load gates need not settle through their 20 kohm resistors.
+.param kick = 0.08
+.param ic_cm = 0.65 ic_vctrl = 0.3 ic_top = 1.17 ic_tail = 0.15 ic_vbiasp = 0.58 ic_bias_low = 0.56
+.param ic_gate_low_p = 0.56 ic_gate_low_n = 0.56 ic_gate_high_p = 1.17 ic_gate_high_n = 1.17
+.param ic_ga = 0.58 ic_gb = 0.58
+.ic v(tank_p)={ic_cm + kick/2} v(tank_n)={ic_cm - kick/2} v(vctrl)={ic_vctrl} v(vbiasp)={ic_vbiasp}
+.ic v(xvco.top)={ic_top} v(xvco.tail)={ic_tail} v(xvco.bias_low)={ic_bias_low}
+.ic v(xvco.gate_low_p)={ic_gate_low_p} v(xvco.gate_low_n)={ic_gate_low_n}
+.ic v(xvco.gate_high_p)={ic_gate_high_p} v(xvco.gate_high_n)={ic_gate_high_n}
+.ic v(xdiv4.ga)={ic_ga} v(xdiv4.gb)={ic_gb}
+
+* divider ring in one state of its count
+* Left balanced, the ring sits still for about 4 ns before it divides, and the tank runs 0.2 %
+* slow meanwhile because the divider's load differs.
+.param ring_cm = 1.07 ring = 0.2
+.ic v(xdiv4.l1_p)={ring_cm + ring/2} v(xdiv4.l1_n)={ring_cm - ring/2}
+.ic v(xdiv4.l3_p)={ring_cm - ring/2} v(xdiv4.l3_n)={ring_cm + ring/2}
+
 .csparam supply={vdd}
-.options method=trap noinit
+.options method=trap
 
 .control
-let freq_low = vector(8)
-let freq_high = vector(8)
+* Vectors used across analyses are made here, before the first one, so that they live in the
+* constant plot. State index: 0 tank common mode, 1 vctrl, 2 top, 3 tail, 4 vbiasp, 5 bias_low,
+* 6 and 7 low varactor gates, 8 and 9 high varactor gates, 10 and 11 divider load gates.
+let points = 5
+let share = 0.25 + 0.5*vector(points)/(points - 1)
+let dc = vector(12)
+let state = vector(12)
+let offset = vector(12)*0
+let offset_before = vector(12)*0
+let means = vector(12)
+let target = vector(12)
+let settle = 0.8e-9
+let stop = 2.2e-9
+let tolerance = 5e-3
+let gain = 1.3
+let vctrl_gain = 2.5
+let vctrl_start = 0
 let failures = 0
+let band = 0
+let index = 0
+let position = 0
+let runs = 0
+let settled = 0
+let retried = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let volts = 0
+let ratio = 0
+let ring_dc = 0
+let kick = 0.08
+let first_peak = 0
+let kick_change = 1
+let swing = 0
+let hz = 0
+let slow_error = 0
+let fast_error = 0
+let s0 = 0
+let s1 = 0
+let s2 = 0
+let s3 = 0
+let s4 = 0
+let s5 = 0
+let s6 = 0
+let s7 = 0
+let s8 = 0
+let s9 = 0
+let s10 = 0
+let s11 = 0
+let error_mv = 0
+let ghz = 0
+echo band vctrl_v frequency_hz swing_v runs residual_mv > tuning.txt
 
-* each code at both ends of the window, since frequency is monotonic in vctrl
-let code = 0
-dowhile code < 8
-  let bit2 = floor(code/4)
-  let bit1 = floor(code/2) - 2*bit2
-  let bit0 = code - 2*floor(code/2)
-  alter vband2 dc = bit2*supply
-  alter vband1 dc = bit1*supply
-  alter vband0 dc = bit0*supply
-  let end = 0
-  dowhile end < 2
-    alter vctrl dc = supply*(0.25 + 0.5*end)
-    tran 3p 3.2n 0 3p
+* bands in turn, the control voltage up on even bands and down on odd ones, so each point
+* starts from the state of its neighbour
+dowhile band < 8
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  let index = 0
+  dowhile index < points
+    let position = index
+    if bit0 eq 1
+      let position = points - 1 - index
+    end
+    let volts = supply*share[position]
 
-    * eight periods after start-up, with sentinels that a failed measure leaves in place
-    let vdiff = v(tank_p) - v(tank_n)
-    let tcross_first = -1
-    let tcross_last = -1
-    let vdiff_peak = 0
-    meas tran tcross_first when vdiff=0 rise=1 td=1.4n
-    meas tran tcross_last when vdiff=0 rise=9 td=1.4n
-    meas tran vdiff_peak max vdiff from=1.4n to=3.2n
-    let ghz = 0
-    if tcross_first > 0
-      if tcross_last > tcross_first
-        if vdiff_peak > 0.4
-          let ghz = 8e-9/(tcross_last - tcross_first)
-        end
+    * bias point with the tank still, once a corner
+    * Only vctrl, vbiasp and the divider load gates move with vctrl at DC, and the offsets carried
+    * from the last point already hold their change.
+    alterparam vc = $&volts
+    alterparam b2 = $&bit2
+    alterparam b1 = $&bit1
+    alterparam b0 = $&bit0
+    if band eq 0 and index eq 0
+      reset
+      op
+      let dc[0] = (v(tank_p) + v(tank_n))/2
+      let dc[2] = v(xvco.top)
+      let dc[3] = v(xvco.tail)
+      let dc[4] = v(vbiasp)
+      let dc[5] = v(xvco.bias_low)
+      let dc[6] = v(xvco.gate_low_p)
+      let dc[7] = v(xvco.gate_low_n)
+      let dc[8] = v(xvco.gate_high_p)
+      let dc[9] = v(xvco.gate_high_n)
+      let dc[10] = v(xdiv4.ga)
+      let dc[11] = v(xdiv4.gb)
+      let ratio = dc[5]/dc[2]
+      let ring_dc = v(xdiv4.l1_p)
+      alterparam ring_cm = $&ring_dc
+      destroy all
+    end
+    let dc[1] = volts
+
+    * offsets from the running state carried over, in a straight line along the band
+    let state = dc + offset
+    if index ge 2
+      let state = dc + 2*offset - offset_before
+    end
+
+    * rerun from the measured running state until every slow node sits at its bias
+    let runs = 0
+    let settled = 0
+    let retried = 0
+    dowhile settled eq 0
+      let s0 = state[0]
+      let s1 = state[1]
+      let s2 = state[2]
+      let s3 = state[3]
+      let s4 = state[4]
+      let s5 = state[5]
+      let s6 = state[6]
+      let s7 = state[7]
+      let s8 = state[8]
+      let s9 = state[9]
+      let s10 = state[10]
+      let s11 = state[11]
+      alterparam ic_cm = $&s0
+      alterparam ic_vctrl = $&s1
+      alterparam ic_top = $&s2
+      alterparam ic_tail = $&s3
+      alterparam ic_vbiasp = $&s4
+      alterparam ic_bias_low = $&s5
+      alterparam ic_gate_low_p = $&s6
+      alterparam ic_gate_low_n = $&s7
+      alterparam ic_gate_high_p = $&s8
+      alterparam ic_gate_high_n = $&s9
+      alterparam ic_ga = $&s10
+      alterparam ic_gb = $&s11
+      alterparam kick = $&kick
+      reset
+      tran 3p $&stop 0 3p
+
+      * whole periods after the settling time
+      let vd = v(tank_p) - v(tank_n)
+      let n = length(vd)
+      let q0 = vd[0,n-2]
+      let q1 = vd[1,n-1]
+      let up = (q0 lt 0)*(q1 ge 0)
+      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+      let counted = up*(crossing ge settle)
+      let rises = mean(counted)*(n-1)
+      let hz = 0
+      let swing = 0
+      if rises ge 8
+        let t_first = vecmin(crossing*counted + stop*(1 - counted))
+        let t_last = vecmax(crossing*counted)
+        let hz = (rises - 1)/(t_last - t_first)
+
+        * time averages over those periods
+        let width = (time[1,n-1] - time[0,n-2])*(time[0,n-2] ge t_first)*(time[1,n-1] le t_last)
+        let weight = width/mean(width)/2
+        let x = (v(tank_p) + v(tank_n))
+        let means[0] = mean(weight*(x[0,n-2] + x[1,n-1]))/2
+        let x = v(vctrl)
+        let means[1] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.top)
+        let means[2] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.tail)
+        let means[3] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(vbiasp)
+        let means[4] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.bias_low)
+        let means[5] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.gate_low_p)
+        let means[6] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.gate_low_n)
+        let means[7] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.gate_high_p)
+        let means[8] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xvco.gate_high_n)
+        let means[9] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xdiv4.ga)
+        let means[10] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xdiv4.gb)
+        let means[11] = mean(weight*(x[0,n-2] + x[1,n-1]))
+
+        * per-side swing, and the energy of the first half period against it
+        let inside = (time ge t_first)*(time le t_last)
+        let swing = (vecmax(vd*inside) - vecmin(vd*inside))/4
+        let first_peak = vecmax(abs(vd)*(time lt 0.5/hz))
       end
-    end
-    if ghz eq 0
-      let failures = failures + 1
-      echo code $&code at vctrl end $&end: no steady oscillation
-    end
-    if end eq 0
-      let freq_low[code] = ghz
-    else
-      let freq_high[code] = ghz
-    end
-    destroy all
-    let end = end + 1
-  end
-  let low = floor(freq_low[code]*1000 + 0.5)/1000
-  let high = floor(freq_high[code]*1000 + 0.5)/1000
-  echo band $&code: $&low to $&high GHz
-  let code = code + 1
-end
+      if swing lt 0.05
+        if retried eq 0
+          let retried = 1
+          let state = dc
+          let kick = 0.08
+          echo band $&band at $&volts V: restarting from the operating point after no oscillation
+        else
+          let failures = failures + 1
+          let settled = 1
+          echo band $&band at $&volts V: no steady oscillation
+        end
+      else
+        * vctrl at its source, gates at their bias, bias_low at its share of top, fast nodes at
+        * their own mean
+        let target = means
+        let target[1] = dc[1]
+        let target[5] = ratio*means[2]
+        let target[6] = ratio*means[2]
+        let target[7] = ratio*means[2]
+        let target[8] = means[2]
+        let target[9] = means[2]
+        let target[10] = means[4]
+        let target[11] = means[4]
+        let slow_error = vecmax(abs(means[5,11] - target[5,11]))
+        * vctrl counts three times, since it moves all four varactor groups
+        if 3*abs(means[1] - target[1]) gt slow_error
+          let slow_error = 3*abs(means[1] - target[1])
+        end
+        let fast_error = vecmax(abs(means[2,4] - state[2,4]))
+        if abs(means[0] - state[0]) gt fast_error
+          let fast_error = abs(means[0] - state[0])
+        end
+        let error_mv = 1000*slow_error
+        if fast_error gt slow_error
+          let error_mv = 1000*fast_error
+        end
+        let runs = runs + 1
+        let ghz = hz/1e9
+        echo band $&band at $&volts V run $&runs: $&ghz GHz with a state error of $&error_mv mV
+        if slow_error lt tolerance and fast_error lt 2*tolerance
+          let settled = 1
+          echo $&band $&volts $&hz $&swing $&runs $&error_mv >> tuning.txt
+        else
+          if runs ge 6
+            let failures = failures + 1
+            let settled = 1
+            echo band $&band at $&volts V: state not settled after $&runs runs
+          end
+        end
 
-* overlap of adjacent bands over the smaller tuning span
-let overlap_pct = 100
-let code = 0
-dowhile code < 7
-  let upper = freq_high[code]
-  if freq_high[code+1] < upper
-    let upper = freq_high[code+1]
-  end
-  let lower = freq_low[code]
-  if freq_low[code+1] > lower
-    let lower = freq_low[code+1]
-  end
-  let span = freq_high[code] - freq_low[code]
-  if freq_high[code+1] - freq_low[code+1] < span
-    let span = freq_high[code+1] - freq_low[code+1]
-  end
-  let share = 100*(upper - lower)/span
-  if share < overlap_pct
-    let overlap_pct = share
-  end
-  let code = code + 1
-end
+        * vctrl relaxes through the bench's 1 kohm within a run, so its start must move further
+        let vctrl_start = state[1] - vctrl_gain*(means[1] - target[1])
+        let state = state - gain*(means - target)
+        let state[1] = vctrl_start
+        let state[0] = means[0]
+        let state[2] = means[2]
+        let state[3] = means[3]
+        let state[4] = means[4]
 
-if failures eq 0
-  let fmin_ghz = vecmin(freq_low)
-  let fmax_ghz = vecmax(freq_high)
-  echo fmin_ghz = $&fmin_ghz
-  echo fmax_ghz = $&fmax_ghz
-  echo overlap_pct = $&overlap_pct
-else
-  echo figures withheld: $&failures runs did not oscillate
+        * kick for the swing just measured, within a factor of two
+        let kick_change = 2*swing/first_peak
+        if kick_change gt 2
+          let kick_change = 2
+        end
+        if kick_change lt 0.5
+          let kick_change = 0.5
+        end
+        let kick = kick*kick_change
+      end
+      destroy all
+    end
+    let offset_before = offset
+    let offset = state - dc
+    let index = index + 1
+  end
+  let band = band + 1
+end
+if failures gt 0
+  echo figures withheld: $&failures points did not reach a steady oscillation
+  echo incomplete >> tuning.txt
 end
 .endc
 .end

@@ -1,0 +1,667 @@
+"""Model bench: the model's parameters from block runs at the corner, then the noise budget and the model."""
+
+import math
+import os
+import resource
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
+from blocks import IBIAS_MID, ROOT  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "model"))
+import runner  # noqa: E402
+
+N = 32
+NOMINAL_HZ = 195e6
+REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
+WORKERS = 3
+
+# oscillator tuning
+VCO_POINTS = 5
+OSCILLATOR_STOP_S = 2.3e-9
+OSCILLATOR_WINDOW_S = 0.9e-9
+COUPLED_TOLERANCE_V = 10e-3
+COUPLED_NETS = {"xvco.gate_low_p": "xvco.bias_low", "xvco.gate_low_n": "xvco.bias_low",
+                "xvco.gate_high_p": "xvco.top", "xvco.gate_high_n": "xvco.top",
+                "xdiv4.ga": "vbiasp", "xdiv4.gb": "vbiasp"}
+FOLLOWER_NETS = ["xdiv4.ts", "xvco.tail"]
+FOLLOWER_TOLERANCE_V = 20e-3
+SLOW_NETS = [*COUPLED_NETS, "xvco.bias_low", "xvco.top", "vbiasp", *FOLLOWER_NETS]
+
+# free-running prescaler
+FREE_WARMUP_S = 30e-9
+FREE_DWELL_S = 4.5e-9
+FREE_SETTLE_S = 1.5e-9
+FREE_STEP_S = 20e-12
+ANCHOR_CODES = [10, 20, 31]
+ANCHOR_DWELLS = 6
+
+# driven divide-by-4
+DRIVEN_NOMINAL_HZ = 6.24e9
+DRIVEN_DOWN_HZ = [5.75e9, 5.25e9, 4.75e9]
+DRIVEN_UP_HZ = [6.75e9, 7.25e9, 7.75e9]
+DRIVEN_SETTLE_S = 1.5e-9
+DRIVEN_CYCLES = 40
+
+# loss cases
+STATES = ["IBIAS_CAL", "BAND_SEARCH", "ACQUIRE", "LOCKED"]
+OTHER_MODES = ["disabled", "bypass"]
+LOSS_CODES = [0, IBIAS_MID, 31]
+LOSS_HZ = 199e6
+FALSE_FLAG_HZ = 191e6
+
+BANDS = 8
+CODES = 32
+VECTORS = ["vco_vctrl_v", *[f"vco_band{band}_hz" for band in range(BANDS)],
+           "div4_vctrl_v", *[f"div4_free_code{code}_hz" for code in range(CODES)]]
+SCALARS = ["vdd_v", "temp_c", "div4_driven_min_hz", "div4_driven_max_hz", "icp_up_a", "icp_down_a",
+           "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "vctrl_load_f", "force_v", "pfd_reset_s",
+           "refdiv2_delay_s", "c2c_delay_s", "div8_delay_s", "vwin_hi_v", "vwin_lo_v"]
+ORDER = ["corner", "vdd_v", "temp_c", *VECTORS, *SCALARS[2:]]
+
+
+class ParamsError(ValueError):
+    pass
+
+
+class ModelFailure(RuntimeError):
+    pass
+
+
+# parameter file
+
+def check_params(params):
+    """Every name present once, numbers finite, vectors of the right length and ascending."""
+    missing = [name for name in ORDER if name not in params]
+    if missing:
+        raise ParamsError(f"parameter {missing[0]} missing")
+    unknown = sorted(set(params) - set(ORDER))
+    if unknown:
+        raise ParamsError(f"unknown parameter {unknown[0]}")
+    corner = params["corner"]
+    if not isinstance(corner, str) or not corner or len(corner.split()) != 1 or "#" in corner:
+        raise ParamsError("corner must be one word")
+    for name in ORDER[1:]:
+        values = np.atleast_1d(np.asarray(params[name], float))
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ParamsError(f"{name} is not a finite number")
+        if name in SCALARS and values.size != 1:
+            raise ParamsError(f"{name} takes one value")
+    for axis, prefix, least in (("vco_vctrl_v", "vco_band", 5), ("div4_vctrl_v", "div4_free_code", 3)):
+        volts = np.asarray(params[axis], float)
+        if volts.size < least:
+            raise ParamsError(f"{axis} needs {least} control voltages at least")
+        if np.any(np.diff(volts) <= 0):
+            raise ParamsError(f"{axis} does not ascend")
+        for name in VECTORS:
+            if name.startswith(prefix) and np.size(params[name]) != volts.size:
+                raise ParamsError(f"{name} has {np.size(params[name])} values for {volts.size} control voltages")
+
+
+def write_params(path, params, source):
+    """Write the parameter file, its first line a comment naming the command that made it."""
+    check_params(params)
+    lines = [f"# {source}"]
+    for name in ORDER:
+        value = params[name]
+        if name == "corner":
+            lines.append(f"corner {value}")
+            continue
+        values = np.atleast_1d(np.asarray(value, float))
+        lines.append(name + " " + " ".join(f"{number:.9g}" for number in values))
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+
+
+def read_params(path):
+    """The parameter file as a dict: the corner as a word, vectors as lists, the rest as floats."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParamsError(f"{path}: {error}") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        name, values = words[0], words[1:]
+        if not values:
+            raise ParamsError(f"{path}:{number}: {name} has no value")
+        if name in params:
+            raise ParamsError(f"{path}:{number}: {name} is given twice")
+        if name == "corner":
+            if len(values) != 1:
+                raise ParamsError(f"{path}:{number}: corner must be one word")
+            params[name] = values[0]
+            continue
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: {name} has a value that is not a number") from None
+        params[name] = numbers if name in VECTORS else numbers[0] if len(numbers) == 1 else numbers
+    check_params(params)
+    return params
+
+
+# waveform measurements
+
+def falling_edges(time, volts, level):
+    return loopmeas.rising_edges(time, -np.asarray(volts, float), -level)
+
+
+def tank_window(time, difference, start):
+    """Frequency over the whole cycles of the tank difference after start, and the mask of those cycles."""
+    edges = loopmeas.rising_edges(time, difference, 0.0)
+    edges = edges[edges >= start]
+    if edges.size < 4:
+        raise loopmeas.MeasurementError(f"the tank gave {edges.size} cycles after {start * 1e9:.2f} ns")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    return (edges.size - 1) / (edges[-1] - edges[0]), inside
+
+
+def window_mean(time, volts, inside):
+    chosen_time, chosen = time[inside], np.asarray(volts, float)[inside]
+    return float(np.trapezoid(chosen, chosen_time) / (chosen_time[-1] - chosen_time[0]))
+
+
+def counted_hz(time, clk4, fb, start, stop, level):
+    """Free-running frequency as the calibration counter sees it, fb times 8, in [start, stop).
+
+    The rate comes from clk4's rising edges in the window, scaled by how many clk4 periods div8 takes
+    from one fb edge to the next of the same direction: eight when it divides correctly. The periods
+    are counted with the fractions at both ends, from clk4's edge number interpolated at the fb
+    edges, because near 2 GHz an fb edge lands close to a clk4 edge and a whole count would jump
+    between 7 and 9. Every interval that overlaps the window is counted. A window with fewer than
+    two clk4 edges, or with no fb interval over it, counts as zero, as the counter would read it."""
+    time = np.asarray(time, float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise loopmeas.MeasurementError("a waveform needs rising time with two points at least")
+    clocks = loopmeas.rising_edges(time, clk4, level)
+    inside = clocks[(clocks >= start) & (clocks < stop)]
+    if inside.size < 2:
+        return 0.0
+    rate = (inside.size - 1) / (inside[-1] - inside[0])
+    periods = []
+    for edges in (loopmeas.rising_edges(time, fb, level), falling_edges(time, fb, level)):
+        edges = edges[(edges >= clocks[0]) & (edges <= clocks[-1])]
+        for earlier, later in zip(edges[:-1], edges[1:]):
+            if later > start and earlier < stop:
+                periods.append(float(np.diff(np.interp([earlier, later], clocks, np.arange(clocks.size)))[0]))
+    if not periods or sum(periods) <= 0:
+        return 0.0
+    return float(rate * 8 * len(periods) / sum(periods))
+
+
+def divides_by_four(time, output, input_hz, start):
+    """True when every output period after start is four input periods within 1 %, over six at least."""
+    edges = loopmeas.rising_edges(time, output, 0.0)
+    edges = edges[edges >= start]
+    if edges.size < 7:
+        return False
+    periods = np.diff(edges) * input_hz / 4
+    return bool(np.all(np.abs(periods - 1) < 0.01))
+
+
+def edge_delays(source, target, longest):
+    """For each target edge, the time since the latest source edge before it, if within longest."""
+    source, target = np.asarray(source, float), np.asarray(target, float)
+    delays = []
+    for edge in target:
+        earlier = source[source < edge]
+        if earlier.size and edge - earlier[-1] < longest:
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise loopmeas.MeasurementError("no edge follows its source within the allowed delay")
+    return float(np.mean(delays))
+
+
+def ripple_delay(clocks, middle, last, period):
+    """clk4 to fb through the ripple divider. fb's edge can come more than a clk4 period after the
+    edge that caused it (at ss_hot), so the delay read modulo the period is raised by whole periods
+    until it is no shorter than the delay to fb2, the stage before."""
+    before = edge_delays(clocks, middle, period)
+    delay = edge_delays(clocks, last, period)
+    while delay < before:
+        delay += period
+    return delay
+
+
+def high_widths(time, volts, level, start):
+    rises = loopmeas.rising_edges(time, volts, level)
+    falls = falling_edges(time, volts, level)
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise loopmeas.MeasurementError("no complete high pulse")
+    return float(np.mean(widths))
+
+
+def filter_elements(rows):
+    """R, C1 and C2 of R in series with C1, both across C2, from the admittance at a mid and a high
+    frequency (rows of frequency, real and imaginary part)."""
+    if len(rows) < 2:
+        raise loopmeas.MeasurementError("the filter fit needs two frequencies")
+    (middle_hz, middle_real, middle_imaginary), (high_hz, high_real, high_imaginary) = rows[-2], rows[-1]
+    middle = complex(middle_real, middle_imaginary)
+    high = complex(high_real, high_imaginary)
+    omega_middle, omega_high = 2 * math.pi * middle_hz, 2 * math.pi * high_hz
+    c2, c1 = high.imag / omega_high, 0.0
+    for _ in range(20):
+        branches = high - 1j * omega_high * c2, middle - 1j * omega_middle * c2
+        if min(abs(branch) for branch in branches) < 1e-6 * abs(high):
+            raise loopmeas.MeasurementError("the filter admittance has no resistive branch")
+        resistance = (1 / branches[0]).real
+        series = 1 / branches[1]
+        if series.imag >= 0 or resistance <= 0:
+            raise loopmeas.MeasurementError("the filter admittance does not fit R in series with C1")
+        c1 = -1 / (omega_middle * series.imag)
+        branch = 1j * omega_high * c1 / (1 + 1j * omega_high * resistance * c1)
+        c2 = (high - branch).imag / omega_high
+    if min(resistance, c1, c2) <= 0:
+        raise loopmeas.MeasurementError("the filter fit gave a value that is not positive")
+    return resistance, c1, c2
+
+
+# loop
+
+def loop_gain(frequency, icp, kvco, resistance, c1, c2, n, delay):
+    """Open-loop gain of the charge-pump loop: Icp Kvco Z(s) / (N s), with a pure delay."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
+    return icp * kvco * impedance / (n * s) * np.exp(-s * delay)
+
+
+def crossover(icp, kvco, resistance, c1, c2, n, delay):
+    """Unity-gain frequency and phase margin in degrees."""
+    if min(icp, kvco, resistance, c1, c2, n) <= 0 or delay < 0:
+        raise ValueError("loop values must be positive")
+    low, high = 1.0, 1e12
+    if abs(loop_gain(low, icp, kvco, resistance, c1, c2, n, 0)) < 1:
+        raise ValueError("the loop gain is below one at 1 Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(middle, icp, kvco, resistance, c1, c2, n, 0)) > 1:
+            low = middle
+        else:
+            high = middle
+    omega = 2 * math.pi * low
+    series = resistance * c1 * c2 / (c1 + c2)
+    margin = math.atan(omega * resistance * c1) - math.atan(omega * series) - omega * delay
+    return low, math.degrees(margin)
+
+
+def lock_point(params, target_hz):
+    """Band, vctrl and gain where the oscillator reaches target_hz: the band whose mid-rail frequency
+    lies nearest, as the band search picks it, and the slope of its curve there."""
+    volts = np.asarray(params["vco_vctrl_v"], float)
+    middle = params["vdd_v"] / 2
+    curves = [np.asarray(params[f"vco_band{band}_hz"], float) for band in range(BANDS)]
+    band = min(range(BANDS), key=lambda band: abs(np.interp(middle, volts, curves[band]) - target_hz))
+    curve = curves[band]
+    vctrl = float(np.interp(target_hz, curve, volts)) if np.all(np.diff(curve) > 0) else middle
+    vctrl = min(max(vctrl, volts[0]), volts[-1])
+    index = min(max(int(np.searchsorted(volts, vctrl)), 1), volts.size - 1)
+    gain = (curve[index] - curve[index - 1]) / (volts[index] - volts[index - 1])
+    return band, vctrl, gain
+
+
+# worst cases
+
+def worst_lock(starts, run_s):
+    """Largest lock time over (reference, result) pairs. A start that ended in CAL_FAIL or never locked
+    counts as the length of its run, a lower bound that fails the row; a result that says neither fails."""
+    if not starts:
+        raise ModelFailure("no cold start was run")
+    times = []
+    for reference, result in starts:
+        if "cal_fail" not in result or "locked" not in result:
+            raise ModelFailure(f"cold start at {reference / 1e6:.0f} MHz gave no verdict")
+        if result["cal_fail"] or not result["locked"]:
+            times.append((run_s, reference))
+            continue
+        lock_time = result.get("lock_time_s")
+        if lock_time is None or not math.isfinite(lock_time) or lock_time <= 0:
+            raise ModelFailure(f"cold start at {reference / 1e6:.0f} MHz locked with no lock time")
+        times.append((lock_time, reference))
+    return max(times, key=lambda pair: pair[0])
+
+
+def worst_loss(cases):
+    """Largest loss_periods over (case, result) pairs; a case with no flag fails."""
+    if not cases:
+        raise ModelFailure("no loss case was run")
+    silent = [case for case, result in cases
+              if result.get("loss_periods") is None or not math.isfinite(result["loss_periods"])]
+    if silent:
+        raise ModelFailure(f"ref_loss never rose in {len(silent)} cases, first {silent[0]}")
+    case, result = max(cases, key=lambda pair: pair[1]["loss_periods"])
+    return result["loss_periods"], case
+
+
+# parameter runs
+
+def settle_oscillator(bench, band, vctrl, initial, name):
+    """One steady-state frequency, and the start that the next run at a nearby point should take.
+
+    The varactor gates and the divider's clock coupling nodes are AC-coupled and settle over tens of
+    nanoseconds once the tank swings. Each run therefore starts with those nodes holding the charge
+    that makes their mean equal to their bias node's, found from the run before, and with the tail
+    nodes at their running levels. A run whose coupled nodes are off by over 10 mV (about 0.05 % of
+    frequency), or whose tails moved by over 20 mV, is repeated from the corrected start."""
+    kick = {"tank_p": bench.vdd / 2 + 0.025, "tank_n": bench.vdd / 2 - 0.025}
+    initial = dict(kick, **(initial or {}))
+    for attempt in range(4):
+        nodes = {net: value for net, value in initial.items() if net != "ratio"}
+        path = bench.oscillator_wave(f"{name}_{attempt}", band, vctrl, nodes, OSCILLATOR_STOP_S, SLOW_NETS)
+        waves = loopmeas.read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)", *[f"v({net})" for net in SLOW_NETS]])
+        time = waves["time"]
+        frequency, inside = tank_window(time, waves["v(tank_p)"] - waves["v(tank_n)"], OSCILLATOR_WINDOW_S)
+        means = {net: window_mean(time, waves[f"v({net})"], inside) for net in SLOW_NETS}
+        starts = {net: waves[f"v({net})"][0] for net in SLOW_NETS}
+        ratio = initial.get("ratio", starts["xvco.bias_low"] / starts["xvco.top"])
+        targets = {"xvco.bias_low": ratio * means["xvco.top"], "xvco.top": means["xvco.top"], "vbiasp": means["vbiasp"]}
+        following = dict(kick, ratio=ratio, **{"xvco.bias_low": targets["xvco.bias_low"]})
+        error = 0.0
+        for net, bias in COUPLED_NETS.items():
+            following[net] = starts[net] + targets[bias] - means[net]
+            error = max(error, abs(targets[bias] - means[net]))
+        drift = max(abs(means[net] - starts[net]) for net in FOLLOWER_NETS)
+        following.update({net: means[net] for net in FOLLOWER_NETS})
+        print(f"  band {band} at {vctrl:.3f} V, run {attempt}: {frequency / 1e9:.5f} GHz, "
+              f"coupled nodes off by {error * 1e3:.1f} mV, tails moved {drift * 1e3:.1f} mV")
+        if error < COUPLED_TOLERANCE_V and drift < FOLLOWER_TOLERANCE_V:
+            return frequency, following
+        initial = following
+    raise RuntimeError(f"band {band} at {vctrl:.3f} V: the oscillator's coupled nodes did not settle")
+
+
+def tuning_curve(bench, band, volts, seed):
+    """Steady-state frequencies of a band, each point starting from the state extrapolated from the
+    two before it, the first from a settled run of another band."""
+    hertz, states = [], []
+    for index, vctrl in enumerate(volts):
+        if len(states) >= 2:
+            start = {net: 2 * states[-1][net] - states[-2][net] for net in states[-1]}
+        else:
+            start = states[-1] if states else seed
+        frequency, state = settle_oscillator(bench, band, vctrl, start, f"tune_b{band}_{index}")
+        hertz.append(frequency)
+        states.append(state)
+    print(f"band {band} (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in hertz))
+    return hertz
+
+
+def free_running(bench, vctrl):
+    """Counted frequency of every code with the codes applied in turn to the running chain, and the
+    codes that were measured again from their own start.
+
+    The first dwells are spent at code 0 while the ring starts and the converter's duty loop settles,
+    which slows the ring by several per cent over about 30 ns. A later code is read 1.5 to 4.5 ns after
+    it is applied, before the converter has followed it, so the sweep reads a few per cent low and is
+    scaled afterwards by settled_ratios. Where the sweep jumps by more than 10 % or reads zero, that
+    code, the one before and the two after it are measured again, each after 27 ns at that code."""
+    warmup = round(FREE_WARMUP_S / FREE_DWELL_S)
+    counted = sweep_codes(bench, f"free_{vctrl:.3f}", vctrl, list(range(CODES)), warmup)
+    again = recovering_codes(counted)
+    if again:
+        print(f"free-running at {vctrl:.3f} V: codes {again} measured again from their own start")
+        for code, hertz in zip(again, sweep_codes(bench, f"free_again_{vctrl:.3f}", vctrl, again, ANCHOR_DWELLS, True)):
+            counted[code] = hertz
+    print(f"free-running clk4 at {vctrl:.3f} V, sweep (GHz): " + " ".join(f"{hertz / 1e9:.3f}" for hertz in counted))
+    return counted, set(again)
+
+
+def settled_ratios(swept, settled, codes):
+    """Settled over swept frequency for every code, interpolated between the anchor codes. Code 0
+    is read after the whole warm-up, so it anchors itself at 1."""
+    anchors = [(0, 1.0)] + [(code, value / swept[code]) for code, value in zip(codes, settled)
+                            if value > 0 and swept[code] > 0]
+    if len(anchors) < 2:
+        raise loopmeas.MeasurementError("no anchor code gave a settled count")
+    points, ratios = zip(*anchors)
+    return list(np.interp(range(len(swept)), points, ratios))
+
+
+def recovering_codes(counted, jump=0.1):
+    """Codes next to a step of more than jump (as a share of the larger value) or a zero reading: the
+    code before, the code itself and the two after it."""
+    suspect = set()
+    for code, hertz in enumerate(counted):
+        previous = counted[code - 1] if code else hertz
+        if hertz == 0 or abs(hertz - previous) > jump * max(hertz, previous):
+            suspect.update(range(max(code - 1, 0), min(code + 3, len(counted))))
+    return sorted(suspect)
+
+
+def sweep_codes(bench, name, vctrl, codes, warmup, each=False):
+    """One chain run through the codes, warmed up at the first, or at every code when each is set."""
+    steps = []
+    for index, code in enumerate(codes):
+        if each or index == 0:
+            steps += [code] * warmup
+        steps.append(code)
+    # one more dwell at the last code, so that its fb intervals can close
+    path = bench.free_running_wave(name, vctrl, steps + steps[-1:], FREE_DWELL_S, FREE_STEP_S)
+    waves = loopmeas.read_wrdata(path, ["time", "v(clk4)", "v(fb)"])
+    if each:
+        measured = [(position + 1) * (warmup + 1) - 1 for position in range(len(codes))]
+    else:
+        measured = list(range(warmup, len(steps)))
+    return [counted_hz(waves["time"], waves["v(clk4)"], waves["v(fb)"], index * FREE_DWELL_S + FREE_SETTLE_S,
+                       (index + 1) * FREE_DWELL_S, bench.vdd / 2) for index in measured]
+
+
+def driven(bench, code, vctrl, input_hz, feedback=False):
+    stop = DRIVEN_SETTLE_S + DRIVEN_CYCLES / input_hz
+    name = f"driven_{input_hz / 1e9:.2f}" + ("_chain" if feedback else "")
+    path = bench.driven_wave(name, code, vctrl, input_hz, stop, feedback=feedback)
+    columns = ["time", "v(q_p)", "v(q_n)", "v(clk4)"] + (["v(fb)", "v(fb2)"] if feedback else [])
+    waves = loopmeas.read_wrdata(path, columns)
+    divided = divides_by_four(waves["time"], waves["v(q_p)"] - waves["v(q_n)"], input_hz, DRIVEN_SETTLE_S)
+    print(f"divide-by-4 at code {code} driven at {input_hz / 1e9:.2f} GHz: {'divides' if divided else 'fails'}")
+    return divided, waves
+
+
+def outward(bench, code, vctrl, frequencies):
+    passed = None
+    for hertz in frequencies:
+        if not driven(bench, code, vctrl, hertz)[0]:
+            break
+        passed = hertz
+    return passed
+
+
+def measure_parameters(bench, pool):
+    vdd = bench.vdd
+    params = {"corner": os.environ["SIGNOFF_CORNER"], "vdd_v": vdd,
+              "temp_c": float(os.environ["SIGNOFF_TEMP"])}
+    volts = list(np.linspace(vdd / 4, 3 * vdd / 4, VCO_POINTS))
+    window = [vdd / 4, vdd / 2, 3 * vdd / 4]
+    params["vco_vctrl_v"] = volts
+    params["div4_vctrl_v"] = window
+
+    seed = pool.submit(settle_oscillator, bench, 3, volts[0], None, "tune_seed")
+    free = {vctrl: pool.submit(free_running, bench, vctrl) for vctrl in window}
+    anchors = pool.submit(sweep_codes, bench, "free_anchors", vdd / 2, ANCHOR_CODES, ANCHOR_DWELLS, True)
+    pump = pool.submit(bench.pump_amps, vdd / 2)
+    load = pool.submit(bench.vctrl_load_farads, 3, IBIAS_MID, vdd / 2)
+    admittance = pool.submit(bench.filter_admittance, [10e3, 4e6, 40e6])
+    force = pool.submit(bench.force_volts)
+    thresholds = pool.submit(bench.window_thresholds)
+    buffer = pool.submit(bench.reference_buffer_wave, "refdiv2", NOMINAL_HZ, 1e-9 + 4 / NOMINAL_HZ)
+    detector = pool.submit(bench.detector_wave, "detector", NOMINAL_HZ, 1e-9 + 2.2 / NOMINAL_HZ)
+    state = seed.result()[1]
+    tuning = {band: pool.submit(tuning_curve, bench, band, volts, state) for band in range(BANDS)}
+
+    for band in range(BANDS):
+        params[f"vco_band{band}_hz"] = tuning[band].result()
+    settled = anchors.result()
+    ratios = settled_ratios(free[vdd / 2].result()[0], settled, ANCHOR_CODES)
+    print("settled over swept at codes " + ", ".join(f"{code}: {value:.3f}" for code, value in
+                                                       zip(ANCHOR_CODES, np.asarray(ratios)[ANCHOR_CODES])))
+    for index, vctrl in enumerate(window):
+        swept, fresh = free[vctrl].result()
+        for code, hertz in enumerate(swept):
+            scaled = hertz if code in fresh else hertz * ratios[code]
+            params.setdefault(f"div4_free_code{code}_hz", [0.0] * len(window))[index] = scaled
+    for index, vctrl in enumerate(window):
+        print(f"free-running clk4 at {vctrl:.3f} V (GHz): " + " ".join(
+            f"{params[f'div4_free_code{code}_hz'][index] / 1e9:.3f}" for code in range(CODES)))
+    params["icp_up_a"], params["icp_down_a"] = pump.result()
+    params["vctrl_load_f"] = load.result()
+    params["lpf_r_ohm"], params["lpf_c1_f"], params["lpf_c2_f"] = filter_elements(admittance.result())
+    params["force_v"] = force.result()
+    params["vwin_hi_v"], params["vwin_lo_v"] = thresholds.result()
+
+    level = vdd / 2
+    waves = loopmeas.read_wrdata(buffer.result(), ["time", "v(ref_in)", "v(ref_buf)"])
+    params["refdiv2_delay_s"] = edge_delays(loopmeas.rising_edges(waves["time"], waves["v(ref_in)"], level),
+                                            loopmeas.rising_edges(waves["time"], waves["v(ref_buf)"], level),
+                                            1 / NOMINAL_HZ / 2)
+    # the second coincident pair, since the first finds the flops in their power-up state
+    waves = loopmeas.read_wrdata(detector.result(), ["time", "v(up)", "v(dn)"])
+    settled = 1e-9 + 0.5 / NOMINAL_HZ
+    params["pfd_reset_s"] = (high_widths(waves["time"], waves["v(up)"], level, settled)
+                             + high_widths(waves["time"], waves["v(dn)"], level, settled)) / 2
+
+    # calibrated code at mid-rail, as the logic picks it, then the driven range outward from the band
+    wanted = N * NOMINAL_HZ / 4
+    code = min(range(CODES), key=lambda code: abs(params[f"div4_free_code{code}_hz"][1] - wanted))
+    print(f"calibrated code at {NOMINAL_HZ / 1e6:.0f} MHz: {code}")
+    nominal = pool.submit(driven, bench, code, vdd / 2, DRIVEN_NOMINAL_HZ, True)
+    lowest = pool.submit(outward, bench, code, vdd / 2, DRIVEN_DOWN_HZ)
+    highest = pool.submit(outward, bench, code, vdd / 2, DRIVEN_UP_HZ)
+    divided, waves = nominal.result()
+    if not divided:
+        raise RuntimeError(f"the divide-by-4 does not divide {DRIVEN_NOMINAL_HZ / 1e9:.2f} GHz at its calibrated code {code}")
+    params["div4_driven_min_hz"] = lowest.result() or DRIVEN_NOMINAL_HZ
+    params["div4_driven_max_hz"] = highest.result() or DRIVEN_NOMINAL_HZ
+
+    time, level = waves["time"], vdd / 2
+    period = 4 / DRIVEN_NOMINAL_HZ
+    crossings = loopmeas.rising_edges(time, waves["v(q_p)"] - waves["v(q_n)"], 0.0)
+    clocks = loopmeas.rising_edges(time, waves["v(clk4)"], level)
+    params["c2c_delay_s"] = edge_delays(crossings[crossings > DRIVEN_SETTLE_S], clocks, period)
+    params["div8_delay_s"] = ripple_delay(clocks[clocks > DRIVEN_SETTLE_S], loopmeas.rising_edges(time, waves["v(fb2)"], level),
+                                          loopmeas.rising_edges(time, waves["v(fb)"], level), period)
+    return params
+
+
+# model runs
+
+def model_runs(params_path, folder, pool):
+    workers = [folder / f"model{index}" for index in range(WORKERS)]
+    for worker in workers:
+        worker.mkdir(parents=True, exist_ok=True)
+    local = threading.local()
+    names = iter(workers)
+    lock = threading.Lock()
+
+    def place():
+        if not hasattr(local, "folder"):
+            with lock:
+                local.folder = next(names)
+        return local.folder
+
+    def start(reference):
+        return reference, runner.cold_start(str(params_path), str(place()), reference)
+
+    def lose(case):
+        reference, state, mode, code, phase, level = case
+        return case, runner.loss(str(params_path), str(place()), reference, state, mode, code, phase, level)
+
+    starts = list(pool.map(start, REFERENCES_HZ))
+    cases = [(LOSS_HZ, state, "locked", code, phase, level)
+             for state in STATES for code in LOSS_CODES for phase in (0, 1) for level in (0, 1)]
+    cases += [(LOSS_HZ, None, mode, code, phase, level)
+              for mode in OTHER_MODES for code in LOSS_CODES for phase in (0, 1) for level in (0, 1)]
+    checks = [(FALSE_FLAG_HZ, "LOCKED", "locked", 31, 0, 0), (FALSE_FLAG_HZ, None, "bypass", 31, 0, 0),
+              (FALSE_FLAG_HZ, None, "disabled", 31, 0, 0)]
+    losses = list(pool.map(lose, cases + checks))
+    return starts, losses
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
+def run(bench):
+    folder = bench.folder
+    failures = []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        params = measure_parameters(bench, pool)
+        print(f"parameter runs: {cpu_minutes():.2f} CPU minutes")
+        params_path = folder / "params.txt"
+        corner = params["corner"]
+        write_params(params_path, params, f"generated by benches/modelbench.py (python3 benches/pll.py model) at corner {corner}")
+        params = read_params(params_path)
+        print(f"parameter file {params_path}")
+
+        # half a reference period of sampling delay, and vctrl's own load beside the drawn C2
+        worst = None
+        for reference in REFERENCES_HZ:
+            band, vctrl, gain = lock_point(params, N * reference)
+            frequency, margin = crossover((params["icp_up_a"] + params["icp_down_a"]) / 2, gain, params["lpf_r_ohm"],
+                                          params["lpf_c1_f"], params["lpf_c2_f"] + params["vctrl_load_f"], N,
+                                          1 / (2 * reference))
+            print(f"loop at {reference / 1e6:.0f} MHz: band {band}, vctrl {vctrl:.3f} V, gain {gain / 1e6:.0f} MHz/V, "
+                  f"crossover {frequency / 1e6:.2f} MHz, margin {margin:.1f} deg")
+            if worst is None or margin < worst[1]:
+                worst = (frequency, margin)
+        print(f"crossover_mhz = {worst[0] / 1e6:.3f}")
+        print(f"phase_margin_deg = {worst[1]:.2f}")
+
+        try:
+            import noise_budget
+            estimate = noise_budget.estimate
+        except (ImportError, AttributeError) as error:
+            print(f"no jitter figure: the noise budget cannot be called ({error})")
+            estimate = None
+        if estimate is not None:
+            try:
+                print(f"jitter_ps = {estimate(bench, params)['jitter_ps']:.4f}")
+            except Exception as error:  # noqa: BLE001
+                failures.append(f"noise budget: {error}")
+
+        print(f"after the noise budget: {cpu_minutes():.2f} CPU minutes")
+        starts, losses = model_runs(params_path, folder, pool)
+
+    for reference, result in starts:
+        print(f"cold start at {reference / 1e6:.0f} MHz: lock {result.get('lock_time_s')}, ibias {result.get('ibias')}, "
+              f"band {result.get('band')}, cal_fail {result.get('cal_fail')}, violations {result.get('violations')}")
+    unlocked = [f"{reference / 1e6:.0f} MHz" for reference, result in starts
+                if result.get("cal_fail") or not result.get("locked", True)]
+    if unlocked:
+        print(f"no lock within the {runner.COLD_START_S * 1e6:.0f} us run at {', '.join(unlocked)}, "
+              "so the run's length stands as the lock time")
+    try:
+        lock_time, reference = worst_lock(starts, runner.COLD_START_S)
+        print(f"slowest cold start at {reference / 1e6:.0f} MHz")
+        print(f"lock_time_us = {lock_time * 1e6:.4f}")
+    except ModelFailure as error:
+        failures.append(str(error))
+    try:
+        periods, case = worst_loss(losses)
+        print(f"slowest loss flag: {case}")
+        print(f"loss_periods = {periods:.4f}")
+    except ModelFailure as error:
+        failures.append(str(error))
+    violations = sum(int(result["violations"]) for _, result in starts + losses)
+    print(f"rule_violations = {violations}")
+
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    if failures:
+        raise SystemExit("model bench failed: " + "; ".join(failures))

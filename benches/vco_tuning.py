@@ -1,0 +1,115 @@
+"""Coverage, band overlap and mid-window gain from the tuning table that benches/vco.sp writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+BANDS = 8
+MIN_POINTS = 5
+TABLE = "tuning.txt"
+HEADER = "band vctrl_v frequency_hz swing_v runs residual_mv"
+
+
+class TableError(Exception):
+    pass
+
+
+def read_table(path):
+    """Curves as {band: [(vctrl_v, frequency_hz, swing_v), ...]} in ascending vctrl."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != HEADER:
+        raise TableError(f"{path} does not start with its header")
+    curves = {}
+    for line in lines[1:]:
+        if line == "incomplete":
+            raise TableError(f"{path}: the bench marked its table incomplete")
+        fields = line.split()
+        if len(fields) != 6:
+            raise TableError(f"{path}: cannot read '{line}'")
+        try:
+            band, runs = int(fields[0]), int(fields[4])
+            vctrl, hz, swing, _ = (float(field) for field in fields[1:4] + fields[5:])
+        except ValueError:
+            raise TableError(f"{path}: cannot read '{line}'") from None
+        if not 0 <= band < BANDS or runs < 1 or not all(map(math.isfinite, (vctrl, hz, swing))) or hz <= 0:
+            raise TableError(f"{path}: impossible point '{line}'")
+        curves.setdefault(band, []).append((vctrl, hz, swing))
+    for band in range(BANDS):
+        points = sorted(curves.get(band, []))
+        if len(points) < MIN_POINTS:
+            raise TableError(f"{path}: band {band} has {len(points)} points, fewer than {MIN_POINTS}")
+        if len({vctrl for vctrl, _, _ in points}) != len(points):
+            raise TableError(f"{path}: band {band} repeats a control voltage")
+        curves[band] = points
+    return curves
+
+
+def check_window(curves, vdd):
+    """Every band must run from vdd/4 to 3vdd/4."""
+    for band, points in curves.items():
+        if abs(points[0][0] - vdd / 4) > 1e-3 or abs(points[-1][0] - 3 * vdd / 4) > 1e-3:
+            raise TableError(f"band {band} spans {points[0][0]} to {points[-1][0]} V, not the window at {vdd} V")
+
+
+def band_range(points):
+    frequencies = [hz for _, hz, _ in points]
+    return min(frequencies), max(frequencies)
+
+
+def overlap_pct(curves):
+    """Smallest overlap of adjacent bands, as a share of the smaller band's range (negative for a gap)."""
+    shares = []
+    for band in range(BANDS - 1):
+        low_a, high_a = band_range(curves[band])
+        low_b, high_b = band_range(curves[band + 1])
+        span = min(high_a - low_a, high_b - low_b)
+        if span <= 0:
+            raise TableError(f"band {band} or {band + 1} does not tune")
+        shares.append(100 * (min(high_a, high_b) - max(low_a, low_b)) / span)
+    return min(shares)
+
+
+def mid_gain(points, vdd):
+    """Slope between the nearest points on either side of mid-rail, in Hz/V."""
+    middle = vdd / 2
+    below = [point for point in points if point[0] < middle - 1e-6]
+    above = [point for point in points if point[0] > middle + 1e-6]
+    if not below or not above:
+        raise TableError("no points on both sides of mid-rail")
+    (v_low, f_low, _), (v_high, f_high, _) = below[-1], above[0]
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def figures(curves, vdd):
+    check_window(curves, vdd)
+    everything = [point for band in range(BANDS) for point in curves[band]]
+    result = {
+        "fmin_ghz": min(hz for _, hz, _ in everything) / 1e9,
+        "fmax_ghz": max(hz for _, hz, _ in everything) / 1e9,
+        "overlap_pct": overlap_pct(curves),
+    }
+    for band in range(BANDS):
+        result[f"gain_b{band}_mhz_per_v"] = mid_gain(curves[band], vdd) / 1e6
+    result["swing_min_v"] = min(swing for _, _, swing in everything)
+    return result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        result = figures(read_table(folder / TABLE), vdd)
+    except TableError as error:
+        print(f"vco_tuning: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
