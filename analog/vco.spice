@@ -4,15 +4,15 @@
 * cross-coupled pairs
 XMN1 tank_p tank_n tail vss sg13_lv_nmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ l=0.3u: lower Vth than l=0.13u (reverse short-channel effect), which leaves the tail its headroom
 XMN2 tank_n tank_p tail vss sg13_lv_nmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
-XMP1 tank_p tank_n top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u $ sets the tank common mode near 0.63 V at 2.5 mA
+XMP1 tank_p tank_n top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u $ sets the tank common mode near 0.57 V at 3.9 mA
 XMP2 tank_n tank_p top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u
-XMH top enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=28.9p ad=27.2p ps=181.6u pd=170.9u $ header: about 30 mV drop at 2.5 mA
+XMH top enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=28.9p ad=27.2p ps=181.6u pd=170.9u $ header: about 50 mV drop at 3.9 mA
 
 * tail and its bias
-XMT tail tail_bias vss vss sg13_lv_nmos w=256u l=0.3u ng=64 as=44.88p ad=43.52p ps=286.4u pd=277.8u $ 64 diode fingers, wide to stay saturated down to 0.13 V
+XMT tail tail_bias vss vss sg13_lv_nmos w=384u l=0.3u ng=96 as=66.64p ad=65.28p ps=425.3u pd=416.6u $ 96 diode fingers in triode at 50 to 60 mV, since the stack leaves no room for a saturated tail at ss_hot
 XCT tail vss cap_cmim w=20u l=20u $ 0.6 pF holds the tail node over the cycle
-XMR ref_top enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRB ref_top tail_bias vss rppd w=1u l=55u b=0 $ 14 kohm, 50 uA reference
+XMR ref_top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ about 50 mV drop at 90 uA
+XRB ref_top tail_bias vss rppd w=1u l=27u b=0 $ 7 kohm, 90 uA at tt, which drives the tail's gate high enough to hold the swing at ss_hot
 XMD tail_bias tail_bias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one tail finger
 XMK tail_bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -22,7 +22,7 @@ XMEN enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * hold at common mode while disabled
 XMHT hold_top en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRH1 hold_top hold vss rppd w=0.5u l=28u b=0 $ holds 0.51 vdd, the running common mode
+XRH1 hold_top hold vss rppd w=0.5u l=28u b=0 $ holds 0.51 vdd, near the running common mode
 XRH2 hold hold_bottom vss rppd w=0.5u l=32u b=0
 XMHB hold_bottom enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP tank_p enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, since the tank only needs a DC level
@@ -57,7 +57,7 @@ XCCnH tank_n gate_high_n cap_cmim w=22u l=22u
 XRGnH gate_high_n top vss rppd w=0.5u l=38u b=0
 
 * fixed capacitance
-XCF tank_p tank_n cap_cmim w=8u l=8u $ 96 fF across the tank centres the bank on 6.24 GHz with the divide-by-4 attached
+XCF tank_p tank_n cap_cmim w=6.2u l=6.2u $ 58 fF across the tank leaves the bank about 3 % margin to the locked range at both ends
 
 * bank bit 2
 XB2P band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,9 +1,11 @@
-div4: divided input range with Ibias at its calibrated code
+div4: divided input range with Ibias at its calibrated code, over the control window
 
-* smallest oscillator swing, per side about vdd/2
-.param amp = 0.35
+* Drive at the oscillator's smallest swing over bands, window and corners, which the
+* oscillator bench measured at 0.258 V a side (band 7 at vdd/4, ss_hot).
+.param amp = 0.25
 .param fin = 6.24g
 .param drive = 0
+.param vc = 0.6
 .param b4 = 1
 .param b3 = 0
 .param b2 = 0
@@ -12,7 +14,7 @@ div4: divided input range with Ibias at its calibrated code
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vctrl vctrl 0 {vdd/2}
+Vctrl vctrl 0 {vc}
 Vb4 ibias4 0 {vdd*b4}
 Vb3 ibias3 0 {vdd*b3}
 Vb2 ibias2 0 {vdd*b2}
@@ -40,6 +42,7 @@ Cinn q_n 0 15f
 * small imbalance so the free-running ring starts
 .ic v(xdiv.l1_p)=0.9 v(xdiv.l1_n)=0.8
 
+.csparam supply={vdd}
 .options method=trap
 
 .control
@@ -70,15 +73,34 @@ let tstep = 0
 let stop = 0
 let window = 0
 let divided = 0
+let direction = 1
+let position = 0
+let volts = 0
+let good = 0
+let bad = 0
+let searching = 0
+let centre = 6.24
+let coarse = 0.4
+let fine = 0.1
+let share = vector(3)
+let share[0] = 0.5
+let share[1] = 0.75
+let share[2] = 0.25
+let edge_high = vector(3)
+let edge_low = vector(3)
 let fmin = 0
-let fmax = 0
-let direction = -1
-let step = 0
-let open = 0
+let fmax = 100
+let free_ghz = 0
 
-* trim as the calibration does it: binary search on the free-running
-* frequency with the clock at its common mode, then the nearest of the
-* best code and its neighbours
+* mid-rail starts where the edges sat at tt, as multiples of four times the free-running frequency
+let reach_high = 1.14
+let reach_low = 0.48
+
+* trim as the calibration does it, with vctrl forced to mid-rail: binary search on the
+* free-running frequency with the clock at its common mode, then the nearest of the best code
+* and its neighbours
+let volts = supply/2
+alterparam vc = $&volts
 let freerun = vector(32)*0 - 1
 let pass = 0
 while pass lt 8
@@ -109,7 +131,7 @@ while pass lt 8
       let up = (q0 lt 0)*(q1 ge 0)
       let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
       let counted = up*(crossing ge settle)
-      let rises = mean(counted)*(n-1)
+      let rises = floor(mean(counted)*(n-1) + 0.5)
       let frequency = 0
       if rises ge 4
         let frequency = (rises - 1)/(vecmax(crossing*counted) - vecmin(crossing*counted + 1 - counted))
@@ -147,70 +169,128 @@ alterparam b2 = $&bit2
 alterparam b1 = $&bit1
 alterparam b0 = $&bit0
 alterparam drive = 1
+let free_ghz = freerun[best]/1e9
 echo "trimmed code $&best"
 
-* input sweep in 0.1 GHz steps, outward from 6.2 and 6.3 GHz until division fails; a pass
-* needs the mean output period in each of two windows of 4.5 output periods within 0.2 % of
-* four input periods
-while direction le 1
-  let step = 0
-  let open = 1
-  while open
-    if direction lt 0
-      let ghz = 6.2 - 0.1*step
-    else
-      let ghz = 6.3 + 0.1*step
-    end
-    let hz = ghz*1e9
-    let tstep = 1/(50*hz)
-    let window = (cycles + 0.5)*4/hz
-    let stop = settle + 2*window + 4/hz
-    alterparam fin = $&hz
-    reset
-    tran $&tstep $&stop
-    let qd = v(q_p) - v(q_n)
-    let n = length(qd)
-    let q0 = qd[0,n-2]
-    let q1 = qd[1,n-1]
-    let up = (q0 lt 0)*(q1 ge 0)
-    let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
-    let early = up*(crossing ge settle)*(crossing lt settle + window)
-    let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
-    let early_rises = mean(early)*(n-1)
-    let late_rises = mean(late)*(n-1)
-    let divided = 0
-    if early_rises ge 3 and late_rises ge 3
-      let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
-      let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
-      if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
-        let divided = 1
-      end
-    end
-    echo "input $&ghz GHz: divided $&divided"
-    if divided
-      if direction lt 0
-        let fmin = ghz
+* Each edge is found in coarse steps outward until division fails, then by halving down to
+* the fine step; the last input that divided is the edge. Mid-rail goes first, each window
+* end starts from its edge, and a failed start steps back toward the centre. A pass needs the
+* mean output period in each of two windows of 4.5 output periods within 0.2 % of four input
+* periods.
+let position = 0
+while position lt 3
+  let volts = supply*share[position]
+  alterparam vc = $&volts
+  let direction = 1
+  while direction ge -1
+    if position eq 0
+      if direction gt 0
+        let trial = floor(40*free_ghz*reach_high + 0.5)/10
       else
-        let fmax = ghz
+        let trial = floor(40*free_ghz*reach_low + 0.5)/10
+      end
+      if free_ghz eq 0
+        let trial = centre
       end
     else
-      let open = 0
+      if direction gt 0
+        let trial = edge_high[0]
+      else
+        let trial = edge_low[0]
+      end
+      if trial eq 0 or trial eq 100
+        let trial = centre
+      end
     end
-    let step = step + 1
-    if step gt 12
-      let open = 0
+    let good = 0
+    let bad = 0
+    let searching = 1
+    while searching
+      let hz = trial*1e9
+      let tstep = 1/(50*hz)
+      let window = (cycles + 0.5)*4/hz
+      let stop = settle + 2*window + 4/hz
+      alterparam fin = $&hz
+      reset
+      tran $&tstep $&stop
+      let qd = v(q_p) - v(q_n)
+      let n = length(qd)
+      let q0 = qd[0,n-2]
+      let q1 = qd[1,n-1]
+      let up = (q0 lt 0)*(q1 ge 0)
+      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+      let early = up*(crossing ge settle)*(crossing lt settle + window)
+      let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
+      let early_rises = floor(mean(early)*(n-1) + 0.5)
+      let late_rises = floor(mean(late)*(n-1) + 0.5)
+      let divided = 0
+      if early_rises ge 3 and late_rises ge 3
+        let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
+        let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
+        if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
+          let divided = 1
+        end
+      end
+      echo "vctrl $&volts V, input $&trial GHz: divided $&divided"
+
+      * next trial
+      if divided
+        let good = trial
+      else
+        let bad = trial
+      end
+      if good eq 0
+        if abs(trial - centre) lt 1e-6
+          let searching = 0
+        else
+          let trial = trial - direction*coarse
+          if direction*(trial - centre) lt 0
+            let trial = centre
+          end
+        end
+      else
+        if bad eq 0
+          let trial = trial + direction*coarse
+          if trial gt 16 or trial lt 1.5
+            let searching = 0
+            echo "vctrl $&volts V: still dividing at $&good GHz, where the sweep ends"
+          end
+        else
+          if abs(bad - good) lt fine + 1e-6
+            let searching = 0
+          else
+            let trial = (good + bad)/2
+          end
+        end
+      end
     end
+
+    * an input range that misses the centre counts as no range at all
+    if good eq 0
+      echo "vctrl $&volts V: no division at $&centre GHz"
+      let edge_high[position] = 0
+      let edge_low[position] = 100
+    else
+      if direction gt 0
+        let edge_high[position] = good
+      else
+        let edge_low[position] = good
+      end
+    end
+    let direction = direction - 2
   end
-  let direction = direction + 2
+  let shown = edge_low[position]
+  let ghz = edge_high[position]
+  echo "vctrl $&volts V: divides from $&shown to $&ghz GHz"
+  let position = position + 1
 end
-if fmin eq 0
-  let fmin = fmax
-end
-if fmax eq 0
-  let fmax = fmin
-end
+
+* worst over the window
+let fmin = vecmax(edge_low)
+let fmax = vecmin(edge_high)
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
+echo "trim_code = $&best"
 .endc
 
 .end

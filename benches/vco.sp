@@ -199,7 +199,7 @@ dowhile band < 8
       let up = (q0 lt 0)*(q1 ge 0)
       let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
       let counted = up*(crossing ge settle)
-      let rises = mean(counted)*(n-1)
+      let rises = floor(mean(counted)*(n-1) + 0.5)
       let hz = 0
       let swing = 0
       if rises ge 8

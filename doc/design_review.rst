@@ -30,49 +30,58 @@ First review
      - Blocks lock over part of the reference range
      - Window comparators at 0.3 and 0.7 of vdd step the band toward the centre 0.5 us into ACQUIRE,
        at most twice, then CAL_FAIL.
-     - ``vwin`` block is built. The model sweep of the reference from 191 to 199 MHz is not built yet.
+     - Model cold starts from 191 to 199 MHz in 1 MHz steps at every corner in the ``model`` bench, with
+       the locked-window rule counted in ``rule_violations``. Logic bench cases ``acquire_band_step``,
+       ``no_band_fits_slow`` and ``no_band_fits_fast``.
    * - R3
      - The calibration counter sampled fb on clk_half aliases. At fb = 2 clk_half every sample sees the
        same phase and counts nothing.
      - Blocks Ibias calibration
      - Counters clocked by fb, window opened through a synchroniser, result returned by request and
        acknowledge. The flow times fb at 320 MHz.
-     - Logic bench cases at fb = 2 clk_half +/- 1 % and 312 MHz, flow slack on fb. Not built yet.
+     - Logic bench cases ``fb_plus_1pct``, ``fb_minus_1pct`` and ``fb_312mhz``. The flow's slack on fb
+       is
+       not built yet.
    * - R4
      - A watchdog on fb is too slow while the prescaler free-runs at 125 MHz. The flag comes 9.6
        reference periods after the last edge.
      - Blocks the loss row
      - Watchdog on fb2, counting both edges of clk_half, threshold 5 cycles.
-     - div8 gives the fb2 tap (``benches/div8.sp``). Model loss cases and the logic case at 625 MHz are
-       not built yet.
+     - Model loss cases at codes 0, 16 and 31 and in bypass in the ``model`` bench (``loss_periods``).
+       Logic bench cases ``fb2_fastest_191`` and ``loss_code0``, ``loss_code16``, ``loss_code31``.
    * - R5
      - Until the loss flag rises, dn stays set and pulls vctrl to the pump's floor, so the holdover
        frequency falls by about 2 %.
      - Degrades holdover
      - Detector guard in LOCKED holds the pump off after a second fb edge with dn still set.
-     - Guard case in ``benches/pfd_cp.sp``. The model and pump bench cases at ss_hot are not built yet.
+     - Guard cases in ``benches/pfd_cp.sp`` at tt and ss_hot (droop 54 and 42 mV). Model loss cases on
+       both clk_half phases in the ``model`` bench.
    * - R6
      - With div_en low nothing clocks the watchdog, so a missing reference is never flagged, and a
        reference stopped high in bypass keeps the output high.
      - Blocks the loss flag and mode rules
      - div_en resets to 1 at the middle Ibias code, mode pins are also synchronised on fb2, and
        ref_loss clears the gate's reference branch.
-     - Output gate case with the reference stopped high in ``benches/outgate.sp``. The model cases are
-       not built yet.
+     - ``output`` bench case 10 to 00 with the reference stopped high. Model loss cases in disabled mode
+       and bypass. Logic bench cases ``no_reference``, ``loss_disabled``, ``loss_bypass``,
+       ``loss_to_disabled`` and ``loss_to_bypass``.
    * - R7
      - A reset 100 ps into a clk4 high phase drops the enables before the gate closes and leaves a
        150 ps pulse.
      - Blocks the output pulse row
      - The gate returns pll_on and ref_on, the oscillator and divider stay on while pll_on is high, and
        reset never clears the gate's flops.
-     - ``outgate`` returns pll_on and ref_on. The output bench with reset cases is not built yet.
+     - ``output`` bench reset case and the 01 to 00 and 01 to 10 changes 100 ps into a clk4 high phase,
+       with clk4 stopping only after pll_on falls (row ``output_pulse``). Logic bench cases
+       ``mode_changes`` and ``reset_in_*``.
    * - R8
      - A binary search never counts its last code, so a part whose code 0 fits and one where nothing
        fits both end at code 0, and an outage in BAND_SEARCH leaves a wrong band frozen.
      - Blocks the calibration failure case
      - A sixth count of the chosen code, end codes counted, a lost reference discards the open count,
        ACQUIRE bounded.
-     - Logic bench cases. Not built yet.
+     - Logic bench cases ``no_code_fits_slow``, ``no_code_fits_fast``, ``loss_ibias_cal``,
+       ``loss_band_search``, ``loss_acquire``, ``loss_locked``, ``loss_cal_fail`` and ``loss_flapping``.
    * - R9
      - An NMOS current source with vctrl on its source runs out of headroom near mid-rail at ss_hot,
        so Idc stops following vctrl.
@@ -86,8 +95,8 @@ First review
        crossover reaches 6.2 MHz at ss_hot.
      - Degrades margin
      - Icp set by vdd over an rppd matched to the filter resistor, so Icp R holds within 5 %.
-     - Pump current printed by the ``loop`` bench at each corner. The model's crossover print is not
-       built yet.
+     - The ``model`` bench prints ``crossover_mhz`` and ``phase_margin_deg`` at each corner from the
+       measured pump current, gain, filter and vctrl load.
    * - R11
      - C2 left out the node's own load, about 0.95 pF, which cut the phase margin to 49 degrees.
      - Degrades margin and model agreement
@@ -119,19 +128,118 @@ Second review
      - Can lose the clock after a temperature sweep
      - The div4 bench and the model's locked loop must run at each temperature extreme with the codes
        calibrated at the other, in the same process corner, and report the worst.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. It needs the drawn divider and is listed in ``signoff/pending``.
    * - S2
      - In bypass, a reference restarting 0.1 ns before ref_loss rises is cut to a 0.1 ns pulse by an
        immediate clear of the reference branch.
      - Breaks the output pulse row
      - On ref_loss the gate first freezes the reference branch's present level and drives it low only
        after a delay of at least 0.5 ns.
-     - Restart case in ``benches/outgate.sp``. The output bench sweep across the flag's edge is not
-       built yet.
+     - ``output`` bench restart sweep of 15 offsets across ref_loss's rising edge (row
+       ``output_pulse``), which catches the planted early clear.
    * - S3
      - With a divider that does not oscillate, fb never clocks the calibration counter, no result is
        returned and the sequencer waits forever without cal_fail.
      - Blocks the calibration failure case
      - A timeout on clk_half takes the count as zero 16 cycles after the window closes, which leads to
        CAL_FAIL.
-     - Stopped-fb case in the logic bench. Not built yet.
+     - Logic bench case ``fb_stopped``, which ends in CAL_FAIL.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read again with its netlists, benches, runs and logs, against a
+cycle-by-cycle integration of a charge-pump loop from the bench's own figures. Each row below was
+checked by recomputation or by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The loop bench copied the reference period from its own open-loop feedback period, so the loop
+       removed a phase step but never a frequency error. Held at 195.000 MHz the preset is about
+       700 ppm off at tt.
+     - Hides acquisition
+     - The reference runs at exactly 195 MHz. The open-loop run only places the first edge, and the
+       preset's error is printed in ppm.
+     - @L1@
+   * - L2
+     - The tt loop overshot to -79 ps near cycle 20 and was still decaying with R C1 (218 ns) at the
+       end of the run, because vctrl moved from 0.534 V to 0.551 V while the varactor gates settled.
+     - Weakens the lock and agreement figures
+     - The loop starts from a settled oscillator and runs for several R C1. The mean of the last 20
+       errors is printed as the static error.
+     - @L2@
+   * - L3
+     - The whole transistor loop took 21 to 44 CPU minutes a corner and timed out in CI.
+     - Blocks every lock row by time-out
+     - The specification's two runs in CI: a settling run with behavioural oscillator and dividers
+       fitted at the corner, and ten or more cycles on transistors alone started in lock. The whole
+       transistor loop is a make target with recorded results.
+     - @L3@
+   * - L4
+     - The oscillator bench read the frequency 1.4 to 3.2 ns after the kick, before the varactor gates
+       had settled (0.2 % low), at two control voltages a band.
+     - Biases the coverage rows and the model
+     - Steady state, five or more points a band, gain per band printed.
+     - ``vco`` bench at tt, ss_hot and ff_cold: every point starts from the running state and is
+       repeated until the slow nodes settle, five points a band, ``gain_b*_mhz_per_v`` printed
+       (``benches/vco_tuning.py``, ``tests/test_vco_bench.py``). The model bench measures the tuning
+       curves the same way. ``doc/tuning_curves.png``.
+   * - L5
+     - The coil's series resistance had no temperature coefficient, so Q was 10 at both temperature
+       extremes.
+     - Hides the hot corner's loss
+     - The top metal's temperature coefficient on the coil's resistance.
+     - ``analog/coil.spice`` carries tc1 = 3.8e-3/K, the TopMetal2 coefficient of the SG13G2 process
+       specification (section 2.13), so Q is 13.4 at -40 C and 7.3 at 125 C. ``vco``, ``div4``,
+       ``pump``, ``model`` and ``loop`` benches at ss_hot and ff_cold.
+   * - L6
+     - The divider bench reported the ends of its 5.0 to 7.5 GHz sweep at mid-rail only.
+     - Hides the real margin
+     - Sweep to failure at both ends, at the window's ends and mid-rail, worst reported.
+     - ``div4`` bench sweeps outward until division fails at vdd/4, vdd/2 and 3 vdd/4, driven no harder
+       than the oscillator's smallest swing, and reports the worst edges.
+   * - L7
+     - With 32 counting cycles one count is 1.56 % and a code step 3 %. At 199 MHz and tt a search
+       that keeps a bit below 64 counts ends on code 15, whose check count reads 62 (-3.1 %) in about
+       40 % of starts, so a good part fails calibration.
+     - Blocks lock at the top of the reference range
+     - The chosen code and its neighbour across the target are both counted and the nearer is kept.
+       The fit is half a code step plus one count.
+     - Logic bench cases ``calibration_199_phase0`` to ``3``, ``calibration_191_phase0`` and ``1`` and
+       the cold starts at 191, 195 and 199 MHz. Model cold starts from 191 to 199 MHz in 1 MHz steps in
+       the ``model`` bench (``lock_time_us``).
+   * - L8
+     - With a fixed watchdog threshold the slowest free-running code (fb2 at 203 MHz at tt, 184 MHz at
+       ff_cold) flags a loss after 7.8 and 8.7 reference periods at 199 MHz.
+     - Blocks the loss row at slow codes
+     - The threshold follows the code in use, from its calibration count.
+     - The watchdog measures the fb2 rate of the code in use against clk_half and sets its limit from
+       it. Logic bench cases ``loss_code0``, ``loss_code16``, ``loss_code31``, ``code_jumps_191`` and
+       ``fb2_fastest_191``. Model loss cases at codes 0, 16 and 31 in every state and mode in the
+       ``model`` bench (``loss_periods``).
+   * - L10
+     - At ss_hot with vctrl at mid-rail the free-running divider swings only 0.13 V at code 28 and sits
+       still at codes 24 and 31, so a search that reads a dead code as slow climbs further.
+     - Blocks calibration once the target moves up
+     - The model's divider law carries the dead region from the parameter runs, and the search ends
+       in a fit or CAL_FAIL. The circuit repair comes with the drawn divider.
+     - Logic bench cases ``dead_codes_high`` and ``dead_codes_above_target``. The ``model`` bench's
+       free-running table reads 0 for a code that gives no count. At ss_hot codes 30 and 31 still do not
+       run (``chain`` bench), and the circuit repair stays with the drawn divider.
+   * - L11
+     - With the real chain at ss_hot, code 16 gave clk4 42 rising edges in 50 ns where 99 were due,
+       and the free-running ring's start-up with div8 attached depended on numerical asymmetry.
+     - Blocks calibration at ss_hot
+     - c2c rebuilt as two DC-coupled differential stages ahead of the inverters, with a duty loop that
+       settles within the calibration's 80 ns (``doc/notes/c2c-small-swing.md``). div8 is unchanged.
+     - ``chain`` bench at every corner (row ``chain_miscount``, every running code counted from a 10 mV
+       kick, ``tests/test_chain.py``). ``c2c`` bench driven by the divide-by-4 and ``div8`` bench
+       clocked by c2c. The ``model`` bench counts all 32 codes through the chain.

@@ -46,3 +46,20 @@ smallest, and at ss_hot it misses the 6.7 GHz row by less than one step: 6.6 GHz
 does not. The same deck at ss_hot with the old drive of 0.35 V a side (a scratch run) divides from
 2.3 to 7.9 GHz at vdd/4 with the same code, so the miss comes from the oscillator's swing at 125 °C
 rather than from the divider's bias.
+
+## Drive after the oscillator's tail change
+
+The oscillator's tail was then strengthened (`doc/notes/vco-swing-hot.md`), which lifts the smallest
+swing at ss_hot to 0.258 V a side, and the bench now drives 0.25 V a side. The table above is kept as
+the record of the miss. With the new drive (`signoff sim signoff/trock.toml div4 --corner CORNER`,
+schematic) the divider divides as follows.
+
+| Corner | Code | fmin_ghz | fmax_ghz | CPU (s) |
+|---|---|---|---|---|
+| tt | 16 | 1.8 | 8.3 | 119 |
+| ss_hot | 14 | 1.8 | 7.3 | 101 |
+| ff_cold | 21 | 1.8 | 9.0 | 130 |
+
+The low edge now lies below 1.8 GHz, where the bench's sweep stops, so `fmin_ghz` is an upper bound
+on the real edge. That bound is all the row needs, since the row asks for 5.8 GHz at most.
+

@@ -61,22 +61,23 @@ back.
 ## Results
 
 Figures from `signoff sim signoff/trock.toml vco --corner CORNER` on the schematic, with the coil's
-loss following temperature (`doc/notes/coil-temperature.md`).
+loss following temperature (`doc/notes/coil-temperature.md`) and the stronger tail of
+`doc/notes/vco-swing-hot.md`.
 
 | Corner | fmin (GHz) | fmax (GHz) | Overlap (%) | Mid-window gain, band 7 to band 0 (MHz/V) | Smallest swing (V a side) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 5.819 | 6.714 | 56.8 | 342 to 433 | 0.366 | 198 |
-| ss_hot | 5.750 | 6.862 | 60.2 | 499 to 597 | 0.092 | 221 |
-| ff_cold | 5.720 | 6.472 | 58.4 | 306 to 376 | 0.481 | 218 |
+| tt | 5.862 | 6.826 | 59.7 | 405 to 540 | 0.482 | 220 |
+| ss_hot | 5.928 | 7.040 | 55.9 | 439 to 591 | 0.258 | 168 |
+| ff_cold | 5.747 | 6.577 | 65.1 | 404 to 519 | 0.595 | 229 |
 
 `doc/tuning_curves.png` shows the curves of these three runs, drawn by `benches/plot_tuning.py`.
-Against the bench's first version (5.789 to 6.686 GHz at tt) the bands read about 0.5 % higher,
-which is the divider's load and the varactor gates together.
+With the first tail the bands read about 0.5 % higher than the bench's first version gave (5.789 to
+6.686 GHz at tt), which is the divider's load and the varactor gates together.
 
-The mid-window gain is the slope between 3vdd/8 and 5vdd/8. At ss_hot the curves bend, and between
-vdd/2 and 5vdd/8 the local slope reaches 740 to 810 MHz/V, so the loop sees more gain there than the
+The mid-window gain is the slope between 3vdd/8 and 5vdd/8. With the first tail the ss_hot curves bent, and between
+vdd/2 and 5vdd/8 the local slope reached 740 to 810 MHz/V, so the loop saw more gain there than the
 printed figure.
 
-With the coil's Q at 7.3, the swing at ss_hot falls to 0.092 V a side in band 7 at vdd/4 and is
-0.17 V at the least anywhere inside the locked range (6.112 to 6.368 GHz). The divide-by-4 bench
-drives its input at 0.09 V a side to stay at or below the smallest swing.
+With the coil's Q at 7.3 and the first tail, the swing at ss_hot fell to 0.092 V a side in band 7 at
+vdd/4. The stronger tail lifts it to 0.258 V, and the divide-by-4 bench drives its input at 0.25 V a
+side to stay at or below the smallest swing.
