@@ -10,7 +10,7 @@ BLOCK_BENCHES := vco div4 div4_ctrl pfd_cp refdiv2 div8 c2c chain outgate output
 
 all: test signoff
 
-# loop bench in its two CI runs at one corner
+# loop bench in its two CI runs at one corner: the settling run and the transistor run
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
@@ -61,8 +61,11 @@ tuning-plot:
 	python3 benches/plot_tuning.py build/vco/tt build/vco/ss_hot build/vco/ff_cold
 
 lock-plot:
+	$(SIGNOFF) sim benches/loop_full.toml loop --corner tt --out build/loop_full/tt
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/lock_plot
-	python3 benches/plot_lock.py tt=build/lock_plot/spec/loop/tt/settling_errors.txt
+	python3 benches/plot_lock.py \
+		"whole transistor loop (loop-full)=build/loop_full/tt/spec/loop/tt/full_errors.txt" \
+		"settling run, fitted stand-ins (loop)=build/lock_plot/spec/loop/tt/settling_errors.txt"
 
 phase-noise:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/noise

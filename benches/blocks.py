@@ -155,3 +155,228 @@ class Bench:
             ".control", "run", f"let load = -imag(i(Vvctrl))/(2*pi*{frequency})", "print load", ".endc",
         ]
         return self.measure(self.simulate("vctrl_load", lines), "load")
+
+    # oscillator, divide-by-4, converter and divide-by-8 at a held control voltage, with the
+    # given initial conditions, saving the nets that the steady state is read from
+    CHAIN_NETS = ["tank_p", "tank_n", "q_p", "q_n", "clk4", "fb", "fb2", "vctrl", "vbiasp", "xdiv4.ga", "xdiv4.gb",
+                  "xvco.gate_low_p", "xvco.gate_low_n", "xvco.gate_high_p", "xvco.gate_high_n",
+                  "xvco.bias_low", "xvco.top", "xc2c.vb", "xc2c.avg", "xc2c.sx", "xc2c.tap"]
+
+    @staticmethod
+    def top_wire_loads(nets):
+        """The wire loads that the analog top puts between blocks on the given nets. The tank's 8 fF a
+        side alone move the oscillator by about 0.3 %."""
+        text = (ROOT / "analog" / "trock_analog.spice").read_text()
+        loads = re.findall(r"(?m)^(Cw\S*)\s+(\S+)\s+vss\s+(\S+)", text)
+        return [f"{name} {net} 0 {value}" for name, net, value in loads if net in nets]
+
+    def chain_lines(self, title, band, code, vctrl):
+        # vctrl is set through 1 kohm onto the filter: the varactors' second harmonic then sees the node's
+        # own capacitance as in the loop, while the gates' charge cannot walk vctrl away from its setting
+        return self.preamble(title) + [
+            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl_set 0 {vctrl}", "Rvctrl vctrl_set vctrl 1k", f"Ven en 0 {self.vdd}",
+            f"Xlpf vctrl vdd 0 {self.cell('lpf')}", *self.top_wire_loads(["tank_p", "tank_n", "vctrl", "clk4", "fb"]),
+            *self.code_sources("b", 3, band), *self.code_sources("i", 5, code),
+            *self.oscillator_and_divider("b2 b1 b0 en"),
+            f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
+            "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f",
+        ]
+
+    def chain_operating_point(self, band, code, vctrl):
+        nets = ["tank_p", "vbiasp", "xvco.bias_low", "xvco.top"]
+        lines = self.chain_lines("prescaler chain operating point", band, code, vctrl) + [
+            ".control", "op", *[f"print v({net})" for net in nets], ".endc",
+        ]
+        text = self.simulate(f"chain_op_b{band}", lines)
+        return {net: self.measure(text, re.escape(f"v({net})")) for net in nets}
+
+    def chain_run(self, name, band, code, vctrl, stop, initial):
+        lines = self.chain_lines(f"prescaler chain at {vctrl:.4f} V", band, code, vctrl) + [
+            ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items()),
+            ".options method=trap",
+            ".control",
+            f"tran {STEP_S} {stop} 0 {STEP_S}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(f"v({net})" for net in self.CHAIN_NETS),
+            ".endc",
+        ]
+        self.simulate(name, lines)
+        return self.folder / f"{name}.txt"
+
+    # model parameter runs
+
+    def oscillator_wave(self, name, band, vctrl, initial, stop, nets=()):
+        """Tank difference and the slow nets of the oscillator driving the divide-by-4, vctrl held.
+        The converter's inputs are 15 fF each, as in the oscillator bench."""
+        lines = self.preamble(f"oscillator band {band} at {vctrl:.4f} V") + [
+            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
+            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
+            f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
+            f"Xvco tank_p tank_n vctrl b2 b1 b0 en vdd 0 {self.cell('vco')}",
+            "Xcoil tank_p tank_n 0 coil",
+            f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
+            f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
+            "Cc2c_p q_p 0 15f", "Cc2c_n q_n 0 15f",
+            "Rcp ib_cp vdd 20k", "Rc2c ib_c2c vdd 20k",
+            *self.nodesets("xbias"),
+            ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items()),
+            ".options method=trap",
+            ".control",
+            f"tran {STEP_S} {stop} 0 {STEP_S}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(tank_p) v(tank_n) " + " ".join(f"v({net})" for net in nets),
+            ".endc",
+        ]
+        self.simulate(name, lines)
+        return self.folder / f"{name}.txt"
+
+    def free_running_wave(self, name, vctrl, codes, dwell, step):
+        """The prescaler chain free-running with the oscillator off, stepping through the codes.
+        Each code gets a small differential kick into the first latch as it is applied, so a ring
+        that stood still at the code before is started again."""
+        def bit_source(bit):
+            points = []
+            for index, code in enumerate(codes):
+                level = self.vdd if code >> bit & 1 else 0
+                start = index * dwell
+                points += [f"{start + 20e-12 if index else 0:.6e} {level}", f"{start + dwell:.6e} {level}"]
+            return f"Vi{bit} i{bit} 0 PWL({' '.join(points)})"
+
+        kicks = []
+        for index in range(len(codes)):
+            start = index * dwell + 50e-12
+            kicks += [f"{start:.6e} 0", f"{start + 10e-12:.6e} 5u", f"{start + 40e-12:.6e} 5u", f"{start + 50e-12:.6e} 0"]
+        lines = self.preamble(f"free-running prescaler at {vctrl:.4f} V") + [
+            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}", "Voff off 0 0",
+            *[bit_source(bit) for bit in reversed(range(5))],
+            *self.oscillator_and_divider("off off off off"),
+            f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
+            "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f",
+            f"Ikick xdiv4.l1_n xdiv4.l1_p PWL({' '.join(kicks)})",
+            ".options method=trap rshunt=1e10",
+            ".control",
+            f"tran {step} {len(codes) * dwell} 0 {step}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(q_p) v(q_n) v(clk4) v(fb)",
+            ".endc",
+        ]
+        self.simulate(name, lines)
+        return self.folder / f"{name}.txt"
+
+    def driven_wave(self, name, code, vctrl, input_hz, stop, amplitude=0.35, feedback=False):
+        """The divide-by-4 driven through 100 ohm a side at the oscillator's smallest swing, with its
+        converter, and the divide-by-8 when the chain delays are wanted."""
+        step = 1 / (40 * input_hz)
+        lines = self.preamble(f"divide-by-4 driven at {input_hz / 1e9:.3f} GHz") + [
+            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
+            *self.code_sources("i", 5, code),
+            f"Vclk_p source_p 0 SIN({self.vdd / 2} {amplitude} {input_hz})",
+            f"Vclk_n source_n 0 SIN({self.vdd / 2} {-amplitude} {input_hz})",
+            "Rclk_p source_p clk_p 100", "Rclk_n source_n clk_n 100",
+            f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
+            f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
+            f"Xdiv4 clk_p clk_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
+            f"Xc2c q_p q_n ib_c2c clk4 vdd 0 {self.cell('c2c')}",
+            "Rcp ib_cp vdd 20k",
+            "Cload_clk4 clk4 0 20f",
+            *(["Xdiv8 clk4 en fb fb2 vdd 0 " + self.cell("div8"), "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f"]
+              if feedback else []),
+            *self.nodesets("xbias"),
+            ".ic v(xdiv4.l1_p)=0.905 v(xdiv4.l1_n)=0.895",
+            ".options method=trap rshunt=1e10",
+            ".control",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(q_p) v(q_n) v(clk4)" + (" v(fb) v(fb2)" if feedback else ""),
+            ".endc",
+        ]
+        self.simulate(name, lines)
+        return self.folder / f"{name}.txt"
+
+    def filter_admittance(self, frequencies):
+        """Admittance of the lpf cell at vctrl, as (frequency, real, imaginary) rows."""
+        lines = self.preamble("loop filter admittance") + [
+            f"Vdd vdd 0 {self.vdd}",
+            f"Vvctrl vctrl 0 dc {self.vdd / 2} ac 1",
+            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
+            ".control",
+            *[f"ac lin 1 {hertz} {hertz}\nlet y{index}r = -real(i(Vvctrl))\nlet y{index}i = -imag(i(Vvctrl))\n"
+              f"print y{index}r y{index}i" for index, hertz in enumerate(frequencies)],
+            ".endc",
+        ]
+        text = self.simulate("lpf_admittance", lines)
+        return [(hertz, self.measure(text, f"y{index}r"), self.measure(text, f"y{index}i"))
+                for index, hertz in enumerate(frequencies)]
+
+    def force_volts(self):
+        """vctrl as the pump's force path holds it with the pump disabled, loaded by the filter."""
+        lines = self.preamble("force level") + [
+            f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
+            f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
+            f"Xcp off vdd off vdd off on ib_cp vctrl vdd 0 {self.cell('cp')}",
+            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
+            *[f"R{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *self.nodesets("xbias", "xcp", "ib_cp"),
+            ".control", "op", "let held = v(vctrl)", "print held", ".endc",
+        ]
+        return self.measure(self.simulate("force", lines), "held")
+
+    def window_thresholds(self):
+        """vctrl at which the window comparators' hi and lo outputs switch, from a slow sweep."""
+        lines = self.preamble("window thresholds") + [
+            f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Vvctrl vctrl 0 0",
+            f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
+            "Chi hi 0 5f", "Clo lo 0 5f",
+            ".control",
+            f"dc Vvctrl 0 {self.vdd} 1m",
+            f"meas dc hi_rise when v(hi)={self.vdd / 2} rise=1",
+            f"meas dc lo_fall when v(lo)={self.vdd / 2} fall=1",
+            ".endc",
+        ]
+        text = self.simulate("vwin_thresholds", lines)
+        return self.measure(text, "hi_rise"), self.measure(text, "lo_fall")
+
+    def reference_buffer_wave(self, name, reference_hz, stop):
+        """The reference divider through 50 ohm with 100 ps edges, ref_buf loaded by the detector,
+        the output gate and their wire (35 fF)."""
+        period = 1 / reference_hz
+        lines = self.preamble("reference buffer delay") + [
+            f"Vdd vdd 0 {self.vdd}",
+            f"Vref ref_source 0 PULSE(0 {self.vdd} 1n 100p 100p {period / 2 - 100e-12} {period})",
+            "Rref ref_source ref_in 50",
+            f"Xrefdiv2 ref_in ref_buf clk_half vdd 0 {self.cell('refdiv2')}",
+            "Cload_ref_buf ref_buf 0 35f", "Cload_clk_half clk_half 0 20f",
+            ".options method=trap rshunt=1e10",
+            ".control",
+            f"tran 5p {stop} 0 5p",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(ref_in) v(ref_buf)",
+            ".endc",
+        ]
+        self.simulate(name, lines)
+        return self.folder / f"{name}.txt"
+
+    def detector_wave(self, name, reference_hz, stop):
+        """The detector with ref and fb rising together, as in lock, driving the pump."""
+        period = 1 / reference_hz
+        high = period / 2 - 30e-12
+        lines = self.preamble("detector reset pulse") + [
+            f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
+            f"Vlock_ref lock_ref_source 0 PULSE(0 {self.vdd} 1n 30p 30p {high} {period})",
+            f"Vlock_fb lock_fb_source 0 PULSE(0 {self.vdd} 1n 30p 30p {high} {period})",
+            "Rlock_ref lock_ref_source lock_ref 100", "Rlock_fb lock_fb_source lock_fb 100",
+            f"Xpfd lock_ref lock_fb on off up upb dn dnb vdd 0 {self.cell('pfd')}",
+            f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
+            f"Xcp up upb dn dnb on off ib_cp vctrl vdd 0 {self.cell('cp')}",
+            f"Vvctrl vctrl 0 {self.vdd / 2}",
+            *[f"R{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *self.nodesets("xbias", "xcp", "ib_cp"),
+            ".options method=trap",
+            ".control",
+            f"tran 5p {stop} 0 5p",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(up) v(dn)",
+            ".endc",
+        ]
+        self.simulate(name, lines)
+        return self.folder / f"{name}.txt"

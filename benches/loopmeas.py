@@ -104,3 +104,118 @@ def average_power(time, current, vdd, start, end):
         raise MeasurementError("the power window holds fewer than two points")
     charge = np.trapezoid(current[inside], time[inside])
     return -vdd * charge / (time[inside][-1] - time[inside][0])
+
+
+def static_error(errors, cycles=20):
+    """Mean phase error over the last cycles."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles:
+        raise MeasurementError(f"static error needs {cycles} phase errors")
+    return float(np.mean(errors[-cycles:]))
+
+
+def frequency_ppm(edges, target_hz):
+    """Deviation of the mean frequency of a train of edges from a target, in ppm."""
+    edges = np.asarray(edges, float)
+    if edges.size < 3 or target_hz <= 0:
+        raise MeasurementError("a frequency needs three edges and a positive target")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if period <= 0:
+        raise MeasurementError("edges do not rise in time")
+    return 1e6 * (1 / (period * target_hz) - 1)
+
+
+def model_error_pct(model, transistors, step):
+    """Largest difference between the model's and the transistors' phase errors, cycle by cycle over
+    the transistor run, as a share of the phase step."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if transistors.size == 0 or model.size < transistors.size:
+        raise MeasurementError(f"the model gave {model.size} phase errors for {transistors.size} transistor cycles")
+    if abs(step) < 1e-12:
+        raise MeasurementError("the phase step is under 1 ps")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasurementError("a phase error is not a number")
+    return float(100 * np.max(np.abs(model[:transistors.size] - transistors)) / abs(step))
+
+
+def latest_before(edges, events):
+    """For each event, the time since the latest edge before it."""
+    edges, events = np.asarray(edges, float), np.asarray(events, float)
+    index = np.searchsorted(edges, events) - 1
+    if edges.size == 0 or np.any(index < 0):
+        raise MeasurementError("an event has no edge before it")
+    return events - edges[index]
+
+
+def settled_chain(waves, vdd, window, delays=True):
+    """Steady state over the last window of a prescaler chain run: oscillator frequency, the mean of
+    every net over whole divider cycles, whether the divide-by-4 divides and, if asked, the delays from a
+    rising tank crossing to the divider's output, from there to clk4 and from clk4 to fb (through fb2)."""
+    needed = ["time", "v(tank_p)", "v(tank_n)", "v(q_p)", "v(q_n)", "v(clk4)"] + (["v(fb)", "v(fb2)"] if delays else [])
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MeasurementError(f"the chain run lacks {', '.join(missing)}")
+    time = waves["time"]
+    end = time[-1]
+    start = end - window
+    if start <= time[0]:
+        raise MeasurementError("the window is longer than the run")
+    tank = rising_edges(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0)
+    divided = rising_edges(time, waves["v(q_p)"] - waves["v(q_n)"], 0.0)
+    clock = rising_edges(time, waves["v(clk4)"], vdd / 2)
+    feedback = rising_edges(time, waves["v(fb)"], vdd / 2) if delays else np.array([])
+    tank, divided, clock, feedback = (edges[edges >= start] for edges in (tank, divided, clock, feedback))
+    if tank.size < 8 or (delays and (clock.size < 3 or feedback.size < 1)):
+        raise MeasurementError("the chain gave too few edges in the window")
+    period = (tank[-1] - tank[0]) / (tank.size - 1)
+    divides = divided.size > 1 and abs((divided[-1] - divided[0]) / (divided.size - 1) / period - 4) < 0.05
+    if delays and not divides:
+        raise MeasurementError("the divide-by-4 does not divide by 4 in the window")
+    whole = divided if divides else tank
+    inside = (time >= whole[0]) & (time <= whole[-1])
+    means = {name[2:-1]: float(np.trapezoid(values[inside], time[inside]) / (whole[-1] - whole[0]))
+             for name, values in waves.items() if name.startswith("v(")}
+    state = {"hz": 1 / period, "means": means, "divides": bool(divides)}
+    if not delays:
+        return state
+    # The divide-by-8 ripples through three stages and can take longer than a clk4 period, so its
+    # delay is read in two steps through fb2, each shorter than the period of its clock.
+    middle = np.sort(np.concatenate([rising_edges(time, waves["v(fb2)"], vdd / 2),
+                                     rising_edges(time, -waves["v(fb2)"], -vdd / 2)]))
+    middle = middle[middle >= start]
+    feedback = feedback[feedback > max(middle[0], clock[0])] if middle.size else feedback[:0]
+    if feedback.size == 0:
+        raise MeasurementError("no fb edge follows an fb2 edge in the window")
+    stages = latest_before(middle, feedback)
+    return state | {
+        "div4_delay": float(np.median(latest_before(tank, divided[divided > tank[0]]))),
+        "c2c_delay": float(np.median(latest_before(divided, clock[clock > divided[0]]))),
+        "div8_delay": float(np.median(stages + latest_before(clock, feedback - stages))),
+    }
+
+
+def pulse_widths(time, volts, level):
+    """Width of every whole high pulse, from a rising to the next falling crossing of level."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    rising = rising_edges(time, volts, level)
+    falling = rising_edges(time, -volts, -level)
+    widths = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
+    if not widths:
+        raise MeasurementError("no whole pulse in the waveform")
+    return np.array(widths)
+
+
+def admittance_rc(rows):
+    """R, C1 and C2 of a second-order filter (C2 at the node, R in series with C1) from its admittance
+    at a low frequency, where it is the two capacitors together, and a high one, where C1 is a short.
+    The high one must stay well below the resistor's own roll-off (100 MHz for the loop filter)."""
+    if len(rows) != 2:
+        raise MeasurementError("the filter needs its admittance at two frequencies")
+    (low, _, low_imaginary), (high, high_real, high_imaginary) = sorted(rows)
+    if not 0 < low < high or high_real <= 0 or low_imaginary <= 0 or high_imaginary <= 0:
+        raise MeasurementError("the filter admittance is not that of an RC filter")
+    total = low_imaginary / (2 * np.pi * low)
+    shunt = high_imaginary / (2 * np.pi * high)
+    if not 0 < shunt < total:
+        raise MeasurementError("the filter's capacitors do not add up")
+    return 1 / high_real, total - shunt, shunt

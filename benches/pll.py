@@ -1,42 +1,79 @@
 #!/usr/bin/env python3
-"""Trock loop bench: preset from short block runs, then the whole transistor loop started near lock."""
+"""Trock loop bench: preset from short block runs, then the loop runs that the lock rows read."""
 
 import argparse
+import os
 import re
 import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from blocks import BLOCKS, IBIAS_MID, ROOT, STEP_S, Bench  # noqa: E402,F401
+from blocks import ROOT, STEP_S, Bench  # noqa: E402
 
 N = 32
 REFERENCE_HZ = 195e6
 PHASE_STEP_S = 150e-12
-PUMP_ON_S = 25e-9
-PROBE_S = 40e-9
-PRE_RUN_S = 42e-9
-RUN_S = 360e-9
+KICK_V = 0.05
+SETTLE_S = (20e-9, 12e-9)
+SETTLE_WINDOW_S = 6e-9
+TUNE_S = 5e-9
+TUNE_WINDOW_S = 2.5e-9
+TUNING_POINTS = 5
+STAND_INS = ["vco", "div4", "c2c", "div8"]
+
+# Nets that the settled start sets. The AC-coupled ones carry the kick given to the tank, so that
+# their coupling capacitors start with the charge of the running oscillator.
+COUPLED_TO_P = ["xvco.gate_low_p", "xvco.gate_high_p", "xdiv4.ga"]
+COUPLED_TO_N = ["xvco.gate_low_n", "xvco.gate_high_n", "xdiv4.gb"]
+HELD = ["xvco.bias_low", "vbiasp", "xc2c.vb", "xc2c.avg"]
+
+
+class Shape:
+    """Timing of one loop run: when the pump may be enabled, when the probe run starts its reference,
+    and how many reference cycles the loop then runs."""
+
+    def __init__(self, pump_on, probe, cycles, step):
+        self.pump_on, self.probe, self.cycles, self.step = pump_on, probe, cycles, step
+
+
+SETTLING = Shape(pump_on=20e-9, probe=30e-9, cycles=100, step=50e-12)
+TRANSISTOR = Shape(pump_on=8e-9, probe=16.5e-9, cycles=11, step=STEP_S)
+FULL = Shape(pump_on=8e-9, probe=16.5e-9, cycles=150, step=STEP_S)
 
 
 class LoopBench(Bench):
+    def __init__(self, behavioural, fitted=None):
+        super().__init__(behavioural)
+        self.fitted = fitted or {}
+
+    def preamble(self, title):
+        return super().preamble(title) + [f".param {name}={value:.9g}" for name, value in self.fitted.items()]
+
     # whole loop
-    def loop_lines(self, title, band, code, vctrl, reference_delay, period, pump_on, stop, output):
+    def loop_lines(self, title, setting, vctrl, start, reference, pump_on, stop, step, output):
         top = (ROOT / "analog" / "trock_analog.spice").read_text()
         for block in self.behavioural:
             top = re.sub(rf"(?m)^(X\S+ .*) {block}$", rf"\1 {block}_behav", top)
+        if "vco" in self.behavioural:
+            # the stand-in has no tank, so the coil would only ring at the time step
+            top = re.sub(r"(?m)^Xcoil .*$", "", top)
         (self.folder / "trock_analog.spice").write_text(top)
         pump = f"PULSE(0 {self.vdd} {pump_on} 50p 50p 1 2)" if pump_on < stop else "0"
+        initial = {"x1.vctrl": vctrl, "x1.xlpf.n1": vctrl}
+        initial.update({f"x1.{net}": value for net, value in start.items()})
         return self.preamble(title) + [
             f'.include "{self.folder / "trock_analog.spice"}"',
             f"Vsupply vdd 0 {self.vdd}",
-            f"Vref ref_source 0 PULSE(0 {self.vdd} {reference_delay} 100p 100p {period / 2 - 100e-12} {period})",
+            f"Vref ref_source 0 {reference}",
             "Rref ref_source ref_in 50",
             *[f"V{name} {name}_level 0 {self.vdd}" for name in ("bias_en", "vco_en", "div_en", "guard", "sel_pll")],
             *[f"V{name} {name}_level 0 0" for name in ("force", "sel_ref", "ref_loss")],
             f"Vpump_en pump_en_level 0 {pump}",
-            *self.code_sources("band", 3, band), *self.code_sources("ibias", 5, code),
+            *self.code_sources("band", 3, setting["band"]), *self.code_sources("ibias", 5, setting["code"]),
             *[f"R{name} {name}_level {name} 1k" for name in
               ("bias_en", "vco_en", "div_en", "pump_en", "guard", "force", "sel_pll", "sel_ref", "ref_loss")],
             "X1 ref_in bias_en vco_en div_en pump_en guard force band2 band1 band0 ibias4 ibias3 ibias2 ibias1 ibias0",
@@ -44,11 +81,11 @@ class LoopBench(Bench):
             "Cout_p out_p 0 50f", "Cout_n out_n 0 50f",
             *[f"Clogic_{name} {name} 0 5f" for name in ("pll_on", "ref_on", "fb", "fb2", "clk_half", "hi", "lo")],
             *self.nodesets("x1.xbias", "x1.xcp", "x1.ib_cp"),
-            f".ic v(x1.vctrl)={vctrl} v(x1.xlpf.n1)={vctrl} v(x1.tank_p)={self.vdd / 2 + 0.05} v(x1.tank_n)={self.vdd / 2 - 0.05}",
+            ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items()),
             ".options method=trap",
             ".control",
             "save v(x1.ref_buf) v(fb) v(x1.vctrl) vsupply#branch",
-            f"tran {STEP_S} {stop} 0 {STEP_S}",
+            f"tran {STEP_S} {stop} 0 {step}",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {output} v(x1.ref_buf) v(fb) v(x1.vctrl) vsupply#branch",
             ".endc",
@@ -89,11 +126,8 @@ def preset(bench):
     vctrl = min(max(middle + (target - tuning[band]) / slope, bench.vdd / 4), 3 * bench.vdd / 4)
     print(f"oscillator: band {band}, gain {slope / 1e6:.0f} MHz/V, preset vctrl {vctrl:.4f} V")
 
-    # binary search on the free-running prescaler, then the neighbour check that the logic makes
+    # search on the free-running prescaler, then the neighbour check that the logic makes
     wanted = target / 4
-    if "div4" in bench.behavioural:
-        print("the stand-in divider does not free-run, so the middle Ibias code is kept")
-        return finish(bench, band, slope, vctrl, IBIAS_MID)
     # the free-running frequency rises with the code (benches/div4.sp)
     counted = {}
     low_code, high_code = 0, 31
@@ -121,62 +155,181 @@ def finish(bench, band, slope, vctrl, code):
             "pump_up": up, "pump_down": down, "load": load}
 
 
-def run_loop(bench, setting):
-    # The oscillator's start-up decides which of the 32 divider phases fb comes out in, and that choice
-    # turns on numerical noise. So no reference edge reaches the circuit before the pump is enabled:
-    # until then the open-loop run and the loop run are the same simulation, and the open-loop run's
-    # feedback edges tell where to put the reference. The reference takes the feedback period measured
-    # once the varactor bias has settled, so the loop starts at the right frequency with a phase step.
-    probe_period = 1 / REFERENCE_HZ
-    bench.simulate("loop_open", bench.loop_lines("open loop start-up", setting["band"], setting["code"], setting["vctrl"],
-                                                 PROBE_S, probe_period, PRE_RUN_S, PRE_RUN_S, "open.txt"))
-    waves, reference, feedback = bench.edges("open.txt")
-    settled = feedback[(feedback > PROBE_S - 20e-9) & (feedback < PROBE_S)]
-    if settled.size < 3:
-        raise RuntimeError("the prescaler gave fewer than three feedback edges in the open-loop run")
-    feedback_period = (settled[-1] - settled[0]) / (settled.size - 1)
-    if not 1 / 199e6 <= feedback_period <= 1 / 191e6:
-        raise RuntimeError(f"the preset puts the feedback at {1e-6 / feedback_period:.2f} MHz, outside the reference range")
-    period = feedback_period
-    probed = reference[reference > PROBE_S]
-    if probed.size == 0:
-        raise RuntimeError("no reference edge passed the reference buffer in the open-loop run")
-    buffer_delay = probed[0] - (PROBE_S + 50e-12)
-    # the detector is enabled half a period ahead of the first compared feedback edge, with no edge pending
-    first = feedback[feedback > PUMP_ON_S + period / 2][0]
-    pump_on = first - period / 2
-    reference_delay = first - PHASE_STEP_S - buffer_delay - 50e-12
-    print(f"open loop: feedback period {feedback_period * 1e12:.1f} ps, reference buffer delay {buffer_delay * 1e12:.1f} ps")
+def kicked(tank, coupled_p, coupled_n, held):
+    """Initial conditions for a start with the tank kicked apart by KICK_V."""
+    start = {"tank_p": tank + KICK_V, "tank_n": tank - KICK_V}
+    start.update({net: value + KICK_V for net, value in coupled_p.items()})
+    start.update({net: value - KICK_V for net, value in coupled_n.items()})
+    start.update(held)
+    return start
 
-    bench.simulate("loop", bench.loop_lines("loop near lock", setting["band"], setting["code"], setting["vctrl"],
-                                            reference_delay, period, pump_on, RUN_S, "loop.txt"))
-    waves, reference, feedback = bench.edges("loop.txt")
-    compared = reference[(reference > pump_on) & (reference < RUN_S - period / 2)]
+
+def settled_start(bench, setting):
+    """Runs the oscillator and the whole prescaler at the preset until the varactor gates and the
+    converter's duty loop have settled, and returns the initial conditions of a settled start."""
+    band, code, vctrl = setting["band"], setting["code"], setting["vctrl"]
+    point = bench.chain_operating_point(band, code, vctrl)
+    start = kicked(point["tank_p"],
+                   {"xvco.gate_low_p": point["xvco.bias_low"], "xvco.gate_high_p": point["xvco.top"], "xdiv4.ga": point["vbiasp"]},
+                   {"xvco.gate_low_n": point["xvco.bias_low"], "xvco.gate_high_n": point["xvco.top"], "xdiv4.gb": point["vbiasp"]},
+                   {})
+    # The gates settle with about 30 ns, so a second run from the first one's means gets closer than
+    # one run of the same length.
+    for stage, stop in enumerate(SETTLE_S):
+        path = bench.chain_run(f"settle{stage}", band, code, vctrl, stop, start)
+        waves = loopmeas.read_wrdata(path, ["time"] + [f"v({net})" for net in bench.CHAIN_NETS])
+        state = loopmeas.settled_chain(waves, bench.vdd, SETTLE_WINDOW_S)
+        start = start_from(state["means"])
+    state["start"] = start
+    print(f"settled chain at the preset: vctrl {state['means']['vctrl']:.4f} V, oscillator {state['hz'] / 1e9:.5f} GHz, "
+          f"tank common mode {(start['tank_p'] + start['tank_n']) / 2:.4f} V, "
+          f"delays {state['div4_delay'] * 1e12:.1f} ps (divide-by-4), {state['c2c_delay'] * 1e12:.1f} ps (converter), "
+          f"{state['div8_delay'] * 1e12:.1f} ps (divide-by-8)")
+    return state
+
+
+def start_from(means):
+    start = kicked((means["tank_p"] + means["tank_n"]) / 2, {net: means[net] for net in COUPLED_TO_P},
+                   {net: means[net] for net in COUPLED_TO_N}, {net: means[net] for net in HELD})
+    # clk4 rests low at the operating point, and the duty sense's coupling capacitor must start with
+    # the charge it holds around the running clock's mean
+    start["clk4"] = 0.0
+    start["xc2c.sx"] = means["xc2c.sx"] - means["clk4"]
+    return start
+
+
+def tuning_curve(bench, setting, settled):
+    """Oscillator frequency at the preset band across the control window, each point a short run from
+    the settled start. The short runs read a little off against the longer settled run, so the points
+    are moved together onto the settled point at the preset."""
+    band, code = setting["band"], setting["code"]
+    voltages = np.linspace(bench.vdd / 4, 3 * bench.vdd / 4, TUNING_POINTS)
+    hertz, divided = [], []
+    for vctrl in voltages:
+        path = bench.chain_run(f"tune_{vctrl:.3f}", band, code, vctrl, TUNE_S, settled["start"])
+        waves = loopmeas.read_wrdata(path, ["time"] + [f"v({net})" for net in bench.CHAIN_NETS])
+        state = loopmeas.settled_chain(waves, bench.vdd, TUNE_WINDOW_S, delays=False)
+        hertz.append(state["hz"])
+        divided.append(state["divides"])
+    hertz = np.array(hertz)
+    offset = settled["hz"] - np.interp(setting["vctrl"], voltages, hertz)
+    for vctrl, value, divides in zip(voltages, hertz, divided):
+        print(f"band {band} at {vctrl:.4f} V from the settled start: {value / 1e9:.5f} GHz{'' if divides else ', not divided by 4'}")
+    print(f"tuning points moved by {offset / settled['hz'] * 1e6:.0f} ppm onto the settled point")
+    hertz = hertz + offset
+    if np.any(np.diff(hertz) <= 0):
+        raise RuntimeError(f"band {band} does not tune upward across the window")
+    target = N * REFERENCE_HZ
+    if not hertz[0] < target < hertz[-1]:
+        raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz inside the window")
+    lock = float(np.interp(target, hertz, voltages))
+    segment = min(np.searchsorted(voltages, lock), voltages.size - 1)
+    gain = (hertz[segment] - hertz[segment - 1]) / (voltages[segment] - voltages[segment - 1])
+    # the settled chain divided at the preset, or it would have failed its delay measurement
+    driven = [settled["hz"]] + [value for value, divides in zip(hertz, divided) if divides]
+    return {"voltages": voltages, "hertz": hertz, "lock_vctrl": lock, "gain": gain, "driven": (min(driven), max(driven))}
+
+
+def place_reference(bench, lines_for, shape, name):
+    """Open-loop probe of the same deck, then the times at which the pump is enabled and the reference
+    source starts, so that the first compared reference edge leads its feedback edge by the step.
+
+    The oscillator's start-up decides which of the 32 divider phases fb comes out in, and that choice
+    turns on numerical noise. So no reference edge reaches the circuit before the pump is enabled, and
+    until then the probe run and the loop run are the same simulation."""
+    period = 1 / REFERENCE_HZ
+    probe = f"PULSE(0 {bench.vdd} {shape.probe} 100p 100p {period / 2 - 100e-12} {period})"
+    bench.simulate(f"{name}_probe", lines_for(probe, shape.probe + 2e-9, shape.probe + 2e-9, f"{name}_probe.txt"))
+    waves, reference, feedback = bench.edges(f"{name}_probe.txt")
+    probed = reference[reference > shape.probe]
+    if probed.size == 0:
+        raise RuntimeError("no reference edge passed the reference buffer in the probe run")
+    buffer_delay = probed[0] - (shape.probe + 50e-12)
+    later = feedback[feedback > shape.pump_on + period / 2]
+    if later.size == 0 or later[0] > shape.probe:
+        raise RuntimeError("the prescaler gave no feedback edge between the pump's enable and the probe")
+    first = later[0]
+    pump_on = first - period / 2
+    start = first - PHASE_STEP_S - buffer_delay - 50e-12
+    print(f"{name} probe: reference buffer delay {buffer_delay * 1e12:.1f} ps, first compared feedback edge at {first * 1e9:.3f} ns")
+    return pump_on, start, buffer_delay
+
+
+def run_loop(bench, setting, vctrl, start, shape, name):
+    period = 1 / REFERENCE_HZ
+
+    def lines_for(reference, pump_on, stop, output):
+        return bench.loop_lines(f"{name} loop", setting, vctrl, start, reference, pump_on, stop, shape.step, output)
+
+    pump_on, reference_start, buffer_delay = place_reference(bench, lines_for, shape, name)
+    stop = reference_start + (shape.cycles + 0.5) * period
+    reference = f"PULSE(0 {bench.vdd} {reference_start} 100p 100p {period / 2 - 100e-12} {period})"
+    bench.simulate(name, lines_for(reference, pump_on, stop, f"{name}.txt"))
+    waves, reference_edges, feedback = bench.edges(f"{name}.txt")
+    compared = reference_edges[(reference_edges > pump_on) & (reference_edges < stop - period / 2)]
     fed = feedback[feedback > pump_on]
     errors = loopmeas.phase_errors(compared, fed, period)
     if errors.size != compared.size:
-        raise RuntimeError(f"{compared.size - errors.size} reference edges had no feedback edge within half a period")
-    for index in range(0, errors.size, 5):
-        print(f"cycle {index}: phase error {errors[index] * 1e12:.1f} ps")
-    vctrl = waves["v(x1.vctrl)"]
-    print(f"vctrl at the end {vctrl[-1]:.4f} V")
-    power = loopmeas.average_power(waves["time"], waves["vsupply#branch"], bench.vdd, RUN_S - 100e-9, RUN_S)
-    return {
-        "lock_error_ps": loopmeas.lock_error(errors) * 1e12,
-        "count_error": loopmeas.count_error(compared, fed, period),
-        "correction_pct": loopmeas.correction_pct(errors),
-        "power_mw": power * 1e3,
-        "start_error_ps": errors[0] * 1e12,
-        "reference_mhz": 1e-6 / period,
-    }
+        raise RuntimeError(f"{compared.size - errors.size} reference edges had no feedback edge within half a period in the {name} run")
+    for index in range(0, errors.size, 5 if errors.size < 60 else 20):
+        print(f"{name} cycle {index}: phase error {errors[index] * 1e12:.1f} ps")
+    print(f"{name}: vctrl {waves['v(x1.vctrl)'][0]:.4f} V at the start, {waves['v(x1.vctrl)'][-1]:.4f} V at the end")
+    return {"waves": waves, "compared": compared, "feedback": fed, "errors": errors, "buffer_delay": buffer_delay,
+            "stop": stop}
+
+
+def fitted_stand_ins(bench, setting, settled, curve):
+    values = {"vco_vctrl_f": 0.0, "div4_delay_s": settled["div4_delay"], "c2c_delay_s": settled["c2c_delay"],
+              "div8_delay_s": settled["div8_delay"], "c2c_clock": 0}
+    for index, (vctrl, hertz) in enumerate(zip(curve["voltages"], curve["hertz"])):
+        values[f"vco_v{index}"], values[f"vco_f{index}"] = vctrl, hertz
+    behavioural = LoopBench(STAND_INS, values)
+    # the varactors' share of vctrl's load goes onto the stand-in
+    values["vco_vctrl_f"] = setting["load"] - behavioural.vctrl_load_farads(setting["band"], setting["code"], setting["vctrl"])
+    if not 0 <= values["vco_vctrl_f"] < setting["load"]:
+        raise RuntimeError(f"the varactors' load on vctrl comes out at {values['vco_vctrl_f'] * 1e15:.0f} fF")
+    print(f"stand-ins: varactor load {values['vco_vctrl_f'] * 1e15:.0f} fF, gain at the lock point {curve['gain'] / 1e6:.0f} MHz/V")
+    return LoopBench(STAND_INS, values)
+
+
+def settling_run(bench, setting, settled, curve):
+    stand_ins = fitted_stand_ins(bench, setting, settled, curve)
+    run = run_loop(stand_ins, setting, setting["vctrl"], {}, SETTLING, "settling")
+    errors = run["errors"]
+    return run, {"lock_error_ps": loopmeas.lock_error(errors) * 1e12,
+                 "static_error_ps": loopmeas.static_error(errors) * 1e12}
+
+
+def transistor_run(bench, setting, settled, vctrl, shape, name):
+    run = run_loop(bench, setting, vctrl, settled["start"], shape, name)
+    period = 1 / REFERENCE_HZ
+    time = run["waves"]["time"]
+    power = loopmeas.average_power(time, run["waves"]["vsupply#branch"], bench.vdd, time[-1] - 5 * period, time[-1])
+    return run, {"count_error": loopmeas.count_error(run["compared"], run["feedback"], period),
+                 "correction_pct": loopmeas.correction_pct(run["errors"]),
+                 "power_mw": power * 1e3}
+
+
+def cpu_note(stage):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu after {stage}: {(used.ru_utime + used.ru_stime) / 60:.2f} min")
+
+
+def report(figures, run_name):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+        print(f"  {name} comes from the {run_name}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "model"])
+    parser.add_argument("bench", choices=["loop", "loop-full", "model"])
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to replace by their stand-ins")
     arguments = parser.parse_args()
-    bench = LoopBench([block for block in arguments.behavioural.split(",") if block])
+    behavioural = [block for block in arguments.behavioural.split(",") if block]
+    if set(behavioural) & set(STAND_INS):
+        raise SystemExit("the oscillator and divider stand-ins are fitted at the corner and run only in the settling run")
+    bench = LoopBench(behavioural)
     if arguments.bench == "model":
         import modelbench
         modelbench.run(bench)
@@ -188,11 +341,107 @@ def main():
     print(f"icp_down_ua = {setting['pump_down'] * 1e6:.2f}")
     print(f"vctrl_load_pf = {setting['load'] * 1e12:.4f}")
     print(f"kvco_mhz_per_v = {setting['gain'] / 1e6:.1f}")
-    figures = run_loop(bench, setting)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+
+    cpu_note("the preset")
+    settled = settled_start(bench, setting)
+    cpu_note("the settled chain")
+    report({"frequency_error_ppm": 1e6 * (settled["hz"] / (N * REFERENCE_HZ) - 1)},
+           "settled prescaler chain at the preset vctrl (transistors)")
+
+    if arguments.bench == "loop-full":
+        run, figures = transistor_run(bench, setting, settled, setting["vctrl"], FULL, "full")
+        errors = run["errors"]
+        figures.update({"lock_error_ps": loopmeas.lock_error(errors) * 1e12,
+                        "static_error_ps": loopmeas.static_error(errors) * 1e12})
+        report(figures, "whole transistor loop from the preset")
+        write_errors(bench, "full", run)
+    else:
+        curve = tuning_curve(bench, setting, settled)
+        cpu_note("the tuning runs")
+        run, figures = settling_run(bench, setting, settled, curve)
+        cpu_note("the settling run")
+        report(figures, "settling run (behavioural oscillator and dividers, other blocks transistors)")
+        write_errors(bench, "settling", run)
+        lock = curve["lock_vctrl"]
+        print(f"lock vctrl from the settled tuning curve: {lock:.4f} V")
+        run, figures = transistor_run(bench, setting, settled, lock, TRANSISTOR, "transistor")
+        report(figures, "transistor run (every block transistors, started in lock)")
+        write_errors(bench, "transistor", run)
+        cpu_note("the transistor run")
+        report(compare_model(bench, setting, settled, curve, run), "model's phase step against the transistor run")
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+def write_errors(bench, name, run):
+    """Phase error and vctrl of a run, for the lock transient plot."""
+    waves = run["waves"]
+    vctrl = np.interp(run["compared"], waves["time"], waves["v(x1.vctrl)"])
+    table = np.column_stack([run["compared"][:run["errors"].size], run["errors"], vctrl[:run["errors"].size]])
+    np.savetxt(bench.folder / f"{name}_errors.txt", table, header="reference_edge_s phase_error_s vctrl_v")
+
+
+def write_parameters(bench, setting, settled, curve, run):
+    """The model's parameter file for this corner. Only the band in use is measured here, so the other
+    bands and the free-running codes read 0, which the phase step never uses."""
+    band = setting["band"]
+    resistance, c1, c2 = loopmeas.admittance_rc(bench.filter_admittance([1e3, 100e6]))
+    detector = loopmeas.read_wrdata(bench.detector_wave("detector", REFERENCE_HZ, 12e-9), ["time", "v(up)", "v(dn)"])
+    widths = np.concatenate([loopmeas.pulse_widths(detector["time"], detector[net], bench.vdd / 2) for net in ("v(up)", "v(dn)")])
+    high, low = bench.window_thresholds()
+    driven = list(curve["driven"])
+    if loopmeas.count_error(run["compared"], run["feedback"], 1 / REFERENCE_HZ) == 0:
+        swept = np.interp(run["compared"], run["waves"]["time"], run["waves"]["v(x1.vctrl)"])
+        driven += list(np.interp([swept.min(), swept.max()], curve["voltages"], curve["hertz"]))
+    corner, temperature = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
+
+    def numbers(values):
+        return " ".join(f"{value:.9g}" for value in values)
+
+    lines = [
+        f"# Generated by benches/pll.py loop at {corner} for the model's phase step",
+        f"corner {corner}", f"vdd_v {bench.vdd}", f"temp_c {temperature}",
+        f"vco_vctrl_v {numbers(curve['voltages'])}",
+        f"# band {band} only: the short tuning runs, moved together onto the longer settled run",
+        *[f"vco_band{index}_hz {numbers(curve['hertz'] if index == band else np.zeros(curve['hertz'].size))}"
+          for index in range(8)],
+        f"div4_vctrl_v {numbers([bench.vdd / 4, bench.vdd / 2, 3 * bench.vdd / 4])}",
+        "# free-running frequencies not measured by the loop bench",
+        *[f"div4_free_code{code}_hz 0 0 0" for code in range(32)],
+        "# the settled point, the tuning points at which the divider divided, and the span that the",
+        "# transistor run swept with no count error",
+        f"div4_driven_min_hz {min(driven):.9g}", f"div4_driven_max_hz {max(driven):.9g}",
+        f"icp_up_a {setting['pump_up']:.9g}", f"icp_down_a {setting['pump_down']:.9g}",
+        f"lpf_r_ohm {resistance:.9g}", f"lpf_c1_f {c1:.9g}", f"lpf_c2_f {c2:.9g}",
+        f"vctrl_load_f {setting['load']:.9g}",
+        f"force_v {bench.force_volts():.9g}",
+        f"pfd_reset_s {np.median(widths):.9g}",
+        f"refdiv2_delay_s {run['buffer_delay']:.9g}",
+        f"c2c_delay_s {settled['c2c_delay']:.9g}", f"div8_delay_s {settled['div8_delay']:.9g}",
+        f"vwin_hi_v {high:.9g}", f"vwin_lo_v {low:.9g}",
+    ]
+    path = bench.folder / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def compare_model(bench, setting, settled, curve, run):
+    """The model's response to the same phase step from the same start as the transistor run."""
+    sys.path.insert(0, str(ROOT / "model"))
+    try:
+        import runner
+    except ImportError as error:
+        print(f"model comparison not run: the model's runner cannot be imported ({error})")
+        return {}
+    params = write_parameters(bench, setting, settled, curve, run)
+    result = runner.phase_step(str(params), str(bench.folder / "model"), setting["band"], setting["code"],
+                               curve["lock_vctrl"], REFERENCE_HZ, PHASE_STEP_S, run["errors"].size)
+    model = np.asarray(result["errors_s"], float)
+    for index in range(0, run["errors"].size, 2):
+        print(f"cycle {index}: transistors {run['errors'][index] * 1e12:.1f} ps, model {model[index] * 1e12:.1f} ps")
+    print(f"model violations in the phase step: {result['violations']}")
+    return {"model_error_pct": loopmeas.model_error_pct(model, run["errors"], PHASE_STEP_S)}
 
 
 if __name__ == "__main__":

@@ -324,7 +324,6 @@ module tb_trock;
     preset_ibias = int_plusarg("ibias");
     force dut.band = preset_band;
     force dut.ibias = preset_ibias;
-    force dut.vco_en = 1;
     force dut.div_en = 1;
     force dut.pump_en = 0;
     force dut.guard = 1;
@@ -333,6 +332,10 @@ module tb_trock;
     force dut.sel_ref = 0;
     #1;
     dut.loop_filter.preset(vctrl_v);
+
+    // the oscillator starts only once vctrl holds its preset, since the divider free-runs until then
+    #1;
+    force dut.vco_en = 1;
 
     repeat (3) @(posedge dut.fb);
     feedback_s = now_s();

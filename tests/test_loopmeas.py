@@ -121,3 +121,133 @@ def test_read_wrdata_rejects_bad_files(name):
 def test_read_wrdata_rejects_a_missing_column():
     with pytest.raises(loopmeas.MeasurementError):
         loopmeas.read_wrdata(CASES / "wrdata_small.txt", ["time", "v(ref)"])
+
+
+def test_static_error_is_the_mean_of_the_last_cycles():
+    errors = np.concatenate([np.full(30, 80e-12), np.full(10, 4e-12), np.full(10, 8e-12)])
+    assert loopmeas.static_error(errors) == pytest.approx(6e-12)
+    assert loopmeas.static_error(-errors) == pytest.approx(-6e-12)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.static_error(np.ones(19))
+
+
+def test_frequency_ppm_of_a_slow_and_a_fast_train():
+    slow = np.arange(50) / 194.9e6
+    fast = np.arange(50) / 195.1e6
+    assert loopmeas.frequency_ppm(slow, 195e6) == pytest.approx(-512.8, abs=0.1)
+    assert loopmeas.frequency_ppm(fast, 195e6) == pytest.approx(512.8, abs=0.1)
+
+
+def test_frequency_ppm_needs_rising_edges():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.frequency_ppm([0, 1e-9], 195e6)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.frequency_ppm(np.arange(5)[::-1] * 5e-9, 195e6)
+
+
+def test_model_error_takes_the_worst_cycle_in_either_order():
+    transistors = 150e-12 * 0.8 ** np.arange(12)
+    model = transistors.copy()
+    model[3] += 15e-12
+    model[7] -= 6e-12
+    assert loopmeas.model_error_pct(model, transistors, 150e-12) == pytest.approx(10)
+    assert loopmeas.model_error_pct(transistors, model, 150e-12) == pytest.approx(10)
+
+
+def test_model_error_ignores_model_cycles_beyond_the_transistor_run():
+    transistors = np.full(10, 20e-12)
+    model = np.concatenate([np.full(10, 20e-12), [900e-12]])
+    assert loopmeas.model_error_pct(model, transistors, 150e-12) == pytest.approx(0)
+
+
+def test_model_error_rejects_a_short_or_garbled_model():
+    transistors = np.full(10, 20e-12)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.model_error_pct(np.full(9, 20e-12), transistors, 150e-12)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.model_error_pct(np.append(np.full(9, 20e-12), np.nan), transistors, 150e-12)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.model_error_pct(transistors, transistors, 0)
+
+
+def chain_waves(oscillator_hz=6.24e9, delays=(40e-12, 90e-12, 150e-12), stop=20e-9, step=0.5e-12, divided=4):
+    time = np.arange(0, stop, step)
+    cycles = oscillator_hz * time
+    div4, c2c, div8 = delays
+    tank = 0.4 * np.sin(2 * np.pi * cycles)
+    quarter = np.sin(2 * np.pi * oscillator_hz * (time - div4) / divided)
+    clock = np.sin(2 * np.pi * oscillator_hz * (time - div4 - c2c) / 4)
+    feedback = np.sin(2 * np.pi * oscillator_hz * (time - div4 - c2c - div8) / 32)
+    # fb2 toggles halfway through the divide-by-8's delay, and fb follows its rising edge
+    middle = np.sin(2 * np.pi * oscillator_hz * (time - div4 - c2c - div8 / 2) / 16)
+    return {
+        "time": time, "v(tank_p)": 0.65 + tank / 2, "v(tank_n)": 0.65 - tank / 2,
+        "v(q_p)": 0.6 + 0.2 * quarter, "v(q_n)": 0.6 - 0.2 * quarter,
+        "v(clk4)": np.where(clock > 0, 1.2, 0.0), "v(fb)": np.where(feedback > 0, 1.2, 0.0),
+        "v(fb2)": np.where(middle > 0, 1.2, 0.0),
+        "v(xvco.gate_low_p)": 0.56 + 0.3 * np.sin(2 * np.pi * cycles),
+    }
+
+
+def test_settled_chain_reads_frequency_means_and_delays():
+    waves = chain_waves()
+    state = loopmeas.settled_chain(waves, 1.2, 12e-9)
+    assert state["hz"] == pytest.approx(6.24e9, rel=1e-5)
+    assert state["divides"]
+    assert state["means"]["tank_p"] == pytest.approx(0.65, abs=2e-3)
+    assert state["means"]["xvco.gate_low_p"] == pytest.approx(0.56, abs=2e-3)
+    assert state["div4_delay"] == pytest.approx(40e-12, abs=1.5e-12)
+    assert state["c2c_delay"] == pytest.approx(90e-12, abs=1.5e-12)
+    assert state["div8_delay"] == pytest.approx(150e-12, abs=1.5e-12)
+
+
+def test_settled_chain_reads_a_divider_delay_longer_than_a_clk4_period():
+    state = loopmeas.settled_chain(chain_waves(delays=(40e-12, 90e-12, 700e-12)), 1.2, 12e-9)
+    assert state["div8_delay"] == pytest.approx(700e-12, abs=1.5e-12)
+
+
+def test_settled_chain_catches_a_wrong_ratio():
+    waves = chain_waves(divided=2)
+    assert not loopmeas.settled_chain(waves, 1.2, 12e-9, delays=False)["divides"]
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.settled_chain(waves, 1.2, 12e-9)
+
+
+def test_settled_chain_needs_a_window_inside_the_run():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.settled_chain(chain_waves(), 1.2, 30e-9)
+
+
+def test_pulse_widths_of_a_known_train():
+    time, volts = square(5e-9, 1e-9, 30e-9)
+    widths = loopmeas.pulse_widths(time, volts, 0.6)
+    assert widths == pytest.approx(np.full(widths.size, 2.5e-9), abs=2e-12)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.pulse_widths(time, np.zeros(time.size), 0.6)
+
+
+def test_admittance_rc_of_a_known_filter():
+    r, c1, c2 = 16e3, 13.6e-12, 0.1e-12
+
+    def row(hertz):
+        s = 2j * np.pi * hertz
+        y = s * c2 + s * c1 / (1 + s * r * c1)
+        return hertz, y.real, y.imag
+
+    found = loopmeas.admittance_rc([row(100e6), row(1e3)])
+    assert found == pytest.approx((r, c1, c2), rel=2e-3)
+
+
+def test_admittance_rc_rejects_a_bad_table():
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.admittance_rc([(1e3, 0, 1e-8)])
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.admittance_rc([(1e3, 0, 1e-8), (1e9, -1e-4, 1e-3)])
+
+
+def test_settled_chain_rejects_a_run_without_its_feedback():
+    waves = chain_waves()
+    del waves["v(fb2)"]
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.settled_chain(waves, 1.2, 12e-9)
+    assert loopmeas.settled_chain(waves, 1.2, 12e-9, delays=False)["divides"]

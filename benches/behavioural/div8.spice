@@ -1,9 +1,7 @@
-* Behavioural divide-by-8 with the divide-by-4 tap
+* Behavioural divide-by-8: fb and fb2 from the oscillator stand-in's phase, delayed by the whole prescaler
 .subckt div8_behav clk4 en fb fb2 vdd vss
-Ain [clk4] [clk_d] behav_adc
-Afb2 clk_d fb2_d by4
-Afb clk_d fb_d by8
-.model by4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model by8 d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-Aout [fb_d fb2_d] [fb fb2] behav_dac
+Bfb drive vss V = v(vdd)/2*(1 + tanh(60*sin(pi/16*(v(osc_cycles) - (div4_delay_s + c2c_delay_s + div8_delay_s)*v(osc_hz)))))
+Bfb2 drive2 vss V = v(vdd)/2*(1 + tanh(30*sin(pi/8*(v(osc_cycles) - (div4_delay_s + c2c_delay_s + div8_delay_s)*v(osc_hz)))))
+Rfb drive fb 100
+Rfb2 drive2 fb2 100
 .ends div8_behav

@@ -1,13 +1,15 @@
-* Behavioural oscillator: integrated phase, tuning linear in vctrl and the band code
+* Behavioural oscillator: phase integrated from five tuning points at the band in use, linear between them
+* The phase, in cycles, and the frequency sit on global nodes, so that the divider stand-ins place
+* their edges from the phase itself rather than from sampled tank crossings. The tank nodes rest
+* at mid-rail, and the band inputs are ignored because the curve belongs to one band.
+.global osc_cycles osc_hz
 .subckt vco_behav tank_p tank_n vctrl band2 band1 band0 en vdd vss
-.param f_center=6.24g step=0.016 kvco=330meg amplitude=0.45
-Bcode code vss V = 4*(v(band2) > vdd/2) + 2*(v(band1) > vdd/2) + (v(band0) > vdd/2)
-Bfrequency frequency vss V = f_center*(1 + step*(3.5 - v(code))) + kvco*(v(vctrl) - v(vdd)/2)
-Bphase vss phase I = time > 0 ? 2*3.14159265358979*v(frequency)*1e-9 : 0
-Cphase phase vss 1n
-Rphase phase vss 1e15
-Bp drive_p vss V = v(vdd)/2 + (v(en) > vdd/2 ? amplitude*sin(v(phase)) : 0)
-Bn drive_n vss V = v(vdd)/2 - (v(en) > vdd/2 ? amplitude*sin(v(phase)) : 0)
-Rp drive_p tank_p 1
-Rn drive_n tank_n 1
+Bhz osc_hz vss V = v(en) > vdd/2 ? pwl(v(vctrl), vco_v0, vco_f0, vco_v1, vco_f1, vco_v2, vco_f2, vco_v3, vco_f3, vco_v4, vco_f4) : 0
+Bcycles vss osc_cycles I = time > 0 ? 1e-9*v(osc_hz) : 0
+Ccycles osc_cycles vss 1n
+Rcycles osc_cycles vss 1e15
+Cvaractor vctrl vss {vco_vctrl_f}
+Rp tank_p mid 1k
+Rn tank_n mid 1k
+Bmid mid vss V = v(vdd)/2
 .ends vco_behav
