@@ -123,6 +123,6 @@ in locked mode) and ends with a reset in locked mode.
 | Prescaler | the divider free-running while the oscillator is enabled (sampled 1 ps after a change) |
 | Reference loss | 8 reference periods after the last edge, ref_loss low or pump_en high; after that, a band change or pump_en rising before the reference returns |
 | False flag | ref_loss rising within 1.5 reference periods of a reference edge |
-| Window | vctrl outside `vwin_lo_v` to `vwin_hi_v` while lock is high |
+| Window | the C1 node outside `vwin_lo_v` to `vwin_hi_v` while lock is high (vctrl itself carries each pump pulse on C2) |
 
 The loss check is skipped when reset was applied since the last reference edge.
