@@ -99,6 +99,21 @@ class Bench:
         ]
         return 1 / self.measure(self.simulate(f"tune_b{band}_{vctrl:.3f}", lines), "period")
 
+    def band_search(self, target):
+        """Band that the sequencer's binary search keeps for target at mid-rail (a higher code is a
+        lower frequency), with the mid-rail frequencies that it measured."""
+        middle = self.vdd / 2
+        measured = {}
+        band = 0
+        for bit in (4, 2, 1):
+            trial = band | bit
+            measured[trial] = self.oscillator_hz(trial, middle)
+            if measured[trial] >= target:
+                band = trial
+        if band not in measured:
+            measured[band] = self.oscillator_hz(band, middle)
+        return band, measured
+
     # free-running divider with the oscillator off, as in the Ibias calibration; a code at which it
     # does not oscillate counts as zero, as it would in the counter
     def prescaler_hz(self, code, vctrl):

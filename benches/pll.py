@@ -102,16 +102,7 @@ def preset(bench):
     target = N * REFERENCE_HZ
     middle = bench.vdd / 2
 
-    # binary band search at mid-rail, as the sequencer makes it; a higher code is a lower frequency
-    tuning = {}
-    band = 0
-    for bit in (4, 2, 1):
-        trial = band | bit
-        tuning[trial] = bench.oscillator_hz(trial, middle)
-        if tuning[trial] >= target:
-            band = trial
-    if band not in tuning:
-        tuning[band] = bench.oscillator_hz(band, middle)
+    band, tuning = bench.band_search(target)
     if band < 7:
         tuning.setdefault(band + 1, bench.oscillator_hz(band + 1, middle))
         if abs(tuning[band + 1] - target) < abs(tuning[band] - target):

@@ -122,15 +122,7 @@ def tuning(bench):
     voltage that puts that band on frequency, and the gain there."""
     target = N * REFERENCE_HZ
     middle = bench.vdd / 2
-    mid_rail = {}
-    band = 0
-    for bit in (4, 2, 1):
-        trial = band | bit
-        mid_rail[trial] = bench.oscillator_hz(trial, middle)
-        if mid_rail[trial] >= target:
-            band = trial
-    if band not in mid_rail:
-        mid_rail[band] = bench.oscillator_hz(band, middle)
+    band, mid_rail = bench.band_search(target)
 
     # first guess from a point 0.1 V toward the target
     side = middle + (0.1 if mid_rail[band] < target else -0.1)
