@@ -17,7 +17,7 @@ from blocks import ROOT, STEP_S, Bench  # noqa: E402
 N = 32
 REFERENCE_HZ = 195e6
 PHASE_STEP_S = 150e-12
-KICK_V = 0.05
+KICK_V = 0.025
 SETTLE_S = (20e-9, 12e-9)
 SETTLE_WINDOW_S = 6e-9
 TUNE_S = 5e-9
