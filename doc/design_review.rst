@@ -168,21 +168,25 @@ checked by recomputation or by a run.
      - Hides acquisition
      - The reference runs at exactly 195 MHz. The open-loop run only places the first edge, and the
        preset's error is printed in ppm.
-     - @L1@
+     - ``loop`` bench at every corner prints ``frequency_error_ppm`` of the preset and removes it with
+       the phase step (``tests/test_loopmeas.py``).
    * - L2
      - The tt loop overshot to -79 ps near cycle 20 and was still decaying with R C1 (218 ns) at the
        end of the run, because vctrl moved from 0.534 V to 0.551 V while the varactor gates settled.
      - Weakens the lock and agreement figures
      - The loop starts from a settled oscillator and runs for several R C1. The mean of the last 20
        errors is printed as the static error.
-     - @L2@
+     - ``loop`` bench settling run: ``lock_error_ps`` and ``static_error_ps`` at every corner, started
+       from the settled chain (``doc/notes/loop-settled-start.md``). ``make loop-full`` at tt and ss_hot
+       (``doc/notes/loop-full.md``) and ``doc/lock_transient.png``.
    * - L3
      - The whole transistor loop took 21 to 44 CPU minutes a corner and timed out in CI.
      - Blocks every lock row by time-out
      - The specification's two runs in CI: a settling run with behavioural oscillator and dividers
        fitted at the corner, and ten or more cycles on transistors alone started in lock. The whole
        transistor loop is a make target with recorded results.
-     - @L3@
+     - The ``loop`` bench in the two-run form in CI at every corner, ``make loop-full`` for the whole
+       transistor loop, and the CPU times in ``doc/notes/loop-cpu-time.md``.
    * - L4
      - The oscillator bench read the frequency 1.4 to 3.2 ns after the kick, before the varactor gates
        had settled (0.2 % low), at two control voltages a band.
@@ -206,6 +210,9 @@ checked by recomputation or by a run.
      - Sweep to failure at both ends, at the window's ends and mid-rail, worst reported.
      - ``div4`` bench sweeps outward until division fails at vdd/4, vdd/2 and 3 vdd/4, driven no harder
        than the oscillator's smallest swing, and reports the worst edges.
+       The oscillator's tail was strengthened so that its smallest swing (row ``vco_swing``, 0.258 V at
+       ss_hot) stays above the bench's 0.25 V drive (``doc/notes/vco-swing-hot.md``). The low edge lies
+       below the bench's 1.8 GHz floor at every corner, so ``fmin_ghz`` is an upper bound.
    * - L7
      - With 32 counting cycles one count is 1.56 % and a code step 3 %. At 199 MHz and tt a search
        that keeps a bit below 64 counts ends on code 15, whose check count reads 62 (-3.1 %) in about

@@ -15,73 +15,107 @@ free-runs with the oscillator off.
                     │              ▲ fb                lpf   ├─► vwin ─► hi, lo    │ tank p/n
                     │            div8 ◄─ clk4 ─ c2c ◄──────── div4 ◄─ vbiasp ─ div4_ctrl ◄─ vctrl, ibias[4:0]
                     ├─ ref_buf ──────────► outgate ─► out_p / out_n, pll_on, ref_on
-                    └─ clk_half ─► control logic (not built yet)
+                    └─ clk_half ─► trock_ctrl ◄─ fb, fb2, hi, lo, pll_on, ref_on
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `analog/`, and `analog/trock_analog.spice`
-wires them. The control logic, the real-number model, the drawn divider and the OpenROAD flow are not
-built yet. They stand in `signoff/pending` with the rest of what is open.
+wires them. The control logic `trock_ctrl` in `rtl/` is synthesisable SystemVerilog: it calibrates
+the divider's Ibias code on the free-running prescaler, searches the oscillator band with vctrl forced
+to mid-rail, closes the loop, watches the window comparators, lock and the reference, and drives the
+output gate's selects (`doc/logic.md`). Chip teams integrate Trock from the real-number model in
+`model/`, which wraps that logic in SystemVerilog blocks with the IP's own ports and checks its rules
+with assertions (`model/README.md`). The drawn divider and the OpenROAD flow are not built yet. They
+stand in `signoff/pending` with the rest of what is open.
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet). Each names the bench that made
-it. They were read from `spec/values.csv` of `signoff run signoff/trock.toml` as `.ci/run` calls it,
-except the loop's power at ss_hot and ff_cold, which the loop bench printed under
-`signoff sim signoff/trock.toml loop --corner CORNER` (the power row holds at tt only).
+Every figure below comes from one `signoff run signoff/trock.toml` as `.ci/run` calls it, on a clean
+clone of commit e8b239c, read from its `spec/values.csv` and the benches' logs. The transistor figures come from the schematic, since no layout is extracted
+yet. The model figures come from the real-number model with its parameters taken from block
+simulations of the schematic at the same corner.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.789 | 5.791 | 5.718 | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.686 | 6.814 | 6.489 | `vco` |
-| Band overlap | at least 20 % | 57.0 | 56.1 | 61.1 | `vco` |
-| Divide-by-4 range at the calibrated code | 5.8 to 6.7 GHz | 5.0 to 7.5 | 5.0 to 7.5 | 5.0 to 7.5 | `div4` |
-| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.14 | 3.34 | 6.96 | `div4_ctrl` |
-| Loop phase error, last 20 cycles | at most 50 ps | 36.7 | 41.0 | 22.9 | `loop` |
-| Loop count error | 0 | 0 | 0 | 0 | `loop` |
-| Share of a 150 ps step removed in 10 cycles | at least 10 % | 94.7 | 119.3 | 82.6 | `loop` |
-| Power of every analog block, locked | at most 36 mW at tt | 6.66 | 5.04 | 8.79 | `loop` |
-| Shortest output pulse in the gate's deck | at least 251 ps | 312 | 308 | 311 | `outgate` |
-| Pulse after a reference restart before ref_loss | at least 251 ps | 1103 | 1535 | 830 | `outgate` |
+| Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|
+| Oscillator lowest frequency | at most 6.112 GHz | 5.862 | 5.928 | 5.747 | schematic | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.826 | 7.039 | 6.577 | schematic | `vco` |
+| Band overlap | at least 20 % | 59.7 | 55.9 | 65.1 | schematic | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.482 | 0.258 | 0.595 | schematic | `vco` |
+| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 1.8 | 1.8 | 1.8 | schematic (row holds the extracted layout) | `div4` |
+| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.3 | 7.3 | 9.0 | schematic (row holds the extracted layout) | `div4` |
+| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.14 | 3.34 | 6.96 | schematic | `div4_ctrl` |
+| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic | `chain` |
+| Reference spur | at most -45 dBc | -66.0 | -68.1 | -67.2 | schematic | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.395 | 0.485 | 0.307 | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 6.80 | 6.90 | 6.69 | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 5.86 | 4.51 | 6.29 | model | `model` |
+| Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
+| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
+| Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
+| Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 23.0 | 45.5 | 16.5 | schematic, fitted stand-ins | `loop` |
+| Count error (transistor run) | 0 | 0 | 0 | 0 | schematic | `loop` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 78.0 | 79.4 | 52.5 | schematic | `loop` |
+| Model against transistors on a phase step | at most 20 % | 24.8 | 30.6 | 32.6 | model and schematic | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.59 | 6.39 | 10.67 | schematic | `loop` |
+| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 31.5 | | | schematic | `pump` |
+| Logic testbench failures, cases run | 0, at least 6 | 0, 57 | | | RTL and model | `logic` |
 
-The loop figures come from the whole loop with every block as transistors, started near lock with a
-150 ps phase step, on the schematic. The pump current, the oscillator gain and the load on vctrl that
-the loop bench printed at tt were 152 uA, 423 MHz/V and 0.85 pF. The divide-by-4 range is the whole
-sweep of its bench (5.0 to 7.5 GHz in 0.1 GHz steps, vctrl at vdd/2), so the range is at least that
-wide there. The last
-`signoff run` ended in SIGNOFF OPEN: every failed row stands in `signoff/pending`.
+The loop bench runs the specification's two runs at each corner, because the whole transistor loop
+takes about an hour of CPU a corner (`doc/notes/loop-cpu-time.md`). The settling run has the oscillator
+and the dividers as stand-ins fitted at the corner, with every other block as transistors. It starts
+from the preset with a 150 ps phase step and the reference at exactly 195 MHz, and gives the phase
+error over its last 20 cycles and their mean (the static error, 22.6, 44.2 and 15.9 ps at tt, ss_hot
+and ff_cold in the same run). The transistor run has every block
+as transistors and starts in lock with a phase step. It gives the count, the correction and the power.
+The whole transistor loop (`make loop-full`) was last run at tt and ss_hot on the blocks as they stood
+before the oscillator's tail change, and ended at 1.3 and 10.0 ps (`doc/notes/loop-full.md`).
 
-Rows that are not met or not built yet, with the reason for each, are listed in `signoff/pending`.
+The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise
+analysis, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
+kicks in one transient and the device noise from `.noise` at bias points along the cycle, and combines
+them with the pump, filter, varactor bias, reference and divider noise through the loop's transfer
+functions (`doc/phase_noise.png`). The model's agreement with the transistors on a phase step misses
+its row at every corner and is listed in `signoff/pending` with the other open items.
+
+Plots in `doc/`: `tuning_curves.png` (`make tuning-plot`, schematic), `lock_transient.png`
+(`make lock-plot`, schematic, from the runs named in `doc/notes/loop-full.md`) and `phase_noise.png`
+(`make phase-noise`, model estimate, made by `signoff sim signoff/trock.toml model --corner tt`).
 
 ## Running
 
-The main job is the whole transistor loop at the typical corner. It presets the band, the Ibias code
-and vctrl from short block runs, starts the loop near lock with a phase step, and prints its figures
-and the table in `spec/table.md`:
+The main job is the loop at the typical corner. It presets the band, the Ibias code and vctrl from
+short block runs, runs the settling run and the transistor run, compares the model's phase step with
+the transistors, and prints its figures and the table in `spec/table.md`:
 
     make loop
 
-The unit tests of the project's own measurements:
+The unit tests of the project's own measurements, the model's runner and the logic's bench scripts:
 
     make test
 
-`make blocks` runs every block bench at one corner, `make signoff` runs the whole sign-off, and
-`.ci/run` does what CI does (tools, tests, sign-off on every configuration in `signoff/`, and the open
-items).
+`make blocks` runs every block bench at one corner, `make model` the parameter runs, noise budget and
+model runs, `make logic` the logic's testbench, `make signoff` the whole sign-off, and `.ci/run` does
+what CI does (tools, tests, sign-off on every configuration in `signoff/`, and the open items).
+`make typical-params` regenerates `model/params/typical.txt`, the typical parameter set that the logic
+testbench and integrators use.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and
-pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` judges every
-figure against the locked limits in `signoff/trock.limits.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending` with its reason.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with
+`read_slang` for `make synth`, Python 3 with NumPy, pytest and matplotlib, and `signoff`, the sign-off
+command installed on the design machines. `signoff` judges every figure against the locked limits in
+`signoff/trock.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, the coil model and `trock_analog.spice`, which wires them |
-| `benches/` | ngspice decks, the loop bench `pll.py` and its measurements, behavioural stand-ins |
+| `rtl/` | the control logic, one module a file |
+| `tb/` | the logic's self-checking Icarus testbench around the model, and its runner |
+| `model/` | the real-number model, its runner, the noise budget and the typical parameter set |
+| `benches/` | ngspice decks, the loop, model and pump benches and their measurements, behavioural stand-ins |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest tests of the measurements, with their input cases |
-| `doc/` | design review table, a description of the logic still to be built, and design notes |
+| `tests/` | pytest tests of the measurements, with their input cases and the planted faults |
+| `doc/` | design review table, the logic's description, plots and design notes |
