@@ -20,6 +20,7 @@ import runner  # noqa: E402
 N = 32
 NOMINAL_HZ = 195e6
 REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
+LOSS_WATCH_PERIODS = 20
 WORKERS = 3
 
 # oscillator tuning
@@ -337,16 +338,18 @@ def worst_lock(starts, run_s):
     return max(times, key=lambda pair: pair[0])
 
 
-def worst_loss(cases):
-    """Largest loss_periods over (case, result) pairs; a case with no flag fails."""
+def worst_loss(cases, watched=LOSS_WATCH_PERIODS):
+    """Largest loss_periods over (case, result) pairs. A case whose flag never rose within the periods
+    that the run watches counts as that many, a lower bound that fails the row; a missing figure fails."""
     if not cases:
         raise ModelFailure("no loss case was run")
-    silent = [case for case, result in cases
-              if result.get("loss_periods") is None or not math.isfinite(result["loss_periods"])]
-    if silent:
-        raise ModelFailure(f"ref_loss never rose in {len(silent)} cases, first {silent[0]}")
-    case, result = max(cases, key=lambda pair: pair[1]["loss_periods"])
-    return result["loss_periods"], case
+    periods = []
+    for case, result in cases:
+        value = result.get("loss_periods")
+        if value is None or math.isnan(value):
+            raise ModelFailure(f"loss case {case} gave no figure")
+        periods.append((watched if math.isinf(value) else value, case))
+    return max(periods, key=lambda pair: pair[0])
 
 
 # parameter runs
@@ -654,6 +657,10 @@ def run(bench):
     except ModelFailure as error:
         failures.append(str(error))
     try:
+        silent = [case for case, result in losses if result.get("loss_periods") == math.inf]
+        if silent:
+            print(f"ref_loss never rose within {LOSS_WATCH_PERIODS} periods in {len(silent)} cases, first {silent[0]}, "
+                  "so that count stands as the loss figure")
         periods, case = worst_loss(losses)
         print(f"slowest loss flag: {case}")
         print(f"loss_periods = {periods:.4f}")

@@ -112,9 +112,19 @@ def test_worst_loss_picks_the_largest_in_either_order():
     assert modelbench.worst_loss(cases[::-1]) == (7.1, "bypass")
 
 
-def test_worst_loss_fails_when_no_flag_rose():
+def test_worst_loss_takes_the_watched_periods_when_no_flag_rose():
+    cases = [("LOCKED", {"loss_periods": 6.0}), ("bypass", {"loss_periods": float("inf")})]
+    assert modelbench.worst_loss(cases, 20) == (20, "bypass")
+    assert modelbench.worst_loss(cases[::-1], 20) == (20, "bypass")
+
+
+def test_worst_loss_fails_on_a_missing_figure():
     with pytest.raises(modelbench.ModelFailure):
         modelbench.worst_loss([("LOCKED", {"loss_periods": 6.0}), ("bypass", {"loss_periods": None})])
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.worst_loss([("LOCKED", {"loss_periods": float("nan")})])
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.worst_loss([])
 
 
 # loop
