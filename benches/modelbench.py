@@ -20,7 +20,6 @@ import runner  # noqa: E402
 N = 32
 NOMINAL_HZ = 195e6
 REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
-LOSS_WATCH_PERIODS = 20
 WORKERS = 3
 
 # oscillator tuning
@@ -338,7 +337,7 @@ def worst_lock(starts, run_s):
     return max(times, key=lambda pair: pair[0])
 
 
-def worst_loss(cases, watched=LOSS_WATCH_PERIODS):
+def worst_loss(cases, watched=runner.LOSS_WATCH_PERIODS):
     """Largest loss_periods over (case, result) pairs. A case whose flag never rose within the periods
     that the run watches counts as that many, a lower bound that fails the row; a missing figure fails."""
     if not cases:
@@ -659,7 +658,7 @@ def run(bench):
     try:
         silent = [case for case, result in losses if result.get("loss_periods") == math.inf]
         if silent:
-            print(f"ref_loss never rose within {LOSS_WATCH_PERIODS} periods in {len(silent)} cases, first {silent[0]}, "
+            print(f"ref_loss never rose within {runner.LOSS_WATCH_PERIODS} periods in {len(silent)} cases, first {silent[0]}, "
                   "so that count stands as the loss figure")
         periods, case = worst_loss(losses)
         print(f"slowest loss flag: {case}")

@@ -14,6 +14,7 @@ RTL = ROOT / "rtl"
 TOP = "tb_trock"
 TIMEOUT_S = 300
 COLD_START_S = 14e-6
+LOSS_WATCH_PERIODS = 20
 SETTLE_S = 0.2e-6
 STATES = ("IBIAS_CAL", "BAND_SEARCH", "ACQUIRE", "LOCKED")
 MODES = ("disabled", "locked", "bypass")
