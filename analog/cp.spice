@@ -1,8 +1,10 @@
 * cp: current-steering charge pump, 6 x ib, dummy branch held at vctrl
-.subckt cp up upb dn dnb en force ib vctrl vdd vss
+* The pump has no enable of its own. The detector's enable holds up and dn low, which steers
+* both currents into the dummy and leaves vctrl at high impedance, while the currents, the
+* cascode gates and the dummy follower stay at their operating point, so the first edge after
+* an enable meets a settled pump.
+.subckt cp up upb dn dnb force ib vctrl vdd vss
 
-XMen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMen2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMfo1 forceb force vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMfo2 forceb force vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -28,21 +30,11 @@ XMncp ncasc ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04
 XMncpc ncas pcas ncasc vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
 XMncb ncas ncas vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leaves 0.17 V across the nmos mirror
 
-* output cascode gates
-* Disabling cuts only these two gates and the follower tails. The reference loops stay
-* biased, so the pump is back within 3 ns of en rising.
-XMpgn pcas en pcasm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpgp pcas enb pcasm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpmoff pcasm en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMngn ncas en ncasm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMngp ncas enb ncasm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnmoff ncasm enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * source and sink, 150 uA
 XMsrc srcc ib vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 6 x reference
-XMsrcc src pcasm srcc vdd sg13_lv_pmos w=96u l=0.3u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 0.3 V total headroom at vctrl = 0.9 V
+XMsrcc src pcas srcc vdd sg13_lv_pmos w=96u l=0.3u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 0.3 V total headroom at vctrl = 0.9 V
 XMsnk snkc nbias vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ 6 x reference
-XMsnkc snk ncasm snkc vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ cascode against the nmos output slope
+XMsnkc snk ncas snkc vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ cascode against the nmos output slope
 
 * steering
 XMup vctrl upb src vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=0.68u $ 40 mV drop at vctrl = 0.9 V
@@ -51,16 +43,14 @@ XMdn vctrl dn snk vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u
 XMdnd dummy dnb snk vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=0.68u
 
 * dummy follower, nmos pair for the upper half of the range
-XMtn tailsn nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u $ 75 uA
-XMtnsw tailn en tailsn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
+XMtn tailn nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u $ 75 uA
 XMin1 loadn vctrl tailn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMin2 dummy dummy tailn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMln1 loadn loadn vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMln2 dummy loadn vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * dummy follower, pmos pair for the lower half
-XMtp tailsw ib vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u $ 75 uA
-XMtpsw tailp enb tailsw vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+XMtp tailp ib vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u $ 75 uA
 XMip1 loadp vctrl tailp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMip2 dummy dummy tailp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMlp1 loadp loadp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

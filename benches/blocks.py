@@ -139,9 +139,9 @@ class Bench:
             f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
             f"Vup_out vctrl_up 0 {vctrl}", f"Vdn_out vctrl_dn 0 {vctrl}",
             f"Xbias_up on ib_cp_up ib_ota_up ib_dac_up ib_c2c_up vdd 0 {self.cell('bias')}",
-            f"Xcp_up on off off on on off ib_cp_up vctrl_up vdd 0 {self.cell('cp')}",
+            f"Xcp_up on off off on off ib_cp_up vctrl_up vdd 0 {self.cell('cp')}",
             f"Xbias_dn on ib_cp_dn ib_ota_dn ib_dac_dn ib_c2c_dn vdd 0 {self.cell('bias')}",
-            f"Xcp_dn off on on off on off ib_cp_dn vctrl_dn vdd 0 {self.cell('cp')}",
+            f"Xcp_dn off on on off off ib_cp_dn vctrl_dn vdd 0 {self.cell('cp')}",
             *[f"Rspare_{port}_{side} {port}_{side} vdd 20k" for side in ("up", "dn") for port in ("ib_ota", "ib_dac", "ib_c2c")],
             *self.nodesets("xbias_up", "xcp_up", "ib_cp_up"), *self.nodesets("xbias_dn", "xcp_dn", "ib_cp_dn"),
             ".op",
@@ -158,7 +158,7 @@ class Bench:
             f"Vvctrl vctrl 0 dc {vctrl} ac 1",
             *self.code_sources("b", 3, band), *self.code_sources("i", 5, code),
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xcp off vdd off vdd on off ib_cp vctrl vdd 0 {self.cell('cp')}",
+            f"Xcp off vdd off vdd off ib_cp vctrl vdd 0 {self.cell('cp')}",
             f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
             f"Xvco tank_p tank_n vctrl b2 b1 b0 on vdd 0 {self.cell('vco')}",
             "Xcoil tank_p tank_n 0 coil",
@@ -177,6 +177,8 @@ class Bench:
                   "xvco.gate_low_p", "xvco.gate_low_n", "xvco.gate_high_p", "xvco.gate_high_n",
                   "xvco.bias_low", "xvco.top", "xc2c.vb", "xc2c.avg", "xc2c.sx", "xc2c.tap"]
 
+    CHAIN_VCTRL_OHM = 1e3
+
     @staticmethod
     def top_wire_loads(nets):
         """The wire loads that the analog top puts between blocks on the given nets. The tank's 8 fF a
@@ -189,7 +191,7 @@ class Bench:
         # vctrl is set through 1 kohm onto the filter: the varactors' second harmonic then sees the node's
         # own capacitance as in the loop, while the gates' charge cannot walk vctrl away from its setting
         return self.preamble(title) + [
-            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl_set 0 {vctrl}", "Rvctrl vctrl_set vctrl 1k", f"Ven en 0 {self.vdd}",
+            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl_set 0 {vctrl}", f"Rvctrl vctrl_set vctrl {self.CHAIN_VCTRL_OHM:g}", f"Ven en 0 {self.vdd}",
             f"Xlpf vctrl vdd 0 {self.cell('lpf')}", *self.top_wire_loads(["tank_p", "tank_n", "vctrl", "clk4", "fb"]),
             *self.code_sources("b", 3, band), *self.code_sources("i", 5, code),
             *self.oscillator_and_divider("b2 b1 b0 en"),
@@ -205,8 +207,17 @@ class Bench:
         text = self.simulate(f"chain_op_b{band}", lines)
         return {net: self.measure(text, re.escape(f"v({net})")) for net in nets}
 
-    def chain_run(self, name, band, code, vctrl, stop, initial):
-        lines = self.chain_lines(f"prescaler chain at {vctrl:.4f} V", band, code, vctrl) + [
+    def chain_run(self, name, band, code, vctrl, stop, initial, steps=()):
+        """The chain from the given initial conditions, vctrl's setting moving to each (time, volts)
+        of steps over 0.1 ns."""
+        setting = vctrl
+        if steps:
+            points, level = [f"0 {vctrl}"], vctrl
+            for time, volts in steps:
+                points += [f"{time:.6e} {level}", f"{time + 0.1e-9:.6e} {volts}"]
+                level = volts
+            setting = f"PWL({' '.join(points)})"
+        lines = self.chain_lines(f"prescaler chain at {vctrl:.4f} V", band, code, setting) + [
             ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items()),
             ".options method=trap",
             ".control",
@@ -328,7 +339,7 @@ class Bench:
         lines = self.preamble("force level") + [
             f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xcp off vdd off vdd off on ib_cp vctrl vdd 0 {self.cell('cp')}",
+            f"Xcp off vdd off vdd on ib_cp vctrl vdd 0 {self.cell('cp')}",
             f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
             *[f"R{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
             *self.nodesets("xbias", "xcp", "ib_cp"),
@@ -382,7 +393,7 @@ class Bench:
             "Rlock_ref lock_ref_source lock_ref 100", "Rlock_fb lock_fb_source lock_fb 100",
             f"Xpfd lock_ref lock_fb on off up upb dn dnb vdd 0 {self.cell('pfd')}",
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xcp up upb dn dnb on off ib_cp vctrl vdd 0 {self.cell('cp')}",
+            f"Xcp up upb dn dnb off ib_cp vctrl vdd 0 {self.cell('cp')}",
             f"Vvctrl vctrl 0 {self.vdd / 2}",
             *[f"R{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
             *self.nodesets("xbias", "xcp", "ib_cp"),

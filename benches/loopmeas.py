@@ -138,6 +138,32 @@ def model_error_pct(model, transistors, step):
     return float(100 * np.max(np.abs(model[:transistors.size] - transistors)) / abs(step))
 
 
+def cycle_means(time, volts, edges, period):
+    """Mean of a waveform over the period before each edge."""
+    time, volts, edges = np.asarray(time, float), np.asarray(volts, float), np.asarray(edges, float)
+    if time.size < 2 or time.size != volts.size or period <= 0:
+        raise MeasurementError("cycle means need a waveform and a positive period")
+    if edges.size == 0 or edges[0] - period < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("a cycle lies outside the run")
+    means = []
+    for edge in edges:
+        grid = np.linspace(edge - period, edge, 401)
+        means.append(np.trapezoid(np.interp(grid, time, volts), grid) / period)
+    return np.array(means)
+
+
+def released_charge(time, volts, setting, resistance, window):
+    """Charge pushed into a node held at a setting through a resistance, over the first window of a run
+    (positive when the node is pushed above its setting)."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.size < 2 or time.size != volts.size or resistance <= 0 or window <= 0:
+        raise MeasurementError("the held node needs a waveform, a positive resistance and a window")
+    if time[0] + window > time[-1]:
+        raise MeasurementError("the window is longer than the run")
+    inside = time <= time[0] + window
+    return float(np.trapezoid((volts[inside] - setting) / resistance, time[inside]))
+
+
 def latest_before(edges, events):
     """For each event, the time since the latest edge before it."""
     edges, events = np.asarray(edges, float), np.asarray(events, float)

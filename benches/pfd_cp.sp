@@ -17,7 +17,7 @@ Rrefa refa_s refa 100
 Rfba fba_s fba 100
 Xba en ibcpa iota_a idac_a ic2c_a vdd 0 bias
 Xpa refa fba en off upa upba dna dnba vdd 0 pfd
-Xca upa upba dna dnba en off ibcpa vctrla vdd 0 cp
+Xca upa upba dna dnba off ibcpa vctrla vdd 0 cp
 Xfa vctrla vdd 0 lpf
 Cnodea vctrla 0 0.77p
 
@@ -28,7 +28,7 @@ Rrefb refb_s refb 100
 Rfbb fbb_s fbb 100
 Xbb en ibcpb iota_b idac_b ic2c_b vdd 0 bias
 Xpb refb fbb en off upb_ upbb dnb_ dnbb vdd 0 pfd
-Xcb upb_ upbb dnb_ dnbb en off ibcpb vctrlb vdd 0 cp
+Xcb upb_ upbb dnb_ dnbb off ibcpb vctrlb vdd 0 cp
 Xfb vctrlb vdd 0 lpf
 Cnodeb vctrlb 0 0.77p
 
@@ -39,7 +39,7 @@ Rrefc refc_s refc 100
 Rfbc fbc_s fbc 100
 Xbc en ibcpc iota_c idac_c ic2c_c vddc 0 bias
 Xpc refc fbc en off upc upbc dnc dnbc vddc 0 pfd
-Xcc upc upbc dnc dnbc en off ibcpc vctrlc vddc 0 cp
+Xcc upc upbc dnc dnbc off ibcpc vctrlc vddc 0 cp
 Xfc vctrlc vddc 0 lpf
 Cnodec vctrlc 0 0.77p
 
@@ -51,7 +51,7 @@ Rrefd refd_s refd 100
 Rfbd fbd_s fbd 100
 Xbd en ibcpd iota_d idac_d ic2c_d vdd 0 bias
 Xpd refd fbd en en upd upbd dnd dnbd vdd 0 pfd
-Xcd upd upbd dnd dnbd en off ibcpd pumpd vdd 0 cp
+Xcd upd upbd dnd dnbd off ibcpd pumpd vdd 0 cp
 Vpumpd pumpd vctrld 0
 Xfd vctrld vdd 0 lpf
 Cnoded vctrld 0 0.77p
@@ -65,7 +65,7 @@ Rrefe refe_s refe 100
 Rfbe fbe_s fbe 100
 Xbe en ibcpe iota_e idac_e ic2c_e vdd 0 bias
 Xpe refe fbe en en upe upbe dne dnbe vdd 0 pfd
-Xce upe upbe dne dnbe en off ibcpe pumpe vdd 0 cp
+Xce upe upbe dne dnbe off ibcpe pumpe vdd 0 cp
 Vpumpe pumpe vctrle 0
 Xfe vctrle vdd 0 lpf
 Cnodee vctrle 0 0.77p
@@ -75,12 +75,12 @@ Vupf upf 0 PWL(0 {vdd} 34n {vdd} {34n+edge} 0)
 Vupbf upbf 0 PWL(0 0 34n 0 {34n+edge} {vdd})
 Vctlf vctrlf 0 PWL(0 {vdd/2} 35n {vdd/2} 36n {0.75*vdd} 46n {vdd/4})
 Xbf en ibcpf iota_f idac_f ic2c_f vdd 0 bias
-Xcf upf upbf off en en off ibcpf vctrlf vdd 0 cp
+Xcf upf upbf off en off ibcpf vctrlf vdd 0 cp
 Vdng dng 0 {vdd}
 Vdnbg dnbg 0 0
 Vctlg vctrlg 0 {vdd/2}
 Xbg en ibcpg iota_g idac_g ic2c_g vdd 0 bias
-Xcg off en dng dnbg en off ibcpg vctrlg vdd 0 cp
+Xcg off en dng dnbg off ibcpg vctrlg vdd 0 cp
 
 * copy of the filter resistor
 Vrt rt 0 {vdd/2}

@@ -20,9 +20,10 @@ PHASE_STEP_S = 150e-12
 KICK_V = 0.025
 SETTLE_S = (20e-9, 12e-9)
 SETTLE_WINDOW_S = 6e-9
-TUNE_S = 5e-9
-TUNE_WINDOW_S = 2.5e-9
-TUNING_POINTS = 5
+STEP_DWELL_S = 6e-9
+STEP_WINDOW_S = 3e-9
+LOCAL_V = 0.025
+RELEASE_WINDOW_S = 4e-9
 STAND_INS = ["vco", "div4", "c2c", "div8"]
 
 # Nets that the settled start sets. The AC-coupled ones carry the kick given to the tank, so that
@@ -143,7 +144,8 @@ def finish(bench, band, slope, vctrl, code):
     up, down = bench.pump_amps(vctrl)
     load = bench.vctrl_load_farads(band, code, vctrl)
     return {"band": band, "gain": slope, "vctrl": vctrl, "code": code,
-            "pump_up": up, "pump_down": down, "load": load}
+            "pump_up": up, "pump_down": down, "load": load,
+            "filter": loopmeas.admittance_rc(bench.filter_admittance([1e3, 100e6]))}
 
 
 def kicked(tank, coupled_p, coupled_n, held):
@@ -190,35 +192,57 @@ def start_from(means):
 
 
 def tuning_curve(bench, setting, settled):
-    """Oscillator frequency at the preset band across the control window, each point a short run from
-    the settled start. The short runs read a little off against the longer settled run, so the points
-    are moved together onto the settled point at the preset."""
+    """Oscillator frequency at the preset band through the lock point. The chain settles at a first
+    guess of the lock voltage, from the settled preset and the oscillator bench's gain, and vctrl's
+    setting then steps to LOCAL_V below and LOCAL_V and 3 LOCAL_V above it, the span that the phase
+    step sweeps, and to the window's ends for the settling run's stand-in. Each step is read once the
+    chain has followed it.
+
+    The varactors' two C-V steps make the gain change by nearly a factor of 2 within 0.15 V, so the
+    points sit near the lock point rather than evenly across the window. Short runs started from a
+    kicked tank read a higher gain than the stepped chain (343 against 214 MHz/V near the lock point at
+    ff_cold), which the transistor loop follows. The settled part of the run also
+    gives the charge that the varactors push onto vctrl while the kicked swing grows, from the
+    current in the chain's vctrl resistor."""
     band, code = setting["band"], setting["code"]
-    voltages = np.linspace(bench.vdd / 4, 3 * bench.vdd / 4, TUNING_POINTS)
-    hertz, divided = [], []
-    for vctrl in voltages:
-        path = bench.chain_run(f"tune_{vctrl:.3f}", band, code, vctrl, TUNE_S, settled["start"])
-        waves = loopmeas.read_wrdata(path, ["time"] + [f"v({net})" for net in bench.CHAIN_NETS])
-        state = loopmeas.settled_chain(waves, bench.vdd, TUNE_WINDOW_S, delays=False)
-        hertz.append(state["hz"])
-        divided.append(state["divides"])
-    hertz = np.array(hertz)
-    offset = settled["hz"] - np.interp(setting["vctrl"], voltages, hertz)
-    for vctrl, value, divides in zip(voltages, hertz, divided):
-        print(f"band {band} at {vctrl:.4f} V from the settled start: {value / 1e9:.5f} GHz{'' if divides else ', not divided by 4'}")
-    print(f"tuning points moved by {offset / settled['hz'] * 1e6:.0f} ppm onto the settled point")
-    hertz = hertz + offset
+    target = N * REFERENCE_HZ
+    low, high = bench.vdd / 4, 3 * bench.vdd / 4
+    guess = setting["vctrl"] + (target - settled["hz"]) / setting["gain"]
+    guess = float(min(max(guess, low + 2 * LOCAL_V), high - 4 * LOCAL_V))
+    levels = [guess - LOCAL_V, guess + LOCAL_V, guess + 3 * LOCAL_V, high, low]
+    steps = [(SETTLE_S[0] + index * STEP_DWELL_S, volts) for index, volts in enumerate(levels)]
+    stop = SETTLE_S[0] + len(levels) * STEP_DWELL_S
+
+    path = bench.chain_run("tune_lock", band, code, guess, stop, settled["start"], steps)
+    waves = loopmeas.read_wrdata(path, ["time"] + [f"v({net})" for net in bench.CHAIN_NETS])
+
+    def until(end):
+        inside = waves["time"] <= end + 1e-15
+        return {name: values[inside] for name, values in waves.items()}
+
+    state = loopmeas.settled_chain(until(SETTLE_S[0]), bench.vdd, SETTLE_WINDOW_S, delays=False)
+    pushed = loopmeas.released_charge(waves["time"], waves["v(vctrl)"], guess, bench.CHAIN_VCTRL_OHM, RELEASE_WINDOW_S)
+    start = start_from(state["means"])
+    print(f"settled chain at {guess:.4f} V: oscillator {state['hz'] / 1e9:.5f} GHz, "
+          f"{pushed * 1e15:.1f} fC pushed onto vctrl in the first {RELEASE_WINDOW_S * 1e9:.0f} ns")
+    read = {guess: state}
+    for time, volts in steps:
+        read[volts] = loopmeas.settled_chain(until(time + STEP_DWELL_S), bench.vdd, STEP_WINDOW_S, delays=False)
+        print(f"band {band} with vctrl stepped to {volts:.4f} V: {read[volts]['hz'] / 1e9:.5f} GHz"
+              f"{'' if read[volts]['divides'] else ', not divided by 4'}")
+
+    voltages = np.array(sorted(read))
+    hertz = np.array([read[volts]["hz"] for volts in voltages])
     if np.any(np.diff(hertz) <= 0):
         raise RuntimeError(f"band {band} does not tune upward across the window")
-    target = N * REFERENCE_HZ
     if not hertz[0] < target < hertz[-1]:
         raise RuntimeError(f"band {band} does not reach {target / 1e9:.4f} GHz inside the window")
     lock = float(np.interp(target, hertz, voltages))
     segment = min(np.searchsorted(voltages, lock), voltages.size - 1)
     gain = (hertz[segment] - hertz[segment - 1]) / (voltages[segment] - voltages[segment - 1])
-    # the settled chain divided at the preset, or it would have failed its delay measurement
-    driven = [settled["hz"]] + [value for value, divides in zip(hertz, divided) if divides]
-    return {"voltages": voltages, "hertz": hertz, "lock_vctrl": lock, "gain": gain, "driven": (min(driven), max(driven))}
+    driven = [settled["hz"]] + [run["hz"] for run in read.values() if run["divides"]]
+    curve = {"voltages": voltages, "hertz": hertz, "lock_vctrl": lock, "gain": gain, "driven": (min(driven), max(driven))}
+    return curve, start, pushed
 
 
 def place_reference(bench, lines_for, shape, name):
@@ -264,7 +288,8 @@ def run_loop(bench, setting, vctrl, start, shape, name):
         raise RuntimeError(f"{compared.size - errors.size} reference edges had no feedback edge within half a period in the {name} run")
     for index in range(0, errors.size, 5 if errors.size < 60 else 20):
         print(f"{name} cycle {index}: phase error {errors[index] * 1e12:.1f} ps")
-    print(f"{name}: vctrl {waves['v(x1.vctrl)'][0]:.4f} V at the start, {waves['v(x1.vctrl)'][-1]:.4f} V at the end")
+    last = loopmeas.cycle_means(waves["time"], waves["v(x1.vctrl)"], [waves["time"][-1]], period)[0]
+    print(f"{name}: vctrl {waves['v(x1.vctrl)'][0]:.4f} V at the start, {last:.4f} V mean over the last cycle")
     return {"waves": waves, "compared": compared, "feedback": fed, "errors": errors, "buffer_delay": buffer_delay,
             "stop": stop}
 
@@ -347,15 +372,19 @@ def main():
         report(figures, "whole transistor loop from the preset")
         write_errors(bench, "full", run)
     else:
-        curve = tuning_curve(bench, setting, settled)
+        curve, start, pushed = tuning_curve(bench, setting, settled)
         cpu_note("the tuning runs")
         run, figures = settling_run(bench, setting, settled, curve)
         cpu_note("the settling run")
         report(figures, "settling run (behavioural oscillator and dividers, other blocks transistors)")
         write_errors(bench, "settling", run)
         lock = curve["lock_vctrl"]
-        print(f"lock vctrl from the settled tuning curve: {lock:.4f} V")
-        run, figures = transistor_run(bench, setting, settled, lock, TRANSISTOR, "transistor")
+        # vctrl starts low by the charge that the varactors push onto it while the kicked swing grows,
+        # which the node's own capacitance takes before the filter's resistor can pass it on
+        fast = setting["load"] + setting["filter"][2]
+        start = start | {"vctrl": lock - pushed / fast}
+        print(f"lock vctrl from the tuning points near it: {lock:.4f} V, vctrl node started at {start['vctrl']:.4f} V")
+        run, figures = transistor_run(bench, setting, {"start": start}, lock, TRANSISTOR, "transistor")
         report(figures, "transistor run (every block transistors, started in lock)")
         write_errors(bench, "transistor", run)
         cpu_note("the transistor run")
@@ -368,16 +397,17 @@ def main():
 def write_errors(bench, name, run):
     """Phase error and vctrl of a run, for the lock transient plot."""
     waves = run["waves"]
-    vctrl = np.interp(run["compared"], waves["time"], waves["v(x1.vctrl)"])
-    table = np.column_stack([run["compared"][:run["errors"].size], run["errors"], vctrl[:run["errors"].size]])
-    np.savetxt(bench.folder / f"{name}_errors.txt", table, header="reference_edge_s phase_error_s vctrl_v")
+    edges = run["compared"][:run["errors"].size]
+    vctrl = loopmeas.cycle_means(waves["time"], waves["v(x1.vctrl)"], edges, 1 / REFERENCE_HZ)
+    table = np.column_stack([edges, run["errors"], vctrl])
+    np.savetxt(bench.folder / f"{name}_errors.txt", table, header="reference_edge_s phase_error_s vctrl_mean_over_the_cycle_before_v")
 
 
 def write_parameters(bench, setting, settled, curve, run):
     """The model's parameter file for this corner. Only the band in use is measured here, so the other
     bands and the free-running codes read 0, which the phase step never uses."""
     band = setting["band"]
-    resistance, c1, c2 = loopmeas.admittance_rc(bench.filter_admittance([1e3, 100e6]))
+    resistance, c1, c2 = setting["filter"]
     detector = loopmeas.read_wrdata(bench.detector_wave("detector", REFERENCE_HZ, 12e-9), ["time", "v(up)", "v(dn)"])
     widths = np.concatenate([loopmeas.pulse_widths(detector["time"], detector[net], bench.vdd / 2) for net in ("v(up)", "v(dn)")])
     high, low = bench.window_thresholds()

@@ -36,7 +36,7 @@ def main():
     phase.axhline(0, color="grey", linewidth=0.5)
     phase.set_ylabel("phase error (ps)")
     phase.legend(fontsize=8)
-    control.set_ylabel("vctrl at the reference edge (V)")
+    control.set_ylabel("vctrl, mean over each cycle (V)")
     control.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=120,

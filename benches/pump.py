@@ -45,7 +45,7 @@ class PumpBench(Bench):
         return [
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xpfd ref fb on on up upb dn dnb vdd 0 {self.cell('pfd')}",
-            f"Xcp up upb dn dnb on off ib_cp {output} vdd 0 {self.cell('cp')}",
+            f"Xcp up upb dn dnb off ib_cp {output} vdd 0 {self.cell('cp')}",
             f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
             *self.nodesets("xbias", "xcp", "ib_cp"),
         ]

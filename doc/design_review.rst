@@ -177,8 +177,8 @@ checked by recomputation or by a run.
      - The loop starts from a settled oscillator and runs for several R C1. The mean of the last 20
        errors is printed as the static error.
      - ``loop`` bench settling run: ``lock_error_ps`` and ``static_error_ps`` at every corner, started
-       from the settled chain (``doc/notes/loop-settled-start.md``). ``make loop-full`` at tt and ss_hot
-       (``doc/notes/loop-full.md``) and ``doc/lock_transient.png``.
+       from the settled chain (``doc/notes/loop-settled-start.md``). ``make loop-full`` at tt, ss_hot
+       and ff_cold (``doc/notes/loop-full.md``) and ``doc/lock_transient.png``.
    * - L3
      - The whole transistor loop took 21 to 44 CPU minutes a corner and timed out in CI.
      - Blocks every lock row by time-out
@@ -250,3 +250,28 @@ checked by recomputation or by a run.
      - ``chain`` bench at every corner (row ``chain_miscount``, every running code counted from a 10 mV
        kick, ``tests/test_chain.py``). ``c2c`` bench driven by the divide-by-4 and ``div8`` bench
        clocked by c2c. The ``model`` bench counts all 32 codes through the chain.
+
+Changes after the review of the first loop
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The pump cut its output cascode gates and its dummy follower while disabled. Enabled half a
+       reference period before the first edge, the dummy node was still at 0.26 V against 0.57 V on
+       vctrl, and the first detector edge pulled vctrl down 37 mV where a 150 ps lead raises it
+       27 mV. The transistor loop then lagged the model by two cycles (24.8 % at tt), and a pump
+       re-enabled after a lost reference would kick the oscillator by about 3,000 ppm.
+     - Breaks the model agreement row and disturbs the return from holdover
+     - The pump stays biased with its dummy at vctrl. The detector's enable alone holds up and dn
+       low, which leaves vctrl at high impedance, and the pump loses its ``en`` port
+       (``doc/notes/cp-enable-settling.md``).
+     - ``loop`` bench transistor run at every corner (row ``model_agreement``,
+       ``doc/notes/model-agreement.md``) and the ``pfd_cp`` bench.

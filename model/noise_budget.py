@@ -364,7 +364,7 @@ def pump_noise(bench, vctrl, duty, reference_hz, grid):
         f"Vdd vdd 0 {bench.vdd}", f"Von on 0 {bench.vdd}", "Voff off 0 0",
         f"Vup up 0 {on}", f"Vupb upb 0 {off}", f"Vdn dn 0 {on}", f"Vdnb dnb 0 {off}",
         f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {bench.cell('bias')}",
-        f"Xcp up upb dn dnb on off ib_cp vctrl vdd 0 {bench.cell('cp')}",
+        f"Xcp up upb dn dnb off ib_cp vctrl vdd 0 {bench.cell('cp')}",
         *[f"Rspare_{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
         f"Vout vctrl 0 dc {vctrl} ac 1", "Hsense sense 0 Vout 1",
         *bench.nodesets("xbias", "xcp", "ib_cp"),

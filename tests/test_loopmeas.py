@@ -251,3 +251,41 @@ def test_settled_chain_rejects_a_run_without_its_feedback():
     with pytest.raises(loopmeas.MeasurementError):
         loopmeas.settled_chain(waves, 1.2, 12e-9)
     assert loopmeas.settled_chain(waves, 1.2, 12e-9, delays=False)["divides"]
+
+
+def test_released_charge_of_a_decaying_push():
+    time = np.linspace(0, 20e-9, 20001)
+    volts = 0.6 + 0.04 * np.exp(-time / 1e-9)
+    charge = loopmeas.released_charge(time, volts, 0.6, 1e3, 10e-9)
+    assert charge == pytest.approx(0.04 * 1e-9 / 1e3 * (1 - np.exp(-10)), rel=1e-3)
+    assert loopmeas.released_charge(time, 1.2 - volts, 0.6, 1e3, 10e-9) == pytest.approx(-charge, rel=1e-6)
+    assert loopmeas.released_charge(time, volts, 0.6, 2e3, 10e-9) == pytest.approx(charge / 2, rel=1e-6)
+
+
+def test_released_charge_needs_a_window_inside_the_run():
+    time = np.linspace(0, 5e-9, 101)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.released_charge(time, np.full(time.size, 0.6), 0.6, 1e3, 10e-9)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.released_charge(time, np.full(time.size - 1, 0.6), 0.6, 1e3, 2e-9)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.released_charge(time, np.full(time.size, 0.6), 0.6, 0, 2e-9)
+
+
+def test_cycle_means_of_a_ramp_and_a_fast_ripple():
+    time = np.linspace(0, 50e-9, 50001)
+    ramp = 0.5 + 1e6 * time
+    means = loopmeas.cycle_means(time, ramp, [10e-9, 30e-9], 5e-9)
+    assert means == pytest.approx([0.5075, 0.5275], abs=1e-6)
+    ripple = 0.6 + 0.035 * np.sin(2 * np.pi * 12.5e9 * time)
+    assert loopmeas.cycle_means(time, ripple, [10e-9, 30e-9], 5.12e-9) == pytest.approx([0.6, 0.6], abs=2e-4)
+
+
+def test_cycle_means_need_whole_cycles_inside_the_run():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.cycle_means(time, np.full(time.size, 0.6), [4e-9], 5e-9)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.cycle_means(time, np.full(time.size, 0.6), [11e-9], 5e-9)
+    with pytest.raises(loopmeas.MeasurementError):
+        loopmeas.cycle_means(time, np.full(time.size, 0.6), [], 5e-9)

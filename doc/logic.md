@@ -33,7 +33,7 @@ is asynchronous, and `pll_on` reaches `vco_en` through one OR gate.
 | pll_on, ref_on | in | the output gate's retimed selects |
 | vco_en | out | oscillator enable, held high while pll_on is high |
 | div_en | out | prescaler enable, always high |
-| pump_en | out | detector and pump enable, dropped at once by ref_loss |
+| pump_en | out | detector enable (low holds up and dn low, so the pump idles into its dummy), dropped at once by ref_loss |
 | guard | out | detector guard, high in LOCKED |
 | force | out | holds vctrl at mid-rail |
 | band[2:0] | out | oscillator band, 0 the fastest |

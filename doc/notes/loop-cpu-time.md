@@ -14,20 +14,20 @@ runs:
 
 | Part | What runs | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| preset | band search and gain at mid-rail, Ibias search on the free-running divider, pump current, load on vctrl | 4.0 | 3.7 | 3.9 |
-| settled chain | oscillator, divide-by-4, converter and divide-by-8 at the preset vctrl, 20 ns and then 12 ns | 1.4 | 1.2 | 1.5 |
-| tuning | five 5 ns runs across the control window from the settled start | 1.4 | 1.0 | 1.5 |
-| settling run | oscillator and dividers as fitted stand-ins, every other block transistors, 100 reference cycles from the preset with a 150 ps step | 2.8 | 2.6 | 3.0 |
-| transistor run | every block transistors, 11 reference cycles from the settled start at the lock vctrl with a 150 ps step | 7.0 | 6.8 | 7.8 |
-| model | filter, force level, window thresholds, detector reset, then the model's phase step in Icarus | 0.2 | 0.2 | |
-| total | | 16.6 | 15.4 | 16.0 |
+| preset | band search and gain at mid-rail, Ibias search on the free-running divider, pump current, load on vctrl, filter | 3.1 | 2.9 | 3.2 |
+| settled chain | oscillator, divide-by-4, converter and divide-by-8 at the preset vctrl, 20 ns and then 12 ns | 1.0 | 0.9 | 1.0 |
+| tuning | the chain settled for 20 ns at a first guess of the lock voltage, then stepped through five vctrl settings of 6 ns each | 1.1 | 1.0 | 1.2 |
+| settling run | oscillator and dividers as fitted stand-ins, every other block transistors, 100 reference cycles from the preset with a 150 ps step | 1.8 | 1.6 | 1.8 |
+| transistor run | every block transistors, 11 reference cycles from the chain settled near the lock vctrl, with a 150 ps step | 5.2 | 4.6 | 5.5 |
+| model | force level, window thresholds, detector reset, then the model's phase step in Icarus | 0.1 | 0.1 | 0.1 |
+| total | | 12.3 | 11.0 | 12.7 |
 
 The figures are CPU minutes of `python3 benches/pll.py loop` under `signoff sim` on the schematic,
-read from the bench's own `cpu after` lines. The ff_cold parts come from a run in which the model's step
-stopped on a divider range narrower than the loop's swing; the total is that of the rerun after the fix.
+read from the bench's own `cpu after` lines, in the runs of the last row of
+`doc/notes/model-agreement.md`. The three corners ran side by side with up to eight other jobs.
 
 The stand-ins (`benches/behavioural/vco.spice`, `div4.spice`, `c2c.spice`, `div8.spice`) take the
-oscillator's tuning at the band in use from the five tuning runs, linear between them as in the model
+oscillator's tuning at the band in use from the six tuning points, linear between them as in the model
 (a cubic missed a point by 0.2 % at ss_hot, where the two varactor groups bend the curve), the varactors' share of the
 load on vctrl from a second .ac run, and the delays of the divide-by-4, the converter and the
 divide-by-8 from the settled chain. The oscillator integrates its phase on a global node, and the
@@ -37,7 +37,7 @@ from the phase and the output gate, the only other block on clk4, bears on no fi
 clk4 running, the output gate's edges cost about twice the CPU time.
 
 The runs shared the machine with other jobs, which made each step slower than the 2.8 s per
-nanosecond measured before. The bench is over the 12 minutes planned for it, mostly in the transistor
+nanosecond measured before. The bench is near the 12 minutes planned for it, and most of it goes to the transistor
 run, which needs about 90 ns of the whole deck (an 18.5 ns probe and the 11 cycles), and in the Ibias
 search (five or more 25 ns runs of the free-running divider). The bench's `minutes` is 45, 2.5 times
 the slowest corner. Its start is the settled chain's (`doc/notes/loop-settled-start.md`), so that the
