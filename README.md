@@ -30,7 +30,7 @@ stand in `signoff/pending` with the rest of what is open.
 ## Results
 
 Every figure below comes from one `signoff run signoff/trock.toml` as `.ci/run` calls it, on a clean
-clone of commit e8b239c, read from its `spec/values.csv` and the benches' logs. The transistor figures come from the schematic, since no layout is extracted
+clone of commit abe04b9, read from its `spec/values.csv` and the benches' logs. The transistor figures come from the schematic, since no layout is extracted
 yet. The model figures come from the real-number model with its parameters taken from block
 simulations of the schematic at the same corner.
 
@@ -44,42 +44,42 @@ simulations of the schematic at the same corner.
 | Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.3 | 7.3 | 9.0 | schematic (row holds the extracted layout) | `div4` |
 | Idc against Ibias + Vctrl/R1 | at most 10 % | 1.14 | 3.34 | 6.96 | schematic | `div4_ctrl` |
 | Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic | `chain` |
-| Reference spur | at most -45 dBc | -66.0 | -68.1 | -67.2 | schematic | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.395 | 0.485 | 0.307 | model | `model` |
+| Reference spur | at most -45 dBc | -64.7 | -66.6 | -65.8 | schematic | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.403 | 0.493 | 0.313 | model | `model` |
 | Cold start to 100 ppm, both calibrations | at most 10 us | 6.80 | 6.90 | 6.69 | model | `model` |
 | Missing reference periods before ref_loss | at most 8 | 5.86 | 4.51 | 6.29 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
-| Phase error, last 20 cycles (settling run) | at most 50 ps | 23.0 | 45.5 | 16.5 | schematic, fitted stand-ins | `loop` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 22.8 | 37.5 | 16.7 | schematic, fitted stand-ins | `loop` |
 | Count error (transistor run) | 0 | 0 | 0 | 0 | schematic | `loop` |
-| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 78.0 | 79.4 | 52.5 | schematic | `loop` |
-| Model against transistors on a phase step | at most 20 % | 24.8 | 30.6 | 32.6 | model and schematic | `loop` |
-| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.59 | 6.39 | 10.67 | schematic | `loop` |
-| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 31.5 | | | schematic | `pump` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 85.3 | 92.7 | 74.5 | schematic | `loop` |
+| Model against transistors on a phase step | at most 20 % | 5.2 | 9.5 | 11.0 | model and schematic | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.60 | 6.38 | 10.66 | schematic | `loop` |
+| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 57 | | | RTL and model | `logic` |
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner (`doc/notes/loop-cpu-time.md`). The settling run has the oscillator
 and the dividers as stand-ins fitted at the corner, with every other block as transistors. It starts
 from the preset with a 150 ps phase step and the reference at exactly 195 MHz, and gives the phase
-error over its last 20 cycles and their mean (the static error, 22.6, 44.2 and 15.9 ps at tt, ss_hot
+error over its last 20 cycles and their mean (the static error, 22.2, 21.3 and 15.6 ps at tt, ss_hot
 and ff_cold in the same run). The transistor run has every block
 as transistors and starts in lock with a phase step. It gives the count, the correction and the power.
-The whole transistor loop (`make loop-full`) was last run at tt and ss_hot on the blocks as they stood
-before the oscillator's tail change, and ended at 1.3 and 10.0 ps (`doc/notes/loop-full.md`).
+The whole transistor loop (`make loop-full`, every block transistors for 150 cycles from the preset)
+ended at 3.9, 0.7 and 11.7 ps at tt, ss_hot and ff_cold with no count error (`doc/notes/loop-full.md`).
 
 The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise
 analysis, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
 kicks in one transient and the device noise from `.noise` at bias points along the cycle, and combines
 them with the pump, filter, varactor bias, reference and divider noise through the loop's transfer
-functions (`doc/phase_noise.png`). The model's agreement with the transistors on a phase step misses
-its row at every corner and is listed in `signoff/pending` with the other open items.
+functions (`doc/phase_noise.png`). The model's agreement with the transistors on a phase step, and
+what it took, is in `doc/notes/model-agreement.md`.
 
 Plots in `doc/`: `tuning_curves.png` (`make tuning-plot`, schematic), `lock_transient.png`
 (`make lock-plot`, schematic, from the runs named in `doc/notes/loop-full.md`) and `phase_noise.png`
-(`make phase-noise`, model estimate, made by `signoff sim signoff/trock.toml model --corner tt`).
+(`make phase-noise`, model estimate, drawn from the model bench at tt of the sign-off run above).
 
 ## Running
 
