@@ -240,6 +240,7 @@ def tuning_curve(bench, setting, settled):
     lock = float(np.interp(target, hertz, voltages))
     segment = min(np.searchsorted(voltages, lock), voltages.size - 1)
     gain = (hertz[segment] - hertz[segment - 1]) / (voltages[segment] - voltages[segment - 1])
+    # the settled chain divided at the preset, or it would have failed its delay measurement
     driven = [settled["hz"]] + [run["hz"] for run in read.values() if run["divides"]]
     curve = {"voltages": voltages, "hertz": hertz, "lock_vctrl": lock, "gain": gain, "driven": (min(driven), max(driven))}
     return curve, start, pushed
@@ -316,8 +317,8 @@ def settling_run(bench, setting, settled, curve):
                  "static_error_ps": loopmeas.static_error(errors) * 1e12}
 
 
-def transistor_run(bench, setting, settled, vctrl, shape, name):
-    run = run_loop(bench, setting, vctrl, settled["start"], shape, name)
+def transistor_run(bench, setting, start, vctrl, shape, name):
+    run = run_loop(bench, setting, vctrl, start, shape, name)
     period = 1 / REFERENCE_HZ
     time = run["waves"]["time"]
     power = loopmeas.average_power(time, run["waves"]["vsupply#branch"], bench.vdd, time[-1] - 5 * period, time[-1])
@@ -365,7 +366,7 @@ def main():
            "settled prescaler chain at the preset vctrl (transistors)")
 
     if arguments.bench == "loop-full":
-        run, figures = transistor_run(bench, setting, settled, setting["vctrl"], FULL, "full")
+        run, figures = transistor_run(bench, setting, settled["start"], setting["vctrl"], FULL, "full")
         errors = run["errors"]
         figures.update({"lock_error_ps": loopmeas.lock_error(errors) * 1e12,
                         "static_error_ps": loopmeas.static_error(errors) * 1e12})
@@ -384,7 +385,7 @@ def main():
         fast = setting["load"] + setting["filter"][2]
         start = start | {"vctrl": lock - pushed / fast}
         print(f"lock vctrl from the tuning points near it: {lock:.4f} V, vctrl node started at {start['vctrl']:.4f} V")
-        run, figures = transistor_run(bench, setting, {"start": start}, lock, TRANSISTOR, "transistor")
+        run, figures = transistor_run(bench, setting, start, lock, TRANSISTOR, "transistor")
         report(figures, "transistor run (every block transistors, started in lock)")
         write_errors(bench, "transistor", run)
         cpu_note("the transistor run")
