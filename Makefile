@@ -5,17 +5,37 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 BLOCK_BENCHES := vco div4 div4_ctrl pfd_cp refdiv2 div8 c2c chain outgate output
 
+LAYOUT := build/layout/div4.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 .PHONY: all loop loop-full blocks $(BLOCK_BENCHES) pump pump-samples model logic logic-full synth \
-	typical-params plots tuning-plot lock-plot phase-noise test signoff lock clean
+	typical-params plots tuning-plot lock-plot phase-noise layout layout-plot div4-layout crossings \
+	test signoff lock clean
 
 all: test signoff
 
+# drawn divide-by-4; every bench simulates its extracted netlist, so the GDS comes first
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/div4.py
+	$(KLAYOUT) -r layout/div4.py
+
+layout-plot: $(LAYOUT)
+	python3 layout/plot_div4.py
+
+div4-layout: $(LAYOUT)
+	$(SIGNOFF) run signoff/div4.toml
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: $(LAYOUT)
+	bash benches/crossings.sh
+
 # loop bench in its two CI runs at one corner: the settling run and the transistor run
-loop:
+loop: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # whole transistor loop at the three corners, outside CI
-loop-full:
+loop-full: $(LAYOUT)
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim benches/loop_full.toml loop --corner $$corner --out build/loop_full/$$corner || exit 1; \
 	done
@@ -23,17 +43,17 @@ loop-full:
 # every block bench at one corner, one after another
 blocks: $(BLOCK_BENCHES)
 
-$(BLOCK_BENCHES):
+$(BLOCK_BENCHES): $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-pump:
+pump: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) pump --corner $(CORNER) --samples 0
 
-pump-samples:
+pump-samples: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt --samples 12
 
 # parameter runs, noise budget and model runs at one corner
-model:
+model: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # logic testbench; the full form runs every shared case on the model too
@@ -52,22 +72,22 @@ typical-params:
 	python3 model/typical_params.py
 
 # plots in doc/, each from named runs
-plots: tuning-plot lock-plot phase-noise
+plots: tuning-plot lock-plot phase-noise layout-plot
 
-tuning-plot:
+tuning-plot: $(LAYOUT)
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) vco --corner $$corner --out build/vco/$$corner || exit 1; \
 	done
 	python3 benches/plot_tuning.py build/vco/tt build/vco/ss_hot build/vco/ff_cold
 
-lock-plot:
+lock-plot: $(LAYOUT)
 	$(SIGNOFF) sim benches/loop_full.toml loop --corner tt --out build/loop_full/tt
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/lock_plot
 	python3 benches/plot_lock.py \
 		"whole transistor loop (loop-full)=build/loop_full/tt/spec/loop/tt/full_errors.txt" \
 		"settling run, fitted stand-ins (loop)=build/lock_plot/spec/loop/tt/settling_errors.txt"
 
-phase-noise:
+phase-noise: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/noise
 	python3 model/plot_phase_noise.py build/noise/spec/model/tt/phase_noise.csv \
 		--run "signoff sim signoff/trock.toml model --corner tt" --output doc/phase_noise.png
@@ -75,8 +95,9 @@ phase-noise:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(LAYOUT)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/div4.toml
 
 lock:
 	$(SIGNOFF) lock

@@ -60,24 +60,4 @@ XM4N q_n gb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u p
 XCIP i_p vss cap_cmim w=3.2u l=3.2u
 XCIN i_n vss cap_cmim w=3.2u l=3.2u
 
-* wiring
-Cwl1p l1_p vss 2f
-Cwl1n l1_n vss 2f
-Cwl3p l3_p vss 2f
-Cwl3n l3_n vss 2f
-Cwip i_p vss 4f
-Cwin i_n vss 4f
-Cwqp q_p vss 4f
-Cwqn q_n vss 4f
-Cwt1 t1 vss 1f
-Cwt2 t2 vss 1f
-Cwt3 t3 vss 1f
-Cwt4 t4 vss 1f
-Cwts ts vss 4f
-Cwga ga vss 4f
-Cwgb gb vss 4f
-Cwnbias nbias vss 2f
-Cwvbiasp vbiasp vss 4f
-Cwclkp clk_p vss 8f
-Cwclkn clk_n vss 8f
 .ends div4

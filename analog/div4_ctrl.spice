@@ -57,10 +57,11 @@ XRZ comp reg vss rppd w=0.5u l=19u b=0
 XMCP cpd gate vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
 XMCC sum vcas cpd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Ibias DAC, 2 uA a finger from the 10 uA reference
-XMIB ib ib vdd vdd sg13_lv_pmos w=5u l=1u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-* base: 13 units, code 16 near 1.56 GHz at tt
-XMBASE sum ib vdd vdd sg13_lv_pmos w=13u l=1u ng=13 as=2.38p ad=2.38p ps=18.76u pd=18.76u
+* Ibias DAC, 1.25 uA a finger from the 10 uA reference
+* Code 31 must stay below the current at which the drawn ring stops at ss_hot (about 44 of the old 2 uA units)
+XMIB ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
+* base: 35 fingers, so the calibrated codes of ss_hot and ff_cold sit either side of code 16 on the drawn divider
+XMBASE sum ib vdd vdd sg13_lv_pmos w=35u l=1u ng=35 as=6.12p ad=6.12p ps=48.24u pd=48.24u
 * binary legs of 1 to 16 fingers, switches with the bits inverted
 XMU0 dac0 ib vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSW0 sum ibias0_b dac0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -85,7 +86,7 @@ XMIN4 ibias4_b ibias4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * sink, 1:4
 XMNS sum sum vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-* four times the summing diode, 8 uA a code step
+* four times the summing diode, 5 uA a code step
 XMSK vbiasp sum vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
 
 * wiring

@@ -2,8 +2,8 @@
 .subckt vco tank_p tank_n vctrl band2 band1 band0 en vdd vss
 
 * cross-coupled pairs
-XMN1 tank_p tank_n tail vss sg13_lv_nmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ l=0.3u: lower Vth than l=0.13u (reverse short-channel effect), which leaves the tail its headroom
-XMN2 tank_n tank_p tail vss sg13_lv_nmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
+XMN1 tank_p tank_n tail vss sg13_lv_nmos w=72u l=0.3u ng=18 as=13.6p ad=12.24p ps=86.8u pd=78.12u $ l=0.3u: lower Vth than l=0.13u (reverse short-channel effect), which leaves the tail its headroom
+XMN2 tank_n tank_p tail vss sg13_lv_nmos w=72u l=0.3u ng=18 as=13.6p ad=12.24p ps=86.8u pd=78.12u
 XMP1 tank_p tank_n top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u $ sets the tank common mode near 0.57 V at 3.9 mA
 XMP2 tank_n tank_p top vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=17.68p ad=16.32p ps=112.8u pd=104.2u
 XMH top enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=28.9p ad=27.2p ps=181.6u pd=170.9u $ header: about 50 mV drop at 3.9 mA
@@ -12,7 +12,7 @@ XMH top enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=32 as=28.9p ad=27.2p ps=181.6
 XMT tail tail_bias vss vss sg13_lv_nmos w=384u l=0.3u ng=96 as=66.64p ad=65.28p ps=425.3u pd=416.6u $ 96 diode fingers in triode at 50 to 60 mV, since the stack leaves no room for a saturated tail at ss_hot
 XCT tail vss cap_cmim w=20u l=20u $ 0.6 pF holds the tail node over the cycle
 XMR ref_top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ about 50 mV drop at 90 uA
-XRB ref_top tail_bias vss rppd w=1u l=27u b=0 $ 7 kohm, 90 uA at tt, which drives the tail's gate high enough to hold the swing at ss_hot
+XRB ref_top tail_bias vss rppd w=1u l=21u b=0 $ 5.4 kohm, about 115 uA at tt, which drives the tail's gate high enough to hold the swing at ss_hot
 XMD tail_bias tail_bias vss vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one tail finger
 XMK tail_bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -57,7 +57,7 @@ XCCnH tank_n gate_high_n cap_cmim w=22u l=22u
 XRGnH gate_high_n top vss rppd w=0.5u l=38u b=0
 
 * fixed capacitance
-XCF tank_p tank_n cap_cmim w=6.2u l=6.2u $ 58 fF across the tank leaves the bank about 3 % margin to the locked range at both ends
+XCF tank_p tank_n cap_cmim w=5u l=5u $ 38 fF across the tank leaves the bank about 3 % margin to the locked range at both ends
 
 * bank bit 2
 XB2P band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

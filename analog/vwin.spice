@@ -1,21 +1,21 @@
-* vwin: window comparators on vctrl at 0.3 and 0.7 vdd, locally biased
+* vwin: window comparators on vctrl at 3/8 and 5/8 of vdd, locally biased
 .subckt vwin vctrl en hi lo vdd vss
 
 XMen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMen2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* thresholds, 3 + 4 + 3 segments
+* thresholds, 3 + 2 + 3 segments
+* The taps sit at 3/8 and 5/8 of vdd rather than 0.3 and 0.7, so that a lock that ACQUIRE accepts at
+* one temperature extreme stays inside the control window at the other (doc/notes/model-temperature.md).
 XMlh ltop enb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 mV drop at 6 uA
-XRl1 ltop l1 vss rppd w=0.5u l=40u b=0 $ 20 kohm segments, 6 uA in the ladder
-XRl2 l1 l2 vss rppd w=0.5u l=40u b=0
-XRl3 l2 vth_hi vss rppd w=0.5u l=40u b=0
-XRl4 vth_hi l4 vss rppd w=0.5u l=40u b=0
-XRl5 l4 l5 vss rppd w=0.5u l=40u b=0
-XRl6 l5 l6 vss rppd w=0.5u l=40u b=0
-XRl7 l6 vth_lo vss rppd w=0.5u l=40u b=0
-XRl8 vth_lo l8 vss rppd w=0.5u l=40u b=0
-XRl9 l8 l9 vss rppd w=0.5u l=40u b=0
-XRl10 l9 lbot vss rppd w=0.5u l=40u b=0
+XRl1 ltop l1 vss rppd w=0.5u l=50u b=0 $ 25 kohm segments, 6 uA in the ladder
+XRl2 l1 l2 vss rppd w=0.5u l=50u b=0
+XRl3 l2 vth_hi vss rppd w=0.5u l=50u b=0
+XRl4 vth_hi l4 vss rppd w=0.5u l=50u b=0
+XRl5 l4 vth_lo vss rppd w=0.5u l=50u b=0
+XRl6 vth_lo l6 vss rppd w=0.5u l=50u b=0
+XRl7 l6 l7 vss rppd w=0.5u l=50u b=0
+XRl8 l7 lbot vss rppd w=0.5u l=50u b=0
 XMlf lbot en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * local bias

@@ -1,6 +1,7 @@
 """Block measurements shared by the loop, model and pump benches, each run through the corner's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the bench's own run folder."""
 
+import copy
 import os
 import re
 import subprocess
@@ -26,6 +27,29 @@ class Bench:
 
     def cell(self, block):
         return f"{block}_behav" if block in self.behavioural else block
+
+    def at_temperature(self, celsius, name):
+        """The same bench at another temperature, in a subfolder of its own: the corner's header with
+        its one .temp line changed, so the process, the passives and the supply stay the corner's."""
+        lines = self.header.read_text().splitlines()
+        found = [index for index, line in enumerate(lines) if re.match(r"(?i)^\s*\.temp\s", line)]
+        if len(found) != 1:
+            raise RuntimeError(f"{self.header} has {len(found)} .temp lines, not one")
+        lines[found[0]] = f".temp {celsius:g}"
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        other.header = other.folder / "header.spice"
+        other.header.write_text("\n".join(lines) + "\n")
+        return other
+
+    def coil_ohms(self, name="coil_resistance"):
+        """Series resistance of the coil model from a DC operating point."""
+        lines = self.preamble("coil series resistance") + [
+            "Vcoil tank_p 0 10m", "Xcoil tank_p 0 0 coil",
+            ".control", "op", "let ohms = 10m / -i(Vcoil)", "print ohms", ".endc",
+        ]
+        return self.measure(self.simulate(name, lines), "ohms")
 
     def preamble(self, title):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -179,6 +203,11 @@ class Bench:
 
     CHAIN_VCTRL_OHM = 1e3
 
+    # The divider free-runs before the oscillator starts, so on the chip its ring is already apart when
+    # the clock arrives. From the balanced operating point a symmetric clock holds the drawn ring still,
+    # and an .ic on the ring stops the operating point at ff_cold, so a 5 fC kick parts it at the start.
+    RING_KICK = "Iring q_n q_p PULSE(0 100u 0 5p 5p 40p 1)"
+
     @staticmethod
     def top_wire_loads(nets):
         """The wire loads that the analog top puts between blocks on the given nets. The tank's 8 fF a
@@ -196,7 +225,7 @@ class Bench:
             *self.code_sources("b", 3, band), *self.code_sources("i", 5, code),
             *self.oscillator_and_divider("b2 b1 b0 en"),
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
-            "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f",
+            "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f", self.RING_KICK,
         ]
 
     def chain_operating_point(self, band, code, vctrl):

@@ -1,4 +1,4 @@
-div4: divided input range with Ibias at its calibrated code, over the control window
+div4: divided input range with Ibias at its calibrated code, over the control window and across temperature
 
 * Drive at the oscillator's smallest swing over bands, window and corners, which the
 * oscillator bench measured at 0.258 V a side (band 7 at vdd/4, ss_hot).
@@ -43,8 +43,6 @@ Cinn q_n 0 15f
 .ic v(xdiv.l1_p)=0.9 v(xdiv.l1_n)=0.8
 
 .csparam supply={vdd}
-.options method=trap
-
 .control
 set num_threads=1
 
@@ -79,8 +77,13 @@ let volts = 0
 let good = 0
 let bad = 0
 let searching = 0
+let wanted = 0
+let measure = 0
+let calibrated = 1
+let index = 0
 let centre = 6.24
 let coarse = 0.4
+let stride = 0.4
 let fine = 0.1
 let share = vector(3)
 let share[0] = 0.5
@@ -88,29 +91,101 @@ let share[1] = 0.75
 let share[2] = 0.25
 let edge_high = vector(3)
 let edge_low = vector(3)
-let fmin = 0
-let fmax = 100
+let own_high = vector(3)
+let own_low = vector(3)
 let free_ghz = 0
+let trim_ghz = 0
+let trimmed_at = 0
+let fmin_own = 0
+let fmax_own = 100
+let fmin_cross = 0
+let fmax_cross = 100
+let worst = 1
+let own_code = 0
+let cross_code = 0
+let own_free = 0
+let freerun = vector(32)
 
-* mid-rail starts where the edges sat at tt, as multiples of four times the free-running frequency
-let reach_high = 1.14
+* mid-rail starts as multiples of four times the free-running frequency, the upper one where that
+* edge sat at tt on the drawn block
+let reach_high = 1.27
 let reach_low = 0.48
 
-* trim as the calibration does it, with vctrl forced to mid-rail: binary search on the
-* free-running frequency with the clock at its common mode, then the nearest of the best code
-* and its neighbours
-let volts = supply/2
-alterparam vc = $&volts
-let freerun = vector(32)*0 - 1
-let pass = 0
-while pass lt 8
-  if pass lt 5
-    let code = floor((low + high + 1)/2)
+* A part keeps its calibrated code when it warms or cools in lock. The first run trims and divides
+* at the corner's own temperature, and the further runs divide with the code trimmed at the far end
+* of the specification's range: a corner at one end divides at its own temperature with the other
+* end's code, and a corner inside the range (tt) runs both ways round. The other way round at ss and
+* ff (trimmed hot and divided cold at ss, trimmed cold and divided hot at ff) is a crossing of
+* process and temperature, so it is left to the crossings outside CI, whose slow-cold and fast-hot
+* corners get it from this same rule at their own supply.
+let corner = $temp
+let coldest = -40
+let hottest = 125
+let heat = corner
+let trim_temp = vector(3)
+let divide_temp = vector(3)
+let run_code = vector(3)
+let run_high = vector(3)
+let run_low = vector(3)
+let trim_temp[0] = corner
+let divide_temp[0] = corner
+let runs = 2
+if corner ge hottest
+  let trim_temp[1] = coldest
+  let divide_temp[1] = corner
+else
+  if corner le coldest
+    let trim_temp[1] = hottest
+    let divide_temp[1] = corner
   else
-    let code = trial + pass - 6
+    let trim_temp[1] = coldest
+    let divide_temp[1] = hottest
+    let trim_temp[2] = hottest
+    let divide_temp[2] = coldest
+    let runs = 3
   end
-  if code ge 0 and code le 31
-    if freerun[code] lt 0
+end
+
+let run = 0
+while run lt runs
+
+  * Trim as the calibration does it, with vctrl forced to mid-rail: binary search on the
+  * free-running frequency with the clock at its common mode, then the nearest of the best code
+  * and its neighbours. A ninth pass times the chosen code again at the divide temperature.
+  let volts = supply/2
+  alterparam vc = $&volts
+  alterparam drive = 0
+  let index = 0
+  while index lt 32
+    let freerun[index] = -1
+    let index = index + 1
+  end
+  let low = 0
+  let high = 31
+  let best = 0
+  let best_error = 1e12
+  let pass = 0
+  while pass lt 9
+    if pass lt 5
+      let code = floor((low + high + 1)/2)
+    else
+      if pass lt 8
+        let code = trial + pass - 6
+      else
+        let code = best
+      end
+    end
+    let measure = 0
+    let heat = trim_temp[run]
+    if code ge 0 and code le 31
+      if pass lt 8
+        let measure = freerun[code] lt 0
+      else
+        let measure = run gt 0
+        let heat = divide_temp[run]
+      end
+    end
+    if measure
       let bit4 = floor(code/16)
       let bit3 = floor(code/8) - 2*floor(code/16)
       let bit2 = floor(code/4) - 2*floor(code/8)
@@ -121,8 +196,10 @@ while pass lt 8
       alterparam b2 = $&bit2
       alterparam b1 = $&bit1
       alterparam b0 = $&bit0
-      alterparam drive = 0
       reset
+
+      * reset returns the circuit to the header's .temp, so the temperature is set after every reset
+      option temp = $&heat
       tran 10p 11n
       let qd = v(q_p) - v(q_n)
       let n = length(qd)
@@ -132,165 +209,264 @@ while pass lt 8
       let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
       let counted = up*(crossing ge settle)
       let rises = floor(mean(counted)*(n-1) + 0.5)
+
+      * A ring that dies out still crosses a few times after the settling time, so a running code
+      * must also cross in the last 4 ns.
+      let lasting = counted*(crossing ge 7n)
+      let lasting_rises = floor(mean(lasting)*(n-1) + 0.5)
       let frequency = 0
-      if rises ge 4
+      if rises ge 4 and lasting_rises ge 2
         let frequency = (rises - 1)/(vecmax(crossing*counted) - vecmin(crossing*counted + 1 - counted))
       end
-      let freerun[code] = frequency
       let shown = frequency/1e9
-      echo "code $&code: $&shown GHz"
-    end
-    let frequency = freerun[code]
-    if abs(frequency - target) lt best_error
-      let best = code
-      let best_error = abs(frequency - target)
-    end
-    if pass lt 5
-      if frequency lt target
-        let low = code
-      else
-        let high = code - 1
+      if pass lt 8
+        let freerun[code] = frequency
+        echo "trim at $&heat C, code $&code: $&shown GHz"
       end
     end
-  end
-  if pass eq 4
-    let trial = best
-  end
-  let pass = pass + 1
-end
-let bit4 = floor(best/16)
-let bit3 = floor(best/8) - 2*floor(best/16)
-let bit2 = floor(best/4) - 2*floor(best/8)
-let bit1 = floor(best/2) - 2*floor(best/4)
-let bit0 = best - 2*floor(best/2)
-alterparam b4 = $&bit4
-alterparam b3 = $&bit3
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
-alterparam drive = 1
-let free_ghz = freerun[best]/1e9
-echo "trimmed code $&best"
-
-* Each edge is found in coarse steps outward until division fails, then by halving down to
-* the fine step; the last input that divided is the edge. Mid-rail goes first, each window
-* end starts from its edge, and a failed start steps back toward the centre. A pass needs the
-* mean output period in each of two windows of 4.5 output periods within 0.2 % of four input
-* periods.
-let position = 0
-while position lt 3
-  let volts = supply*share[position]
-  alterparam vc = $&volts
-  let direction = 1
-  while direction ge -1
-    if position eq 0
-      if direction gt 0
-        let trial = floor(40*free_ghz*reach_high + 0.5)/10
-      else
-        let trial = floor(40*free_ghz*reach_low + 0.5)/10
+    if pass lt 8 and code ge 0 and code le 31
+      let frequency = freerun[code]
+      if abs(frequency - target) lt best_error
+        let best = code
+        let best_error = abs(frequency - target)
       end
-      if free_ghz eq 0
-        let trial = centre
-      end
-    else
-      if direction gt 0
-        let trial = edge_high[0]
-      else
-        let trial = edge_low[0]
-      end
-      if trial eq 0 or trial eq 100
-        let trial = centre
-      end
-    end
-    let good = 0
-    let bad = 0
-    let searching = 1
-    while searching
-      let hz = trial*1e9
-      let tstep = 1/(50*hz)
-      let window = (cycles + 0.5)*4/hz
-      let stop = settle + 2*window + 4/hz
-      alterparam fin = $&hz
-      reset
-      tran $&tstep $&stop
-      let qd = v(q_p) - v(q_n)
-      let n = length(qd)
-      let q0 = qd[0,n-2]
-      let q1 = qd[1,n-1]
-      let up = (q0 lt 0)*(q1 ge 0)
-      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
-      let early = up*(crossing ge settle)*(crossing lt settle + window)
-      let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
-      let early_rises = floor(mean(early)*(n-1) + 0.5)
-      let late_rises = floor(mean(late)*(n-1) + 0.5)
-      let divided = 0
-      if early_rises ge 3 and late_rises ge 3
-        let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
-        let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
-        if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
-          let divided = 1
+      if pass lt 5
+        if frequency lt target
+          let low = code
+        else
+          let high = code - 1
         end
       end
-      echo "vctrl $&volts V, input $&trial GHz: divided $&divided"
+    end
+    if pass eq 4
+      let trial = best
+    end
+    let pass = pass + 1
+  end
+  let trim_ghz = freerun[best]/1e9
+  let free_ghz = trim_ghz
+  if run gt 0
+    let free_ghz = shown
+  end
+  let run_code[run] = best
+  let heat = divide_temp[run]
+  let trimmed_at = trim_temp[run]
+  echo "trimmed at $&trimmed_at C: code $&best, free-running $&trim_ghz GHz there and $&free_ghz GHz at $&heat C"
 
-      * next trial
-      if divided
-        let good = trial
-      else
-        let bad = trial
+  * no running code means the calibration fails, and the run counts as no range at all
+  let calibrated = trim_ghz gt 0
+  if calibrated eq 0
+    echo "trimmed at $&trimmed_at C: no code free-runs, so the calibration fails"
+  end
+  let bit4 = floor(best/16)
+  let bit3 = floor(best/8) - 2*floor(best/16)
+  let bit2 = floor(best/4) - 2*floor(best/8)
+  let bit1 = floor(best/2) - 2*floor(best/4)
+  let bit0 = best - 2*floor(best/2)
+  alterparam b4 = $&bit4
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  alterparam drive = 1
+
+  * Each edge is found in coarse steps outward until division fails, then by halving down to
+  * the fine step; the last input that divided is the edge. A pass needs the mean output period in
+  * each of two windows of 4.5 output periods within 0.2 % of four input periods. In the first run
+  * mid-rail goes first, each window end starts from its edge, and a failed start steps back toward
+  * the centre. The further runs search only the ends that were worst in every run so far, the
+  * upper edge at vdd/4 and the lower edge at 3vdd/4, each from the first run's edge there and in
+  * fine steps, since that start lies within a step or two of the edge. The upper start is scaled by
+  * the square root of the change in free-running frequency, which is how that edge moved between
+  * -40 and 125 C at tt, while the lower edge hardly moved.
+  let index = 0
+  while index lt 3
+    let edge_high[index] = 100
+    let edge_low[index] = 0
+    let index = index + 1
+  end
+  let position = 0
+  while position lt 3
+    let volts = supply*share[position]
+    alterparam vc = $&volts
+    let direction = 1
+    while direction ge -1
+      let wanted = 1
+      if run gt 0
+        let wanted = (position eq 2)*(direction gt 0) + (position eq 1)*(direction lt 0)
       end
-      if good eq 0
-        if abs(trial - centre) lt 1e-6
-          let searching = 0
+      let wanted = wanted*calibrated
+      if wanted
+        let stride = coarse
+        if run eq 0
+          if position eq 0
+            if direction gt 0
+              let trial = floor(40*free_ghz*reach_high + 0.5)/10
+            else
+              let trial = floor(40*free_ghz*reach_low + 0.5)/10
+            end
+            if free_ghz eq 0
+              let trial = centre
+            end
+          else
+            if direction gt 0
+              let trial = edge_high[0]
+            else
+              let trial = edge_low[0]
+            end
+            if trial eq 0 or trial eq 100
+              let trial = centre
+            end
+          end
         else
-          let trial = trial - direction*coarse
-          if direction*(trial - centre) lt 0
+          if direction gt 0
+            let trial = own_high[position]
+            if trial gt 0 and own_free gt 0
+              let trial = floor(10*trial*sqrt(free_ghz/own_free) + 0.5)/10
+            end
+          else
+            let trial = own_low[position]
+          end
+          if trial eq 0 or trial eq 100
             let trial = centre
           end
+          let stride = fine
         end
-      else
-        if bad eq 0
-          let trial = trial + direction*coarse
-          if trial gt 16 or trial lt 1.5
-            let searching = 0
-            echo "vctrl $&volts V: still dividing at $&good GHz, where the sweep ends"
+        let good = 0
+        let bad = 0
+        let searching = 1
+        while searching
+          let hz = trial*1e9
+          let tstep = 1/(50*hz)
+          let window = (cycles + 0.5)*4/hz
+          let stop = settle + 2*window + 4/hz
+          alterparam fin = $&hz
+          reset
+          option temp = $&heat
+          tran $&tstep $&stop
+          let qd = v(q_p) - v(q_n)
+          let n = length(qd)
+          let q0 = qd[0,n-2]
+          let q1 = qd[1,n-1]
+          let up = (q0 lt 0)*(q1 ge 0)
+          let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+          let early = up*(crossing ge settle)*(crossing lt settle + window)
+          let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
+          let early_rises = floor(mean(early)*(n-1) + 0.5)
+          let late_rises = floor(mean(late)*(n-1) + 0.5)
+          let divided = 0
+          if early_rises ge 3 and late_rises ge 3
+            let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
+            let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
+            if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
+              let divided = 1
+            end
           end
-        else
-          if abs(bad - good) lt fine + 1e-6
-            let searching = 0
-          else
-            let trial = (good + bad)/2
-          end
-        end
-      end
-    end
+          echo "$&heat C, vctrl $&volts V, input $&trial GHz: divided $&divided"
 
-    * an input range that misses the centre counts as no range at all
-    if good eq 0
-      echo "vctrl $&volts V: no division at $&centre GHz"
-      let edge_high[position] = 0
-      let edge_low[position] = 100
-    else
-      if direction gt 0
-        let edge_high[position] = good
-      else
-        let edge_low[position] = good
+          * next trial
+          if divided
+            let good = trial
+          else
+            let bad = trial
+          end
+          if good eq 0
+            if abs(trial - centre) lt 1e-6
+              let searching = 0
+            else
+              let trial = trial - direction*stride
+              if direction*(trial - centre) lt 0
+                let trial = centre
+              end
+            end
+          else
+            if bad eq 0
+              let trial = trial + direction*stride
+              if trial gt 16 or trial lt 1.5
+                let searching = 0
+                echo "$&heat C, vctrl $&volts V: still dividing at $&good GHz, where the sweep ends"
+              end
+            else
+              if abs(bad - good) lt fine + 1e-6
+                let searching = 0
+              else
+                let trial = (good + bad)/2
+              end
+            end
+          end
+        end
+
+        * an input range that misses the centre counts as no range at all
+        if good eq 0
+          echo "$&heat C, vctrl $&volts V: no division at $&centre GHz"
+          let edge_high[position] = 0
+          let edge_low[position] = 100
+        else
+          if direction gt 0
+            let edge_high[position] = good
+          else
+            let edge_low[position] = good
+          end
+        end
       end
+      let direction = direction - 2
     end
-    let direction = direction - 2
+    let position = position + 1
   end
-  let shown = edge_low[position]
-  let ghz = edge_high[position]
-  echo "vctrl $&volts V: divides from $&shown to $&ghz GHz"
-  let position = position + 1
+
+  * worst over the window
+  if calibrated eq 0
+    let index = 0
+    while index lt 3
+      let edge_high[index] = 0
+      let edge_low[index] = 100
+      let index = index + 1
+    end
+  end
+  let run_high[run] = vecmin(edge_high)
+  let run_low[run] = vecmax(edge_low)
+  if run eq 0
+    let index = 0
+    while index lt 3
+      let own_high[index] = edge_high[index]
+      let own_low[index] = edge_low[index]
+      let shown = edge_low[index]
+      let ghz = edge_high[index]
+      let volts = supply*share[index]
+      echo "vctrl $&volts V: divides from $&shown to $&ghz GHz"
+      let index = index + 1
+    end
+    let own_free = free_ghz
+  end
+  let shown = run_low[run]
+  let ghz = run_high[run]
+  let trimmed_at = trim_temp[run]
+  echo "trimmed at $&trimmed_at C and divided at $&heat C: code $&best, divides from $&shown to $&ghz GHz"
+  let run = run + 1
 end
 
-* worst over the window
-let fmin = vecmax(edge_low)
-let fmax = vecmin(edge_high)
-echo "fmin_ghz = $&fmin"
-echo "fmax_ghz = $&fmax"
-echo "trim_code = $&best"
+* The rows take the code calibrated at the corner. The runs with the other extreme's code give
+* the cross-temperature figures, the cross code being that of the run with the lowest upper edge.
+let fmin_own = run_low[0]
+let fmax_own = run_high[0]
+let fmin_cross = vecmax(run_low[1,runs-1])
+let fmax_cross = vecmin(run_high[1,runs-1])
+let worst = 1
+let index = 2
+while index lt runs
+  if run_high[index] lt run_high[worst]
+    let worst = index
+  end
+  let index = index + 1
+end
+let own_code = run_code[0]
+let cross_code = run_code[worst]
+echo "fmin_ghz = $&fmin_own"
+echo "fmax_ghz = $&fmax_own"
+echo "fmin_cross_ghz = $&fmin_cross"
+echo "fmax_cross_ghz = $&fmax_cross"
+echo "own_code = $&own_code"
+echo "cross_code = $&cross_code"
 .endc
 
 .end

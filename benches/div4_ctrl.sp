@@ -3,8 +3,8 @@ div4_ctrl: Idc against Ibias + Vctrl/R1 across the control window
 * R1 is the typical rppd value (260 ohm a square, 250 squares), so the error at the
 * resistor corners also contains the resistor's own spread
 .param r1 = {260*250}
-.param iunit = 8u
-.param base = 13
+.param iunit = 5u
+.param base = 35
 .param code = 16
 .param ibias = {iunit*(base+code)}
 

@@ -20,7 +20,7 @@ import runner  # noqa: E402
 N = 32
 NOMINAL_HZ = 195e6
 REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
-WORKERS = 3
+WORKERS = 2
 
 # oscillator tuning
 VCO_POINTS = 5
@@ -55,6 +55,14 @@ OTHER_MODES = ["disabled", "bypass"]
 LOSS_CODES = [0, IBIAS_MID, 31]
 LOSS_HZ = 199e6
 FALSE_FLAG_HZ = 191e6
+
+# codes calibrated at one temperature extreme, locked at the other
+EXTREMES_C = (-40.0, 125.0)
+OTHER_POINTS = (0, 2, 4)
+COIL_TC1 = 3.8e-3
+COIL_TOLERANCE = 0.01
+CROSSED_RUN_S = 6e-6
+CROSSED_DRIVE_V = 0.25
 
 BANDS = 8
 CODES = 32
@@ -351,6 +359,166 @@ def worst_loss(cases, watched=runner.LOSS_WATCH_PERIODS):
     return max(periods, key=lambda pair: pair[0])
 
 
+# cross-temperature cases
+
+def temperature_pairs(temp_c):
+    """(calibration, lock) temperatures for a corner. A corner at one extreme locks there with the
+    other extreme's codes, and a corner between them runs both ways."""
+    low, high = EXTREMES_C
+    if temp_c == high:
+        return [(low, high)]
+    if temp_c == low:
+        return [(high, low)]
+    return [(low, high), (high, low)]
+
+
+def follows_temperature(own_ohms, other_ohms, own_c, other_c, tc1=COIL_TC1, tolerance=COIL_TOLERANCE):
+    """True when the coil's resistance moved between the two temperatures as its tc1 says."""
+    if min(own_ohms, other_ohms) <= 0 or not math.isfinite(own_ohms) or not math.isfinite(other_ohms):
+        return False
+    expected = (1 + tc1 * (other_c - 27)) / (1 + tc1 * (own_c - 27))
+    return abs(other_ohms / own_ohms / expected - 1) < tolerance
+
+
+def free_table_at(params, middle_hz):
+    """The free-running table with its mid-rail column replaced by middle_hz (one value a code) and the
+    other columns scaled by the same ratio. A code silent at mid-rail is silent everywhere, and a code
+    that only runs at the new temperature keeps its mid-rail value across the window."""
+    if len(middle_hz) != CODES:
+        raise ParamsError(f"{len(middle_hz)} free-running values for {CODES} codes")
+    middle = int(np.argmin(np.abs(np.asarray(params["div4_vctrl_v"]) - params["vdd_v"] / 2)))
+    table = {}
+    for code, hertz in enumerate(middle_hz):
+        own = list(params[f"div4_free_code{code}_hz"])
+        if hertz <= 0:
+            table[f"div4_free_code{code}_hz"] = [0.0] * len(own)
+        elif own[middle] <= 0:
+            table[f"div4_free_code{code}_hz"] = [float(hertz)] * len(own)
+        else:
+            table[f"div4_free_code{code}_hz"] = [value * hertz / own[middle] for value in own]
+    return table
+
+
+def filled_curve(volts, own, measured_volts, measured_hz):
+    """A band curve at another temperature from a few measured points: the corner's own curve moved by
+    the shift measured at those points, interpolated linearly in vctrl between them."""
+    own = np.asarray(own, float)
+    if len(measured_volts) != len(measured_hz) or len(measured_hz) < 2:
+        raise ParamsError("a band at another temperature needs two measured points at least")
+    if np.any(np.diff(measured_volts) <= 0):
+        raise ParamsError("the measured points do not ascend")
+    shift = np.asarray(measured_hz, float) - np.interp(measured_volts, volts, own)
+    return list(own + np.interp(volts, measured_volts, shift))
+
+
+def params_at(params, celsius, curves, middle_hz, thresholds, force):
+    """The corner's parameters with what the calibration sees taken at celsius: the band curves, the
+    free-running table, the window thresholds and the force level."""
+    other = dict(params, temp_c=float(celsius), force_v=float(force))
+    other["vwin_hi_v"], other["vwin_lo_v"] = thresholds
+    for band in range(BANDS):
+        other[f"vco_band{band}_hz"] = list(curves[band])
+    other.update(free_table_at(params, middle_hz))
+    check_params(other)
+    return other
+
+
+def static_lock_vctrl(params, band, target_hz):
+    """vctrl at which a band reaches target_hz along the model's table law, linear between points and
+    extended along the end segments, so a lock point outside the window is placed too."""
+    volts = np.asarray(params["vco_vctrl_v"], float)
+    curve = np.asarray(params[f"vco_band{band}_hz"], float)
+    if np.any(np.diff(curve) <= 0):
+        raise ParamsError(f"band {band} does not rise with vctrl")
+    segment = int(np.clip(np.searchsorted(curve, target_hz) - 1, 0, volts.size - 2))
+    gain = (curve[segment + 1] - curve[segment]) / (volts[segment + 1] - volts[segment])
+    return float(volts[segment] + (target_hz - curve[segment]) / gain)
+
+
+def band_shifts(before, after):
+    """For every band, the frequency change at mid-rail from one parameter set to another, and the
+    change of vctrl that holds the mid-rail frequency of the first (positive when vctrl must rise)."""
+    middle = before["vdd_v"] / 2
+    shifts = []
+    for band in range(BANDS):
+        target = float(np.interp(middle, before["vco_vctrl_v"], before[f"vco_band{band}_hz"]))
+        moved = float(np.interp(middle, after["vco_vctrl_v"], after[f"vco_band{band}_hz"]))
+        shifts.append((moved - target, static_lock_vctrl(after, band, target) - middle))
+    return shifts
+
+
+def edge_margin(before, after, bands):
+    """The smallest window margin, with its band and threshold, of a lock that sat exactly on an ACQUIRE
+    threshold of the first parameter set and kept its band into the second: the worst that any
+    reference can give, since ACQUIRE accepts every lock between the thresholds."""
+    margins = []
+    for band in bands:
+        for edge in (before["vwin_lo_v"], before["vwin_hi_v"]):
+            target = float(np.interp(edge, before["vco_vctrl_v"], before[f"vco_band{band}_hz"]))
+            vctrl = static_lock_vctrl(after, band, target)
+            margins.append((window_margin(vctrl, after["vdd_v"]), band, edge))
+    if not margins:
+        raise ModelFailure("no band to judge at the thresholds")
+    return min(margins)
+
+
+def reachable_bands(params):
+    """Bands in which some reference from 191 to 199 MHz locks between the ACQUIRE thresholds."""
+    lowest, highest = N * REFERENCES_HZ[0], N * REFERENCES_HZ[-1]
+    bands = []
+    for band in range(BANDS):
+        bottom, top = np.interp([params["vwin_lo_v"], params["vwin_hi_v"]], params["vco_vctrl_v"],
+                                params[f"vco_band{band}_hz"])
+        if bottom <= highest and top >= lowest:
+            bands.append(band)
+    return bands
+
+
+def window_margin(vctrl, vdd):
+    """Distance of vctrl from the nearer edge of the control window vdd/4 to 3 vdd/4, negative outside."""
+    return min(vctrl - vdd / 4, 3 * vdd / 4 - vctrl)
+
+
+def judge_crossed(case):
+    """The reasons a cross-temperature case fails, none when it passes. The calibration must have locked
+    at its own temperature, and the lock run must hold lock with the given codes, its count within
+    100 ppm to the end, vctrl inside the control window and the divider dividing there."""
+    reasons = []
+    calibration, lock = case.get("calibration"), case.get("lock")
+    if not calibration or not lock:
+        return ["no result"]
+    if calibration.get("cal_fail") or not calibration.get("locked"):
+        reasons.append("no lock at the calibration temperature")
+    if lock.get("cal_fail") or not lock.get("locked"):
+        reasons.append("lock flag low")
+    lock_time = lock.get("lock_time_s")
+    if lock_time is None or not math.isfinite(lock_time):
+        reasons.append("count not within 100 ppm")
+    if lock.get("band") != calibration.get("band") or lock.get("ibias") != calibration.get("ibias"):
+        reasons.append("codes moved")
+    margin = case.get("margin_v")
+    if margin is None or not math.isfinite(margin):
+        reasons.append("no margin")
+    elif margin < 0:
+        reasons.append("vctrl outside the window")
+    if case.get("divides") is not True:
+        reasons.append("divider does not divide")
+    return reasons
+
+
+def worst_crossed(cases):
+    """Failing cases, and the smallest margin with its case over the cases that have one. A case whose
+    calibration failed has no lock point to judge, so it counts only as a failure."""
+    if not cases:
+        raise ModelFailure("no cross-temperature case was run")
+    failures = [name for name, case in cases if judge_crossed(case)]
+    margins = [(case["margin_v"], name) for name, case in cases
+               if case.get("margin_v") is not None and math.isfinite(case["margin_v"])]
+    if not margins:
+        return failures, None
+    return failures, min(margins, key=lambda pair: pair[0])
+
+
 # parameter runs
 
 def settle_oscillator(bench, band, vctrl, initial, name):
@@ -447,8 +615,11 @@ def recovering_codes(counted, jump=0.1):
 
 
 def sweep_codes(bench, name, vctrl, codes, warmup, each=False):
-    """One chain run through the codes, warmed up at the first, or at every code when each is set."""
-    steps = []
+    """One chain run through the codes, warmed up at the first, or at every code when each is set.
+
+    The run starts with one dwell at the reset code, as the divider does after reset. At ff_cold the
+    operating point of a low code can be the ring's latched state, which no kick leaves."""
+    steps = [IBIAS_MID]
     for index, code in enumerate(codes):
         if each or index == 0:
             steps += [code] * warmup
@@ -457,9 +628,9 @@ def sweep_codes(bench, name, vctrl, codes, warmup, each=False):
     path = bench.free_running_wave(name, vctrl, steps + steps[-1:], FREE_DWELL_S, FREE_STEP_S)
     waves = loopmeas.read_wrdata(path, ["time", "v(clk4)", "v(fb)"])
     if each:
-        measured = [(position + 1) * (warmup + 1) - 1 for position in range(len(codes))]
+        measured = [1 + (position + 1) * (warmup + 1) - 1 for position in range(len(codes))]
     else:
-        measured = list(range(warmup, len(steps)))
+        measured = list(range(1 + warmup, len(steps)))
     return [counted_hz(waves["time"], waves["v(clk4)"], waves["v(fb)"], index * FREE_DWELL_S + FREE_SETTLE_S,
                        (index + 1) * FREE_DWELL_S, bench.vdd / 2) for index in measured]
 
@@ -562,7 +733,8 @@ def measure_parameters(bench, pool):
 
 # model runs
 
-def model_runs(params_path, folder, pool):
+def worker_folders(folder):
+    """A function giving each pool thread its own model folder, so that each compiles once."""
     workers = [folder / f"model{index}" for index in range(WORKERS)]
     for worker in workers:
         worker.mkdir(parents=True, exist_ok=True)
@@ -575,6 +747,11 @@ def model_runs(params_path, folder, pool):
             with lock:
                 local.folder = next(names)
         return local.folder
+    return place
+
+
+def model_runs(params_path, folder, pool):
+    place = worker_folders(folder)
 
     def start(reference):
         return reference, runner.cold_start(str(params_path), str(place()), reference)
@@ -592,6 +769,173 @@ def model_runs(params_path, folder, pool):
               (FALSE_FLAG_HZ, None, "disabled", 31, 0, 0)]
     losses = list(pool.map(lose, cases + checks))
     return starts, losses
+
+
+# cross-temperature runs
+
+def measure_other_temperature(own, pool, params, celsius):
+    """The bench at celsius and the parameters that the calibration sees there. The band curves at three
+    control voltages, the free-running table at mid-rail, the thresholds and the force level are
+    measured again, and the rest stays at the corner's temperature."""
+    bench = own.at_temperature(celsius, f"temp{celsius:+.0f}")
+    middle = own.vdd / 2
+    volts = [params["vco_vctrl_v"][index] for index in OTHER_POINTS]
+    seed = pool.submit(settle_oscillator, bench, 3, volts[0], None, "tune_seed")
+    sweep = pool.submit(free_running, bench, middle)
+    anchors = pool.submit(sweep_codes, bench, "free_anchors", middle, ANCHOR_CODES, ANCHOR_DWELLS, True)
+    thresholds = pool.submit(bench.window_thresholds)
+    force = pool.submit(bench.force_volts)
+    state = seed.result()[1]
+    tuning = {band: pool.submit(tuning_curve, bench, band, volts, state) for band in range(BANDS)}
+
+    # codes measured again from their own start are settled already, so the anchors only scale the rest
+    swept, fresh = sweep.result()
+    settled = anchors.result()
+    ratios = settled_ratios(swept, settled, ANCHOR_CODES) if len(fresh) < CODES else [1.0] * CODES
+    counted = [hertz if code in fresh else hertz * ratios[code] for code, hertz in enumerate(swept)]
+    print(f"free-running clk4 at {middle:.3f} V and {celsius:g} C (GHz): " + " ".join(f"{hertz / 1e9:.3f}" for hertz in counted))
+    curves = {band: filled_curve(params["vco_vctrl_v"], params[f"vco_band{band}_hz"], volts, future.result())
+              for band, future in tuning.items()}
+    return bench, params_at(params, celsius, curves, counted, thresholds.result(), force.result())
+
+
+def divides_at(bench, code, vctrl, input_hz, name):
+    stop = DRIVEN_SETTLE_S + DRIVEN_CYCLES / input_hz
+    path = bench.driven_wave(name, code, vctrl, input_hz, stop, amplitude=CROSSED_DRIVE_V)
+    waves = loopmeas.read_wrdata(path, ["time", "v(q_p)", "v(q_n)", "v(clk4)"])
+    return divides_by_four(waves["time"], waves["v(q_p)"] - waves["v(q_n)"], input_hz, DRIVEN_SETTLE_S)
+
+
+def ring_hz(params, code, vctrl):
+    """The free-running frequency of a code at vctrl from the parameter table, 0 where it is silent."""
+    column = np.asarray(params[f"div4_free_code{code}_hz"], float)
+    if np.any(column <= 0):
+        return 0.0
+    return float(np.interp(vctrl, params["div4_vctrl_v"], column))
+
+
+def divider_checks(cases):
+    """The cases whose divider is simulated: at each lock temperature the one whose input quarter lies
+    farthest above its ring's free-running frequency and the one farthest below it. A silent ring
+    counts as farthest above."""
+    groups = {}
+    for name, case in cases:
+        ring = case["ring_hz"]
+        ratio = math.inf if ring <= 0 else N * case["reference_hz"] / 4 / ring
+        groups.setdefault(case["lock_c"], []).append((ratio, name))
+    picked = set()
+    for ratios in groups.values():
+        picked.update({min(ratios)[1], max(ratios)[1]})
+    return sorted(picked)
+
+
+def crossed_runs(bench, params, params_path, folder, pool):
+    """Every cross-temperature case as (name, case): the model calibrated over the references at one
+    extreme, its codes held at the other, and the divider driven there at the locked vctrl."""
+    own_c = params["temp_c"]
+    pairs = temperature_pairs(own_c)
+    benches, paths, sets = {own_c: bench}, {own_c: params_path}, {own_c: params}
+    own_ohms = bench.coil_ohms()
+    for celsius in sorted({value for pair in pairs for value in pair} - {own_c}):
+        other, other_params = measure_other_temperature(bench, pool, params, celsius)
+        ohms = other.coil_ohms()
+        print(f"coil resistance {own_ohms:.3f} ohm at {own_c:g} C and {ohms:.3f} ohm at {celsius:g} C")
+        if not follows_temperature(own_ohms, ohms, own_c, celsius):
+            raise RuntimeError(f"the coil's resistance at {celsius:g} C does not follow its tc1, so the runs there "
+                               "did not see that temperature")
+        path = folder / f"params_{celsius:+.0f}C.txt"
+        write_params(path, other_params, f"generated by benches/modelbench.py (python3 benches/pll.py model) at corner "
+                     f"{params['corner']} and {celsius:g} C for the cross-temperature cases")
+        benches[celsius], paths[celsius], sets[celsius] = other, path, read_params(path)
+    low, high = EXTREMES_C
+    for first, second in ((low, high), (high, low)):
+        print(f"band shift from {first:g} C to {second:g} C at mid-rail: " + ", ".join(
+            f"band {band} {shift / 1e6:+.1f} MHz ({volts * 1e3:+.0f} mV)"
+            for band, (shift, volts) in enumerate(band_shifts(sets[first], sets[second]))))
+        bands = reachable_bands(sets[first])
+        if not bands:
+            print(f"no band locks a reference between the ACQUIRE thresholds at {first:g} C")
+            continue
+        margin, band, edge = edge_margin(sets[first], sets[second], bands)
+        print(f"a lock on an ACQUIRE threshold at {first:g} C keeps {margin * 1e3:.0f} mV to the window's edge at "
+              f"{second:g} C at worst (band {band}, threshold {edge:.3f} V)"
+              + ("" if (first, second) in pairs else ", a direction not run here"))
+    print(f"cross-temperature parameter runs done: {cpu_minutes():.2f} CPU minutes")
+
+    place = worker_folders(folder)
+
+    def calibrate(job):
+        celsius, reference = job
+        return job, runner.cold_start(str(paths[celsius]), str(place()), reference)
+
+    calibrated = dict(pool.map(calibrate, [(first, reference) for first in sorted({pair[0] for pair in pairs})
+                                           for reference in REFERENCES_HZ]))
+
+    def hold(job):
+        first, second, reference = job
+        codes = calibrated[(first, reference)]
+        return job, runner.cold_start(str(paths[second]), str(place()), reference, run_s=CROSSED_RUN_S,
+                                      band=codes["band"], ibias=codes["ibias"])
+
+    cases = []
+    for (first, second, reference), result in pool.map(hold, [(first, second, reference) for first, second in pairs
+                                                               for reference in REFERENCES_HZ]):
+        calibration = calibrated[(first, reference)]
+        vdd = sets[second]["vdd_v"]
+        target = N * reference
+        static = static_lock_vctrl(sets[second], calibration["band"], target)
+        locked = result["locked"] and not result["cal_fail"]
+        held = calibration["locked"] and not calibration["cal_fail"]
+        vctrl = result["node1_v"] if locked else static
+        name = f"{first:g}C_to_{second:g}C_{reference / 1e6:.0f}MHz"
+        cases.append((name, {"calibration_c": first, "lock_c": second, "reference_hz": reference,
+                             "calibration": calibration, "lock": result, "static_v": static, "vctrl_v": vctrl,
+                             "margin_v": window_margin(vctrl, vdd) if held else None,
+                             "ring_hz": ring_hz(sets[second], calibration["ibias"], min(max(vctrl, 0.0), vdd))}))
+
+    # a case whose calibration failed holds no code worth driving
+    checked = divider_checks([(name, case) for name, case in cases if case["margin_v"] is not None])
+    named = dict(cases)
+
+    def drive(name):
+        case = named[name]
+        vctrl = min(max(case["vctrl_v"], 0.0), sets[case["lock_c"]]["vdd_v"])
+        return name, divides_at(benches[case["lock_c"]], case["calibration"]["ibias"], vctrl,
+                                N * case["reference_hz"], f"xtemp_driven_{name}")
+
+    divided = dict(pool.map(drive, checked))
+    for name, case in cases:
+        # a case between the two driven at its lock temperature takes the worse of them
+        case["driven"] = name in divided
+        if name in divided:
+            case["divides"] = divided[name]
+        else:
+            group = [divided[other] for other in checked if named[other]["lock_c"] == case["lock_c"]]
+            case["divides"] = bool(group) and all(group)
+    return cases
+
+
+def report_crossed(cases):
+    for name, case in cases:
+        calibration, lock = case["calibration"], case["lock"]
+        reasons = judge_crossed(case)
+        if case["margin_v"] is None:
+            print(f"cross-temperature {name}: no lock at {case['calibration_c']:g} C (cal_fail "
+                  f"{calibration['cal_fail']}, ibias {calibration['ibias']}), so no codes to hold: fails")
+            continue
+        print(f"cross-temperature {name}: band {calibration['band']}, ibias {calibration['ibias']} from "
+              f"{case['calibration_c']:g} C (vctrl there {calibration['node1_v']:.3f} V), locked {lock['locked']}, "
+              f"lock time {lock['lock_time_s'] * 1e6:.2f} us, vctrl {case['vctrl_v']:.3f} V "
+              f"(static {case['static_v']:.3f} V), margin {case['margin_v'] * 1e3:.0f} mV, "
+              f"ring {case['ring_hz'] / 1e9:.3f} GHz, divider {'divides' if case['divides'] else 'fails'}"
+              f"{f' at {CROSSED_DRIVE_V:g} V a side' if case['driven'] else ' (between the two driven cases)'}, "
+              f"model rule breaches {lock['violations']}: " + ("passes" if not reasons else "fails, " + ", ".join(reasons)))
+    failures, worst = worst_crossed(cases)
+    print(f"xtemp_failures = {len(failures)}")
+    if worst is None:
+        raise ModelFailure("no cross-temperature case calibrated, so there is no margin to give")
+    print(f"smallest cross-temperature margin in {worst[1]}")
+    print(f"xtemp_margin_mv = {worst[0] * 1e3:.1f}")
 
 
 def cpu_minutes():
@@ -641,6 +985,14 @@ def run(bench):
         print(f"after the noise budget: {cpu_minutes():.2f} CPU minutes")
         starts, losses = model_runs(params_path, folder, pool)
 
+        before = cpu_minutes()
+        try:
+            crossed = crossed_runs(bench, params, params_path, folder, pool)
+        except (RuntimeError, ValueError, loopmeas.MeasurementError) as error:
+            crossed = None
+            failures.append(f"cross-temperature cases: {error}")
+        print(f"cross-temperature cases: {cpu_minutes() - before:.2f} CPU minutes")
+
     for reference, result in starts:
         print(f"cold start at {reference / 1e6:.0f} MHz: lock {result.get('lock_time_s')}, ibias {result.get('ibias')}, "
               f"band {result.get('band')}, cal_fail {result.get('cal_fail')}, violations {result.get('violations')}")
@@ -667,6 +1019,12 @@ def run(bench):
         failures.append(str(error))
     violations = sum(int(result["violations"]) for _, result in starts + losses)
     print(f"rule_violations = {violations}")
+
+    if crossed is not None:
+        try:
+            report_crossed(crossed)
+        except ModelFailure as error:
+            failures.append(str(error))
 
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     if failures:

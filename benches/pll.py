@@ -62,6 +62,8 @@ class LoopBench(Bench):
         if "vco" in self.behavioural:
             # the stand-in has no tank, so the coil would only ring at the time step
             top = re.sub(r"(?m)^Xcoil .*$", "", top)
+        if "div4" not in self.behavioural:
+            top = top.replace(".ends trock_analog", f"{self.RING_KICK}\n.ends trock_analog")
         (self.folder / "trock_analog.spice").write_text(top)
         pump = f"PULSE(0 {self.vdd} {pump_on} 50p 50p 1 2)" if pump_on < stop else "0"
         initial = {"x1.vctrl": vctrl, "x1.xlpf.n1": vctrl}

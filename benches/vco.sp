@@ -68,8 +68,9 @@ let offset = vector(12)*0
 let offset_before = vector(12)*0
 let means = vector(12)
 let target = vector(12)
+* eight rising crossings after the settling time, down to 4.7 GHz
 let settle = 0.8e-9
-let stop = 2.2e-9
+let stop = 2.5e-9
 let tolerance = 5e-3
 let gain = 1.3
 let vctrl_gain = 2.5

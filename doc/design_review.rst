@@ -23,13 +23,15 @@ First review
      - Blocks the overlap row
      - Varactor range of at least 3.2 % per band at typical, band step of at most 1.8 % on every code
        transition, pump current lowered to 150 uA to hold the loop gain.
-     - ``vco`` bench (``overlap_pct``) at every corner. The crossings run is not built yet.
+     - ``vco`` bench (``overlap_pct``) at every corner, and ``make crossings`` at ss_bcs and ff_wcs
+       (``doc/notes/crossings.md``), where ``vco_fmin`` is missed at ss_bcs and listed in
+       ``signoff/pending``.
    * - R2
      - One count in 128 is 0.78 % of frequency, coarser than the band overlap, so the band search can
        keep a band whose lock voltage lies above the control window.
      - Blocks lock over part of the reference range
-     - Window comparators at 0.3 and 0.7 of vdd step the band toward the centre 0.5 us into ACQUIRE,
-       at most twice, then CAL_FAIL.
+     - Window comparators step the band toward the centre 0.5 us into ACQUIRE, at most twice, then
+       CAL_FAIL. They first sat at 0.3 and 0.7 of vdd and now at 3/8 and 5/8 (S1).
      - Model cold starts from 191 to 199 MHz in 1 MHz steps at every corner in the ``model`` bench, with
        the locked-window rule counted in ``rule_violations``. Logic bench cases ``acquire_band_step``,
        ``no_band_fits_slow`` and ``no_band_fits_fast``.
@@ -126,9 +128,15 @@ Second review
        Coil loss and the divider's drift move the lock point by more than the margin that ACQUIRE
        leaves to the window's edge.
      - Can lose the clock after a temperature sweep
-     - The div4 bench and the model's locked loop must run at each temperature extreme with the codes
-       calibrated at the other, in the same process corner, and report the worst.
-     - Not built yet. It needs the drawn divider and is listed in ``signoff/pending``.
+     - The div4 bench and the model's locked loop run at each temperature extreme with the codes
+       calibrated at the other, in the same process corner. The window comparators moved to 3/8 and
+       5/8 of vdd, so a lock that ACQUIRE accepts leaves room for the oscillator's drift
+       (``doc/notes/model-temperature.md``). The divider's free-running frequency still moves too far
+       with temperature at a held code (``doc/notes/div4-temperature.md``).
+     - ``div4`` bench at every corner (rows ``div4_fmin_cross`` and ``div4_fmax_cross``) and the
+       ``model`` bench's cross-temperature cases (row ``xtemp_failures``, figure ``xtemp_margin_mv``),
+       ``tests/test_modelbench.py``. The divider's rows are missed at ss_hot and ff_cold and the model's
+       at tt, and all three stand in ``signoff/pending``.
    * - S2
      - In bypass, a reference restarting 0.1 ns before ref_loss rises is cut to a 0.1 ns pulse by an
        immediate clear of the reference branch.
@@ -232,15 +240,29 @@ checked by recomputation or by a run.
        it. Logic bench cases ``loss_code0``, ``loss_code16``, ``loss_code31``, ``code_jumps_191`` and
        ``fb2_fastest_191``. Model loss cases at codes 0, 16 and 31 in every state and mode in the
        ``model`` bench (``loss_periods``).
+   * - L9
+     - The DAC's top code gives 1.5 times the current of code 16. A drawn divider that free-runs
+       below about 0.7 of its schematic speed reaches 199 MHz at no code, and every start fails
+       calibration.
+     - Blocks lock once the divider is drawn
+     - The divider was extracted first. Its ring free-ran at 0.86 to 0.89 of the schematic's speed
+       (``doc/notes/div4-layout.md``). The DAC now takes 1.25 uA a finger on a base of 35 fingers, so
+       the calibrated codes of ss_hot and ff_cold sit either side of code 16 while code 31 stays below
+       the current at which the drawn ring stops at ss_hot.
+     - ``chain`` bench at every corner on the extracted divider (the free-running table over all 32
+       codes), ``div4`` bench (``own_code``), the ``model`` bench's calibrated code and the ``loop``
+       bench's preset code at every corner (``doc/notes/div4-in-loop.md``).
    * - L10
      - At ss_hot with vctrl at mid-rail the free-running divider swings only 0.13 V at code 28 and sits
        still at codes 24 and 31, so a search that reads a dead code as slow climbs further.
      - Blocks calibration once the target moves up
      - The model's divider law carries the dead region from the parameter runs, and the search ends
-       in a fit or CAL_FAIL. The circuit repair comes with the drawn divider.
+       in a fit or CAL_FAIL. A wider tail source, a higher hold level and wider clocked tails were
+       tried on the drawn divider. The last two revive the top codes at ss_hot but stop the ring at
+       fast and hot, so the circuit is unchanged (``doc/notes/div4-tail-headroom.md``).
      - Logic bench cases ``dead_codes_high`` and ``dead_codes_above_target``. The ``model`` bench's
-       free-running table reads 0 for a code that gives no count. At ss_hot codes 30 and 31 still do not
-       run (``chain`` bench), and the circuit repair stays with the drawn divider.
+       free-running table reads 0 for a code that gives no count. ``chain`` bench on the extracted
+       divider at every corner. The top codes at ss_hot stay in ``signoff/pending``.
    * - L11
      - With the real chain at ss_hot, code 16 gave clk4 42 rising edges in 50 ns where 99 were due,
        and the free-running ring's start-up with div8 attached depended on numerical asymmetry.

@@ -194,6 +194,7 @@ module tb_trock;
     $display("result ibias %0d", dut.ibias);
     $display("result band %0d", dut.band);
     $display("result vctrl_v %.6f", dut.vctrl);
+    $display("result node1_v %.6f", dut.node1);
   endtask
 
   // reference loss

@@ -312,3 +312,216 @@ def test_ripple_delay_longer_than_a_clock_period():
     last = clocks[7::8] + 670e-12
     assert modelbench.ripple_delay(clocks, middle, last, period) == pytest.approx(670e-12)
     assert modelbench.ripple_delay(clocks, middle - 200e-12, last - 200e-12, period) == pytest.approx(470e-12)
+
+
+# cross-temperature cases
+
+@pytest.mark.parametrize("temp_c, pairs", [(125.0, [(-40.0, 125.0)]), (-40.0, [(125.0, -40.0)]),
+                                           (27.0, [(-40.0, 125.0), (125.0, -40.0)])])
+def test_temperature_pairs_lock_at_the_corner_or_both_ways(temp_c, pairs):
+    assert modelbench.temperature_pairs(temp_c) == pairs
+
+
+def test_coil_resistance_follows_its_coefficient_and_catches_a_header_that_did_not_take():
+    # 3.92 ohm at 27 C with tc1 = 3.8e-3: 2.922 ohm at -40 C and 5.380 ohm at 125 C
+    assert modelbench.follows_temperature(3.92, 2.922, 27, -40)
+    assert modelbench.follows_temperature(3.92, 5.380, 27, 125)
+    assert modelbench.follows_temperature(5.380, 2.922, 125, -40)
+    assert not modelbench.follows_temperature(2.922, 5.380, 125, -40)
+    assert not modelbench.follows_temperature(3.92, 3.92, 27, 125)
+    assert not modelbench.follows_temperature(3.92, 4.65, 27, 125)
+    assert not modelbench.follows_temperature(0.0, 5.380, 27, 125)
+    assert not modelbench.follows_temperature(3.92, float("nan"), 27, 125)
+
+
+def test_free_table_scales_every_column_by_the_mid_rail_ratio():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    middle = [1.1 * params[f"div4_free_code{code}_hz"][1] for code in range(32)]
+    middle[3], middle[5] = 0.0, 1.3e9
+    params["div4_free_code5_hz"] = [0.0, 0.0, 0.0]
+    table = modelbench.free_table_at(params, middle)
+    assert table["div4_free_code16_hz"] == pytest.approx([1.1 * value for value in params["div4_free_code16_hz"]])
+    assert table["div4_free_code31_hz"] == pytest.approx([2.215e9 * 0.98 * 1.1, 2.215e9 * 1.1, 2.215e9 * 1.02 * 1.1])
+    assert table["div4_free_code3_hz"] == [0.0, 0.0, 0.0]
+    assert table["div4_free_code5_hz"] == pytest.approx([1.3e9] * 3)
+
+
+def test_free_table_refuses_a_short_row():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.free_table_at(params, [1e9] * 31)
+
+
+def test_parameters_at_another_temperature_keep_the_rest():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    curves = {band: [hertz * 0.99 for hertz in params[f"vco_band{band}_hz"]] for band in range(8)}
+    middle = [params[f"div4_free_code{code}_hz"][1] * 0.9 for code in range(32)]
+    other = modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), 0.61)
+    assert other["temp_c"] == -40
+    assert other["vco_band4_hz"] == pytest.approx([hertz * 0.99 for hertz in params["vco_band4_hz"]])
+    assert other["div4_free_code16_hz"][1] == pytest.approx(0.9 * 1.54e9)
+    assert (other["vwin_hi_v"], other["vwin_lo_v"], other["force_v"]) == (0.83, 0.37, 0.61)
+    assert other["lpf_c1_f"] == params["lpf_c1_f"] and other["icp_up_a"] == params["icp_up_a"]
+    assert params["temp_c"] == 27 and params["vco_band4_hz"][0] == pytest.approx(6.11912e9)
+    curves[2] = curves[2][:4]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), 0.61)
+
+
+def test_static_lock_point_inside_and_beyond_the_curve():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    # band 4 runs from 6.11912 GHz at 0.3 V at 0.4 GHz/V
+    assert modelbench.static_lock_vctrl(params, 4, 6.23912e9) == pytest.approx(0.6, abs=1e-9)
+    assert modelbench.static_lock_vctrl(params, 4, 6.39912e9) == pytest.approx(1.0, abs=1e-9)
+    assert modelbench.static_lock_vctrl(params, 4, 6.07912e9) == pytest.approx(0.2, abs=1e-9)
+    params["vco_band4_hz"] = params["vco_band4_hz"][::-1]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.static_lock_vctrl(params, 4, 6.2e9)
+
+
+def test_window_margin_from_the_nearer_edge():
+    assert modelbench.window_margin(0.6, 1.2) == pytest.approx(0.3)
+    assert modelbench.window_margin(0.32, 1.2) == pytest.approx(0.02)
+    assert modelbench.window_margin(0.86, 1.2) == pytest.approx(0.04)
+    assert modelbench.window_margin(0.95, 1.2) == pytest.approx(-0.05)
+    assert modelbench.window_margin(0.2, 1.14) == pytest.approx(-0.085)
+
+
+def crossed(margin=0.1, locked=1, cal_fail=0, lock_time=8e-6, band=4, ibias=20, divides=True, calibrated=1):
+    return {"calibration": {"band": 4, "ibias": 20, "locked": calibrated, "cal_fail": 0},
+            "lock": {"band": band, "ibias": ibias, "locked": locked, "cal_fail": cal_fail, "lock_time_s": lock_time},
+            "margin_v": margin, "divides": divides}
+
+
+def test_crossed_case_that_holds_lock_passes():
+    assert modelbench.judge_crossed(crossed()) == []
+
+
+@pytest.mark.parametrize("case, reason", [
+    (crossed(margin=-0.01), "vctrl outside the window"),
+    (crossed(locked=0), "lock flag low"),
+    (crossed(cal_fail=1), "lock flag low"),
+    (crossed(lock_time=math.inf), "count not within 100 ppm"),
+    (crossed(band=5), "codes moved"),
+    (crossed(divides=False), "divider does not divide"),
+    (crossed(divides=None), "divider does not divide"),
+    (crossed(calibrated=0), "no lock at the calibration temperature"),
+    (crossed(margin=None), "no margin"),
+    (crossed(margin=float("nan")), "no margin"),
+    ({}, "no result"),
+])
+def test_crossed_case_fails_for_each_reason(case, reason):
+    assert reason in modelbench.judge_crossed(case)
+
+
+def test_worst_crossed_counts_failures_and_picks_the_smallest_margin_in_either_order():
+    cases = [("a", crossed(0.08)), ("b", crossed(-0.02)), ("c", crossed(0.05, divides=False))]
+    assert modelbench.worst_crossed(cases) == (["b", "c"], (-0.02, "b"))
+    assert modelbench.worst_crossed(cases[::-1]) == (["c", "b"], (-0.02, "b"))
+    assert modelbench.worst_crossed([("a", crossed(0.08)), ("c", crossed(0.05))]) == ([], (0.05, "c"))
+
+
+def test_worst_crossed_counts_a_case_without_a_margin_as_a_failure_only():
+    cases = [("a", crossed(0.08)), ("b", crossed(None, calibrated=0)), ("c", crossed(float("nan")))]
+    assert modelbench.worst_crossed(cases) == (["b", "c"], (0.08, "a"))
+    assert modelbench.worst_crossed(cases[::-1]) == (["c", "b"], (0.08, "a"))
+    assert modelbench.worst_crossed([("b", crossed(None, calibrated=0))]) == (["b"], None)
+
+
+def test_worst_crossed_fails_without_cases():
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.worst_crossed([])
+
+
+def test_divider_checks_take_the_ring_farthest_above_and_below_at_each_temperature():
+    def case(lock_c, ring, reference):
+        return {"lock_c": lock_c, "ring_hz": ring, "reference_hz": reference}
+    # input quarters of 1.528, 1.544, 1.560 and 1.592 GHz
+    cases = [("a", case(125, 2.2e9, 191e6)), ("b", case(125, 1.5e9, 193e6)), ("c", case(125, 2.3e9, 195e6)),
+             ("d", case(125, 1.55e9, 199e6)), ("e", case(-40, 1.00e9, 191e6)), ("f", case(-40, 1.10e9, 199e6)),
+             ("g", case(-40, 1.08e9, 193e6))]
+    assert modelbench.divider_checks(cases) == ["b", "c", "e", "g"]
+    assert modelbench.divider_checks(cases[::-1]) == ["b", "c", "e", "g"]
+    cases.append(("h", case(-40, 0.0, 195e6)))
+    assert modelbench.divider_checks(cases) == ["b", "c", "g", "h"]
+
+
+def test_ring_frequency_from_the_table_and_a_silent_code():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    assert modelbench.ring_hz(params, 16, 0.6) == pytest.approx(1.54e9)
+    assert modelbench.ring_hz(params, 31, 0.75) == pytest.approx(2.215e9 * 1.01)
+    params["div4_free_code31_hz"][2] = 0.0
+    assert modelbench.ring_hz(params, 31, 0.45) == 0.0
+
+
+def test_filled_curve_moves_the_corner_curve_by_the_measured_shift():
+    volts = [0.3, 0.45, 0.6, 0.75, 0.9]
+    own = [6.0e9, 6.1e9, 6.2e9, 6.3e9, 6.4e9]
+    filled = modelbench.filled_curve(volts, own, [0.3, 0.6, 0.9], [5.98e9, 6.19e9, 6.36e9])
+    assert filled == pytest.approx([5.98e9, 6.085e9, 6.19e9, 6.275e9, 6.36e9])
+    assert modelbench.filled_curve(volts, own, [0.3, 0.9], own[::4]) == pytest.approx(own)
+
+
+@pytest.mark.parametrize("measured_volts, measured_hz", [([0.3], [6e9]), ([0.3, 0.6], [6e9]), ([0.6, 0.3], [6e9, 6.1e9])])
+def test_filled_curve_refuses_too_few_or_unordered_points(measured_volts, measured_hz):
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.filled_curve([0.3, 0.45, 0.6, 0.75, 0.9], [6e9] * 5, measured_volts, measured_hz)
+
+
+def test_band_shifts_in_frequency_and_vctrl_with_their_sign():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    slower = dict(params, **{f"vco_band{band}_hz": [hertz - 20e6 for hertz in params[f"vco_band{band}_hz"]]
+                             for band in range(8)})
+    # 0.4 GHz/V in every band, so 20 MHz is 50 mV
+    for shift, volts in modelbench.band_shifts(params, slower):
+        assert shift == pytest.approx(-20e6) and volts == pytest.approx(0.05)
+    for shift, volts in modelbench.band_shifts(slower, params):
+        assert shift == pytest.approx(20e6) and volts == pytest.approx(-0.05)
+
+
+def test_edge_margin_of_a_lock_on_either_threshold():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    params["vwin_lo_v"], params["vwin_hi_v"] = 0.36, 0.84
+    slower = dict(params, **{f"vco_band{band}_hz": [hertz - 20e6 for hertz in params[f"vco_band{band}_hz"]]
+                             for band in range(8)})
+    # 20 MHz at 0.4 GHz/V moves a lock by 50 mV, to 0.89 V from the upper threshold or 0.31 V from the lower
+    margin, band, edge = modelbench.edge_margin(params, slower, [3, 4])
+    assert margin == pytest.approx(0.01) and edge == 0.84
+    margin, band, edge = modelbench.edge_margin(slower, params, [4, 3])
+    assert margin == pytest.approx(0.01) and edge == 0.36
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.edge_margin(params, slower, [])
+
+
+def test_reachable_bands_lock_some_reference_between_the_thresholds():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    params["vwin_lo_v"], params["vwin_hi_v"] = 0.36, 0.84
+    # between the thresholds band 2 starts at 6.364 GHz and band 6 ends at 6.115 GHz, just inside
+    # 6.112 to 6.368 GHz, while band 1 starts at 6.474 GHz and band 7 ends at 6.005 GHz
+    assert modelbench.reachable_bands(params) == [2, 3, 4, 5, 6]
+    params["vwin_lo_v"], params["vwin_hi_v"] = 0.6, 0.62
+    assert modelbench.reachable_bands(params) == [3, 4, 5]
+
+
+def bench_with_header(folder, text):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import blocks
+    bench = object.__new__(blocks.Bench)
+    bench.folder, bench.header = folder, folder / "header.spice"
+    bench.header.write_text(text)
+    return bench
+
+
+def test_bench_at_another_temperature_changes_only_the_temperature_line(tmp_path):
+    bench = bench_with_header(tmp_path, "* ss_hot\n.lib models.lib mos_ss\n.temp 125\n.param vdd=1.14\n")
+    cold = bench.at_temperature(-40, "temp-40")
+    assert cold.folder == tmp_path / "temp-40" and cold.header.parent == cold.folder
+    assert cold.header.read_text() == "* ss_hot\n.lib models.lib mos_ss\n.temp -40\n.param vdd=1.14\n"
+    assert bench.header.read_text().count(".temp 125") == 1 and bench.folder == tmp_path
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=1.2\n", "* tt\n.temp 27\n.TEMP 27\n"])
+def test_bench_at_another_temperature_refuses_a_header_without_exactly_one_temperature(tmp_path, text):
+    bench = bench_with_header(tmp_path, text)
+    with pytest.raises(RuntimeError):
+        bench.at_temperature(125, "temp+125")

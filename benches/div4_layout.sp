@@ -1,0 +1,432 @@
+div4 drawn: highest divided input with Ibias at its calibrated code, over the control window and across temperature
+
+* Drive at the oscillator's smallest swing over bands, window and corners, which the
+* oscillator bench measured at 0.258 V a side (band 7 at vdd/4, ss_hot).
+.param amp = 0.25
+.param fin = 6.24g
+.param drive = 0
+.param vc = 0.6
+.param b4 = 1
+.param b3 = 0
+.param b2 = 0
+.param b1 = 0
+.param b0 = 0
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vctrl vctrl 0 {vc}
+Vb4 ibias4 0 {vdd*b4}
+Vb3 ibias3 0 {vdd*b3}
+Vb2 ibias2 0 {vdd*b2}
+Vb1 ibias1 0 {vdd*b1}
+Vb0 ibias0 0 {vdd*b0}
+
+* bias block
+Iib ib 0 10u
+Iota ib_ota 0 20u
+
+Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
+
+* oscillator tank through 100 ohm a side
+Voscp oscp 0 sin({vdd/2} {amp*drive} {fin})
+Voscn oscn 0 sin({vdd/2} {-amp*drive} {fin})
+Roscp oscp clk_p 100
+Roscn oscn clk_n 100
+
+Xdiv clk_p clk_n vbiasp i_p i_n q_p q_n vdd 0 div4
+
+* converter input
+Cinp q_p 0 15f
+Cinn q_n 0 15f
+
+* small imbalance so the free-running ring starts
+.ic v(xdiv.l1_p)=0.9 v(xdiv.l1_n)=0.8
+
+.csparam supply={vdd}
+.control
+set num_threads=1
+
+* Crossings are found by vector arithmetic, since meas prints its results in the form of
+* a figure. Every vector the loops use is made here, before the first simulation, so it lives in the
+* constant plot. A vector first made after a tran belongs to that plot and is gone after the next one.
+let target = 6.24e9/4
+let settle = 3n
+let cycles = 4
+let code = 0
+let bit4 = 0
+let bit3 = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let frequency = 0
+let shown = 0
+let best = 0
+let best_error = 1e12
+let trial = 0
+let low = 0
+let high = 31
+let ghz = 0
+let hz = 0
+let tstep = 0
+let stop = 0
+let window = 0
+let divided = 0
+let position = 0
+let volts = 0
+let good = 0
+let bad = 0
+let searching = 0
+let wanted = 0
+let measure = 0
+let calibrated = 1
+let index = 0
+let centre = 6.24
+let coarse = 0.4
+let stride = 0.4
+let fine = 0.1
+let share = vector(3)
+let share[0] = 0.5
+let share[1] = 0.75
+let share[2] = 0.25
+let edge_high = vector(3)
+let own_high = vector(3)
+let free_ghz = 0
+let trim_ghz = 0
+let trimmed_at = 0
+let fmax_own = 100
+let fmax_cross = 100
+let worst = 1
+let own_code = 0
+let cross_code = 0
+let own_free = 0
+let freerun = vector(32)
+
+* mid-rail starts where the upper edge sat at tt on the drawn block, as a multiple of four times the
+* free-running frequency
+let reach_high = 1.27
+
+* A part keeps its calibrated code when it warms or cools in lock. The first run trims and divides
+* at the corner's own temperature, and the further runs divide with the code trimmed at the far end
+* of the specification's range: a corner at one end divides at its own temperature with the other
+* end's code, and a corner inside the range (tt) runs both ways round. The other way round at ss and
+* ff (trimmed hot and divided cold at ss, trimmed cold and divided hot at ff) is a crossing of
+* process and temperature, so it is left to the crossings outside CI, whose slow-cold and fast-hot
+* corners get it from this same rule at their own supply.
+let corner = $temp
+let coldest = -40
+let hottest = 125
+let heat = corner
+let trim_temp = vector(3)
+let divide_temp = vector(3)
+let run_code = vector(3)
+let run_high = vector(3)
+let trim_temp[0] = corner
+let divide_temp[0] = corner
+let runs = 2
+if corner ge hottest
+  let trim_temp[1] = coldest
+  let divide_temp[1] = corner
+else
+  if corner le coldest
+    let trim_temp[1] = hottest
+    let divide_temp[1] = corner
+  else
+    let trim_temp[1] = coldest
+    let divide_temp[1] = hottest
+    let trim_temp[2] = hottest
+    let divide_temp[2] = coldest
+    let runs = 3
+  end
+end
+
+let run = 0
+while run lt runs
+
+  * Trim as the calibration does it, with vctrl forced to mid-rail: binary search on the
+  * free-running frequency with the clock at its common mode, then the nearest of the best code
+  * and its neighbours. A ninth pass times the chosen code again at the divide temperature.
+  let volts = supply/2
+  alterparam vc = $&volts
+  alterparam drive = 0
+  let index = 0
+  while index lt 32
+    let freerun[index] = -1
+    let index = index + 1
+  end
+  let low = 0
+  let high = 31
+  let best = 0
+  let best_error = 1e12
+  let pass = 0
+  while pass lt 9
+    if pass lt 5
+      let code = floor((low + high + 1)/2)
+    else
+      if pass lt 8
+        let code = trial + pass - 6
+      else
+        let code = best
+      end
+    end
+    let measure = 0
+    let heat = trim_temp[run]
+    if code ge 0 and code le 31
+      if pass lt 8
+        let measure = freerun[code] lt 0
+      else
+        let measure = run gt 0
+        let heat = divide_temp[run]
+      end
+    end
+    if measure
+      let bit4 = floor(code/16)
+      let bit3 = floor(code/8) - 2*floor(code/16)
+      let bit2 = floor(code/4) - 2*floor(code/8)
+      let bit1 = floor(code/2) - 2*floor(code/4)
+      let bit0 = code - 2*floor(code/2)
+      alterparam b4 = $&bit4
+      alterparam b3 = $&bit3
+      alterparam b2 = $&bit2
+      alterparam b1 = $&bit1
+      alterparam b0 = $&bit0
+      reset
+
+      * reset returns the circuit to the header's .temp, so the temperature is set after every reset
+      option temp = $&heat
+      tran 10p 11n
+      let qd = v(q_p) - v(q_n)
+      let n = length(qd)
+      let q0 = qd[0,n-2]
+      let q1 = qd[1,n-1]
+      let up = (q0 lt 0)*(q1 ge 0)
+      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+      let counted = up*(crossing ge settle)
+      let rises = floor(mean(counted)*(n-1) + 0.5)
+
+      * A ring that dies out still crosses a few times after the settling time, so a running code
+      * must also cross in the last 4 ns.
+      let lasting = counted*(crossing ge 7n)
+      let lasting_rises = floor(mean(lasting)*(n-1) + 0.5)
+      let frequency = 0
+      if rises ge 4 and lasting_rises ge 2
+        let frequency = (rises - 1)/(vecmax(crossing*counted) - vecmin(crossing*counted + 1 - counted))
+      end
+      let shown = frequency/1e9
+      if pass lt 8
+        let freerun[code] = frequency
+        echo "trim at $&heat C, code $&code: $&shown GHz"
+      end
+    end
+    if pass lt 8 and code ge 0 and code le 31
+      let frequency = freerun[code]
+      if abs(frequency - target) lt best_error
+        let best = code
+        let best_error = abs(frequency - target)
+      end
+      if pass lt 5
+        if frequency lt target
+          let low = code
+        else
+          let high = code - 1
+        end
+      end
+    end
+    if pass eq 4
+      let trial = best
+    end
+    let pass = pass + 1
+  end
+  let trim_ghz = freerun[best]/1e9
+  let free_ghz = trim_ghz
+  if run gt 0
+    let free_ghz = shown
+  end
+  let run_code[run] = best
+  let heat = divide_temp[run]
+  let trimmed_at = trim_temp[run]
+  echo "trimmed at $&trimmed_at C: code $&best, free-running $&trim_ghz GHz there and $&free_ghz GHz at $&heat C"
+
+  * no running code means the calibration fails, and the run counts as no range at all
+  let calibrated = trim_ghz gt 0
+  if calibrated eq 0
+    echo "trimmed at $&trimmed_at C: no code free-runs, so the calibration fails"
+  end
+  let bit4 = floor(best/16)
+  let bit3 = floor(best/8) - 2*floor(best/16)
+  let bit2 = floor(best/4) - 2*floor(best/8)
+  let bit1 = floor(best/2) - 2*floor(best/4)
+  let bit0 = best - 2*floor(best/2)
+  alterparam b4 = $&bit4
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  alterparam drive = 1
+
+  * The upper edge is found as in benches/div4.sp: in coarse steps up until division fails, then by
+  * halving down to the fine step, and the last input that divided is the edge. A pass needs the
+  * mean output period in each of two windows of 4.5 output periods within 0.2 % of four input
+  * periods. In the first run mid-rail goes first and each window end starts from its edge. The
+  * further runs search only vdd/4, the worst end in every run so far, in fine steps from the first
+  * run's edge there scaled by the square root of the change in free-running frequency, which is how
+  * it moved between -40 and 125 C at tt. The lower edge is left to that bench, since the drawn
+  * block's row is its highest input alone.
+  let index = 0
+  while index lt 3
+    let edge_high[index] = 100
+    let index = index + 1
+  end
+  let position = 0
+  while position lt 3
+    let volts = supply*share[position]
+    alterparam vc = $&volts
+    let wanted = 1
+    if run gt 0
+      let wanted = position eq 2
+    end
+    let wanted = wanted*calibrated
+    if wanted
+      let stride = coarse
+      if run eq 0
+        if position eq 0
+          let trial = floor(40*free_ghz*reach_high + 0.5)/10
+          if free_ghz eq 0
+            let trial = centre
+          end
+        else
+          let trial = edge_high[0]
+          if trial eq 0
+            let trial = centre
+          end
+        end
+      else
+        let trial = own_high[position]
+        if trial gt 0 and own_free gt 0
+          let trial = floor(10*trial*sqrt(free_ghz/own_free) + 0.5)/10
+        end
+        if trial eq 0
+          let trial = centre
+        end
+        let stride = fine
+      end
+      let good = 0
+      let bad = 0
+      let searching = 1
+      while searching
+        let hz = trial*1e9
+        let tstep = 1/(50*hz)
+        let window = (cycles + 0.5)*4/hz
+        let stop = settle + 2*window + 4/hz
+        alterparam fin = $&hz
+        reset
+        option temp = $&heat
+        tran $&tstep $&stop
+        let qd = v(q_p) - v(q_n)
+        let n = length(qd)
+        let q0 = qd[0,n-2]
+        let q1 = qd[1,n-1]
+        let up = (q0 lt 0)*(q1 ge 0)
+        let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
+        let early = up*(crossing ge settle)*(crossing lt settle + window)
+        let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
+        let early_rises = floor(mean(early)*(n-1) + 0.5)
+        let late_rises = floor(mean(late)*(n-1) + 0.5)
+        let divided = 0
+        if early_rises ge 3 and late_rises ge 3
+          let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
+          let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
+          if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
+            let divided = 1
+          end
+        end
+        echo "$&heat C, vctrl $&volts V, input $&trial GHz: divided $&divided"
+
+        * next trial
+        if divided
+          let good = trial
+        else
+          let bad = trial
+        end
+        if good eq 0
+          if abs(trial - centre) lt 1e-6
+            let searching = 0
+          else
+            let trial = trial - stride
+            if trial lt centre
+              let trial = centre
+            end
+          end
+        else
+          if bad eq 0
+            let trial = trial + stride
+            if trial gt 16
+              let searching = 0
+              echo "$&heat C, vctrl $&volts V: still dividing at $&good GHz, where the sweep ends"
+            end
+          else
+            if abs(bad - good) lt fine + 1e-6
+              let searching = 0
+            else
+              let trial = (good + bad)/2
+            end
+          end
+        end
+      end
+
+      * no division at the centre counts as no range at all
+      if good eq 0
+        echo "$&heat C, vctrl $&volts V: no division at $&centre GHz"
+      end
+      let edge_high[position] = good
+    end
+    let position = position + 1
+  end
+
+  * worst over the window
+  if calibrated eq 0
+    let index = 0
+    while index lt 3
+      let edge_high[index] = 0
+      let index = index + 1
+    end
+  end
+  let run_high[run] = vecmin(edge_high)
+  if run eq 0
+    let index = 0
+    while index lt 3
+      let own_high[index] = edge_high[index]
+      let ghz = edge_high[index]
+      let volts = supply*share[index]
+      echo "vctrl $&volts V: divides up to $&ghz GHz"
+      let index = index + 1
+    end
+    let own_free = free_ghz
+  end
+  let ghz = run_high[run]
+  let trimmed_at = trim_temp[run]
+  echo "trimmed at $&trimmed_at C and divided at $&heat C: code $&best, divides up to $&ghz GHz"
+  let run = run + 1
+end
+
+* The row takes the code calibrated at the corner. The runs with the other extreme's code give the
+* cross-temperature figure, the cross code being that of the run with the lowest upper edge.
+let fmax_own = run_high[0]
+let fmax_cross = vecmin(run_high[1,runs-1])
+let worst = 1
+let index = 2
+while index lt runs
+  if run_high[index] lt run_high[worst]
+    let worst = index
+  end
+  let index = index + 1
+end
+let own_code = run_code[0]
+let cross_code = run_code[worst]
+echo "fmax_ghz = $&fmax_own"
+echo "fmax_cross_ghz = $&fmax_cross"
+echo "free_ghz = $&own_free"
+echo "own_code = $&own_code"
+echo "cross_code = $&cross_code"
+.endc
+
+.end

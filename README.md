@@ -24,8 +24,10 @@ the divider's Ibias code on the free-running prescaler, searches the oscillator 
 to mid-rail, closes the loop, watches the window comparators, lock and the reference, and drives the
 output gate's selects (`doc/logic.md`). Chip teams integrate Trock from the real-number model in
 `model/`, which wraps that logic in SystemVerilog blocks with the IP's own ports and checks its rules
-with assertions (`model/README.md`). The drawn divider and the OpenROAD flow are not built yet. They
-stand in `signoff/pending` with the rest of what is open.
+with assertions (`model/README.md`). The divide-by-4 is drawn by `layout/div4.py` with the kit's own
+PCells (`doc/div4_layout.png`, `doc/notes/div4-layout.md`), and every bench simulates its extracted
+netlist. The OpenROAD flow is not built yet. It stands in `signoff/pending` with the rest of what is
+open.
 
 ## Results
 
@@ -93,17 +95,24 @@ The unit tests of the project's own measurements, the model's runner and the log
 
     make test
 
-`make blocks` runs every block bench at one corner, `make model` the parameter runs, noise budget and
-model runs, `make logic` the logic's testbench, `make signoff` the whole sign-off, and `.ci/run` does
-what CI does (tools, tests, sign-off on every configuration in `signoff/`, and the open items).
-`make typical-params` regenerates `model/params/typical.txt`, the typical parameter set that the logic
-testbench and integrators use.
+Every bench simulates the drawn divide-by-4, so each target first draws it into
+`build/layout/div4.gds` (`make layout`, with `$PDK_ROOT` set). `make blocks` runs every block bench at
+one corner, `make model` the parameter runs, noise budget and model runs, `make logic` the logic's
+testbench, `make div4-layout` the drawn block's own sign-off (DRC, LVS and its extracted bench), `make
+signoff` both sign-offs, and `.ci/run` does what CI does (tools, tests, the drawing, sign-off on every
+configuration in `signoff/`, and the open items). `make typical-params` regenerates
+`model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use.
+`make layout-plot` redraws `doc/div4_layout.png` from the GDS. `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges, outside CI, and rewrites the table in
+`doc/notes/crossings.md`.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Yosys with
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 0.30 (the `klayout`
+binary with the kit's PCell library, and its Python module), Icarus Verilog 13, Yosys with
 `read_slang` for `make synth`, Python 3 with NumPy, pytest and matplotlib, and `signoff`, the sign-off
-command installed on the design machines. `signoff` judges every figure against the locked limits in
+command installed on the design machines. `signoff` runs the DRC, the extraction and the LVS of the
+drawn block with the kit's decks, Magic and Netgen. `signoff` judges every figure against the locked limits in
 `signoff/trock.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -115,7 +124,8 @@ command installed on the design machines. `signoff` judges every figure against 
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic's self-checking Icarus testbench around the model, and its runner |
 | `model/` | the real-number model, its runner, the noise budget and the typical parameter set |
-| `benches/` | ngspice decks, the loop, model and pump benches and their measurements, behavioural stand-ins |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `benches/` | ngspice decks, the loop, model and pump benches and their measurements, behavioural stand-ins, the crossings' configuration |
+| `layout/` | the klayout.db script that draws the divide-by-4, and its plot |
+| `signoff/` | the sign-off configurations of the loop and of the drawn divide-by-4, their locked limits and the open items |
 | `tests/` | pytest tests of the measurements, with their input cases and the planted faults |
 | `doc/` | design review table, the logic's description, plots and design notes |

@@ -29,7 +29,7 @@ is asynchronous, and `pll_on` reaches `vco_en` through one OR gate.
 | mode[1:0] | in | 00 disabled, 01 locked output, 10 reference bypass (11 acts as disabled) |
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write port, sampled on the rising clk_half edge |
 | reg_rdata[7:0] | out | read data for reg_addr, combinational |
-| hi, lo | in | window comparators (vctrl above 0.7 vdd, below 0.3 vdd) |
+| hi, lo | in | window comparators (vctrl above 5/8 vdd, below 3/8 vdd) |
 | pll_on, ref_on | in | the output gate's retimed selects |
 | vco_en | out | oscillator enable, held high while pll_on is high |
 | div_en | out | prescaler enable, always high |

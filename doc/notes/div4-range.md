@@ -9,11 +9,12 @@ mean output period in each of two windows of 4.5 output periods, after 3 ns, is 
 input periods.
 
 Each edge is found in 0.4 GHz steps outward until division fails and then by halving twice, so the
-edge is the last input that divided, within 0.1 GHz. Mid-rail goes first and starts from 1.14 and
+edge is the last input that divided, within 0.1 GHz. Mid-rail goes first and starts from 1.27 and
 0.48 times four times the free-running frequency, where the edges sat at tt, and the window ends
 start from the mid-rail edges. A whole corner takes 20 to 30 transients and about 2 CPU minutes.
 The bench prints the highest lower edge as `fmin_ghz`, the lowest upper edge as `fmax_ghz` and the
-trimmed code as `trim_code`.
+trimmed code as `own_code`. The runs with the code trimmed at the other temperature extreme are in
+`doc/notes/div4-temperature.md`.
 
 ## Sweep ends reported as edges
 

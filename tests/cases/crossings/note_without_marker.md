@@ -1,0 +1,3 @@
+# Crossings
+
+A note with no table.
