@@ -31,46 +31,56 @@ open.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/trock.toml` as `.ci/run` calls it, on a clean
-clone of commit abe04b9, read from its `spec/values.csv` and the benches' logs. The transistor figures come from the schematic, since no layout is extracted
-yet. The model figures come from the real-number model with its parameters taken from block
-simulations of the schematic at the same corner.
+Every figure below comes from one `signoff run` of each configuration as `.ci/run` calls it, on a
+clean clone of commit 4fb585a, read from its `spec/values.csv` and the benches' logs. The transistor
+figures come from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics =
+"c"`), and the divider rows from the extracted block alone. The model figures come from the
+real-number model with its parameters taken from block simulations of the same netlists at the same
+corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.862 | 5.928 | 5.747 | schematic | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.826 | 7.039 | 6.577 | schematic | `vco` |
-| Band overlap | at least 20 % | 59.7 | 55.9 | 65.1 | schematic | `vco` |
-| Smallest oscillator swing a side | at least 0.25 V | 0.482 | 0.258 | 0.595 | schematic | `vco` |
-| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 1.8 | 1.8 | 1.8 | schematic (row holds the extracted layout) | `div4` |
-| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.3 | 7.3 | 9.0 | schematic (row holds the extracted layout) | `div4` |
-| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.14 | 3.34 | 6.96 | schematic | `div4_ctrl` |
-| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic | `chain` |
-| Reference spur | at most -45 dBc | -64.7 | -66.6 | -65.8 | schematic | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.403 | 0.493 | 0.313 | model | `model` |
-| Cold start to 100 ppm, both calibrations | at most 10 us | 6.80 | 6.90 | 6.69 | model | `model` |
-| Missing reference periods before ref_loss | at most 8 | 5.86 | 4.51 | 6.29 | model | `model` |
+| Oscillator lowest frequency | at most 6.112 GHz | 5.811 | 5.905 | 5.683 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.745 | 6.981 | 6.481 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap | at least 20 % | 59.7 | 55.2 | 65.2 | schematic, divide-by-4 extracted | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.292 | 0.604 | schematic, divide-by-4 extracted | `vco` |
+| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 1.8 | 1.8 | 1.9 | extracted | `div4` |
+| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted | `div4` |
+| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted | `div4` of `signoff/div4.toml` |
+| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 2.0 | 100.0 | 2.0 | extracted | `div4` |
+| Highest input, code from the other temperature extreme | at least 6.7 GHz | 6.9 | 0.0 | 8.9 | extracted | `div4` |
+| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | `div4_ctrl` |
+| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | not finished | schematic, divide-by-4 extracted | `chain` |
+| Reference spur | at most -45 dBc | -64.9 | -59.1 | -65.3 | schematic, divide-by-4 extracted | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.523 | 0.309 | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 6.78 | 7.72 | 6.75 | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 3.97 | 3.30 | 4.93 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
+| Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
-| Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
+| Shortest pulse in the gate check deck | at least 251 ps | not finished | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
-| Phase error, last 20 cycles (settling run) | at most 50 ps | 22.8 | 37.5 | 16.7 | schematic, fitted stand-ins | `loop` |
-| Count error (transistor run) | 0 | 0 | 0 | 0 | schematic | `loop` |
-| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 85.3 | 92.7 | 74.5 | schematic | `loop` |
-| Model against transistors on a phase step | at most 20 % | 5.2 | 9.5 | 11.0 | model and schematic | `loop` |
-| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.60 | 6.38 | 10.66 | schematic | `loop` |
-| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic | `pump` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 26.7 | 45.6 | 16.6 | schematic, fitted stand-ins | `loop` |
+| Count error (transistor run) | 0 | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
+| Model against transistors on a phase step | at most 20 % | not finished | not finished | not finished | model and schematic, divide-by-4 extracted | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
+| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, divide-by-4 extracted | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 57 | | | RTL and model | `logic` |
+
+A cell reading "not finished" is a figure that the run had not printed when this table was written; the
+run went on, and `doc/notes/div4-in-loop.md` gives the loop and model figures of the same circuits
+from single-bench runs.
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner (`doc/notes/loop-cpu-time.md`). The settling run has the oscillator
 and the dividers as stand-ins fitted at the corner, with every other block as transistors. It starts
 from the preset with a 150 ps phase step and the reference at exactly 195 MHz, and gives the phase
-error over its last 20 cycles and their mean (the static error, 22.2, 21.3 and 15.6 ps at tt, ss_hot
-and ff_cold in the same run). The transistor run has every block
+error over its last 20 cycles and their mean (the static error, `static_error_ps` in the bench's log). The transistor run has every block
 as transistors and starts in lock with a phase step. It gives the count, the correction and the power.
 The whole transistor loop (`make loop-full`, every block transistors for 150 cycles from the preset)
-ended at 3.9, 0.7 and 11.7 ps at tt, ss_hot and ff_cold with no count error (`doc/notes/loop-full.md`).
+ended at 3.9, 0.7 and 11.7 ps at tt, ss_hot and ff_cold with no count error, with the schematic
+divider before it was drawn (`doc/notes/loop-full.md`). It has not been run with the drawn divider.
 
 The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise
 analysis, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
@@ -81,7 +91,8 @@ what it took, is in `doc/notes/model-agreement.md`.
 
 Plots in `doc/`: `tuning_curves.png` (`make tuning-plot`, schematic), `lock_transient.png`
 (`make lock-plot`, schematic, from the runs named in `doc/notes/loop-full.md`) and `phase_noise.png`
-(`make phase-noise`, model estimate, drawn from the model bench at tt of the sign-off run above).
+(`make phase-noise`, model estimate) were drawn before the divider was drawn and have not been
+redrawn. `div4_layout.png` (`make layout-plot`) shows the drawn divide-by-4.
 
 ## Running
 
