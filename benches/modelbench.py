@@ -933,7 +933,10 @@ def report_crossed(cases):
     failures, worst = worst_crossed(cases)
     print(f"xtemp_failures = {len(failures)}")
     if worst is None:
-        raise ModelFailure("no cross-temperature case calibrated, so there is no margin to give")
+        # every case failed already in xtemp_failures; the margin has no row, so its absence
+        # must not take the bench's other figures with it
+        print("no cross-temperature case calibrated, so no margin is given")
+        return
     print(f"smallest cross-temperature margin in {worst[1]}")
     print(f"xtemp_margin_mv = {worst[0] * 1e3:.1f}")
 

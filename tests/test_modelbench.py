@@ -428,6 +428,28 @@ def test_worst_crossed_counts_a_case_without_a_margin_as_a_failure_only():
     assert modelbench.worst_crossed([("b", crossed(None, calibrated=0))]) == (["b"], None)
 
 
+def test_report_crossed_counts_every_uncalibrated_case_as_a_failure_and_gives_no_margin(capsys):
+    # a broken DAC can leave no code at the calibration temperature; the bench's other rows must
+    # still print, and the crossed cases all count against xtemp_failures
+    cases = [(name, dict(crossed(None, calibrated=0), calibration_c=-40)) for name in ("a", "b", "c")]
+    modelbench.report_crossed(cases)
+    out = capsys.readouterr().out
+    assert "xtemp_failures = 3" in out
+    assert "xtemp_margin_mv" not in out
+
+
+def test_report_crossed_gives_the_smallest_margin_when_one_case_calibrated(capsys):
+    cases = [("a", dict(crossed(None, calibrated=0), calibration_c=-40)),
+             ("b", dict(crossed(0.05), calibration_c=-40, lock_c=125, static_v=0.6, vctrl_v=0.6,
+                        ring_hz=2e9, driven=True))]
+    cases[1][1]["calibration"]["node1_v"] = 0.6
+    cases[1][1]["lock"]["violations"] = 0
+    modelbench.report_crossed(cases)
+    out = capsys.readouterr().out
+    assert "xtemp_failures = 1" in out
+    assert "xtemp_margin_mv = 50.0" in out
+
+
 def test_worst_crossed_fails_without_cases():
     with pytest.raises(modelbench.ModelFailure):
         modelbench.worst_crossed([])
