@@ -342,7 +342,7 @@ def report(figures, run_name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "loop-full", "model"])
+    parser.add_argument("bench", choices=["loop", "loop-full", "model", "model-xtemp"])
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to replace by their stand-ins")
     arguments = parser.parse_args()
     behavioural = [block for block in arguments.behavioural.split(",") if block]
@@ -352,6 +352,10 @@ def main():
     if arguments.bench == "model":
         import modelbench
         modelbench.run(bench)
+        return
+    if arguments.bench == "model-xtemp":
+        import modelbench
+        modelbench.run_crossed(bench)
         return
 
     setting = preset(bench)

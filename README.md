@@ -56,7 +56,7 @@ corner.
 | Cold start to 100 ppm, both calibrations | at most 10 us | 6.78 | 7.72 | 6.75 | model | `model` |
 | Missing reference periods before ref_loss | at most 8 | 3.97 | 3.30 | 4.93 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
-| Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` |
+| Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` (now `model_xtemp`) |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | not finished | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
@@ -108,7 +108,8 @@ The unit tests of the project's own measurements, the model's runner and the log
 
 Every bench simulates the drawn divide-by-4, so each target first draws it into
 `build/layout/div4.gds` (`make layout`, with `$PDK_ROOT` set). `make blocks` runs every block bench at
-one corner, `make model` the parameter runs, noise budget and model runs, `make logic` the logic's
+one corner, `make model` the parameter runs, noise budget and model runs, `make model-xtemp` the model locked at
+one temperature extreme with the codes calibrated at the other, `make logic` the logic's
 testbench, `make div4-layout` the drawn block's own sign-off (DRC, LVS and its extracted bench), `make
 signoff` both sign-offs, and `.ci/run` does what CI does (tools, tests, the drawing, sign-off on every
 configuration in `signoff/`, and the open items). `make typical-params` regenerates

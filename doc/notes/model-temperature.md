@@ -8,8 +8,11 @@ the held Ibias code.
 
 ## Cross-temperature cases in the model bench
 
-The model bench (`python3 benches/pll.py model`) runs these cases after its own cold starts and loss
-cases, in the same process corner, passives and supply as the corner:
+The bench `model_xtemp` (`python3 benches/pll.py model-xtemp`) measures the corner's parameters and
+runs these cases, in the same process corner, passives and supply as the corner. Up to commit ec93e09
+they ran inside the model bench after its cold starts and loss cases, and the runs in the results
+below were made that way. They moved to a bench of their own so that a fault on the lock rows reruns
+only the corner's own runs.
 
 | Corner | Calibrated at | Locked at |
 |---|---|---|
