@@ -603,6 +603,12 @@ def settled_ratios(swept, settled, codes):
     return list(np.interp(range(len(swept)), points, ratios))
 
 
+def scaled_sweep(swept, fresh, ratios):
+    """The swept free-running table, every code that was not counted from its own start scaled by its
+    settled ratio."""
+    return [hertz if code in fresh else hertz * ratios[code] for code, hertz in enumerate(swept)]
+
+
 def recovering_codes(counted, jump=0.1):
     """Codes next to a step of more than jump (as a share of the larger value) or a zero reading: the
     code before, the code itself and the two after it."""
@@ -685,9 +691,8 @@ def measure_parameters(bench, pool):
                                                        zip(ANCHOR_CODES, np.asarray(ratios)[ANCHOR_CODES])))
     for index, vctrl in enumerate(window):
         swept, fresh = free[vctrl].result()
-        for code, hertz in enumerate(swept):
-            scaled = hertz if code in fresh else hertz * ratios[code]
-            params.setdefault(f"div4_free_code{code}_hz", [0.0] * len(window))[index] = scaled
+        for code, hertz in enumerate(scaled_sweep(swept, fresh, ratios)):
+            params.setdefault(f"div4_free_code{code}_hz", [0.0] * len(window))[index] = hertz
     for index, vctrl in enumerate(window):
         print(f"free-running clk4 at {vctrl:.3f} V (GHz): " + " ".join(
             f"{params[f'div4_free_code{code}_hz'][index] / 1e9:.3f}" for code in range(CODES)))
@@ -792,7 +797,7 @@ def measure_other_temperature(own, pool, params, celsius):
     swept, fresh = sweep.result()
     settled = anchors.result()
     ratios = settled_ratios(swept, settled, ANCHOR_CODES) if len(fresh) < CODES else [1.0] * CODES
-    counted = [hertz if code in fresh else hertz * ratios[code] for code, hertz in enumerate(swept)]
+    counted = scaled_sweep(swept, fresh, ratios)
     print(f"free-running clk4 at {middle:.3f} V and {celsius:g} C (GHz): " + " ".join(f"{hertz / 1e9:.3f}" for hertz in counted))
     curves = {band: filled_curve(params["vco_vctrl_v"], params[f"vco_band{band}_hz"], volts, future.result())
               for band, future in tuning.items()}

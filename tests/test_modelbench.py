@@ -297,6 +297,11 @@ def test_settled_ratios_interpolate_between_anchor_codes():
     assert ratios[31] == pytest.approx(1.02)
 
 
+def test_scaled_sweep_scales_only_the_codes_not_counted_from_their_own_start():
+    assert modelbench.scaled_sweep([1e9, 2e9, 3e9], {1}, [1.1, 1.2, 1.3]) == pytest.approx([1.1e9, 2e9, 3.9e9])
+    assert modelbench.scaled_sweep([1e9, 2e9], set(), [2.0, 0.5]) == pytest.approx([2e9, 1e9])
+
+
 def test_settled_ratios_skip_a_dead_anchor_and_fail_without_any():
     swept = [1e9] * 32
     ratios = modelbench.settled_ratios(swept, [0.0, 1.1e9, 1.1e9], [10, 20, 31])
