@@ -40,24 +40,6 @@ Cfb2 fb2 0 20f
 .options method=trap rshunt=1e10
 .tran {0.02/fin} {settle+44/fin}
 
-* duty at 40 ns and after the calibration's 80 ns of settling
-.meas tran early_rise when v(clk4)={vdd/2} rise=1 td=40n
-.meas tran early_next when v(clk4)={vdd/2} rise=2 td=40n
-.meas tran early_fall1 when v(clk4)={vdd/2} fall=1 td=40n
-.meas tran early_fall2 when v(clk4)={vdd/2} fall=2 td=40n
-.meas tran early_duty_pct param='((early_fall1 > early_rise ? early_fall1 : early_fall2) - early_rise)/(early_next - early_rise)*100'
-.meas tran rise1 when v(clk4)={vdd/2} rise=1 td={settle}
-.meas tran rise6 when v(clk4)={vdd/2} rise=6 td={settle}
-.meas tran fall1 when v(clk4)={vdd/2} fall=1 td={settle}
-.meas tran fall2 when v(clk4)={vdd/2} fall=2 td={settle}
-.meas tran period_ps param='(rise6-rise1)/5*1e12'
-.meas tran duty_pct param='((fall1 > rise1 ? fall1 : fall2) - rise1)/(period_ps*1e-12)*100'
+.include measure/c2c.ngspice
 
-* from the divider's output crossing to the clk4 rising edge
-.meas tran cross when v(q_p)=v(q_n) rise=1 td={settle}
-.meas tran cross2 when v(q_p)=v(q_n) rise=2 td={settle}
-.meas tran delay_ps param='(rise1 > cross ? rise1 - cross : rise1 - cross + (cross2 - cross))*1e12'
-
-.meas tran supply avg i(Vdd_c2c) from={settle} to={settle+40/fin}
-.meas tran power_uw param='-supply*vdd*1e6'
 .end

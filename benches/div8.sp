@@ -51,36 +51,6 @@ Cfb2_c fb2_c 0 20f
 .options method=trap rshunt=1e10
 .tran 7p 60n
 
-* outputs held low while en is low
-.meas tran idle_fb max v(fb_c) from=0.5n to=3n
-.meas tran idle_fb2 max v(fb2_c) from=0.5n to=3n
-.meas tran idle_mv param='max(idle_fb,idle_fb2)*1000'
+.include measure/div8.ngspice
 
-* input periods over 24 cycles
-.meas tran period_clk_a trig v(clk_a) val={vdd/2} rise=5 targ v(clk_a) val={vdd/2} rise=29
-.meas tran period_clk_b trig v(clk_b) val={vdd/2} rise=10 targ v(clk_b) val={vdd/2} rise=34
-.meas tran period_clk_c trig v(clk_c) val={vdd/2} rise=10 targ v(clk_c) val={vdd/2} rise=34
-
-* three fb periods and six fb2 periods, each 24 input cycles
-.meas tran period_fb_a trig v(fb_a) val={vdd/2} rise=2 targ v(fb_a) val={vdd/2} rise=5
-.meas tran period_fb_b trig v(fb_b) val={vdd/2} rise=2 targ v(fb_b) val={vdd/2} rise=5
-.meas tran period_fb_c trig v(fb_c) val={vdd/2} rise=2 targ v(fb_c) val={vdd/2} rise=5
-.meas tran period_fb2_a trig v(fb2_a) val={vdd/2} rise=3 targ v(fb2_a) val={vdd/2} rise=9
-.meas tran period_fb2_b trig v(fb2_b) val={vdd/2} rise=3 targ v(fb2_b) val={vdd/2} rise=9
-.meas tran period_fb2_c trig v(fb2_c) val={vdd/2} rise=3 targ v(fb2_c) val={vdd/2} rise=9
-
-.meas tran ratio_a param='period_fb_a/period_clk_a*8'
-.meas tran ratio_b param='period_fb_b/period_clk_b*8'
-.meas tran ratio_c param='period_fb_c/period_clk_c*8'
-.meas tran ratio2_a param='period_fb2_a/period_clk_a*4'
-.meas tran ratio2_b param='period_fb2_b/period_clk_b*4'
-.meas tran ratio2_c param='period_fb2_c/period_clk_c*4'
-.meas tran fb_ratio_min param='min(min(ratio_a,ratio_b),ratio_c)'
-.meas tran fb_ratio_max param='max(max(ratio_a,ratio_b),ratio_c)'
-.meas tran fb2_ratio_min param='min(min(ratio2_a,ratio2_b),ratio2_c)'
-.meas tran fb2_ratio_max param='max(max(ratio2_a,ratio2_b),ratio2_c)'
-
-* div8 alone at 1.55 GHz
-.meas tran supply_b avg i(Vdd_b) from=10n to={10n+32n/1.55}
-.meas tran power_uw param='-supply_b*vdd*1e6'
 .end

@@ -44,92 +44,12 @@ Cref_on ref_on 0 10f
 * The 10 Gohm shunts let gmin stepping finish on the floating TSPC nodes.
 .options method=trap rshunt=1e10
 
-* out_n against out_p in pll mode
-.meas tran skew trig v(out_p) val={vdd/2} rise=5 targ v(out_n) val={vdd/2} fall=5
-.meas tran skew_ps param='skew*1e12'
+.include measure/outgate.ngspice
 
-* clear delay with the reference held high
-.meas tran clear trig v(ref_loss) val={vdd/2} rise=1 targ v(out_p) val={vdd/2} fall=1 td={0.5n+18*tr+1n}
-.meas tran loss_clear_ps param='clear*1e12'
-
-* pulse that began 0.1 ns before ref_loss
-.meas tran restart trig v(out_p) val={vdd/2} rise=1 td={0.5n+29*tr-0.5n} targ v(out_p) val={vdd/2} fall=1 td={0.5n+29*tr-0.5n}
-.meas tran restart_pulse_ps param='restart*1e12'
-
-* supply in pll mode
-.meas tran supply avg i(Vdd) from={0.2n+18*tc} to={0.2n+32*tc}
-.meas tran power_uw param='-supply*vdd*1e6'
-
-* shortest high or low time of out_p over the whole run
+* transient, then the shortest high or low time of out_p over the whole run
 .control
 tran 12p 185n
-let half = v(vdd)[0]/2
-let y = v(out_p) - half
-let n = length(y)
-let i = 1
-let last = -1
-let shortest = 1
-let edges = 0
-let runts = 0
-let settled = 0
-let excursion = 0
-while i < n
-  * runts: a swing that leaves a rail by a tenth of vdd and returns without reaching the other
-  let level = v(out_p)[i]/v(vdd)[0]
-  if settled eq 0
-    if level > 0.1
-      let excursion = 1
-    end
-    if level > 0.9
-      let settled = 1
-      let excursion = 0
-    end
-    if level < 0.1
-      if excursion eq 1
-        let runts = runts + 1
-        let where = time[i]
-      end
-      let excursion = 0
-    end
-  else
-    if level < 0.9
-      let excursion = 1
-    end
-    if level < 0.1
-      let settled = 0
-      let excursion = 0
-    end
-    if level > 0.9
-      if excursion eq 1
-        let runts = runts + 1
-        let where = time[i]
-      end
-      let excursion = 0
-    end
-  end
-  if y[i-1]*y[i] < 0
-    let cross = time[i-1] - y[i-1]*(time[i]-time[i-1])/(y[i]-y[i-1])
-    if last > 0
-      if cross - last < shortest
-        let shortest = cross - last
-        let where = cross
-      end
-    end
-    let last = cross
-    let edges = edges + 1
-  end
-  let i = i + 1
-end
-* a runt is a pulse too short to reach the other rail, so it counts as zero width
-if runts > 0
-  let shortest = 0
-end
-let min_pulse_ps = shortest*1e12
-let min_pulse_at_ns = where*1e9
-echo "min_pulse_ps = $&min_pulse_ps"
-echo "min_pulse_at_ns = $&min_pulse_at_ns"
-echo "out_edges = $&edges"
-echo "out_runts = $&runts"
+.include measure/outgate_pulse.ngspice
 quit
 .endc
 .end

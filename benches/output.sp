@@ -94,9 +94,7 @@ Cref_on ref_on 0 10f
 * the run.
 .control
 tran 10p 586n 0 25p
-set wr_singlescale
-set wr_vecnames
-wrdata output.txt v(out_p) v(out_n) v(clk_free) v(ref_free) v(clk4) v(ref) v(sel_pll) v(sel_ref) v(ref_loss) v(pll_on) v(ref_on)
+.include measure/output.ngspice
 quit
 .endc
 .end

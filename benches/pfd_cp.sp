@@ -135,90 +135,6 @@ Rc2c_g ic2c_g vdd 10k
 .options method=trap
 .tran 20p 47n
 
-* pump current and its capacitance on vctrl
-.meas tran iup avg i(Vctlf) from=20n to=30n
-.meas tran idn avg i(Vctlg) from=20n to=30n
-.meas tran iramp avg i(Vctlf) from=38n to=44n
-.meas tran icp_up_ua param='iup*1e6'
-.meas tran icp_dn_ua param='-idn*1e6'
-.meas tran icp_mismatch_pct param='200*(iup+idn)/(iup-idn)'
-.meas tran cp_cvctrl_ff param='iramp/(0.5*vdd/10n)*1e15'
-
-* Icp times the filter resistor
-.meas tran irt avg i(Vrt) from=1n to=2n
-.meas tran rfilt_kohm param='-vdd/2/irt/1000'
-.meas tran icp_r_v param='-iup*vdd/2/irt'
-
-* charge per cycle, from the charge-weighted mean of the two filter nodes over cycles 2 to 6,
-* so the ripple still settling on C2 does not enter
-.meas tran va2 find v(vctrla) at={t0+2*per-0.1n}
-.meas tran za2 find v(xfa.n1) at={t0+2*per-0.1n}
-.meas tran va6 find v(vctrla) at={t0+6*per-0.1n}
-.meas tran za6 find v(xfa.n1) at={t0+6*per-0.1n}
-.meas tran vb2 find v(vctrlb) at={t0+2*per-0.1n}
-.meas tran zb2 find v(xfb.n1) at={t0+2*per-0.1n}
-.meas tran vb6 find v(vctrlb) at={t0+6*per-0.1n}
-.meas tran zb6 find v(xfb.n1) at={t0+6*per-0.1n}
-.meas tran vc2 find v(vctrlc) at={t0+2*per-0.1n}
-.meas tran zc2 find v(xfc.n1) at={t0+2*per-0.1n}
-.meas tran vc6 find v(vctrlc) at={t0+6*per-0.1n}
-.meas tran zc6 find v(xfc.n1) at={t0+6*per-0.1n}
-.meas tran dvctrl_lead_mv param='(c1*(za6-za2)+c2*(va6-va2))/(c1+c2)/4*1000'
-.meas tran dvctrl_lag_mv param='(c1*(zb6-zb2)+c2*(vb6-vb2))/(c1+c2)/4*1000'
-.meas tran dvctrl_aligned_mv param='(c1*(zc6-zc2)+c2*(vc6-vc2))/(c1+c2)/4*1000'
-.meas tran dvctrl_expect_mv param='iup*tlead/(c1+c2)*1000'
-
-* aligned pulses at the vctrl-side switches, and the skew of each complement
-.meas tran tupbf when v(upbc)='vdd/2' fall=4
-.meas tran tupbr when v(upbc)='vdd/2' rise=4
-.meas tran tdnr when v(dnc)='vdd/2' rise=4
-.meas tran tdnf when v(dnc)='vdd/2' fall=4
-.meas tran tupr when v(upc)='vdd/2' rise=4
-.meas tran tupf when v(upc)='vdd/2' fall=4
-.meas tran tdnbf when v(dnbc)='vdd/2' fall=4
-.meas tran tdnbr when v(dnbc)='vdd/2' rise=4
-.meas tran pulse_up_ps param='(tupbr-tupbf)*1e12'
-.meas tran pulse_dn_ps param='(tdnf-tdnr)*1e12'
-.meas tran skew_up_ps param='max(abs(tupbf-tupr),abs(tupbr-tupf))*1e12'
-.meas tran skew_dn_ps param='max(abs(tdnbf-tdnr),abs(tdnbr-tdnf))*1e12'
-
-* supply of the aligned chain: bias, pfd and cp
-.meas tran iddc avg i(Vddc) from={t0+2*per} to={t0+6*per}
-.meas tran power_mw param='-iddc*vdd*1000'
-
-* guard, ref stopped low: dn for one period, then no charge until ref returns
-* The charge taken by the pump's own capacitance as vctrl recovers is subtracted.
-.meas tran dnd_on integ v(dnd) from={t0+1.5*per} to={t0+6.5*per}
-.meas tran upd_on integ v(upd) from={t0+1.5*per} to={t0+6.5*per}
-.meas tran qd integ i(Vpumpd) from={t0+3*per+1n} to={t0+7*per-0.2n}
-.meas tran vd3 find v(vctrld) at={t0+3*per+1n}
-.meas tran vd7 find v(vctrld) at={t0+7*per-0.2n}
-.meas tran vd2 find v(vctrld) at={t0+2*per-0.1n}
-.meas tran zd2 find v(xfd.n1) at={t0+2*per-0.1n}
-.meas tran zd7 find v(xfd.n1) at={t0+7*per-0.1n}
-.meas tran vd7b find v(vctrld) at={t0+7*per-0.1n}
-.meas tran tupd when v(upd)='vdd/2' rise=1 from={t0+6.5*per}
-.meas tran guard_low_dn_ns param='dnd_on/vdd*1e9'
-.meas tran guard_low_up_ns param='upd_on/vdd*1e9'
-.meas tran guard_low_q_fc param='(qd+cp_cvctrl_ff*1e-15*(vd7-vd3))*1e15'
-.meas tran guard_low_droop_mv param='(c1*(zd7-zd2)+c2*(vd7b-vd2))/(c1+c2)*1000'
-.meas tran guard_low_resume_ns param='(tupd-t0-7*per)*1e9'
-
-* guard, ref stopped high
-.meas tran dne_on integ v(dne) from={t0+2.5*per} to={t0+6.5*per}
-.meas tran upe_on integ v(upe) from={t0+2.5*per} to={t0+6.5*per}
-.meas tran qe integ i(Vpumpe) from={t0+4*per+1n} to={t0+7*per-0.2n}
-.meas tran ve4 find v(vctrle) at={t0+4*per+1n}
-.meas tran ve7 find v(vctrle) at={t0+7*per-0.2n}
-.meas tran ve3 find v(vctrle) at={t0+3*per-0.1n}
-.meas tran ze3 find v(xfe.n1) at={t0+3*per-0.1n}
-.meas tran ze7 find v(xfe.n1) at={t0+7*per-0.1n}
-.meas tran ve7b find v(vctrle) at={t0+7*per-0.1n}
-.meas tran tupe when v(upe)='vdd/2' rise=1 from={t0+6.5*per}
-.meas tran guard_high_dn_ns param='dne_on/vdd*1e9'
-.meas tran guard_high_up_ns param='upe_on/vdd*1e9'
-.meas tran guard_high_q_fc param='(qe+cp_cvctrl_ff*1e-15*(ve7-ve4))*1e15'
-.meas tran guard_high_droop_mv param='(c1*(ze7-ze3)+c2*(ve7b-ve3))/(c1+c2)*1000'
-.meas tran guard_high_resume_ns param='(tupe-t0-7*per)*1e9'
+.include measure/pfd_cp.ngspice
 
 .end

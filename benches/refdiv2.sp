@@ -14,11 +14,6 @@ Chalf clk_half 0 20f
 .options method=trap
 .tran 20p 60n
 
-.meas tran delay_rise trig v(ref_in) val={vdd/2} rise=4 targ v(ref_buf) val={vdd/2} rise=4
-.meas tran ref_delay_ps param='delay_rise*1e12'
-.meas tran ref_period trig v(ref_buf) val={vdd/2} rise=3 targ v(ref_buf) val={vdd/2} rise=9
-.meas tran half_period trig v(clk_half) val={vdd/2} rise=2 targ v(clk_half) val={vdd/2} rise=5
-.meas tran half_ratio param='half_period/ref_period*2'
-.meas tran supply avg i(Vdd) from={1n+2n/0.195} to={1n+10n/0.195}
-.meas tran power_uw param='-supply*vdd*1e6'
+.include measure/refdiv2.ngspice
+
 .end

@@ -57,7 +57,9 @@ First review
      - Degrades holdover
      - Detector guard in LOCKED holds the pump off after a second fb edge with dn still set.
      - Guard cases in ``benches/pfd_cp.sp`` at tt and ss_hot (droop 54 and 42 mV). Model loss cases on
-       both clk_half phases in the ``model`` bench.
+       both clk_half phases in the ``model`` bench. The guard measurements
+       (``benches/measure/pfd_cp.ngspice``) are tested on stand-ins in
+       ``tests/test_deck_pump_output.py`` (``test_pfd_cp_guard_with_reference_stopped_*``).
    * - R6
      - With div_en low nothing clocks the watchdog, so a missing reference is never flagged, and a
        reference stopped high in bypass keeps the output high.
@@ -144,7 +146,9 @@ Second review
      - On ref_loss the gate first freezes the reference branch's present level and drives it low only
        after a delay of at least 0.5 ns.
      - ``output`` bench restart sweep of 15 offsets across ref_loss's rising edge (row
-       ``output_pulse``), which catches the planted early clear.
+       ``output_pulse``), which catches the planted early clear. The pulse and runt measurements
+       (``benches/measure/outgate*.ngspice``) are tested on stand-ins in
+       ``tests/test_deck_pump_output.py`` (``test_outgate_*``).
    * - S3
      - With a divider that does not oscillate, fb never clocks the calibration counter, no result is
        returned and the sequencer waits forever without cal_fail.

@@ -136,7 +136,7 @@ drawn block with the kit's decks, Magic and Netgen. `signoff` judges every figur
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic's self-checking Icarus testbench around the model, and its runner |
 | `model/` | the real-number model, its runner, the noise budget and the typical parameter set |
-| `benches/` | ngspice decks, the loop, model and pump benches and their measurements, behavioural stand-ins, the crossings' configuration |
+| `benches/` | ngspice decks and the measurement files they include (`measure/`), the loop, model and pump benches and their measurements, behavioural stand-ins, the crossings' configuration |
 | `layout/` | the klayout.db script that draws the divide-by-4, and its plot |
 | `signoff/` | the sign-off configurations of the loop and of the drawn divide-by-4, their locked limits and the open items |
 | `tests/` | pytest tests of the measurements, with their input cases and the planted faults |
