@@ -48,8 +48,8 @@ Ikick q_n q_p pulse(0 10u 0.2n 10p 10p 20p)
 .control
 set num_threads=1
 
-* Crossings are found by vector arithmetic, since meas prints its results in the form of a figure. Every
-* vector the loop uses is made here, before the first simulation, so it lives in the constant plot.
+* Every vector the loop keeps is made here, before the first simulation, so it lives in the constant
+* plot. Crossings are found by vector arithmetic, since meas prints its results in the form of a figure.
 let runs = 38
 let run = 0
 let code = 0
@@ -64,27 +64,7 @@ let stop = 0
 let last_start = 2e-9
 let attempt = 0
 let pending = 0
-let level = 0
-let kick_mv = 0
-let swing = 0
-let start = 0
-let running = 0
-let edges_ring = 0
-let edges_clk4 = 0
-let edges_fb = 0
-let counted = 0
-let hz = 0
-let ghz = 0
-let mv = 0
-let ns = 0
-let volts = 0
-let codes_running = 0
-let codes_counted = 0
-let ends_running = 0
-let ends_counted = 0
-let late_starts = 0
-let free_min = 1e12
-let free_max = 0
+.include measure/chain_setup.ngspice
 
 * the 32 codes at mid-rail, then codes 0, 16 and 31 at each end of the window
 let run_code = vector(38)
@@ -137,79 +117,7 @@ while run lt runs
     reset
     * 40 steps a ring period at 2.5 GHz
     tran 10p $&stop 0 10p
-
-    let level = v(vdd)[0]/2
-    let ring = v(q_p) - v(q_n)
-    let n = length(ring)
-    let t0 = time[0,n-2]
-    let t1 = time[1,n-1]
-    let kick_mv = 1000*vecmax(abs(ring)*(time ge 0.2e-9)*(time le 0.3e-9))
-
-    * ring swing over its last 3 ns, and the first time it reaches 90 % of that
-    let tail_mask = time ge (stop - 3e-9)
-    let swing = vecmax(ring*tail_mask) - vecmin(ring*tail_mask)
-    let reached = abs(ring) ge 0.45*swing
-    let start = vecmin(time*reached + (1 - reached)*1)
-
-    * A ring that stays below 0.25 V peak to peak, or reaches its swing only after 10 ns, has not
-    * started properly. That is the divider's own fault and is reported, not taken as a miscount. At
-    * ff_cold the operating point can also land in a latched state of the ring, which no kick leaves.
-    let running = (swing ge 0.25)*(start le 10e-9)
-
-    * rising crossings of the ring, clk4 and fb
-    let r0 = ring[0,n-2]
-    let r1 = ring[1,n-1]
-    let ring_up = (r0 lt 0)*(r1 ge 0)
-    let ring_at = t0 + (t1 - t0)*(-r0)/((r1 - r0)*ring_up + 1 - ring_up)
-    let c0 = v(clk4)[0,n-2] - level
-    let c1 = v(clk4)[1,n-1] - level
-    let clk4_up = (c0 lt 0)*(c1 ge 0)
-    let clk4_at = t0 + (t1 - t0)*(-c0)/((c1 - c0)*clk4_up + 1 - clk4_up)
-    let f0 = v(fb)[0,n-2] - level
-    let f1 = v(fb)[1,n-1] - level
-    let fb_up = (f0 lt 0)*(f1 ge 0)
-    let fb_at = t0 + (t1 - t0)*(-f0)/((f1 - f0)*fb_up + 1 - fb_up)
-
-    * window of one fb period from the first fb edge of either sense after the ring reached its swing,
-    * which saves up to four clk4 periods of simulation on every code
-    let g0 = -f0
-    let g1 = -f1
-    let fb_down = (g0 lt 0)*(g1 ge 0)
-    let fb_down_at = t0 + (t1 - t0)*(-g0)/((g1 - g0)*fb_down + 1 - fb_down)
-    let after_up = fb_up*(fb_at gt start)
-    let after_down = fb_down*(fb_down_at gt start)
-    let edges_fb = floor(mean(after_up + after_down)*(n-1) + 0.5)
-    let counted = 0
-    let hz = 0
-    let edges_ring = 0
-    let edges_clk4 = 0
-    if edges_fb ge 3
-      let first_up = vecmin(fb_at*after_up + (1 - after_up)*1)
-      let first_down = vecmin(fb_down_at*after_down + (1 - after_down)*1)
-      if first_up lt first_down
-        let later = after_up*(fb_at gt first_up)
-        let first = first_up
-        let next = vecmin(fb_at*later + (1 - later)*1)
-      else
-        let later = after_down*(fb_down_at gt first_down)
-        let first = first_down
-        let next = vecmin(fb_down_at*later + (1 - later)*1)
-      end
-      * The clk4 and ring windows have the same length but start half a period after their last edge
-      * before the fb edge. div8's delay can put a clk4 edge within a step of the fb edge, and the duty loop
-      * is still moving the converter's delay, so an edge at a boundary would count either way. A pulse
-      * lost in the converter then shows as a ninth ring edge, and a wrong division as seven or nine clk4 edges.
-      let before = ring_up*(ring_at le first)
-      let ring_start = vecmax(ring_at*before) + (next - first)/16
-      let edges_ring = floor(mean(ring_up*(ring_at gt ring_start)*(ring_at le ring_start + next - first))*(n-1) + 0.5)
-      let before = clk4_up*(clk4_at le first)
-      let clk4_start = vecmax(clk4_at*before) + (next - first)/16
-      let edges_clk4 = floor(mean(clk4_up*(clk4_at gt clk4_start)*(clk4_at le clk4_start + next - first))*(n-1) + 0.5)
-      let hz = 8/(next - first)
-      if edges_clk4 eq 8 and edges_ring eq 8
-        let counted = 1
-      end
-    end
+.include measure/chain.ngspice
     let pending = 0
     if running and edges_fb lt 3 and attempt eq 0
       let stop = 2*stop
@@ -222,57 +130,11 @@ while run lt runs
     let last_start = start
   end
 
-  let ghz = hz/1e9
-  let mv = swing*1000
-  let ns = start*1e9
-  let volts = v(vctrl)[0]
-  if running
-    if counted
-      echo "code $&code at $&volts V: ring $&mv mV after $&ns ns, clk4 $&ghz GHz, $&edges_clk4 clk4 and $&edges_ring ring edges in one fb period, kick $&kick_mv mV, counted"
-    else
-      echo "code $&code at $&volts V: ring $&mv mV after $&ns ns, $&edges_clk4 clk4 and $&edges_ring ring edges in one fb period, kick $&kick_mv mV, miscounted"
-    end
-  else
-    echo "code $&code at $&volts V: ring $&mv mV after $&ns ns, $&edges_clk4 clk4 and $&edges_ring ring edges in one fb period, kick $&kick_mv mV, ring not started"
-  end
-
-  if swing ge 0.25 and start gt 10e-9
-    let late_starts = late_starts + 1
-  end
-  if running
-    if run lt 32
-      let codes_running = codes_running + 1
-      let codes_counted = codes_counted + counted
-    else
-      let ends_running = ends_running + 1
-      let ends_counted = ends_counted + counted
-    end
-  end
-  if running and counted
-    if hz lt free_min
-      let free_min = hz
-    end
-    if hz gt free_max
-      let free_max = hz
-    end
-  end
+.include measure/chain_tally.ngspice
   let run = run + 1
 end
 
-let miscounted = codes_running - codes_counted + ends_running - ends_counted
-let free_min_ghz = free_min/1e9
-let free_max_ghz = free_max/1e9
-if free_max eq 0
-  let free_min_ghz = 0
-end
-echo "codes_running = $&codes_running"
-echo "codes_counted = $&codes_counted"
-echo "ends_running = $&ends_running"
-echo "ends_counted = $&ends_counted"
-echo "miscounted = $&miscounted"
-echo "late_starts = $&late_starts"
-echo "free_min_ghz = $&free_min_ghz"
-echo "free_max_ghz = $&free_max_ghz"
+.include measure/chain_figures.ngspice
 .endc
 
 .end

@@ -48,7 +48,7 @@ def main(folders):
     axes.axhspan(LOCK_LOW_GHZ, LOCK_HIGH_GHZ, color="0.85", zorder=0, label="locked range")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title("Oscillator tuning per band (schematic, benches/vco.sp at steady state)", fontsize=10)
+    axes.set_title("Oscillator tuning per band (schematic, extracted divide-by-4 load, benches/vco.sp at steady state)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()

@@ -274,7 +274,7 @@ checked by recomputation or by a run.
      - c2c rebuilt as two DC-coupled differential stages ahead of the inverters, with a duty loop that
        settles within the calibration's 80 ns (``doc/notes/c2c-small-swing.md``). div8 is unchanged.
      - ``chain`` bench at every corner (row ``chain_miscount``, every running code counted from a 10 mV
-       kick, ``tests/test_chain.py``). ``c2c`` bench driven by the divide-by-4 and ``div8`` bench
+       kick, ``tests/test_deck_chain.py``). ``c2c`` bench driven by the divide-by-4 and ``div8`` bench
        clocked by c2c. The ``model`` bench counts all 32 codes through the chain.
 
 Changes after the review of the first loop

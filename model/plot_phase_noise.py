@@ -64,7 +64,7 @@ def main():
     axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
-    footer = f"Estimate from simulated sensitivities and device noise (.noise), schematic. Run: {options.run}"
+    footer = f"Estimate from simulated sensitivities and device noise (.noise), schematic with the extracted divide-by-4. Run: {options.run}"
     figure.text(0.01, 0.01, "\n".join(textwrap.wrap(footer, 125)), fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(options.output, dpi=110, metadata={"Software": "model/plot_phase_noise.py"})
