@@ -118,33 +118,10 @@ let reach_low = 0.48
 * ff (trimmed hot and divided cold at ss, trimmed cold and divided hot at ff) is a crossing of
 * process and temperature, so it is left to the crossings outside CI, whose slow-cold and fast-hot
 * corners get it from this same rule at their own supply.
-let corner = $temp
-let coldest = -40
-let hottest = 125
-let heat = corner
-let trim_temp = vector(3)
-let divide_temp = vector(3)
+.include measure/div4_runs.ngspice
 let run_code = vector(3)
 let run_high = vector(3)
 let run_low = vector(3)
-let trim_temp[0] = corner
-let divide_temp[0] = corner
-let runs = 2
-if corner ge hottest
-  let trim_temp[1] = coldest
-  let divide_temp[1] = corner
-else
-  if corner le coldest
-    let trim_temp[1] = hottest
-    let divide_temp[1] = corner
-  else
-    let trim_temp[1] = coldest
-    let divide_temp[1] = hottest
-    let trim_temp[2] = hottest
-    let divide_temp[2] = coldest
-    let runs = 3
-  end
-end
 
 let run = 0
 while run lt runs
@@ -166,25 +143,7 @@ while run lt runs
   let best_error = 1e12
   let pass = 0
   while pass lt 9
-    if pass lt 5
-      let code = floor((low + high + 1)/2)
-    else
-      if pass lt 8
-        let code = trial + pass - 6
-      else
-        let code = best
-      end
-    end
-    let measure = 0
-    let heat = trim_temp[run]
-    if code ge 0 and code le 31
-      if pass lt 8
-        let measure = freerun[code] lt 0
-      else
-        let measure = run gt 0
-        let heat = divide_temp[run]
-      end
-    end
+    .include measure/div4_trim_code.ngspice
     if measure
       let bit4 = floor(code/16)
       let bit3 = floor(code/8) - 2*floor(code/16)
@@ -201,46 +160,13 @@ while run lt runs
       * reset returns the circuit to the header's .temp, so the temperature is set after every reset
       option temp = $&heat
       tran 10p 11n
-      let qd = v(q_p) - v(q_n)
-      let n = length(qd)
-      let q0 = qd[0,n-2]
-      let q1 = qd[1,n-1]
-      let up = (q0 lt 0)*(q1 ge 0)
-      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
-      let counted = up*(crossing ge settle)
-      let rises = floor(mean(counted)*(n-1) + 0.5)
-
-      * A ring that dies out still crosses a few times after the settling time, so a running code
-      * must also cross in the last 4 ns.
-      let lasting = counted*(crossing ge 7n)
-      let lasting_rises = floor(mean(lasting)*(n-1) + 0.5)
-      let frequency = 0
-      if rises ge 4 and lasting_rises ge 2
-        let frequency = (rises - 1)/(vecmax(crossing*counted) - vecmin(crossing*counted + 1 - counted))
-      end
+      .include measure/div4_freerun.ngspice
       let shown = frequency/1e9
       if pass lt 8
-        let freerun[code] = frequency
         echo "trim at $&heat C, code $&code: $&shown GHz"
       end
     end
-    if pass lt 8 and code ge 0 and code le 31
-      let frequency = freerun[code]
-      if abs(frequency - target) lt best_error
-        let best = code
-        let best_error = abs(frequency - target)
-      end
-      if pass lt 5
-        if frequency lt target
-          let low = code
-        else
-          let high = code - 1
-        end
-      end
-    end
-    if pass eq 4
-      let trial = best
-    end
+    .include measure/div4_trim_step.ngspice
     let pass = pass + 1
   end
   let trim_ghz = freerun[best]/1e9
@@ -344,87 +270,19 @@ while run lt runs
           reset
           option temp = $&heat
           tran $&tstep $&stop
-          let qd = v(q_p) - v(q_n)
-          let n = length(qd)
-          let q0 = qd[0,n-2]
-          let q1 = qd[1,n-1]
-          let up = (q0 lt 0)*(q1 ge 0)
-          let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
-          let early = up*(crossing ge settle)*(crossing lt settle + window)
-          let late = up*(crossing ge settle + window)*(crossing lt settle + 2*window)
-          let early_rises = floor(mean(early)*(n-1) + 0.5)
-          let late_rises = floor(mean(late)*(n-1) + 0.5)
-          let divided = 0
-          if early_rises ge 3 and late_rises ge 3
-            let early_period = (vecmax(crossing*early) - vecmin(crossing*early + 1 - early))/(early_rises - 1)
-            let late_period = (vecmax(crossing*late) - vecmin(crossing*late + 1 - late))/(late_rises - 1)
-            if abs(hz*early_period/4 - 1) lt 0.002 and abs(hz*late_period/4 - 1) lt 0.002
-              let divided = 1
-            end
-          end
+          .include measure/div4_divided.ngspice
           echo "$&heat C, vctrl $&volts V, input $&trial GHz: divided $&divided"
-
-          * next trial
-          if divided
-            let good = trial
-          else
-            let bad = trial
-          end
-          if good eq 0
-            if abs(trial - centre) lt 1e-6
-              let searching = 0
-            else
-              let trial = trial - direction*stride
-              if direction*(trial - centre) lt 0
-                let trial = centre
-              end
-            end
-          else
-            if bad eq 0
-              let trial = trial + direction*stride
-              if trial gt 16 or trial lt 1.5
-                let searching = 0
-                echo "$&heat C, vctrl $&volts V: still dividing at $&good GHz, where the sweep ends"
-              end
-            else
-              if abs(bad - good) lt fine + 1e-6
-                let searching = 0
-              else
-                let trial = (good + bad)/2
-              end
-            end
-          end
+          .include measure/div4_search.ngspice
         end
 
-        * an input range that misses the centre counts as no range at all
-        if good eq 0
-          echo "$&heat C, vctrl $&volts V: no division at $&centre GHz"
-          let edge_high[position] = 0
-          let edge_low[position] = 100
-        else
-          if direction gt 0
-            let edge_high[position] = good
-          else
-            let edge_low[position] = good
-          end
-        end
+        .include measure/div4_edge.ngspice
       end
       let direction = direction - 2
     end
     let position = position + 1
   end
 
-  * worst over the window
-  if calibrated eq 0
-    let index = 0
-    while index lt 3
-      let edge_high[index] = 0
-      let edge_low[index] = 100
-      let index = index + 1
-    end
-  end
-  let run_high[run] = vecmin(edge_high)
-  let run_low[run] = vecmax(edge_low)
+  .include measure/div4_window.ngspice
   if run eq 0
     let index = 0
     while index lt 3
@@ -445,28 +303,7 @@ while run lt runs
   let run = run + 1
 end
 
-* The rows take the code calibrated at the corner. The runs with the other extreme's code give
-* the cross-temperature figures, the cross code being that of the run with the lowest upper edge.
-let fmin_own = run_low[0]
-let fmax_own = run_high[0]
-let fmin_cross = vecmax(run_low[1,runs-1])
-let fmax_cross = vecmin(run_high[1,runs-1])
-let worst = 1
-let index = 2
-while index lt runs
-  if run_high[index] lt run_high[worst]
-    let worst = index
-  end
-  let index = index + 1
-end
-let own_code = run_code[0]
-let cross_code = run_code[worst]
-echo "fmin_ghz = $&fmin_own"
-echo "fmax_ghz = $&fmax_own"
-echo "fmin_cross_ghz = $&fmin_cross"
-echo "fmax_cross_ghz = $&fmax_cross"
-echo "own_code = $&own_code"
-echo "cross_code = $&cross_code"
+.include measure/div4_range.ngspice
 .endc
 
 .end

@@ -39,23 +39,7 @@ let vsupply = v(vdd)
 let vlow = vsupply/4
 let vhigh = 3*vsupply/4
 dc vctrl $&vlow $&vhigh 0.01
-let r1 = v(par_r1)[0]
-let ibias = v(par_ibias)[0]
-let inverse_r1 = 1/r1
-let idc = i(vidc)
-let expected = ibias + v(vctrl)/r1
-let error = 100*abs(idc - expected)/expected
-let n = length(idc)
-let slope = (idc[n-1] - idc[0])/(v(vctrl)[n-1] - v(vctrl)[0])
-let offset = idc[0] - slope*v(vctrl)[0]
-let mid = floor(n/2)
-let idc_mid = idc[mid]
-let expected_mid = expected[mid]
-echo "Idc at mid window $&idc_mid A, expected $&expected_mid A"
-echo "slope $&slope A/V, 1/R1 $&inverse_r1 A/V"
-echo "offset $&offset A, Ibias $&ibias A"
-let worst = vecmax(error)
-echo "idc_error_pct = $&worst"
+.include measure/div4_ctrl_tracking.ngspice
 .endc
 
 .end

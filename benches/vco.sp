@@ -76,6 +76,7 @@ let gain = 1.3
 let vctrl_gain = 2.5
 let vctrl_start = 0
 let failures = 0
+let rows = 0
 let band = 0
 let index = 0
 let position = 0
@@ -109,7 +110,6 @@ let s10 = 0
 let s11 = 0
 let error_mv = 0
 let ghz = 0
-echo band vctrl_v frequency_hz swing_v runs residual_mv > tuning.txt
 
 * bands in turn, the control voltage up on even bands and down on odd ones, so each point
 * starts from the state of its neighbour
@@ -192,22 +192,8 @@ dowhile band < 8
       reset
       tran 3p $&stop 0 3p
 
-      * whole periods after the settling time
-      let vd = v(tank_p) - v(tank_n)
-      let n = length(vd)
-      let q0 = vd[0,n-2]
-      let q1 = vd[1,n-1]
-      let up = (q0 lt 0)*(q1 ge 0)
-      let crossing = time[0,n-2] + (time[1,n-1] - time[0,n-2])*(-q0)/((q1 - q0)*up + 1 - up)
-      let counted = up*(crossing ge settle)
-      let rises = floor(mean(counted)*(n-1) + 0.5)
-      let hz = 0
-      let swing = 0
+      .include measure/vco_frequency.ngspice
       if rises ge 8
-        let t_first = vecmin(crossing*counted + stop*(1 - counted))
-        let t_last = vecmax(crossing*counted)
-        let hz = (rises - 1)/(t_last - t_first)
-
         * time averages over those periods
         let width = (time[1,n-1] - time[0,n-2])*(time[0,n-2] ge t_first)*(time[1,n-1] le t_last)
         let weight = width/mean(width)/2
@@ -235,11 +221,6 @@ dowhile band < 8
         let means[10] = mean(weight*(x[0,n-2] + x[1,n-1]))
         let x = v(xdiv4.gb)
         let means[11] = mean(weight*(x[0,n-2] + x[1,n-1]))
-
-        * per-side swing, and the energy of the first half period against it
-        let inside = (time ge t_first)*(time le t_last)
-        let swing = (vecmax(vd*inside) - vecmin(vd*inside))/4
-        let first_peak = vecmax(abs(vd)*(time lt 0.5/hz))
       end
       if swing lt 0.05
         if retried eq 0
@@ -282,7 +263,7 @@ dowhile band < 8
         echo band $&band at $&volts V run $&runs: $&ghz GHz with a state error of $&error_mv mV
         if slow_error lt tolerance and fast_error lt 2*tolerance
           let settled = 1
-          echo $&band $&volts $&hz $&swing $&runs $&error_mv >> tuning.txt
+          .include measure/vco_point.ngspice
         else
           if runs ge 6
             let failures = failures + 1

@@ -92,8 +92,9 @@ First review
      - Breaks the divider tracking
      - PMOS current source with R1 to vss, held by a rail-to-rail OTA, mirrored through an NMOS
        mirror.
-     - ``benches/div4_ctrl.sp`` (``idc_error_pct``, a goal of 10 %). The div4 row at 3 vdd/4 waits
-       for the drawn divider.
+     - ``benches/div4_ctrl.sp`` (``idc_error_pct``, a goal of 10 %), its tracking measurement tested
+       on stand-ins in ``tests/test_deck_dividers.py``. The div4 row at 3 vdd/4 waits for the drawn
+       divider.
    * - R10
      - A constant-gm pump current goes as 1/(mu R^2), so with the oscillator gain's own spread the
        crossover reaches 6.2 MHz at ss_hot.
@@ -135,10 +136,13 @@ Second review
        5/8 of vdd, so a lock that ACQUIRE accepts leaves room for the oscillator's drift
        (``doc/notes/model-temperature.md``). The divider's free-running frequency still moves too far
        with temperature at a held code (``doc/notes/div4-temperature.md``).
-     - ``div4`` bench at every corner (rows ``div4_fmin_cross`` and ``div4_fmax_cross``) and the
-       ``model`` bench's cross-temperature cases (row ``xtemp_failures``, figure ``xtemp_margin_mv``),
-       ``tests/test_modelbench.py``. The divider's rows are missed at ss_hot and ff_cold and the model's
-       at tt, and all three stand in ``signoff/pending``.
+     - ``div4`` bench at every corner (rows ``div4_fmin_cross`` and ``div4_fmax_cross``, the choice
+       of runs by temperature tested on stand-ins in ``tests/test_deck_dividers.py``) and the
+       ``model_xtemp`` bench's cross-temperature cases (row ``xtemp_failures``, figure
+       ``xtemp_margin_mv``), ``tests/test_modelbench.py``. In the sign-off run of 4fb585a
+       ``xtemp_failures`` was 0 at every corner and the divider's rows were met at tt and ff_cold and
+       missed at ss_hot, where the trim at -40 C finds no running code. Those two rows stand in
+       ``signoff/pending``.
    * - S2
      - In bypass, a reference restarting 0.1 ns before ref_loss rises is cut to a 0.1 ns pulse by an
        immediate clear of the reference branch.
@@ -206,8 +210,9 @@ checked by recomputation or by a run.
      - Steady state, five or more points a band, gain per band printed.
      - ``vco`` bench at tt, ss_hot and ff_cold: every point starts from the running state and is
        repeated until the slow nodes settle, five points a band, ``gain_b*_mhz_per_v`` printed
-       (``benches/vco_tuning.py``, ``tests/test_vco_bench.py``). The model bench measures the tuning
-       curves the same way. ``doc/tuning_curves.png``.
+       (``benches/vco_tuning.py``, ``tests/test_vco_bench.py``, and the period count, swing and
+       tuning table on stand-ins in ``tests/test_deck_dividers.py``). The model bench measures the
+       tuning curves the same way. ``doc/tuning_curves.png``.
    * - L5
      - The coil's series resistance had no temperature coefficient, so Q was 10 at both temperature
        extremes.
@@ -224,7 +229,9 @@ checked by recomputation or by a run.
        than the oscillator's smallest swing, and reports the worst edges.
        The oscillator's tail was strengthened so that its smallest swing (row ``vco_swing``, 0.258 V at
        ss_hot) stays above the bench's 0.25 V drive (``doc/notes/vco-swing-hot.md``). The low edge lies
-       below the bench's 1.8 GHz floor at every corner, so ``fmin_ghz`` is an upper bound.
+       below the bench's 1.8 GHz floor at every corner, so ``fmin_ghz`` is an upper bound. The edge
+       search, division check and worst over the window are tested on stand-ins in
+       ``tests/test_deck_dividers.py``.
    * - L7
      - With 32 counting cycles one count is 1.56 % and a code step 3 %. At 199 MHz and tt a search
        that keeps a bit below 64 counts ends on code 15, whose check count reads 62 (-3.1 %) in about

@@ -1,0 +1,386 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import vco_tuning  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "decks" / "dividers"
+VALUE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+# lines for which signoff voids a deck's run
+VOIDING = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)")
+
+
+def simulate(tmp_path, case, temp=None, folder=ROOT, **params):
+    """Run a stand-in deck from tests/cases with some of its parameters replaced."""
+    text = (CASES / case).read_text()
+
+    # The decks include the measurements by their path from the project's root, so a deck that
+    # writes a file runs in its own folder with that path made absolute.
+    if folder != ROOT:
+        text = text.replace(".include benches/", f".include {ROOT}/benches/")
+    overrides = "".join(f".param {name} = {value}\n" for name, value in params.items())
+    text = text.replace("\n.control\n", f"\n{overrides}.control\n", 1)
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    deck = tmp_path / case
+    deck.write_text(text)
+
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figures(result):
+    code, output = result
+    assert code == 0, output
+    assert not VOIDING.search(output), output
+    return {name: float(value) for name, value in VALUE.findall(output)}
+
+
+def voided(result, name):
+    """A run with a missing or broken input must stop with an error or leave its figure out."""
+    code, output = result
+    printed = dict(VALUE.findall(output))
+    try:
+        value = float(printed[name])
+    except (KeyError, ValueError):
+        return True
+    return code != 0 or not math.isfinite(value)
+
+
+# free-running count of the trim
+
+def test_free_running_frequency_of_a_known_ring(tmp_path):
+    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g"))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
+    assert figures(simulate(tmp_path, "freerun.sp", freq="1.9g"))["frequency"] == pytest.approx(1.9e9, rel=1e-3)
+
+
+def test_free_running_count_takes_rising_edges_alone(tmp_path):
+    # at a quarter duty a count of both edges would read twice the frequency
+    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g", duty=0.25))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
+    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g", duty=0.75))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_a_ring_that_dies_out_does_not_run(tmp_path):
+    # ten periods from 0.2 ns end at 6.9 ns, with five rises after the settling time and none in the last 4 ns
+    result = figures(simulate(tmp_path, "freerun.sp", freq="1.5g", pulses=10))
+    assert result["rises"] >= 4
+    assert result["frequency"] == 0
+
+
+def test_a_ring_that_starts_late_runs(tmp_path):
+    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g", start="5n"))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_a_ring_too_slow_to_count_does_not_run(tmp_path):
+    assert figures(simulate(tmp_path, "freerun.sp", freq="0.3g"))["frequency"] == 0
+
+
+@pytest.mark.parametrize("case", ["freerun_no_q_n.sp", "freerun_no_transient.sp"])
+def test_free_running_count_without_its_input_fails(tmp_path, case):
+    assert voided(simulate(tmp_path, case), "frequency")
+
+
+# trim search
+
+def test_trim_takes_the_nearest_code(tmp_path):
+    # 1.0 GHz + 30 MHz a code: 1.56 GHz lies 10 MHz under code 19 and 20 MHz over code 18
+    result = figures(simulate(tmp_path, "trim.sp"))
+    assert result["best"] == 19
+    assert result["chosen_hz"] == pytest.approx(1.57e9)
+
+
+def test_trim_takes_the_nearest_code_below(tmp_path):
+    # 20 MHz under code 19 and 10 MHz over code 18
+    result = figures(simulate(tmp_path, "trim.sp", first="1.01g"))
+    assert result["best"] == 18
+    assert result["chosen_hz"] == pytest.approx(1.55e9)
+
+
+def test_trim_keeps_to_the_codes_that_run(tmp_path):
+    # codes from 25 run fastest at 1.75 GHz, and every slower code does not run
+    result = figures(simulate(tmp_path, "trim.sp", dead=25))
+    assert result["best"] == 25
+    assert result["chosen_hz"] == pytest.approx(1.75e9)
+
+
+def test_trim_with_no_running_code_leaves_no_frequency(tmp_path):
+    result = figures(simulate(tmp_path, "trim.sp", dead=32))
+    assert result["chosen_hz"] == 0
+
+
+def test_trim_at_the_end_of_the_codes(tmp_path):
+    assert figures(simulate(tmp_path, "trim.sp", first="0.3g"))["best"] == 31
+    assert figures(simulate(tmp_path, "trim.sp", first="1.6g"))["best"] == 0
+
+
+def test_ninth_pass_times_the_code_at_the_divide_temperature(tmp_path):
+    own = figures(simulate(tmp_path, "trim.sp"))
+    assert own["transients"] <= 8
+    assert own["last_heat"] == 0
+    other = figures(simulate(tmp_path, "trim.sp", run=1))
+    assert other["transients"] == own["transients"] + 1
+    assert other["last_heat"] == 125
+
+
+# division check
+
+def test_division_by_four_passes(tmp_path):
+    result = figures(simulate(tmp_path, "divided.sp"))
+    assert result["early_rises"] >= 3 and result["late_rises"] >= 3
+    assert result["divided"] == 1
+
+
+@pytest.mark.parametrize("ratio", [4.004, 3.996])
+def test_division_within_the_tolerance_passes(tmp_path, ratio):
+    assert figures(simulate(tmp_path, "divided.sp", early_ratio=ratio, late_ratio=ratio))["divided"] == 1
+
+
+@pytest.mark.parametrize("ratio", [4.012, 3.988, 2, 8])
+def test_other_ratios_fail(tmp_path, ratio):
+    assert figures(simulate(tmp_path, "divided.sp", early_ratio=ratio, late_ratio=ratio))["divided"] == 0
+
+
+@pytest.mark.parametrize("early, late", [(4, 4.04), (4.04, 4)])
+def test_either_window_off_fails(tmp_path, early, late):
+    assert figures(simulate(tmp_path, "divided.sp", early_ratio=early, late_ratio=late))["divided"] == 0
+
+
+def test_an_output_that_stops_fails(tmp_path):
+    # the second source rises once as the late window opens and stays high
+    assert figures(simulate(tmp_path, "divided.sp", late_ratio=1000))["divided"] == 0
+
+
+def test_two_rises_in_a_window_are_too_few(tmp_path):
+    # a single period in the late window, however exact, does not count
+    result = figures(simulate(tmp_path, "divided.sp", late_pulses=2))
+    assert result["late_rises"] == 2
+    assert result["divided"] == 0
+    assert figures(simulate(tmp_path, "divided.sp", late_pulses=3))["divided"] == 1
+
+
+def test_division_check_without_its_input_fails(tmp_path):
+    assert voided(simulate(tmp_path, "divided_no_q_p.sp"), "divided")
+
+
+# edge search
+
+def test_upper_edge_from_below(tmp_path):
+    result = figures(simulate(tmp_path, "search.sp", start=7.0, high=8.23))
+    assert result["edge"] == pytest.approx(8.2, abs=1e-6)
+
+
+def test_upper_edge_from_above(tmp_path):
+    # a start that fails steps back toward the centre
+    result = figures(simulate(tmp_path, "search.sp", start=9.0, high=7.46))
+    assert 7.46 - 0.1 < result["edge"] <= 7.46
+
+
+def test_upper_edge_in_fine_steps(tmp_path):
+    result = figures(simulate(tmp_path, "search.sp", start=7.0, high=7.35, stride=0.1))
+    assert result["edge"] == pytest.approx(7.3, abs=1e-6)
+    assert result["trials"] == 5
+
+
+def test_lower_edge_from_above(tmp_path):
+    result = figures(simulate(tmp_path, "search.sp", start=2.6, low=2.07, direction=-1))
+    assert 2.07 <= result["edge"] < 2.07 + 0.1
+
+
+def test_lower_edge_from_below(tmp_path):
+    result = figures(simulate(tmp_path, "search.sp", start=1.8, low=2.33, direction=-1))
+    assert 2.33 <= result["edge"] < 2.33 + 0.1
+
+
+def test_no_division_at_the_centre_gives_no_edge(tmp_path):
+    # a range from 7.5 to 8 GHz is searched down to the centre from a start below it
+    assert figures(simulate(tmp_path, "search.sp", start=7.0, low=7.5, high=8.0))["edge"] == 0
+
+
+def test_sweep_ends_where_division_goes_on(tmp_path):
+    code, output = simulate(tmp_path, "search.sp", start=15.0, high=30)
+    assert "still dividing at 15.8 GHz, where the sweep ends" in output
+    assert figures((code, output))["edge"] == pytest.approx(15.8, abs=1e-6)
+
+
+# edges over the window
+
+def test_edges_recorded_and_worst_over_the_window(tmp_path):
+    # the other two positions hold 8.6 and 8.4 GHz at the top and 1.9 and 2.0 GHz at the bottom
+    result = figures(simulate(tmp_path, "edge.sp", good_high=7.9, good_low=2.1))
+    assert result["edge_high"] == 7.9 and result["edge_low"] == 2.1
+    assert result["run_high"] == 7.9 and result["run_low"] == 2.1
+    result = figures(simulate(tmp_path, "edge.sp", good_high=8.9, good_low=1.5))
+    assert result["run_high"] == 8.4 and result["run_low"] == 2.0
+
+
+def test_a_search_that_misses_the_centre_counts_as_no_range(tmp_path):
+    result = figures(simulate(tmp_path, "edge.sp", good_high=0, good_low=2.1))
+    assert result["run_high"] == 0
+    result = figures(simulate(tmp_path, "edge.sp", good_high=7.9, good_low=0))
+    assert result["run_low"] == 100
+
+
+def test_a_failed_calibration_counts_as_no_range(tmp_path):
+    result = figures(simulate(tmp_path, "edge.sp", calibrated=0))
+    assert result["run_high"] == 0 and result["run_low"] == 100
+
+
+def test_drawn_block_upper_edge_and_worst(tmp_path):
+    assert figures(simulate(tmp_path, "layout_edge.sp", good_high=7.9))["run_high"] == 7.9
+    assert figures(simulate(tmp_path, "layout_edge.sp", good_high=8.9))["run_high"] == 8.4
+    assert figures(simulate(tmp_path, "layout_edge.sp", good_high=0))["run_high"] == 0
+    assert figures(simulate(tmp_path, "layout_edge.sp", calibrated=0))["run_high"] == 0
+
+
+# runs by temperature
+
+def runs_at(tmp_path, temp):
+    code, output = simulate(tmp_path, "runs.sp", temp=temp)
+    count = figures((code, output))["runs"]
+    pairs = re.findall(r"(?m)^run (\d+) trimmed at (\S+) divided at (\S+)$", output)
+    assert len(pairs) == count
+    return [(float(trimmed), float(divided)) for _, trimmed, divided in pairs]
+
+
+def test_runs_at_the_hot_end(tmp_path):
+    assert runs_at(tmp_path, 125) == [(125, 125), (-40, 125)]
+
+
+def test_runs_at_the_cold_end(tmp_path):
+    assert runs_at(tmp_path, -40) == [(-40, -40), (125, -40)]
+
+
+def test_runs_inside_the_range_go_both_ways_round(tmp_path):
+    assert runs_at(tmp_path, 27) == [(27, 27), (-40, 125), (125, -40)]
+
+
+# figures
+
+def test_own_and_other_temperature_figures(tmp_path):
+    result = figures(simulate(tmp_path, "range.sp"))
+    assert result["fmin_ghz"] == 1.8 and result["fmax_ghz"] == 7.9
+    assert result["fmin_cross_ghz"] == 2.3 and result["fmax_cross_ghz"] == 6.9
+    assert result["own_code"] == 12 and result["cross_code"] == 15
+
+
+def test_other_temperature_figures_in_the_other_order(tmp_path):
+    result = figures(simulate(tmp_path, "range.sp", high1=6.9, high2=7.1, low1=2.0, low2=2.3))
+    assert result["fmin_cross_ghz"] == 2.3 and result["fmax_cross_ghz"] == 6.9
+    assert result["cross_code"] == 9
+
+
+def test_own_run_is_not_an_other_temperature_run(tmp_path):
+    result = figures(simulate(tmp_path, "range.sp", high0=6.0, low0=3.0))
+    assert result["fmin_ghz"] == 3.0 and result["fmax_ghz"] == 6.0
+    assert result["fmin_cross_ghz"] == 2.3 and result["fmax_cross_ghz"] == 6.9
+
+
+def test_two_runs_leave_the_third_out(tmp_path):
+    result = figures(simulate(tmp_path, "range.sp", runs=2, high2=0, low2=100))
+    assert result["fmin_cross_ghz"] == 2.3 and result["fmax_cross_ghz"] == 7.1
+    assert result["cross_code"] == 9
+
+
+def test_drawn_block_figures(tmp_path):
+    result = figures(simulate(tmp_path, "layout_range.sp"))
+    assert result["fmax_ghz"] == 7.9 and result["fmax_cross_ghz"] == 6.9
+    assert result["own_code"] == 12 and result["cross_code"] == 15
+    assert result["free_ghz"] == 1.52
+    result = figures(simulate(tmp_path, "layout_range.sp", high1=6.9, high2=7.1))
+    assert result["fmax_cross_ghz"] == 6.9 and result["cross_code"] == 9
+    result = figures(simulate(tmp_path, "layout_range.sp", runs=2, high2=0))
+    assert result["fmax_cross_ghz"] == 7.1 and result["cross_code"] == 9
+
+
+# div4_ctrl tracking
+
+def test_exact_tracking_has_no_error(tmp_path):
+    assert figures(simulate(tmp_path, "tracking.sp"))["idc_error_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("offset", ["10u", "-10u"])
+def test_an_offset_is_worst_at_the_bottom_of_the_window(tmp_path, offset):
+    # 10 uA against 255 uA + 0.3 V / 65 kohm
+    assert figures(simulate(tmp_path, "tracking.sp", offset=offset))["idc_error_pct"] == pytest.approx(100 * 10 / (255 + 0.3 / 65e3 * 1e6), rel=1e-4)
+
+
+def test_a_gain_error_is_worst_at_the_top_of_the_window(tmp_path):
+    # twice the slope: 0.9 V / 65 kohm too much at the top
+    expected = 100 * (0.9 / 65e3) / (255e-6 + 0.9 / 65e3)
+    assert figures(simulate(tmp_path, "tracking.sp", gain=2))["idc_error_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_a_reversed_slope_is_an_error(tmp_path):
+    expected = 100 * (2 * 0.9 / 65e3) / (255e-6 + 0.9 / 65e3)
+    assert figures(simulate(tmp_path, "tracking.sp", gain=-1))["idc_error_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", ["tracking_no_r1.sp", "tracking_no_sweep.sp"])
+def test_tracking_without_its_input_fails(tmp_path, case):
+    assert voided(simulate(tmp_path, case), "idc_error_pct")
+
+
+# oscillator period count
+
+@pytest.mark.parametrize("freq", [5.0e9, 6.2e9, 7.0e9])
+def test_oscillator_frequency_of_a_known_tank(tmp_path, freq):
+    assert figures(simulate(tmp_path, "vco_frequency.sp", freq=freq))["hz"] == pytest.approx(freq, rel=1e-3)
+
+
+def test_oscillator_swing_a_side(tmp_path):
+    result = figures(simulate(tmp_path, "vco_frequency.sp", side_p=0.3, side_n=0.3))
+    assert result["swing"] == pytest.approx(0.3, rel=5e-3)
+    assert result["first_peak"] == pytest.approx(0.6, rel=5e-3)
+    result = figures(simulate(tmp_path, "vco_frequency.sp", side_p=0.4, side_n=0.2, cm_n=0.7))
+    assert result["swing"] == pytest.approx(0.3, rel=5e-3)
+    assert result["hz"] == pytest.approx(6.2e9, rel=1e-3)
+
+
+def test_too_few_periods_give_no_frequency(tmp_path):
+    # under eight rises between 0.8 and 2.5 ns
+    result = figures(simulate(tmp_path, "vco_frequency.sp", freq=4.0e9))
+    assert result["hz"] == 0 and result["swing"] == 0
+
+
+def tuning_figures(tmp_path, **params):
+    figures(simulate(tmp_path, "vco_table.sp", folder=tmp_path, **params))
+    return vco_tuning.figures(vco_tuning.read_table(tmp_path / vco_tuning.TABLE), 1.2)
+
+
+def test_band_overlap_from_the_tuning_table(tmp_path):
+    # spans of 0.3 GHz, 0.1 GHz apart
+    result = tuning_figures(tmp_path)
+    assert result["overlap_pct"] == pytest.approx(100 * 0.2 / 0.3, abs=0.3)
+    assert result["fmin_ghz"] == pytest.approx(5.75, rel=1e-3)
+    assert result["fmax_ghz"] == pytest.approx(6.75, rel=1e-3)
+    assert result["gain_b3_mhz_per_v"] == pytest.approx(500, rel=0.02)
+    assert result["swing_min_v"] == pytest.approx(0.3, rel=5e-3)
+
+
+def test_band_overlap_of_wider_spaced_bands(tmp_path):
+    result = tuning_figures(tmp_path, spacing="0.2g")
+    assert result["overlap_pct"] == pytest.approx(100 * 0.1 / 0.3, abs=0.3)
+    result = tuning_figures(tmp_path, spacing="0.4g")
+    assert result["overlap_pct"] == pytest.approx(-100 * 0.1 / 0.3, abs=0.3)
+
+
+def test_oscillator_count_without_its_input_fails(tmp_path):
+    assert voided(simulate(tmp_path, "vco_frequency_no_tank_n.sp"), "hz")
+
+
+# inputs that a bench must not pass on
+
+def test_runs_without_a_corner_temperature_fail(tmp_path):
+    assert voided(simulate(tmp_path, "runs_no_temp.sp"), "runs")
+
+
+@pytest.mark.parametrize("case, name", [("range.sp", "fmax_cross_ghz"), ("layout_range.sp", "fmax_cross_ghz")])
+def test_figures_without_an_other_temperature_run_fail(tmp_path, case, name):
+    # a single run would take run 0 for the cross-temperature figures
+    assert voided(simulate(tmp_path, case, runs=1), name)
