@@ -8,7 +8,7 @@ BLOCK_BENCHES := vco div4 div4_ctrl pfd_cp refdiv2 div8 c2c chain outgate output
 LAYOUT := build/layout/div4.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all loop loop-full blocks $(BLOCK_BENCHES) pump pump-samples model model-xtemp logic logic-full synth \
+.PHONY: all loop loop-full blocks $(BLOCK_BENCHES) pump pump-samples model model-xtemp flow area logic logic-full synth \
 	typical-params plots tuning-plot lock-plot phase-noise layout layout-plot div4-layout crossings \
 	test signoff lock clean
 
@@ -66,6 +66,14 @@ logic:
 
 logic-full:
 	python3 tb/run.py --full
+
+# area by block from the devices, scaled by the drawn divide-by-4
+area:
+	python3 doc/area_estimate.py
+
+# the logic through the stock OpenROAD flow, with its violations and slacks
+flow:
+	bash flow/run.sh
 
 synth:
 	mkdir -p build/synth

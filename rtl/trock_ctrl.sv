@@ -31,7 +31,7 @@ module trock_ctrl (
 );
 
     // resets
-    logic rst_half_n, rst_fb_n, rst_fb2_n, ref_good, ref_lost;
+    logic rst_half_n, rst_fb_n, rst_fb2_n, ref_good, ref_lost, lock_found;
 
     ctrl_reset_sync half_reset (.clk(clk_half), .arst_n(rst_n), .rst_n(rst_half_n));
     ctrl_reset_sync fb_reset (.clk(fb), .arst_n(rst_n), .rst_n(rst_fb_n));
@@ -72,18 +72,19 @@ module trock_ctrl (
     logic [2:0] state;
     logic [7:0] cal_count;
 
+    // STATUS takes lock from clk_half flops, since the lock pin is cleared by ref_loss on fb2
     ctrl_regs regs (
         .clk(clk_half), .rst_n(rst_half_n),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
         .ibias_in_use(ibias), .band_in_use(band),
-        .lock(lock), .ref_loss(ref_lost), .cal_fail(cal_fail), .state(state), .cal_count(cal_count),
+        .lock(lock_found && !ref_lost), .ref_loss(ref_lost), .cal_fail(cal_fail), .state(state), .cal_count(cal_count),
         .restart(restart), .ibias_force(ibias_force), .ibias_value(ibias_value),
         .band_force(band_force), .band_value(band_value),
         .lock_enable(lock_enable), .lock_window(lock_window), .lock_tolerance(lock_tolerance)
     );
 
     // sequencer
-    logic       seq_start, seq_abort, lock_start, lock_run, lock_found;
+    logic       seq_start, seq_abort, lock_start, lock_run;
     logic [7:0] seq_settle, seq_cycles, lock_cycles;
     logic       measure_done;
     logic [9:0] measure_count;

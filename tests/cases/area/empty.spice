@@ -1,0 +1,1 @@
+* area case with no subcircuit at all

@@ -26,8 +26,9 @@ output gate's selects (`doc/logic.md`). Chip teams integrate Trock from the real
 `model/`, which wraps that logic in SystemVerilog blocks with the IP's own ports and checks its rules
 with assertions (`model/README.md`). The divide-by-4 is drawn by `layout/div4.py` with the kit's own
 PCells (`doc/div4_layout.png`, `doc/notes/div4-layout.md`), and every bench simulates its extracted
-netlist. The OpenROAD flow is not built yet. It stands in `signoff/pending` with the rest of what is
-open.
+netlist. `flow/run.sh` takes the logic through the kit's stock OpenROAD flow at its slow and fast
+Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open stands in
+`signoff/pending`.
 
 ## Results
 
@@ -67,6 +68,8 @@ corner.
 | Power of every analog block, locked (transistor run) | at most 36 mW at tt | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
 | Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, divide-by-4 extracted | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 57 | | | RTL and model | `logic` |
+| Routed logic: routing, antenna and DRC violations | 0 | 0 | | | routed layout | `flow` |
+| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.044, +0.090 | | | routed layout | `flow` |
 
 A cell reading "not finished" is a figure that the run had not printed when this table was written; the
 run went on, and `doc/notes/div4-in-loop.md` gives the loop and model figures of the same circuits
@@ -110,7 +113,7 @@ Every bench simulates the drawn divide-by-4, so each target first draws it into
 `build/layout/div4.gds` (`make layout`, with `$PDK_ROOT` set). `make blocks` runs every block bench at
 one corner, `make model` the parameter runs, noise budget and model runs, `make model-xtemp` the model locked at
 one temperature extreme with the codes calibrated at the other, `make logic` the logic's
-testbench, `make div4-layout` the drawn block's own sign-off (DRC, LVS and its extracted bench), `make
+testbench, `make flow` the logic through the stock OpenROAD flow (about 6 minutes), `make div4-layout` the drawn block's own sign-off (DRC, LVS and its extracted bench), `make
 signoff` both sign-offs, and `.ci/run` does what CI does (tools, tests, the drawing, sign-off on every
 configuration in `signoff/`, and the open items). `make typical-params` regenerates
 `model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use.
@@ -137,7 +140,8 @@ drawn block with the kit's decks, Magic and Netgen. `signoff` judges every figur
 | `tb/` | the logic's self-checking Icarus testbench around the model, and its runner |
 | `model/` | the real-number model, its runner, the noise budget and the typical parameter set |
 | `benches/` | ngspice decks and the measurement files they include (`measure/`), the loop, model and pump benches and their measurements, behavioural stand-ins, the crossings' configuration |
+| `flow/` | the OpenROAD flow script, its settings and constraints, and the report reader |
 | `layout/` | the klayout.db script that draws the divide-by-4, and its plot |
 | `signoff/` | the sign-off configurations of the loop and of the drawn divide-by-4, their locked limits and the open items |
 | `tests/` | pytest tests of the measurements, with their input cases and the planted faults |
-| `doc/` | design review table, the logic's description, plots and design notes |
+| `doc/` | the datasheet, design review table, the logic's description, plots, the area estimate and design notes |

@@ -54,7 +54,8 @@ connected as `.\force (net)`.
 | | | 3 | 1 | lock detector enable |
 | 0x1 | IBIAS | 4:0 | 16 | write: override value. Read: the code at the pins |
 | 0x2 | BAND | 2:0 | 0 | write: override value. Read: the band at the pins |
-| 0x3 | STATUS | 7, 6, 5 | 0 | lock, ref_loss (as clk_half sees it), cal_fail |
+| 0x3 | STATUS | 7, 5 | 0 | lock, cal_fail, both as clk_half sees them |
+| | | 6 | 1 | ref_loss as clk_half sees it, high in reset and until the second clk_half edge after it |
 | | | 2:0 | 0 | sequencer state (table below) |
 | 0x4 | LOCKCFG | 7:4 | 4 | lock window in units of 16 clk_half cycles (0 acts as 1) |
 | | | 3:0 | 1 | lock tolerance in counts |

@@ -12,3 +12,5 @@ mean and the limit take three pipeline stages. Only the gap counter and the flag
 in the cycle it is seen, so the detection time did not change. The same check then met fb2 with 0.00
 ns to spare before placement. What remained was the recovery check of the fb2 reset synchroniser's
 unbuffered output (about 70 loads), which is left to the flow's buffering.
+
+The routed flow is timed at 625 MHz, and what it needed is in `doc/notes/flow-watchdog-mapping.md`.
