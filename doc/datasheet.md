@@ -1,0 +1,340 @@
+# Trock datasheet
+
+Trock is an integer-N charge-pump PLL for IHP SG13G2 thin-oxide devices at 1.2 V (1.14 to 1.26 V, -40
+to 125 °C). It multiplies a 191 to 199 MHz reference by 32 in a complementary LC oscillator at 6.112
+to 6.368 GHz and divides the oscillator by four, so the output is a differential CMOS clock of 1.528
+to 1.592 GHz. The feedback path is the divide-by-4 followed by a TSPC divide-by-8.
+
+The divide-by-4 is a ring of four dynamic latches with load modulation. Its control unit sets the
+latch current to Idc = Ibias + Vctrl/R1, so the ring's own oscillation follows the oscillator across a
+band. Ibias is a 5-bit code that the control logic trims at every start by counting the ring while it
+free-runs with the oscillator off. The oscillator has eight bands (a 3-bit MIM bank), which the logic
+picks by a binary search with vctrl held at mid-rail.
+
+## Operation
+
+The output has three modes, set by `mode[1:0]`:
+
+| mode | Name | Output | What runs |
+|---|---|---|---|
+| 00 | disabled | rests low | prescaler (free-running at the calibrated code) and logic |
+| 01 | locked output | the divided oscillator, from the sequencer's LOCKED state on | everything |
+| 10 | reference bypass | the reference | prescaler and logic, oscillator and pump off |
+
+Code 11 acts as disabled. In mode 01 the output starts when the sequencer enters LOCKED, which is
+before the `lock` flag rises. Every change of mode goes through a retimed break-before-make gate, so
+no output pulse is cut short. Each select changes only in the low phase of the clock that it stops or
+starts.
+
+`lock` rises after four lock-detector windows in a row count fb within tolerance, and falls on one
+window outside it. At reset the window is 64 clk_half cycles and the tolerance one count (LOCKCFG).
+
+`ref_loss` rises when the reference stops. The watchdog that raises it runs on fb2, the middle tap of
+the divide-by-8, which runs in every mode because the prescaler is never disabled. It learns the mean
+gap between reference edges in fb2 cycles and flags a gap longer than that mean, rounded up, plus one
+cycle, so its threshold follows the code and band in use. While `ref_loss` is high the pump is held at
+high impedance, the band code is frozen and `lock` is low, and the mode pins can still take the output
+away. The flag clears after 16 good reference periods. A loss in ACQUIRE or LOCKED keeps the codes and
+acquires again when the reference returns, and a loss in any other state restarts from the Ibias
+calibration.
+
+`cal_fail` rises when no Ibias code counts within its fit tolerance of the target, when the divider
+returns no count at all, or when ACQUIRE finds vctrl outside the window a third time or would step
+past band 0 or 7. The part then stays in CAL_FAIL with the oscillator off until a restart (CTRL bit 0)
+or a reset.
+
+## Integration
+
+**Supplies.** The analog blocks have one supply, `vdd` at 1.2 V ±5 %, and ground `vss`. The logic uses
+the kit's standard cells. `flow/run.sh` places and routes it in the stock OpenROAD flow and times it
+at the cells' slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners with a 5 % derate, with
+clk_half at 99.5 MHz, fb at 320 MHz and fb2 at 625 MHz. The sign-off corners
+are tt (1.2 V, 27 °C), ss_hot (ss devices, 1.14 V, 125 °C, worst-case passives) and ff_cold (ff
+devices, 1.26 V, -40 °C, best-case passives).
+
+**Reference.** `ref_in` takes a full-swing CMOS clock of 191 to 199 MHz. The block testbenches drive
+it through 100 Ω with 100 ps edges (the loop bench through 50 Ω), and its input buffer loads it with
+about 3 fF. The logic's own clock clk_half is the reference divided by two.
+
+**Output.** `out_p` and `out_n` are CMOS drivers, characterised into 50 fF each.
+
+**Coil.** The tank coil is a pi model of 1 nH with a Q of 10 at 6.24 GHz and 27 °C
+(`analog/coil.spice`). Its loss follows the top metal's sheet resistance, so Q is 13.4 at -40 °C and
+7.3 at 125 °C. The PDK has no inductor model and the coil is not drawn.
+
+**Model.** Chip teams integrate Trock from the real-number SystemVerilog model, top `trock` in
+`model/trock.sv`. It holds the synthesisable control logic of `rtl/` unchanged, wrapped in real-number
+blocks of the analog circuits, and counts breaches of the design's rules (no cut output pulse,
+prescaler free-running only with the oscillator off, pump and band frozen after a reference loss,
+locked vctrl inside the window). It runs in Icarus Verilog with `-g2012`:
+
+    iverilog -g2012 -s tb_trock -o trock.vvp rtl/*.sv model/base.sv $(ls model/*.sv | grep -v base.sv)
+    vvp -n trock.vvp +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6
+
+An integrator's own testbench instantiates `trock` and passes `+params=PATH`. `model/base.sv` must be
+compiled before the other blocks, and one simulation holds one `trock` at one corner. The committed
+parameter file `model/params/typical.txt` is the tt set, generated by `make typical-params` from the
+model bench on the schematic with the divide-by-4 extracted. A set for another corner is written by
+the model bench itself to `spec/model/CORNER/params.txt` under its output folder (`signoff sim
+signoff/trock.toml model --corner ss_hot --out FOLDER`). A missing, repeated, unknown or unparsable
+parameter stops the simulation with `$fatal`. `model/README.md` lists the parameters and the nets that
+a testbench can observe (vctrl, vco_hz, the codes, `violations`).
+
+**Reset and start-up.** `rst_n` is an asynchronous active-low reset. In simulation it must be driven
+high and then low after time 0, because an asynchronous reset acts only on its edge. Each clock domain
+leaves reset on the second edge of its own clock after `rst_n` rises. Reset puts every block off but
+the prescaler, which runs at Ibias code 16, so fb2 and the watchdog run from the start. After release
+the logic always calibrates Ibias first, whatever the mode, then runs the band search and acquisition
+in mode 01 or waits in STANDBY in the other modes. The first register write that takes effect is the
+one sampled on the third clk_half edge after `rst_n` rises. `mode` is asynchronous and is taken once
+two clk_half samples agree.
+
+**Analog top.** `analog/trock_analog.spice` wires the analog blocks, and its ports meet the logic's as
+in the second pin table. Its `bias_en` port has no driver in `trock_ctrl`. The loop bench ties it high
+through 1 kΩ, and it must be tied to `vdd` on the chip.
+
+## Pins
+
+The IP's ports are those of the model top `trock` and the supplies.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd, vss | supply | | 1.2 V ±5 % and ground |
+| ref_in | in | reference | 191 to 199 MHz CMOS reference |
+| rst_n | in | asynchronous | reset, active low |
+| mode[1:0] | in | asynchronous, synchronised on clk_half (and on fb2 during a reference loss) | 00 disabled, 01 locked output, 10 reference bypass, 11 as 00 |
+| reg_we | in | clk_half | register write enable, sampled on the rising clk_half edge |
+| reg_addr[3:0] | in | clk_half | register address |
+| reg_wdata[7:0] | in | clk_half | register write data |
+| reg_rdata[7:0] | out | clk_half | read data for reg_addr, combinational |
+| out_p, out_n | out | output clock | differential output, 1.528 to 1.592 GHz locked, the reference in bypass, low when disabled |
+| lock | out | clk_half, cleared from fb2 | loop locked |
+| ref_loss | out | fb2 | reference lost |
+| cal_fail | out | clk_half | calibration failed |
+
+clk_half is the reference divided by two (95.5 to 99.5 MHz). It is not a pin of `trock`, but the
+register port is synchronous to it, so a register access must be timed against the reference. The
+logic testbench reaches it by a hierarchical reference into the model and drives the port on its
+falling edge.
+
+Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
+
+| Net | From | To | Domain | Function |
+|---|---|---|---|---|
+| clk_half | refdiv2 | trock_ctrl | reference / 2 | logic clock |
+| fb | div8 | trock_ctrl, pfd | oscillator / 32 | feedback clock, calibration and lock counters |
+| fb2 | div8 | trock_ctrl | oscillator / 16 | watchdog clock |
+| hi, lo | vwin | trock_ctrl | asynchronous | vctrl above 5/8 or below 3/8 of vdd |
+| pll_on, ref_on | outgate | trock_ctrl | clk4, reference | the gate's retimed selects |
+| vco_en | trock_ctrl | vco, vwin | clk_half | oscillator enable, held high while pll_on is high |
+| div_en | trock_ctrl | div4_ctrl, div8 | | prescaler enable, always high |
+| pump_en | trock_ctrl | pfd | clk_half, cleared from fb2 | detector enable, low while ref_loss is high |
+| guard | trock_ctrl | pfd | clk_half | detector guard, high in LOCKED |
+| force | trock_ctrl | cp | clk_half | holds vctrl at mid-rail |
+| band2 to band0 | trock_ctrl | vco | clk_half | oscillator band, 0 the fastest |
+| ibias4 to ibias0 | trock_ctrl | div4_ctrl | clk_half | divider bias code |
+| sel_pll, sel_ref | trock_ctrl | outgate | clk_half, cleared from fb2 | output gate selects |
+| ref_loss | trock_ctrl | outgate | fb2 | clears the gate's reference branch |
+| bias_en | tied to vdd | bias | | bias enable |
+
+`force` is a SystemVerilog keyword, so the logic declares it as the escaped identifier `\force `.
+
+## Specification
+
+Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
+limit and its figure at the three sign-off corners. "CI" in the run column marks the sign-off run of
+commit 4fb585a in CI (`signoff run` on each configuration in `signoff/`), whose figures are also in
+the README's results table. Figures that this run did not print come from the single-bench runs
+named below the table. "Schematic, div4 extracted" means that every block is simulated from its schematic with
+junction areas and estimated wire loads, and the divide-by-4 from its drawn and extracted layout
+(capacitance only). Rows marked **unmet** stand in `signoff/pending` with their reason. A stretch row
+gates nothing.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|
+| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.811 | 5.905 | 5.683 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.745 | 6.981 | 6.481 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.7 | 55.2 | 65.2 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.292 | 0.604 | schematic, div4 extracted | CI, bench `vco` |
+| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 1.8 | 1.8 | 1.9 | extracted layout | CI, bench `div4` |
+| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted layout | CI, bench `div4` |
+| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
+| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 2.0 | **unmet**, no divided range (100) | 2.0 | extracted layout | CI, bench `div4` |
+| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 6.9 | **unmet**, no divided range (0) | 8.9 | extracted layout | CI, bench `div4` |
+| `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | CI, bench `div4_ctrl` |
+| `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `chain`, ff_cold from the run below the table |
+| `ref_spur`, reference spur | at most -45 dBc | -64.9 | -59.1 | -65.3 | schematic, div4 extracted | CI, bench `pump` |
+| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples at tt |
+| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.523 | 0.309 | model | CI, bench `model` |
+| `jitter_stretch` (stretch) | at most 1.2 ps | 0.351 | 0.523 | 0.309 | model | CI, bench `model` |
+| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.78 | 7.72 | 6.75 | model | CI, bench `model` |
+| `ref_loss`, missing reference periods before the flag | at most 8 | 3.97 | 3.30 | 4.93 | model | CI, bench `model` |
+| `model_rules`, model rule breaches | 0 | 0 | 0 | 0 | model | CI, bench `model` |
+| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 | model | CI, bench `model` |
+| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | CI, bench `output` |
+| `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312.1 | 308 | 311 | schematic | CI, bench `outgate`, tt from the run below the table |
+| `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | CI, bench `outgate` |
+| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 26.7 | | | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 26.7 | 45.6 | 16.6 | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_count`, count error | 0 | 0 | 0 | 0 | schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
+| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 66.2 | 83.0 | 69.1 | schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
+| `model_agreement`, model against transistors on a phase step | at most 20 % | 4.93 | 4.85 | 4.68 | model and schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
+| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.84 | 6.79 | 11.08 | schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
+| `logic_failures`, logic testbench failures | 0 | 0 | | | RTL and model | CI, bench `logic` |
+| `logic_cases`, logic testbench cases run | at least 6 | 57 | | | RTL and model | CI, bench `logic` |
+| `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 | | | routed layout | bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
+| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.044 | | | routed layout | bench `flow`, slow corner |
+| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.090 | | | routed layout | bench `flow`, fast corner |
+
+The CI run of 4fb585a had not printed the transistor run's rows (`lock_count`, `lock_correction`,
+`model_agreement`, `power`), the chain at ff_cold or the gate's shortest pulse at tt when its results
+were read. Those figures come from single-bench runs (`signoff sim signoff/trock.toml BENCH --corner
+CORNER`) of `loop` at all three corners, `outgate` at tt and `chain` at ff_cold, on commit ec93e09,
+whose circuits and benches are those of 4fb585a (schematic, div4 extracted). The three loop runs gave
+the same settling-run errors as CI (26.7, 45.6 and 16.6 ps) and took 21.6, 18.5 and 25.3 CPU minutes.
+At ff_cold all 32 codes of the chain ran and counted.
+
+The loop bench runs the specification's two runs at each corner, because the whole transistor loop
+takes about an hour of CPU a corner. The settling run has the oscillator and the dividers as stand-ins
+fitted at the corner, every other block as transistors, and runs 100 reference cycles from the preset
+with a 150 ps phase step and the reference at exactly 195 MHz. The transistor run has every block as
+transistors and runs 11 reference cycles from a chain settled near lock, with a 150 ps step. The whole
+transistor loop (`make loop-full`, 150 cycles from the preset) ended at 3.9, 0.7 and 11.7 ps at tt,
+ss_hot and ff_cold with no count error, on the schematic divider before it was drawn
+(`doc/notes/loop-full.md`). It has not been run with the drawn divider.
+
+The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
+kicks in one transient and the device noise from `.noise` at bias points along the cycle, and combines
+them with the pump, filter, reference and divider noise through the loop's transfer functions.
+
+The cross-temperature rows hold a part that is calibrated at one temperature extreme and kept locked
+at the other. At ss_hot the divider trimmed at -40 °C finds no running code (codes 15 to 31 are silent
+from the operating point at ss, 1.14 V, -40 °C), so no divided range exists. The cause is in
+`doc/notes/div4-tail-headroom.md` and the open item in `signoff/pending` (div4-dead-codes).
+
+## Registers
+
+The register port is synchronous to clk_half. Unused bits and addresses read 0.
+
+| Address | Register | Bits | Field | Reset | Access | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | restart | 0 | W, reads 0 | write 1 to restart the sequence from IBIAS_CAL |
+| | | 1 | ibias_override | 0 | RW | ibias follows the IBIAS register |
+| | | 2 | band_override | 0 | RW | band follows the BAND register, the band search is skipped and ACQUIRE never steps |
+| | | 3 | lock_enable | 1 | RW | lock detector enable |
+| 0x1 | IBIAS | 4:0 | ibias | 16 | W: override value, R: code at the pins | Ibias code of the divide-by-4 |
+| 0x2 | BAND | 2:0 | band | 0 | W: override value, R: band at the pins | oscillator band, 0 the fastest |
+| 0x3 | STATUS | 7 | lock | 0 | R | loop locked |
+| | | 6 | ref_loss | 1 (reads 0 from the second clk_half edge after reset release) | R | reference lost, as clk_half sees it |
+| | | 5 | cal_fail | 0 | R | calibration failed |
+| | | 2:0 | state | 0 | R | sequencer state (table below) |
+| 0x4 | LOCKCFG | 7:4 | lock_window | 4 | RW | lock window in units of 16 clk_half cycles, 0 acts as 1 |
+| | | 3:0 | lock_tolerance | 1 | RW | allowed difference of the fb count from twice the window length, in counts |
+| 0x5 | CALCOUNT | 7:0 | cal_count | 0 | R | last calibration count (Ibias or band step), saturating at 255 |
+
+A write to CTRL sets all four of its bits, so a restart that keeps the lock detector on is written as
+0x09. With the Ibias override set, IBIAS_CAL makes one count of the forced code for CALCOUNT and goes
+on without the fit test.
+
+| State | Code | Blocks on besides the prescaler |
+|---|---|---|
+| IBIAS_CAL | 0 | force |
+| BAND_SEARCH | 1 | oscillator, force |
+| ACQUIRE | 2 | oscillator, pump (force for 20 cycles after a band step) |
+| LOCKED | 3 | oscillator, pump, guard, sel_pll |
+| CAL_FAIL | 4 | force |
+| STANDBY | 5 | force (disabled or bypass mode after calibration) |
+| REF_WAIT | 6 | oscillator if the loss came in ACQUIRE or LOCKED, otherwise force |
+
+## Start-up sequence
+
+The sequence runs on clk_half (10.3 ns at a 195 MHz reference). Each code reaches the pins three
+clk_half cycles after the sequencer sets it, and the settling counts include that delay. The cycle
+counts come from `rtl/ctrl_sequencer.sv` and `rtl/ctrl_lock_detect.sv`, and the times from the logic
+testbench's cold starts at 191, 195 and 199 MHz on the model with the typical parameters
+(`doc/logic.md`).
+
+| Step | Work | clk_half cycles | Time |
+|---|---|---|---|
+| IBIAS_CAL | five-bit binary search on the free-running divider, then a count of the other code of the pair that straddles the target, each 8 settling and 32 counting cycles. The target is a count of 64 (fb equal to the reference). The nearer code is kept if it lies within half the measured step plus one count | about 300 | 3.1 to 3.2 µs |
+| BAND_SEARCH | three-bit binary search with vctrl forced to mid-rail, each 16 settling and 64 counting cycles, keeping the slowest band that counts at least 128 | about 270 | 2.7 to 2.9 µs |
+| ACQUIRE | force released, pump on, 50 cycles, then a look at hi and lo. Out of the window, the band steps once toward the centre with vctrl forced to mid-rail for 20 cycles, and ACQUIRE starts again. A third out-of-window result ends in CAL_FAIL | 50, and 70 a band step | 0.5 µs, and 0.7 µs a band step |
+| LOCKED | four lock windows of 64 cycles within one count raise `lock` | about 290 | 2.9 µs |
+
+In those cold starts LOCKED was reached 6.3 to 6.6 µs after reset release and `lock` rose 9.3 to
+9.7 µs after reset release, with no band step. The frequency settles well before the flag rises. The
+`lock_time` row measures from reset release to the first of the fb periods that stay within 100 ppm of
+the reference, and takes the worst of cold starts at 191 to 199 MHz in 1 MHz steps on the model at
+each corner. With a stopped divider, IBIAS_CAL ends in CAL_FAIL after about 3.9 µs.
+
+## Power
+
+The `power` row is the supply power of every analog block in the locked transistor loop at tt. The
+logic is not in that figure. The split below takes the block figures from each block's own testbench
+at tt and puts the remainder on the blocks that have no power figure of their own. The specification's
+limit is 36 mW at tt.
+
+| Block | Power (mW) | Testbench at tt |
+|---|---|---|
+| every analog block, locked | 8.84 | `loop`, transistor run, mean over the last 5 reference cycles |
+| c2c | 1.18 | `c2c`, driven by the extracted divide-by-4 |
+| bias, pfd and cp | 0.75 | `pfd_cp`, the aligned copy on its own supply at 195 MHz |
+| outgate | 0.61 | `outgate`, locked output at 1.59 GHz into 50 fF a side |
+| div8 | 0.16 | `div8`, the copy clocked at 1.55 GHz |
+| refdiv2 | 0.02 | `refdiv2`, 195 MHz reference |
+| vco, div4, div4_ctrl and vwin | 6.12 | the remainder of the locked loop |
+| lpf | 0 | no DC path |
+| logic | not measured | |
+
+The loop figure and each block figure come from `signoff sim signoff/trock.toml BENCH --corner tt`
+on commit ec93e09 (schematic, with the divide-by-4 extracted where it appears). The block benches drive their blocks
+with their own sources and loads, which differ a little from the loop's, so the remainder is an
+estimate. The bias cell in `pfd_cp` has no load on its outputs for div4_ctrl and c2c, so what those
+outputs carry in the loop is not in its figure. The oscillator, the divide-by-4 and its control have
+no power figure of their own and are not split further.
+
+## Area
+
+The drawn divide-by-4 measures 90.6 x 36.5 µm, and signoff reports 3308.9 µm² (`div4.area_um2`,
+`signoff run signoff/div4.toml`, extracted layout). The other blocks are not drawn, so their area is
+an estimate by `doc/area_estimate.py` from the devices in `analog/*.spice`. It takes each MOSFET's
+footprint as its gate area plus its two junction areas (the netlist's `as` and `ad`), and each rppd
+and MIM at its body area. The MOSFET footprints are scaled by the ratio that the drawn divide-by-4
+shows between its layout (less its passives) and its own MOSFET footprint, which is 11.3. That ratio
+holds the wiring bands, guard rings and spacing of one hand-drawn block, so the estimate is a rough
+one.
+
+| Block | Devices | Area (µm²) | Source |
+|---|---|---|---|
+| vco (without the coil) | 64 | 11,825 | estimate |
+| lpf | 9 | 9,191 | estimate, nearly all of it C1 (13.6 pF) |
+| cp | 37 | 5,473 | estimate |
+| div4_ctrl | 53 | 3,335 | estimate |
+| div4 | 31 | 3,308.9 | drawn, `signoff run signoff/div4.toml` |
+| bias | 57 | 2,997 | estimate |
+| c2c | 42 | 2,445 | estimate |
+| outgate | 104 | 1,101 | estimate |
+| vwin | 45 | 943 | estimate |
+| pfd | 80 | 893 | estimate |
+| div8 | 50 | 507 | estimate |
+| refdiv2 | 17 | 194 | estimate |
+| analog blocks in all | 589 | 42,214 | estimate with the drawn divide-by-4 |
+| logic (`trock_ctrl`), standard cells without fill | 2,019 cells | 33,006 | routed, bench `flow` |
+| logic (`trock_ctrl`), die of the routed block | | 80,296 (283.4 µm square) | routed, bench `flow` |
+| coil | | not estimated | a pi model only, not drawn |
+
+The table is the output of `python3 doc/area_estimate.py`, which also prints each block's MOSFET, rppd
+and MIM footprints. The estimate leaves out the wiring between blocks, the supply grid and the coil.
+
+## Plots
+
+| Plot | Content | Source | How it was drawn |
+|---|---|---|---|
+| [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot and ff_cold, with the locked range | schematic, div4 extracted | `make tuning-plot`, from `signoff sim signoff/trock.toml vco` at the three corners on commit 72a1820 |
+| [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic | `make lock-plot`, from the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`) and the settling run of `signoff sim signoff/trock.toml loop --corner tt` |
+| [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `make phase-noise`, from `signoff sim signoff/trock.toml model --corner tt` on commit 72a1820 (351 fs, as the `jitter` row) |
+| [div4_layout.png](div4_layout.png) | the drawn divide-by-4 | layout | `make layout-plot`, from `build/layout/div4.gds` |
+
+The tuning curves and the phase noise were drawn with the extracted divide-by-4. The lock transient
+was drawn before the divider was drawn and shows the loop with the schematic divider.
