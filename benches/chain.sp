@@ -102,9 +102,9 @@ while run lt runs
   alterparam vc = $&fraction
 
   * Codes run in ascending order and the frequency rises with the code, so the last code's frequency
-  * leaves at least 13 clk4 periods after the start, which is taken from the last code with some margin.
+  * leaves at least 17 clk4 periods after the start, which is taken from the last code with some margin.
   * A run that still ends too early for a whole fb period is repeated once, twice as long.
-  let stop = 1.3*last_start + 1.5e-9 + 13/guess
+  let stop = 1.3*last_start + 1.5e-9 + 17/guess
   if stop lt 8e-9
     let stop = 8e-9
   end
@@ -119,7 +119,7 @@ while run lt runs
     tran 10p $&stop 0 10p
 .include measure/chain.ngspice
     let pending = 0
-    if running and edges_fb lt 3 and attempt eq 0
+    if running and edges_fb lt 4 and attempt eq 0
       let stop = 2*stop
       let attempt = 1
       let pending = 1

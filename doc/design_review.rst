@@ -134,15 +134,16 @@ Second review
      - The div4 bench and the model's locked loop run at each temperature extreme with the codes
        calibrated at the other, in the same process corner. The window comparators moved to 3/8 and
        5/8 of vdd, so a lock that ACQUIRE accepts leaves room for the oscillator's drift
-       (``doc/notes/model-temperature.md``). The divider's free-running frequency still moves too far
-       with temperature at a held code (``doc/notes/div4-temperature.md``).
+       (``doc/notes/model-temperature.md``). The divider's tail current now follows Idc through a
+       replica bias, so at a held code the ring drifts 8 % between -40 and 125 C at ss where it drifted
+       19 %, and the trim at ss and -40 C finds a running code (``doc/notes/div4-cross-temperature.md``).
      - ``div4`` bench at every corner (rows ``div4_fmin_cross`` and ``div4_fmax_cross``, the choice
        of runs by temperature tested on stand-ins in ``tests/test_deck_dividers.py``) and the
        ``model_xtemp`` bench's cross-temperature cases (row ``xtemp_failures``, figure
        ``xtemp_margin_mv``), ``tests/test_modelbench.py``. In the sign-off run of 4fb585a
-       ``xtemp_failures`` was 0 at every corner and the divider's rows were met at tt and ff_cold and
-       missed at ss_hot, where the trim at -40 C finds no running code. Those two rows stand in
-       ``signoff/pending``.
+       ``xtemp_failures`` was 0 at every corner and the divider's rows were missed at ss_hot, where the
+       trim at -40 C found no running code. With the replica bias the div4 bench gives 2.9 and 7.1 GHz
+       there (single-bench runs).
    * - S2
      - In bypass, a reference restarting 0.1 ns before ref_loss rises is cut to a 0.1 ns pulse by an
        immediate clear of the reference branch.
@@ -267,13 +268,15 @@ checked by recomputation or by a run.
      - At ss_hot with vctrl at mid-rail the free-running divider swings only 0.13 V at code 28 and sits
        still at codes 24 and 31, so a search that reads a dead code as slow climbs further.
      - Blocks calibration once the target moves up
-     - The model's divider law carries the dead region from the parameter runs, and the search ends
-       in a fit or CAL_FAIL. A wider tail source, a higher hold level and wider clocked tails were
-       tried on the drawn divider. The last two revive the top codes at ss_hot but stop the ring at
-       fast and hot, so the circuit is unchanged (``doc/notes/div4-tail-headroom.md``).
+     - The model's divider law carries any dead region from the parameter runs, and the search ends
+       in a fit or CAL_FAIL. A wider tail source, a higher hold level and wider clocked tails revived
+       the top codes at ss_hot but stopped the ring at fast and hot
+       (``doc/notes/div4-tail-headroom.md``). The clocked tails' gates are now AC-coupled and biased
+       from a replica of the tail stack at 2.5 Idc, with one tail source a clock phase
+       (``doc/notes/div4-cross-temperature.md``).
      - Logic bench cases ``dead_codes_high`` and ``dead_codes_above_target``. The ``model`` bench's
        free-running table reads 0 for a code that gives no count. ``chain`` bench on the extracted
-       divider at every corner. The top codes at ss_hot stay in ``signoff/pending``.
+       divider at every corner, where all 32 codes start from the operating point.
    * - L11
      - With the real chain at ss_hot, code 16 gave clk4 42 rising edges in 50 ns where 99 were due,
        and the free-running ring's start-up with div8 attached depended on numerical asymmetry.
@@ -283,6 +286,15 @@ checked by recomputation or by a run.
      - ``chain`` bench at every corner (row ``chain_miscount``, every running code counted from a 10 mV
        kick, ``tests/test_deck_chain.py``). ``c2c`` bench driven by the divide-by-4 and ``div8`` bench
        clocked by c2c. The ``model`` bench counts all 32 codes through the chain.
+   * - L12
+     - At ff_cold the ring on one shared tail source has a second stable state, latches 1 and 3
+       taking the whole current with both outputs low, which a start from 0 V reached at codes 0, 3
+       and 16.
+     - Stops the divider at power-up
+     - One tail source a clock phase, so latches 1 and 3 draw no more than their own source gives
+       (``doc/notes/div4-cross-temperature.md``).
+     - Scratch runs of the free-running schematic ring from 0 V and from the forced latched state at
+       ff_cold only. No committed bench starts from that state, which stands in ``signoff/pending``.
 
 Changes after the review of the first loop
 ------------------------------------------

@@ -185,6 +185,7 @@ array_right = ARRAY_X + 4 * PITCH
 
 RAIL_Y = 0.0
 SOURCE_Y = 1.6
+SOURCE2_Y = -2.82
 BAND1_Y = SOURCE_Y + 3.0
 TAIL_Y = 8.6
 TAIL_FINGER = 8.0
@@ -196,18 +197,18 @@ WELL_RAIL_Y = LOAD_Y + 2.6
 RESISTOR_Y = WELL_RAIL_Y + 2.6
 
 track("nbias", "nbias", BAND1_Y)
-track("ts", "ts", BAND1_Y + 0.6)
+track("tsn", "tsn", BAND1_Y + 0.6)
 track("feed_n", "clk_n", BAND1_Y + 1.2)
 track("feed_p", "clk_p", BAND1_Y + 1.8)
-track("clk_n", "clk_n", BAND1_Y + 2.4)
-track("clk_p", "clk_p", BAND1_Y + 3.0)
+track("gtn", "gtn", BAND1_Y + 2.4)
+track("gtp", "gtp", BAND1_Y + 3.0)
 
 # the ring: latch k takes the outputs of latch k - 1, latch 1 inverted
 LATCHES = [
-    ("l1_p", "l1_n", "q_n", "q_p", "clk_n", "ga", "t1"),
-    ("i_p", "i_n", "l1_p", "l1_n", "clk_p", "gb", "t2"),
-    ("l3_p", "l3_n", "i_p", "i_n", "clk_n", "ga", "t3"),
-    ("q_p", "q_n", "l3_p", "l3_n", "clk_p", "gb", "t4"),
+    ("l1_p", "l1_n", "q_n", "q_p", "gtn", "ga", "t1", "tsn"),
+    ("i_p", "i_n", "l1_p", "l1_n", "gtp", "gb", "t2", "tsp"),
+    ("l3_p", "l3_n", "i_p", "i_n", "gtn", "ga", "t3", "tsn"),
+    ("q_p", "q_n", "l3_p", "l3_n", "gtp", "gb", "t4", "tsp"),
 ]
 # l1 and l3 never overlap along x, so they share a pair of tracks. The tracks sit 0.8 um apart, since
 # at minimum spacing q_p and q_n coupled 3.9 fF to each other and q_n 2.9 fF to ga.
@@ -216,16 +217,21 @@ for row, nets in enumerate(BAND2):
     for net in nets:
         track(net, net, BAND2_Y + 1.0 * row)
 
-# Shared tail source and replica mirror
-tap(ARRAY_X - 1.0, RAIL_Y, array_right + 6.0, RAIL_Y + 0.78, "vss")
+# Tail sources either side of one substrate rail, clk_n's above and clk_p's below, and the replicas
+tap(ARRAY_X - 1.0, RAIL_Y, array_right + 7.0, RAIL_Y + 0.78, "vss")
 source_x = (ARRAY_X + array_right) / 2 - 16.47
-gate_y, bars = mos("nmos", source_x, SOURCE_Y, 128, 64, "ts", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
+gate_y, bars = mos("nmos", source_x, SOURCE_Y, 128, 64, "tsn", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
 for xc in centres:
     drop("nbias", xc + 0.8, gate_y, 1)
+gate2_y, bars2 = mos("nmos", source_x, SOURCE2_Y, 128, 64, "tsp", "nbias", "vss", False, source_rail=RAIL_Y + 0.4)
+for xc in centres[1::2]:
+    drop("nbias", xc + 0.8, gate2_y, 1)
 replica_x = array_right + 2.0
 gate_y, bars = mos("nmos", replica_x, SOURCE_Y, 8, 4, "nbias", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
 drop("nbias", replica_x + 0.6, gate_y, 1)
 drop("nbias", replica_x + 1.8, bars["nbias"], 2)
+gate2_y, bars_hts = mos("nmos", replica_x, SOURCE2_Y, 16, 8, "hts", "nbias", "vss", False, source_rail=RAIL_Y + 0.4)
+drop("nbias", replica_x + 0.6, gate2_y, 1)
 
 # Latches, tails and pairs inside a guard ring with a rail between the two rows
 ring_bottom, ring_top = TAIL_Y - 1.6, PAIR_Y + 3.58
@@ -234,14 +240,17 @@ tap(ARRAY_X - 1.0, ring_top - 0.78, array_right + 1.0, ring_top, "vss")
 tap(ARRAY_X - 1.0, ring_bottom + 0.78, ARRAY_X - 0.22, ring_top - 0.78, "vss")
 tap(array_right + 0.22, ring_bottom + 0.78, array_right + 1.0, ring_top - 0.78, "vss")
 tap(ARRAY_X - 0.22, MIDDLE_RAIL_Y, array_right + 0.22, MIDDLE_RAIL_Y + 0.78, "vss")
-for i, (out_p, out_n, in_a, in_b, clock, load_gate, tail) in enumerate(LATCHES):
+for i, (out_p, out_n, in_a, in_b, clock, load_gate, tail, source) in enumerate(LATCHES):
     xc = centres[i]
 
-    # clocked tail, fed from below, with its source straight down to the shared source
-    gate_y, bars = mos("nmos", xc - 1.17, TAIL_Y, 4 * TAIL_FINGER, 4, tail, clock, "ts", False, drain_high=True)
+    # clocked tail, fed from below, with its source straight down to its phase's source
+    gate_y, bars = mos("nmos", xc - 1.17, TAIL_Y, 4 * TAIL_FINGER, 4, tail, clock, source, False, drain_high=True)
     drop(clock, xc, gate_y, 1)
-    vertical("ts", xc - 0.8, [(bars["ts"], 2), (tracks["ts"][1], 4), (SOURCE_Y + 1.805, 2)])
-    tracks["ts"][2].append(xc - 0.8)
+    if source == "tsn":
+        vertical(source, xc - 0.8, [(bars[source], 2), (tracks[source][1], 4), (SOURCE_Y + 1.805, 2)])
+        tracks[source][2].append(xc - 0.8)
+    else:
+        vertical(source, xc - 0.8, [(bars[source], 2), (bars2[source], 2)])
 
     # pair: B drives out_p on the left, A drives out_n on the right, mirrored about xc
     gate_b, bars_b = mos("nmos", xc - 2.94, PAIR_Y, 8, 4, out_p, in_b, tail, True)
@@ -266,14 +275,17 @@ diode_x = array_right + 4.5
 gate_y, bars = mos("pmos", diode_x, LOAD_Y, 16, 8, "vbiasp", "vbiasp", "vdd", False, source_rail=WELL_RAIL_Y + 0.4)
 mirror_x = diode_x + 5.5
 gate_m, bars_m = mos("pmos", mirror_x, LOAD_Y, 4, 2, "nbias", "vbiasp", "vdd", False, source_rail=WELL_RAIL_Y + 0.4)
+hold_x = mirror_x + 2.3
+gate_h, bars_h = mos("pmos", hold_x, LOAD_Y, 2.5, 5, "hold", "vbiasp", "vdd", False, source_rail=WELL_RAIL_Y + 0.4)
 track("vbiasp", "vbiasp", LOAD_Y - 0.4)
 drop("vbiasp", diode_x + 1.0, gate_y, 1)
 drop("vbiasp", diode_x + 3.0, bars["vbiasp"], 2)
 drop("vbiasp", mirror_x + 0.405, gate_m, 1)
+drop("vbiasp", hold_x + 0.405, gate_h, 1)
 vertical("nbias", mirror_x + 1.0, [(bars_m["nbias"], 2), (tracks["nbias"][1], 4)])
 tracks["nbias"][2].append(mirror_x + 1.0)
 
-well_left, well_right = ARRAY_X - 1.0, mirror_x + 1.32 + 1.0
+well_left, well_right = ARRAY_X - 1.0, hold_x + 2.85 + 1.0
 tap(well_left, WELL_RAIL_Y, well_right, WELL_RAIL_Y + 0.78, "vdd")
 rect("NWell", well_left - 0.24, LOAD_Y - 0.31, well_right + 0.24, WELL_RAIL_Y + 0.78 + 0.24)
 
@@ -286,11 +298,41 @@ tracks["feed_p"][2].append(clock_p[0])
 tracks["ga"][2].append(coupled_a[0])
 drop("gb", coupled_b[0], coupled_b[1], 4)
 
-# balanced clock tree: each phase enters its branch halfway between its two tails
-drop("feed_n", centres[1] + 0.6, tracks["clk_n"][1], 4)
-tracks["clk_n"][2].append(centres[1] + 0.6)
-drop("feed_p", centres[2] + 0.6, tracks["clk_p"][1], 4)
-tracks["clk_p"][2].append(centres[2] + 0.6)
+# Tail gate coupling below the sources, with the replica tail that sets its bias
+TAIL_MIM_Y = -38.0
+TAIL_PIN_Y = -15.0
+clock_tn, coupled_tn = mim(20.0, TAIL_MIM_Y, 25, "clk_n", "gtn", TAIL_PIN_Y, TAIL_PIN_Y)
+clock_tp, coupled_tp = mim(50.0, TAIL_MIM_Y, 25, "clk_p", "gtp", TAIL_PIN_Y, TAIL_PIN_Y)
+vertical("clk_n", clock_tn[0], [(clock_tn[1], 4), (tracks["feed_n"][1], 4)])
+tracks["feed_n"][2].append(clock_tn[0])
+vertical("clk_p", clock_tp[0], [(clock_tp[1], 4), (tracks["feed_p"][1], 4)])
+tracks["feed_p"][2].append(clock_tp[0])
+drop("gtn", coupled_tn[0], coupled_tn[1], 4)
+drop("gtp", coupled_tp[0], coupled_tp[1], 4)
+
+gtn_end, hold_n = resistor(26.0, -5.0, 38)
+gtp_end, hold_p = resistor(27.0, -6.5, 38)
+drop("gtn", gtn_end[0], gtn_end[1], 1)
+drop("gtp", gtp_end[0], gtp_end[1], 1)
+
+HOLD_Y = -6.2
+HTS_Y = -8.0
+replica_tail_x = hold_x + 0.7
+_, bars_rt = mos("nmos", replica_tail_x, -12.5, 8, 1, "hold", "hold", "hts", True, drain_high=True)
+
+# gate joined to drain on Metal1
+rect("Metal1", replica_tail_x + 0.58, -4.5, replica_tail_x + 0.74, -4.02, "hold")
+rect("Metal1", replica_tail_x + 0.275, -4.28, replica_tail_x + 0.74, -4.02, "hold")
+
+hold_riser = hold_x + 1.6
+vertical("hold", hold_riser, [(bars_h["hold"], 2), (bars_rt["hold"], 2), (HOLD_Y, 4)])
+vertical("hold", hold_n[0], [(hold_n[1], 1), (HOLD_Y, 4)])
+vertical("hold", hold_p[0], [(hold_p[1], 1), (HOLD_Y, 4)])
+rect("Metal4", hold_n[0] - 0.15, HOLD_Y - 0.1, hold_riser + 0.15, HOLD_Y + 0.1, "hold")
+hts_riser = replica_x + 3.5
+vertical("hts", replica_tail_x + 0.2, [(bars_rt["hts"], 2), (HTS_Y, 4)])
+vertical("hts", hts_riser, [(bars_hts["hts"], 2), (HTS_Y, 4)])
+rect("Metal4", hts_riser - 0.15, HTS_Y - 0.1, replica_tail_x + 0.35, HTS_Y + 0.1, "hts")
 
 ga_end, vbiasp_a = resistor(ARRAY_X - 2.0, RESISTOR_Y, 38)
 gb_end, vbiasp_b = resistor(ARRAY_X - 1.0, RESISTOR_Y + 1.5, 38)

@@ -72,6 +72,17 @@ def test_running_code_is_counted_at_its_frequency(tmp_path):
     assert float(kick) == pytest.approx(10, abs=0.5)
 
 
+def test_first_fb_period_after_the_start_is_skipped(tmp_path):
+    # the first fb phase is a clk4 period short, as while div8 and the converter settle; the window
+    # from the second fb edge holds eight clk4 periods
+    values = {key: value for key, value in CODE.items() if key not in ("fb_divide", "fb_from", "fb_to")}
+    code, figures, codes, log = run(tmp_path, "short_first_period.sp", **dict(values, stop="16n"))
+    assert code == 0, log
+    assert figures["miscounted"] == 0 and figures["codes_counted"] == 1, log
+    assert codes[0][5:7] == ("8", "8")
+    assert figures["free_min_ghz"] == pytest.approx(1.5, rel=1e-3)
+
+
 @pytest.mark.parametrize("fb_from, fb_to, ring_mv", [(0, VDD, 300), (VDD, 0, 300), (0, VDD, -300)])
 def test_either_fb_edge_and_either_ring_sense_count(tmp_path, fb_from, fb_to, ring_mv):
     _, figures, _, log = run(tmp_path, "code.sp", **dict(CODE, fb_from=fb_from, fb_to=fb_to, ring_mv=ring_mv))
