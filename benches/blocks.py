@@ -198,6 +198,7 @@ class Bench:
     # oscillator, divide-by-4, converter and divide-by-8 at a held control voltage, with the
     # given initial conditions, saving the nets that the steady state is read from
     CHAIN_NETS = ["tank_p", "tank_n", "q_p", "q_n", "clk4", "fb", "fb2", "vctrl", "vbiasp", "xdiv4.ga", "xdiv4.gb",
+                  "xdiv4.gtp", "xdiv4.gtn", "xdiv4.hold",
                   "xvco.gate_low_p", "xvco.gate_low_n", "xvco.gate_high_p", "xvco.gate_high_n",
                   "xvco.bias_low", "xvco.top", "xc2c.vb", "xc2c.avg", "xc2c.sx", "xc2c.tap"]
 
@@ -229,7 +230,7 @@ class Bench:
         ]
 
     def chain_operating_point(self, band, code, vctrl):
-        nets = ["tank_p", "vbiasp", "xvco.bias_low", "xvco.top"]
+        nets = ["tank_p", "vbiasp", "xvco.bias_low", "xvco.top", "xdiv4.hold"]
         lines = self.chain_lines("prescaler chain operating point", band, code, vctrl) + [
             ".control", "op", *[f"print v({net})" for net in nets], ".endc",
         ]

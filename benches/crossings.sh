@@ -8,7 +8,7 @@ runs=build/crossings
 corners=(ss_cold ff_hot_lv ss_bcs ff_wcs)
 # longest first, so the last two runs end close together
 benches=(vco div4 c2c div8 pfd_cp outgate div4_ctrl refdiv2 vwin)
-parallel=2
+parallel=${CROSSINGS_PARALLEL:-2}
 signoff=${SIGNOFF:-signoff}
 
 # one bench at one corner
@@ -43,7 +43,7 @@ mkdir -p "$runs"
     echo "before $(fingerprint)"
 } > "$runs/commit.txt"
 
-# at most two runs at once, each ngspice single-threaded
+# at most $parallel runs at once (two unless CROSSINGS_PARALLEL says), each ngspice single-threaded
 active=0
 for corner in "${corners[@]}"; do
     for bench in "${benches[@]}"; do

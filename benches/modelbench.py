@@ -29,10 +29,10 @@ OSCILLATOR_WINDOW_S = 0.9e-9
 COUPLED_TOLERANCE_V = 10e-3
 COUPLED_NETS = {"xvco.gate_low_p": "xvco.bias_low", "xvco.gate_low_n": "xvco.bias_low",
                 "xvco.gate_high_p": "xvco.top", "xvco.gate_high_n": "xvco.top",
-                "xdiv4.ga": "vbiasp", "xdiv4.gb": "vbiasp"}
-FOLLOWER_NETS = ["xdiv4.ts", "xvco.tail"]
+                "xdiv4.ga": "vbiasp", "xdiv4.gb": "vbiasp", "xdiv4.gtp": "xdiv4.hold", "xdiv4.gtn": "xdiv4.hold"}
+FOLLOWER_NETS = ["xdiv4.tsp", "xdiv4.tsn", "xvco.tail"]
 FOLLOWER_TOLERANCE_V = 20e-3
-SLOW_NETS = [*COUPLED_NETS, "xvco.bias_low", "xvco.top", "vbiasp", *FOLLOWER_NETS]
+SLOW_NETS = [*COUPLED_NETS, "xvco.bias_low", "xvco.top", "vbiasp", "xdiv4.hold", *FOLLOWER_NETS]
 
 # free-running prescaler
 FREE_WARMUP_S = 30e-9
@@ -540,7 +540,8 @@ def settle_oscillator(bench, band, vctrl, initial, name):
         means = {net: window_mean(time, waves[f"v({net})"], inside) for net in SLOW_NETS}
         starts = {net: waves[f"v({net})"][0] for net in SLOW_NETS}
         ratio = initial.get("ratio", starts["xvco.bias_low"] / starts["xvco.top"])
-        targets = {"xvco.bias_low": ratio * means["xvco.top"], "xvco.top": means["xvco.top"], "vbiasp": means["vbiasp"]}
+        targets = {"xvco.bias_low": ratio * means["xvco.top"], "xvco.top": means["xvco.top"], "vbiasp": means["vbiasp"],
+                   "xdiv4.hold": means["xdiv4.hold"]}
         following = dict(kick, ratio=ratio, **{"xvco.bias_low": targets["xvco.bias_low"]})
         error = 0.0
         for net, bias in COUPLED_NETS.items():

@@ -8,7 +8,9 @@ clock with disabled, locked and reference bypass modes, a lock flag and a refere
 The divide-by-4 is what sets the design apart. Its four dynamic latches with load modulation are
 biased by a control unit that gives Idc = Ibias + Vctrl/R1, so the divider's own oscillation follows
 the oscillator across a band, and Ibias is trimmed at start-up by counting the divider while it
-free-runs with the oscillator off.
+free-runs with the oscillator off. Its clocked tails take their gate bias through AC coupling from a
+replica of the tail stack, so the free-running tail current follows Idc rather than the clock's rest
+level, and each clock phase has a tail source of its own, which removes a latched state of the ring.
 
 ```
  ref_in ─► refdiv2 ─┬─ ref_buf ─► pfd ─ up/dn ─► cp ─► vctrl ─┬─► vco ◄─► coil (pi model)

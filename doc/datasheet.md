@@ -296,30 +296,30 @@ no power figure of their own and are not split further.
 
 ## Area
 
-The drawn divide-by-4 measures 90.6 x 36.5 µm, and signoff reports 3308.9 µm² (`div4.area_um2`,
-`signoff run signoff/div4.toml`, extracted layout). The other blocks are not drawn, so their area is
-an estimate by `doc/area_estimate.py` from the devices in `analog/*.spice`. It takes each MOSFET's
-footprint as its gate area plus its two junction areas (the netlist's `as` and `ad`), and each rppd
-and MIM at its body area. The MOSFET footprints are scaled by the ratio that the drawn divide-by-4
-shows between its layout (less its passives) and its own MOSFET footprint, which is 11.3. That ratio
-holds the wiring bands, guard rings and spacing of one hand-drawn block, so the estimate is a rough
-one.
+The drawn divide-by-4 measures 90.6 x 75.1 µm, and signoff reports 6802.6 µm² (`div4.area_um2`,
+`signoff run signoff/div4.toml` in the CI run of efc801a, extracted layout). The other blocks are not
+drawn, so their area is an estimate by `doc/area_estimate.py` from the devices in `analog/*.spice`.
+It takes each MOSFET's footprint as its gate area plus its two junction areas (the netlist's `as` and
+`ad`), and each rppd and MIM at its body area. The MOSFET footprints are scaled by the ratio that the
+drawn divide-by-4 shows between its layout (less its passives) and its own MOSFET footprint, which is
+15.8. That ratio holds the wiring bands, guard rings and spacing of one hand-drawn block whose large
+tail-gate MIMs leave room around them, so the estimate is a rough one and likely high.
 
 | Block | Devices | Area (µm²) | Source |
 |---|---|---|---|
-| vco (without the coil) | 64 | 11,825 | estimate |
+| vco (without the coil) | 64 | 15,295 | estimate |
 | lpf | 9 | 9,191 | estimate, nearly all of it C1 (13.6 pF) |
-| cp | 37 | 5,473 | estimate |
-| div4_ctrl | 53 | 3,335 | estimate |
-| div4 | 31 | 3,308.9 | drawn, `signoff run signoff/div4.toml` |
-| bias | 57 | 2,997 | estimate |
-| c2c | 42 | 2,445 | estimate |
-| outgate | 104 | 1,101 | estimate |
-| vwin | 45 | 943 | estimate |
-| pfd | 80 | 893 | estimate |
-| div8 | 50 | 507 | estimate |
-| refdiv2 | 17 | 194 | estimate |
-| analog blocks in all | 589 | 42,214 | estimate with the drawn divide-by-4 |
+| cp | 37 | 7,511 | estimate |
+| div4 | 39 | 6,802.6 | drawn, `signoff run signoff/div4.toml` |
+| div4_ctrl | 53 | 4,369 | estimate |
+| bias | 57 | 4,072 | estimate |
+| c2c | 42 | 3,206 | estimate |
+| outgate | 104 | 1,541 | estimate |
+| pfd | 80 | 1,250 | estimate |
+| vwin | 45 | 1,200 | estimate |
+| div8 | 50 | 709 | estimate |
+| refdiv2 | 17 | 272 | estimate |
+| analog blocks in all | 597 | 55,418 | estimate with the drawn divide-by-4 |
 | logic (`trock_ctrl`), standard cells without fill | 2,019 cells | 33,006 | routed, bench `flow` |
 | logic (`trock_ctrl`), die of the routed block | | 80,296 (283.4 µm square) | routed, bench `flow` |
 | coil | | not estimated | a pi model only, not drawn |

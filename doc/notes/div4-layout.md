@@ -18,8 +18,11 @@ mirror-symmetric about its own vertical axis: the left half (pair device B and l
 `_p` output and the right half (A and N) the `_n` output, and the clocked tail sits on the axis with
 the node between tail and pair on an axis riser. From bottom to top the block holds:
 
-- a vss tie rail and the shared tail source XMTS (64 fingers of 2 um) with the replica XMNR beside it,
-- a band of Metal4 tracks for nbias, ts and the clock tree,
+- the two tail sources XMTSN and XMTSP (64 fingers of 2 um each) on either side of a vss tie rail,
+  the replica XMNR and the hold replica's source XMHS beside them, and the hold replica's tail finger
+  XMHT below,
+- the tail-gate MIMs XCTN and XCTP (25 um) with their rppd XRTN and XRTP under the sources,
+- a band of Metal4 tracks for nbias, tsn, tsp and the tail gates gtn and gtp,
 - the clocked tails (8 um fingers) and the pairs, inside a p+ guard ring with a vss rail between them,
 - a band of tracks for the ring's outputs and for ga and gb,
 - the PMOS loads in one n-well, with the load-bias diode XMD and the replica's PMOS XMPR at its right
@@ -27,9 +30,8 @@ the node between tail and pair on an axis riser. From bottom to top the block ho
 - the two coupling resistors XRA and XRB, 38 um of rppd each, lying along the row above the loads.
 
 The clock's MIMs XCA and XCB (14 um) stand at the left edge, where clk_p and clk_n come in from the
-tank. Each phase runs on its own feed track to the middle of its two tails (clk_n between latches 1
-and 3, clk_p between 2 and 4) and splits there into two equal branches. The two tap points sit 0.6 um
-to the right of the exact middle so that the two phases' risers stay apart. The decoupling MIM XCD
+tank. The clock reaches the tails only through XCTN and XCTP, and each tail-gate track (gtn for
+latches 1 and 3, gtp for 2 and 4) is entered at its MIM's end. The decoupling MIM XCD
 (20 um) stands on the right. The two dummy MIMs on i_p and i_n sit above the band of ring tracks
 between latches 2 and 3, where the i tracks run, so each top plate lands straight on its own track
 and the bottom plates share one Metal5 strap down to the vss rail.
@@ -44,11 +46,12 @@ slowed the ring by about 9 % (`doc/notes/div4-track-coupling.md`).
 | clk_p, clk_n | Metal4 | left edge, at the MIMs' top-plate tabs |
 | vbiasp, i_p, i_n, q_p, q_n | Metal4 | right end of each net's track |
 | vdd | Metal1 | well-tie rail above the loads |
-| vss | Metal1 | tie rail at the bottom |
+| vss | Metal1 | tie rail between the two tail sources |
 
 ## Size and wiring
 
-The block measures 90.6 x 36.5 um, and signoff reports `div4.area_um2` = 3308.9. Magic's extraction
+The block measures 90.6 x 75.1 um, and signoff reports `div4.area_um2` = 6802.6 (3308.9 before the
+replica bias and the second tail source). The wiring figures below are those of the earlier drawing. Magic's extraction
 (the pex step of `signoff run signoff/div4.toml`, capacitance only) gives 180.5 fF of wiring in all
 (`div4.wiring_fF`).
 The nodes that set the ring's speed carry the following, where the schematic had estimated 2 fF on

@@ -48,11 +48,9 @@ to the narrow tails.
 
 ## What stands
 
-The divider keeps its clocked tails of four 8 um fingers. At ss_hot the codes above the calibrated
-range lose their swing and the top codes do not run (figures in `doc/notes/div4-in-loop.md`). The
-tail current needs to follow Idc rather than the threshold, for example with the free-running clock
-held at a level from a replica of the tail stack instead of a fixed fraction of vdd, and that is left
-open in `signoff/pending` (div4-dead-codes).
+These attempts kept the clocked tails on the clock's own level. The repair that went in takes the
+tails' gate bias from a replica of the tail stack through AC coupling, with one tail source a clock
+phase (`doc/notes/div4-cross-temperature.md`). Every code then starts at every corner.
 
 ## Latched state at ff_cold
 
