@@ -41,7 +41,7 @@ class Shape:
         self.pump_on, self.probe, self.cycles, self.step = pump_on, probe, cycles, step
 
 
-SETTLING = Shape(pump_on=20e-9, probe=30e-9, cycles=100, step=50e-12)
+SETTLING = Shape(pump_on=20e-9, probe=30e-9, cycles=130, step=50e-12)
 TRANSISTOR = Shape(pump_on=8e-9, probe=16.5e-9, cycles=11, step=STEP_S)
 FULL = Shape(pump_on=8e-9, probe=16.5e-9, cycles=150, step=STEP_S)
 

@@ -196,7 +196,7 @@ At ff_cold all 32 codes of the chain ran and counted.
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner. The settling run has the oscillator and the dividers as stand-ins
-fitted at the corner, every other block as transistors, and runs 100 reference cycles from the preset
+fitted at the corner, every other block as transistors, and runs 130 reference cycles from the preset
 with a 150 ps phase step and the reference at exactly 195 MHz. The transistor run has every block as
 transistors and runs 11 reference cycles from a chain settled near lock, with a 150 ps step. The whole
 transistor loop (`make loop-full`, 150 cycles from the preset) ended at 3.9, 0.7 and 11.7 ps at tt,
