@@ -58,9 +58,8 @@ XMCP cpd gate vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.34p ps=5.36u pd=
 XMCC sum vcas cpd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Ibias DAC, 1.25 uA a finger from the 10 uA reference
-* Code 31 must stay below the current at which the drawn ring stops at ss_hot (about 44 of the old 2 uA units)
 XMIB ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
-* base: 35 fingers, so the calibrated codes of ss_hot and ff_cold sit either side of code 16 on the drawn divider
+* base: 35 fingers, so the calibrated codes of every corner lie well inside the DAC's range on the drawn divider
 XMBASE sum ib vdd vdd sg13_lv_pmos w=35u l=1u ng=35 as=6.12p ad=6.12p ps=48.24u pd=48.24u
 * binary legs of 1 to 16 fingers, switches with the bits inverted
 XMU0 dac0 ib vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
