@@ -142,8 +142,10 @@ Second review
        ``model_xtemp`` bench's cross-temperature cases (row ``xtemp_failures``, figure
        ``xtemp_margin_mv``), ``tests/test_modelbench.py``. In the sign-off run of 4fb585a
        ``xtemp_failures`` was 0 at every corner and the divider's rows were missed at ss_hot, where the
-       trim at -40 C found no running code. With the replica bias the div4 bench gives 2.9 and 7.1 GHz
-       there (single-bench runs).
+       trim at -40 C found no running code. In the CI run of 85a61b1, with the replica bias, the
+       divider's rows are met at every corner (2.9 and 7.1 GHz at ss_hot), and ``xtemp_failures`` is 5
+       at ss_hot and 3 at ff_cold, because with the bias block's current the DAC's 32 codes no longer
+       span the ring's drift between -40 and 125 C. That row stands in ``signoff/pending``.
    * - S2
      - In bypass, a reference restarting 0.1 ns before ref_loss rises is cut to a 0.1 ns pulse by an
        immediate clear of the reference branch.

@@ -35,52 +35,53 @@ Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open st
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration as `.ci/run` calls it, on a
-clean clone of commit 4fb585a, read from its `spec/values.csv` and the benches' logs. The transistor
+clean clone of commit 85a61b1, read from its `spec/values.csv` and the benches' logs. The transistor
 figures come from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics =
 "c"`), and the divider rows from the extracted block alone. The model figures come from the
 real-number model with its parameters taken from block simulations of the same netlists at the same
-corner.
+corner. The flow figures come from the routed logic at the cells' slow and fast Liberty corners.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.811 | 5.905 | 5.683 | schematic, divide-by-4 extracted | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.745 | 6.981 | 6.481 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap | at least 20 % | 59.7 | 55.2 | 65.2 | schematic, divide-by-4 extracted | `vco` |
-| Smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.292 | 0.604 | schematic, divide-by-4 extracted | `vco` |
-| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 1.8 | 1.8 | 1.9 | extracted | `div4` |
-| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted | `div4` |
-| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted | `div4` of `signoff/div4.toml` |
-| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 2.0 | 100.0 | 2.0 | extracted | `div4` |
-| Highest input, code from the other temperature extreme | at least 6.7 GHz | 6.9 | 0.0 | 8.9 | extracted | `div4` |
+| Oscillator lowest frequency | at most 6.112 GHz | 5.800 | 5.892 | 5.678 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.725 | 6.953 | 6.473 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap | at least 20 % | 59.8 | 55.1 | 65.4 | schematic, divide-by-4 extracted | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, divide-by-4 extracted | `vco` |
+| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.8 | 3.0 | 2.7 | extracted | `div4` |
+| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted | `div4` |
+| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted | `div4` of `signoff/div4.toml` |
+| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.9 | 2.8 | extracted | `div4` |
+| Highest input, code from the other temperature extreme | at least 6.7 GHz | 7.6 | 7.1 | 9.2 | extracted | `div4` |
 | Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | `div4_ctrl` |
-| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | not finished | schematic, divide-by-4 extracted | `chain` |
-| Reference spur | at most -45 dBc | -64.9 | -59.1 | -65.3 | schematic, divide-by-4 extracted | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.523 | 0.309 | model | `model` |
-| Cold start to 100 ppm, both calibrations | at most 10 us | 6.78 | 7.72 | 6.75 | model | `model` |
-| Missing reference periods before ref_loss | at most 8 | 3.97 | 3.30 | 4.93 | model | `model` |
+| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `chain` |
+| Reference spur | at most -45 dBc | -64.7 | -62.0 | -65.0 | schematic, divide-by-4 extracted | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.406 | 0.521 | 0.309 | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 6.90 | 7.71 | 6.70 | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 4.19 | 3.54 | 4.27 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
-| Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` (now `model_xtemp`) |
-| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
-| Shortest pulse in the gate check deck | at least 251 ps | not finished | 308 | 311 | schematic | `outgate` |
+| Codes held across temperature that fail | 0 | 0 | **5** | **3** | model | `model_xtemp` |
+| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | `output` |
+| Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
-| Phase error, last 20 cycles (settling run) | at most 50 ps | 26.7 | 45.6 | 16.6 | schematic, fitted stand-ins | `loop` |
-| Count error (transistor run) | 0 | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
-| Share of the step removed in 10 cycles (transistor run) | at least 10 % | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
-| Model against transistors on a phase step | at most 20 % | not finished | not finished | not finished | model and schematic, divide-by-4 extracted | `loop` |
-| Power of every analog block, locked (transistor run) | at most 36 mW at tt | not finished | not finished | not finished | schematic, divide-by-4 extracted | `loop` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 26.9 | 45.5 | 10.7 | schematic, fitted stand-ins | `loop` |
+| Count error (transistor run) | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `loop` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 65.8 | 77.3 | 91.0 | schematic, divide-by-4 extracted | `loop` |
+| Model against transistors on a phase step | at most 20 % | 4.43 | 2.77 | 0.92 | model and schematic, divide-by-4 extracted | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.91 | 7.00 | 11.22 | schematic, divide-by-4 extracted | `loop` |
 | Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, divide-by-4 extracted | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 57 | | | RTL and model | `logic` |
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | routed layout | `flow` |
 | Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.044, +0.090 | | | routed layout | `flow` |
 
-A cell reading "not finished" is a figure that the run had not printed when this table was written; the
-run went on, and `doc/notes/div4-in-loop.md` gives the loop and model figures of the same circuits
-from single-bench runs.
+The row in bold is unmet and stands in `signoff/pending`: with the bias block's own current, the
+Ibias DAC's 32 codes do not cover the divider's drift from -40 to 125 °C at ss and ff, so some
+references find no code at the other temperature extreme. The divide-by-4's drawn area is 6802.6 um2
+(`div4.area_um2` of the same run).
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner (`doc/notes/loop-cpu-time.md`). The settling run has the oscillator
 and the dividers as stand-ins fitted at the corner, with every other block as transistors. It starts
-from the preset with a 150 ps phase step and the reference at exactly 195 MHz, and gives the phase
+from the preset with a 150 ps phase step and the reference at exactly 195 MHz, for 130 cycles, and gives the phase
 error over its last 20 cycles and their mean (the static error, `static_error_ps` in the bench's log). The transistor run has every block
 as transistors and starts in lock with a phase step. It gives the count, the correction and the power.
 The whole transistor loop (`make loop-full`, every block transistors for 150 cycles from the preset)
@@ -94,10 +95,13 @@ them with the pump, filter, varactor bias, reference and divider noise through t
 functions (`doc/phase_noise.png`). The model's agreement with the transistors on a phase step, and
 what it took, is in `doc/notes/model-agreement.md`.
 
-Plots in `doc/`: `tuning_curves.png` (`make tuning-plot`, schematic), `lock_transient.png`
-(`make lock-plot`, schematic, from the runs named in `doc/notes/loop-full.md`) and `phase_noise.png`
-(`make phase-noise`, model estimate) were drawn before the divider was drawn and have not been
-redrawn. `div4_layout.png` (`make layout-plot`) shows the drawn divide-by-4.
+Plots in `doc/`: `tuning_curves.png` (`benches/plot_tuning.py` on the `vco` runs at the three corners,
+schematic with the divide-by-4 extracted) and `phase_noise.png` (`model/plot_phase_noise.py` on the
+`model` run at tt, model estimate) are drawn from the CI run of 85a61b1 named above, and `make
+tuning-plot` and `make phase-noise` redraw them from runs of their own. `lock_transient.png` (`make
+lock-plot`, from the runs named in `doc/notes/loop-full.md`) was drawn before the divider was drawn
+and has not been redrawn, because the whole transistor loop has not been run with the drawn divider.
+`div4_layout.png` (`make layout-plot`) shows the drawn divide-by-4.
 
 ## Running
 
@@ -118,7 +122,9 @@ one temperature extreme with the codes calibrated at the other, `make logic` the
 testbench, `make flow` the logic through the stock OpenROAD flow (about 6 minutes), `make div4-layout` the drawn block's own sign-off (DRC, LVS and its extracted bench), `make
 signoff` both sign-offs, and `.ci/run` does what CI does (tools, tests, the drawing, sign-off on every
 configuration in `signoff/`, and the open items). `make typical-params` regenerates
-`model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use.
+`model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use
+(`python3 model/typical_params.py --run PATH` takes it from the tt `params.txt` of an earlier model run;
+the committed set comes from the CI run of 85a61b1).
 `make layout-plot` redraws `doc/div4_layout.png` from the GDS. `make crossings` runs each block's
 shortest bench at the crossings of the specification's ranges, outside CI, and rewrites the table in
 `doc/notes/crossings.md`.

@@ -143,56 +143,54 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 
 Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
 limit and its figure at the three sign-off corners. "CI" in the run column marks the sign-off run of
-commit 4fb585a in CI (`signoff run` on each configuration in `signoff/`), whose figures are also in
-the README's results table. Figures that this run did not print come from the single-bench runs
-named below the table. "Schematic, div4 extracted" means that every block is simulated from its schematic with
-junction areas and estimated wire loads, and the divide-by-4 from its drawn and extracted layout
-(capacitance only). Rows marked **unmet** stand in `signoff/pending` with their reason. A stretch row
-gates nothing.
+commit 85a61b1 in CI (`signoff run` on each configuration in `signoff/`), whose figures are also in
+the README's results table. "Schematic, div4 extracted" means that every block is simulated from its
+schematic with junction areas and estimated wire loads, and the divide-by-4 from its drawn and
+extracted layout (capacitance only). Rows marked **unmet** stand in `signoff/pending` with their
+reason. A stretch row gates nothing.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.811 | 5.905 | 5.683 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.745 | 6.981 | 6.481 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.7 | 55.2 | 65.2 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.292 | 0.604 | schematic, div4 extracted | CI, bench `vco` |
-| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 1.8 | 1.8 | 1.9 | extracted layout | CI, bench `div4` |
-| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted layout | CI, bench `div4` |
-| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 7.9 | 6.9 | 8.6 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
-| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 2.0 | **unmet**, no divided range (100) | 2.0 | extracted layout | CI, bench `div4` |
-| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 6.9 | **unmet**, no divided range (0) | 8.9 | extracted layout | CI, bench `div4` |
+| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.800 | 5.892 | 5.678 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.725 | 6.953 | 6.473 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.8 | 55.1 | 65.4 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, div4 extracted | CI, bench `vco` |
+| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.8 | 3.0 | 2.7 | extracted layout | CI, bench `div4` |
+| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted layout | CI, bench `div4` |
+| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
+| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.9 | 2.8 | extracted layout | CI, bench `div4` |
+| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 7.6 | 7.1 | 9.2 | extracted layout | CI, bench `div4` |
 | `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | CI, bench `div4_ctrl` |
-| `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `chain`, ff_cold from the run below the table |
-| `ref_spur`, reference spur | at most -45 dBc | -64.9 | -59.1 | -65.3 | schematic, div4 extracted | CI, bench `pump` |
+| `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `chain` |
+| `ref_spur`, reference spur | at most -45 dBc | -64.7 | -62.0 | -65.0 | schematic, div4 extracted | CI, bench `pump` |
 | `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples at tt |
-| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.523 | 0.309 | model | CI, bench `model` |
-| `jitter_stretch` (stretch) | at most 1.2 ps | 0.351 | 0.523 | 0.309 | model | CI, bench `model` |
-| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.78 | 7.72 | 6.75 | model | CI, bench `model` |
-| `ref_loss`, missing reference periods before the flag | at most 8 | 3.97 | 3.30 | 4.93 | model | CI, bench `model` |
+| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.406 | 0.521 | 0.309 | model | CI, bench `model` |
+| `jitter_stretch` (stretch) | at most 1.2 ps | 0.406 | 0.521 | 0.309 | model | CI, bench `model` |
+| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.90 | 7.71 | 6.70 | model | CI, bench `model` |
+| `ref_loss`, missing reference periods before the flag | at most 8 | 4.19 | 3.54 | 4.27 | model | CI, bench `model` |
 | `model_rules`, model rule breaches | 0 | 0 | 0 | 0 | model | CI, bench `model` |
-| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 | model | CI, bench `model` |
-| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | CI, bench `output` |
-| `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312.1 | 308 | 311 | schematic | CI, bench `outgate`, tt from the run below the table |
+| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | **unmet**, 5 | **unmet**, 3 | model | CI, bench `model_xtemp` |
+| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | CI, bench `output` |
+| `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 | schematic | CI, bench `outgate` |
 | `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | CI, bench `outgate` |
-| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 26.7 | | | schematic, fitted stand-ins | CI, bench `loop`, settling run |
-| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 26.7 | 45.6 | 16.6 | schematic, fitted stand-ins | CI, bench `loop`, settling run |
-| `lock_count`, count error | 0 | 0 | 0 | 0 | schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
-| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 66.2 | 83.0 | 69.1 | schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
-| `model_agreement`, model against transistors on a phase step | at most 20 % | 4.93 | 4.85 | 4.68 | model and schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
-| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.84 | 6.79 | 11.08 | schematic, div4 extracted | bench `loop`, transistor run, from the runs below the table |
+| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 26.9 | | | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 26.9 | 45.5 | 10.7 | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_count`, count error | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 65.8 | 77.3 | 91.0 | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `model_agreement`, model against transistors on a phase step | at most 20 % | 4.43 | 2.77 | 0.92 | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.91 | 7.00 | 11.22 | schematic, div4 extracted | CI, bench `loop`, transistor run |
 | `logic_failures`, logic testbench failures | 0 | 0 | | | RTL and model | CI, bench `logic` |
 | `logic_cases`, logic testbench cases run | at least 6 | 57 | | | RTL and model | CI, bench `logic` |
-| `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 | | | routed layout | bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
-| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.044 | | | routed layout | bench `flow`, slow corner |
-| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.090 | | | routed layout | bench `flow`, fast corner |
+| `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 | | | routed layout | CI, bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
+| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.044 | | | routed layout | CI, bench `flow`, slow corner |
+| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.090 | | | routed layout | CI, bench `flow`, fast corner |
 
-The CI run of 4fb585a had not printed the transistor run's rows (`lock_count`, `lock_correction`,
-`model_agreement`, `power`), the chain at ff_cold or the gate's shortest pulse at tt when its results
-were read. Those figures come from single-bench runs (`signoff sim signoff/trock.toml BENCH --corner
-CORNER`) of `loop` at all three corners, `outgate` at tt and `chain` at ff_cold, on commit ec93e09,
-whose circuits and benches are those of 4fb585a (schematic, div4 extracted). The three loop runs gave
-the same settling-run errors as CI (26.7, 45.6 and 16.6 ps) and took 21.6, 18.5 and 25.3 CPU minutes.
-At ff_cold all 32 codes of the chain ran and counted.
+`xtemp_failures` is unmet at ss_hot and ff_cold. With the bias block's own current the Ibias DAC's
+32 codes do not cover the divider's drift between -40 and 125 °C: at ss, 1.14 V and -40 °C code 31
+free-runs at 1.506 GHz, below the targets, and at ff, 1.26 V and 125 °C the ring is too fast even at
+code 1. The same holds for a part that calibrates at those temperatures. At ss, 1.14 V and -40 °C
+five of the nine references find no code, which the three sign-off corners (ss at 125 °C, ff at
+-40 °C) do not show.
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner. The settling run has the oscillator and the dividers as stand-ins
@@ -331,9 +329,9 @@ and MIM footprints. The estimate leaves out the wiring between blocks, the suppl
 
 | Plot | Content | Source | How it was drawn |
 |---|---|---|---|
-| [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot and ff_cold, with the locked range | schematic, div4 extracted | `make tuning-plot`, from `signoff sim signoff/trock.toml vco` at the three corners on commit 72a1820 |
+| [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot and ff_cold, with the locked range | schematic, div4 extracted | `benches/plot_tuning.py` on the `vco` runs of the CI run of 85a61b1 (`make tuning-plot` redraws it) |
 | [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic | `make lock-plot`, from the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`) and the settling run of `signoff sim signoff/trock.toml loop --corner tt` |
-| [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `make phase-noise`, from `signoff sim signoff/trock.toml model --corner tt` on commit 72a1820 (351 fs, as the `jitter` row) |
+| [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `model/plot_phase_noise.py` on the `model` run at tt of the CI run of 85a61b1 (406 fs, as the `jitter` row; `make phase-noise` redraws it) |
 | [div4_layout.png](div4_layout.png) | the drawn divide-by-4 | layout | `make layout-plot`, from `build/layout/div4.gds` |
 
 The tuning curves and the phase noise were drawn with the extracted divide-by-4. The lock transient

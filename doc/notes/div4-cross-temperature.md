@@ -176,3 +176,17 @@ In the chain bench, whose reference current comes from the bias block, 1.528 to 
 between codes 11 and 14 at tt, 13 and 16 at ff_cold and 5 and 9 at ss_hot. The planted dropped DAC leg
 (codes 16 to 31 lost) then no longer puts the target out of reach at ff_cold, so it may not end in
 CAL_FAIL anywhere. The model bench would show it.
+
+## In the loop's model
+
+The CI run of 85a61b1 met every div4 row at every corner, the chain bench counted all 32 codes at
+every corner, and the loop bench locked at every corner (settling run 26.9, 45.5 and 10.7 ps). The
+model bench's own cold starts locked at every corner. The cross-temperature bench (`model_xtemp`)
+found 5 failures at ss_hot and 3 at ff_cold, where the earlier divider had none. Its free-running
+sweep takes the bias block's own current, and at ss, 1.14 V and -40 C code 31 free-runs at only
+1.506 GHz, below the 1.528 to 1.592 GHz targets, so 5 of the 9 references find no code cold. At ff,
+1.26 V and 125 C the ring is too fast even at code 1 and 3 references find no code hot. The div4
+bench trims with an ideal 10 uA reference and so does not show this. With the tail current now
+following Idc, the ring's drift between the temperature extremes is set by the bias block's
+current, and the DAC's 32 codes of 1.25 uA do not span it. A wider DAC step, a sixth bit, or a
+reference current that tracks the ring's drift is needed; none has been tried yet.
