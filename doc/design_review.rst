@@ -24,8 +24,8 @@ First review
      - Varactor range of at least 3.2 % per band at typical, band step of at most 1.8 % on every code
        transition, pump current lowered to 150 uA to hold the loop gain.
      - ``vco`` bench (``overlap_pct``) at every corner, and ``make crossings`` at ss_bcs and ff_wcs
-       (``doc/notes/crossings.md``), where ``vco_fmin`` is missed at ss_bcs and listed in
-       ``signoff/pending``.
+       (``doc/notes/crossings.md``), where every oscillator row is met in the run of 85a61b1
+       (``vco_fmin`` 6.078 GHz at ss_bcs, ``vco_fmax`` 6.408 GHz at ff_wcs).
    * - R2
      - One count in 128 is 0.78 % of frequency, coarser than the band overlap, so the band search can
        keep a band whose lock voltage lies above the control window.
