@@ -1,11 +1,12 @@
 * Trock analog top: every block wired as in the block diagram
-.subckt trock_analog ref_in bias_en vco_en div_en pump_en guard force
+.subckt trock_analog ref_in vco_en div_en pump_en guard force
 + band2 band1 band0 ibias4 ibias3 ibias2 ibias1 ibias0
 + sel_pll sel_ref ref_loss
 + out_p out_n pll_on ref_on fb fb2 clk_half hi lo vdd vss
 
 * bias and reference
-Xbias bias_en ib_cp ib_ota ib_dac ib_c2c vdd vss bias
+* The bias runs in every mode, since the prescaler and the watchdog do
+Xbias vdd ib_cp ib_ota ib_dac ib_c2c vdd vss bias
 Xrefdiv2 ref_in ref_buf clk_half vdd vss refdiv2
 
 * detector, pump and filter
