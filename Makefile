@@ -8,7 +8,7 @@ BLOCK_BENCHES := vco div4 div4_ctrl pfd_cp refdiv2 div8 c2c chain outgate output
 LAYOUT := build/layout/div4.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all loop loop-full blocks $(BLOCK_BENCHES) pump pump-samples model model-xtemp flow area logic logic-full synth \
+.PHONY: all loop loop-full blocks $(BLOCK_BENCHES) pump pump-samples model flow area logic logic-full synth \
 	typical-params plots tuning-plot lock-plot phase-noise layout layout-plot div4-layout crossings \
 	test signoff lock clean
 
@@ -52,13 +52,10 @@ pump: $(LAYOUT)
 pump-samples: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt --samples 12
 
-# parameter runs, noise budget and model runs at one corner
+# parameter runs, noise budget and model runs at one corner, and the model locked at one temperature
+# extreme with the codes calibrated at the other
 model: $(LAYOUT)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
-
-# the model locked at one temperature extreme with the codes calibrated at the other
-model-xtemp: $(LAYOUT)
-	$(SIGNOFF) sim $(CONFIG) model_xtemp --corner $(CORNER)
 
 # logic testbench; the full form runs every shared case on the model too
 logic:

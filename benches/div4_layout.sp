@@ -1,4 +1,4 @@
-div4 drawn: highest divided input with Ibias at its calibrated code, over the control window and across temperature
+div4 drawn: highest divided input with Ibias at its calibrated code, over the control window
 
 * Drive at the oscillator's smallest swing over bands, window and corners, which the
 * oscillator bench measured at 0.258 V a side (band 7 at vdd/4, ss_hot).
@@ -90,15 +90,10 @@ let share[0] = 0.5
 let share[1] = 0.75
 let share[2] = 0.25
 let edge_high = vector(3)
-let own_high = vector(3)
 let free_ghz = 0
 let trim_ghz = 0
-let trimmed_at = 0
 let fmax_own = 100
-let fmax_cross = 100
-let worst = 1
 let own_code = 0
-let cross_code = 0
 let own_free = 0
 let freerun = vector(32)
 
@@ -106,175 +101,145 @@ let freerun = vector(32)
 * free-running frequency
 let reach_high = 1.27
 
-* A part keeps its calibrated code when it warms or cools in lock. The first run trims and divides
-* at the corner's own temperature, and the further runs divide with the code trimmed at the far end
-* of the specification's range: a corner at one end divides at its own temperature with the other
-* end's code, and a corner inside the range (tt) runs both ways round. The other way round at ss and
-* ff (trimmed hot and divided cold at ss, trimmed cold and divided hot at ff) is a crossing of
-* process and temperature, so it is left to the crossings outside CI, whose slow-cold and fast-hot
-* corners get it from this same rule at their own supply.
-.include measure/div4_runs.ngspice
-let run_code = vector(3)
-let run_high = vector(3)
-
-let run = 0
-while run lt runs
-
-  * Trim as the calibration does it, with vctrl forced to mid-rail: binary search on the
-  * free-running frequency with the clock at its common mode, then the nearest of the best code
-  * and its neighbours. A ninth pass times the chosen code again at the divide temperature.
-  let volts = supply/2
-  alterparam vc = $&volts
-  alterparam drive = 0
-  let index = 0
-  while index lt 32
-    let freerun[index] = -1
-    let index = index + 1
-  end
-  let low = 0
-  let high = 31
-  let best = 0
-  let best_error = 1e12
-  let pass = 0
-  while pass lt 9
-    .include measure/div4_trim_code.ngspice
-    if measure
-      let bit4 = floor(code/16)
-      let bit3 = floor(code/8) - 2*floor(code/16)
-      let bit2 = floor(code/4) - 2*floor(code/8)
-      let bit1 = floor(code/2) - 2*floor(code/4)
-      let bit0 = code - 2*floor(code/2)
-      alterparam b4 = $&bit4
-      alterparam b3 = $&bit3
-      alterparam b2 = $&bit2
-      alterparam b1 = $&bit1
-      alterparam b0 = $&bit0
-      reset
-
-      * reset returns the circuit to the header's .temp, so the temperature is set after every reset
-      option temp = $&heat
-      tran 10p 11n
-      .include measure/div4_freerun.ngspice
-      let shown = frequency/1e9
-      if pass lt 8
-        echo "trim at $&heat C, code $&code: $&shown GHz"
-      end
-    end
-    .include measure/div4_trim_step.ngspice
-    let pass = pass + 1
-  end
-  let trim_ghz = freerun[best]/1e9
-  let free_ghz = trim_ghz
-  if run gt 0
-    let free_ghz = shown
-  end
-  let run_code[run] = best
-  let heat = divide_temp[run]
-  let trimmed_at = trim_temp[run]
-  echo "trimmed at $&trimmed_at C: code $&best, free-running $&trim_ghz GHz there and $&free_ghz GHz at $&heat C"
-
-  * no running code means the calibration fails, and the run counts as no range at all
-  let calibrated = trim_ghz gt 0
-  if calibrated eq 0
-    echo "trimmed at $&trimmed_at C: no code free-runs, so the calibration fails"
-  end
-  let bit4 = floor(best/16)
-  let bit3 = floor(best/8) - 2*floor(best/16)
-  let bit2 = floor(best/4) - 2*floor(best/8)
-  let bit1 = floor(best/2) - 2*floor(best/4)
-  let bit0 = best - 2*floor(best/2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  alterparam drive = 1
-
-  * The upper edge is found as in benches/div4.sp: in coarse steps up until division fails, then by
-  * halving down to the fine step, and the last input that divided is the edge. A pass needs the
-  * mean output period in each of two windows of 4.5 output periods within 0.2 % of four input
-  * periods. In the first run mid-rail goes first and each window end starts from its edge. The
-  * further runs search only vdd/4, the worst end in every run so far, in fine steps from the first
-  * run's edge there scaled by the square root of the change in free-running frequency, which is how
-  * it moved between -40 and 125 C at tt. The lower edge is left to that bench, since the drawn
-  * block's row is its highest input alone.
-  let index = 0
-  while index lt 3
-    let edge_high[index] = 100
-    let index = index + 1
-  end
-  let position = 0
-  while position lt 3
-    let volts = supply*share[position]
-    alterparam vc = $&volts
-    let wanted = 1
-    if run gt 0
-      let wanted = position eq 2
-    end
-    let wanted = wanted*calibrated
-    if wanted
-      let stride = coarse
-      if run eq 0
-        if position eq 0
-          let trial = floor(40*free_ghz*reach_high + 0.5)/10
-          if free_ghz eq 0
-            let trial = centre
-          end
-        else
-          let trial = edge_high[0]
-          if trial eq 0
-            let trial = centre
-          end
-        end
-      else
-        let trial = own_high[position]
-        if trial gt 0 and own_free gt 0
-          let trial = floor(10*trial*sqrt(free_ghz/own_free) + 0.5)/10
-        end
-        if trial eq 0
-          let trial = centre
-        end
-        let stride = fine
-      end
-      let good = 0
-      let bad = 0
-      let searching = 1
-      while searching
-        let hz = trial*1e9
-        let tstep = 1/(50*hz)
-        let window = (cycles + 0.5)*4/hz
-        let stop = settle + 2*window + 4/hz
-        alterparam fin = $&hz
-        reset
-        option temp = $&heat
-        tran $&tstep $&stop
-        .include measure/div4_divided.ngspice
-        echo "$&heat C, vctrl $&volts V, input $&trial GHz: divided $&divided"
-        .include measure/div4_search.ngspice
-      end
-
-      .include measure/div4_layout_edge.ngspice
-    end
-    let position = position + 1
-  end
-
-  .include measure/div4_layout_window.ngspice
-  if run eq 0
-    let index = 0
-    while index lt 3
-      let own_high[index] = edge_high[index]
-      let ghz = edge_high[index]
-      let volts = supply*share[index]
-      echo "vctrl $&volts V: divides up to $&ghz GHz"
-      let index = index + 1
-    end
-    let own_free = free_ghz
-  end
-  let ghz = run_high[run]
-  let trimmed_at = trim_temp[run]
-  echo "trimmed at $&trimmed_at C and divided at $&heat C: code $&best, divides up to $&ghz GHz"
-  let run = run + 1
+* One run, trimmed and divided at the corner's own temperature. The div4 bench of signoff/trock.toml
+* holds the calibrated codes across temperature on the same extracted block.
+let corner = -300
+let corner = $temp
+if corner lt -273
+  echo "no corner temperature, so the bench stops"
+  quit 1
 end
+let heat = corner
+let run = 0
+let runs = 1
+* ngspice takes a one-element vector for a scalar, which can't be indexed, so these hold two
+let trim_temp = vector(2)*0 + corner
+let divide_temp = vector(2)*0 + corner
+let run_code = vector(2)
+let run_high = vector(2)
+
+* Trim as the calibration does it, with vctrl forced to mid-rail: binary search on the free-running
+* frequency with the clock at its common mode, then the nearest of the best code and its neighbours.
+let volts = supply/2
+alterparam vc = $&volts
+alterparam drive = 0
+let index = 0
+while index lt 32
+  let freerun[index] = -1
+  let index = index + 1
+end
+let low = 0
+let high = 31
+let best = 0
+let best_error = 1e12
+let pass = 0
+while pass lt 9
+  .include measure/div4_trim_code.ngspice
+  if measure
+    let bit4 = floor(code/16)
+    let bit3 = floor(code/8) - 2*floor(code/16)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit0 = code - 2*floor(code/2)
+    alterparam b4 = $&bit4
+    alterparam b3 = $&bit3
+    alterparam b2 = $&bit2
+    alterparam b1 = $&bit1
+    alterparam b0 = $&bit0
+    reset
+
+    * reset returns the circuit to the header's .temp, so the temperature is set after every reset
+    option temp = $&heat
+    tran 10p 11n
+    .include measure/div4_freerun.ngspice
+    let shown = frequency/1e9
+    echo "trim at $&heat C, code $&code: $&shown GHz"
+  end
+  .include measure/div4_trim_step.ngspice
+  let pass = pass + 1
+end
+let trim_ghz = freerun[best]/1e9
+let free_ghz = trim_ghz
+let run_code[0] = best
+echo "trimmed at $&heat C: code $&best, free-running $&trim_ghz GHz"
+
+* no running code means the calibration fails, and the run counts as no range at all
+let calibrated = trim_ghz gt 0
+if calibrated eq 0
+  echo "trimmed at $&heat C: no code free-runs, so the calibration fails"
+end
+let bit4 = floor(best/16)
+let bit3 = floor(best/8) - 2*floor(best/16)
+let bit2 = floor(best/4) - 2*floor(best/8)
+let bit1 = floor(best/2) - 2*floor(best/4)
+let bit0 = best - 2*floor(best/2)
+alterparam b4 = $&bit4
+alterparam b3 = $&bit3
+alterparam b2 = $&bit2
+alterparam b1 = $&bit1
+alterparam b0 = $&bit0
+alterparam drive = 1
+
+* The upper edge is found as in benches/div4.sp: in coarse steps up until division fails, then by
+* halving down to the fine step, and the last input that divided is the edge. A pass needs the mean
+* output period in each of two windows of 4.5 output periods within 0.2 % of four input periods.
+* Mid-rail goes first and each window end starts from its edge. The lower edge is left to that bench,
+* since the drawn block's row is its highest input alone.
+let index = 0
+while index lt 3
+  let edge_high[index] = 100
+  let index = index + 1
+end
+let position = 0
+while position lt 3
+  let volts = supply*share[position]
+  alterparam vc = $&volts
+  if calibrated
+    let stride = coarse
+    if position eq 0
+      let trial = floor(40*free_ghz*reach_high + 0.5)/10
+      if free_ghz eq 0
+        let trial = centre
+      end
+    else
+      let trial = edge_high[0]
+      if trial eq 0
+        let trial = centre
+      end
+    end
+    let good = 0
+    let bad = 0
+    let searching = 1
+    while searching
+      let hz = trial*1e9
+      let tstep = 1/(50*hz)
+      let window = (cycles + 0.5)*4/hz
+      let stop = settle + 2*window + 4/hz
+      alterparam fin = $&hz
+      reset
+      option temp = $&heat
+      tran $&tstep $&stop
+      .include measure/div4_divided.ngspice
+      echo "$&heat C, vctrl $&volts V, input $&trial GHz: divided $&divided"
+      .include measure/div4_search.ngspice
+    end
+
+    .include measure/div4_layout_edge.ngspice
+  end
+  let position = position + 1
+end
+
+.include measure/div4_layout_window.ngspice
+let index = 0
+while index lt 3
+  let ghz = edge_high[index]
+  let volts = supply*share[index]
+  echo "vctrl $&volts V: divides up to $&ghz GHz"
+  let index = index + 1
+end
+let own_free = free_ghz
+let ghz = run_high[0]
+echo "trimmed and divided at $&heat C: code $&best, divides up to $&ghz GHz"
 
 .include measure/div4_layout_range.ngspice
 .endc

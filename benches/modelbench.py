@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from blocks import IBIAS_MID, ROOT  # noqa: E402
+from blocks import FREE_STEP_S, IBIAS_MID, ROOT  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "model"))
 import runner  # noqa: E402
@@ -20,7 +20,8 @@ import runner  # noqa: E402
 N = 32
 NOMINAL_HZ = 195e6
 REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
-WORKERS = 2
+WORKERS = 3
+DRIVERS = 3
 
 # oscillator tuning
 VCO_POINTS = 5
@@ -38,7 +39,6 @@ SLOW_NETS = [*COUPLED_NETS, "xvco.bias_low", "xvco.top", "vbiasp", "xdiv4.hold",
 FREE_WARMUP_S = 30e-9
 FREE_DWELL_S = 4.5e-9
 FREE_SETTLE_S = 1.5e-9
-FREE_STEP_S = 20e-12
 ANCHOR_CODES = [10, 20, 31]
 ANCHOR_DWELLS = 6
 
@@ -662,11 +662,15 @@ def outward(bench, code, vctrl, frequencies):
     return passed
 
 
+def tuning_volts(vdd):
+    return list(np.linspace(vdd / 4, 3 * vdd / 4, VCO_POINTS))
+
+
 def measure_parameters(bench, pool):
     vdd = bench.vdd
     params = {"corner": os.environ["SIGNOFF_CORNER"], "vdd_v": vdd,
               "temp_c": float(os.environ["SIGNOFF_TEMP"])}
-    volts = list(np.linspace(vdd / 4, 3 * vdd / 4, VCO_POINTS))
+    volts = tuning_volts(vdd)
     window = [vdd / 4, vdd / 2, 3 * vdd / 4]
     params["vco_vctrl_v"] = volts
     params["div4_vctrl_v"] = window
@@ -779,18 +783,24 @@ def model_runs(params_path, folder, pool):
 
 # cross-temperature runs
 
-def measure_other_temperature(own, pool, params, celsius):
-    """The bench at celsius and the parameters that the calibration sees there. The band curves at three
-    control voltages, the free-running table at mid-rail, the thresholds and the force level are
-    measured again, and the rest stays at the corner's temperature."""
+def other_temperatures(temp_c):
+    """Temperatures that the cross-temperature cases need beside the corner's own."""
+    return sorted({value for pair in temperature_pairs(temp_c) for value in pair} - {temp_c})
+
+
+def measure_other_temperature(own, pool, celsius):
+    """The runs at another temperature that the calibration sees: the band curves at three control
+    voltages, the free-running table at mid-rail, the thresholds and the force level. They need nothing
+    from the corner's own runs, so they go beside them."""
     bench = own.at_temperature(celsius, f"temp{celsius:+.0f}")
     middle = own.vdd / 2
-    volts = [params["vco_vctrl_v"][index] for index in OTHER_POINTS]
+    volts = [tuning_volts(own.vdd)[index] for index in OTHER_POINTS]
     seed = pool.submit(settle_oscillator, bench, 3, volts[0], None, "tune_seed")
     sweep = pool.submit(free_running, bench, middle)
     anchors = pool.submit(sweep_codes, bench, "free_anchors", middle, ANCHOR_CODES, ANCHOR_DWELLS, True)
     thresholds = pool.submit(bench.window_thresholds)
     force = pool.submit(bench.force_volts)
+    ohms = pool.submit(bench.coil_ohms)
     state = seed.result()[1]
     tuning = {band: pool.submit(tuning_curve, bench, band, volts, state) for band in range(BANDS)}
 
@@ -800,9 +810,15 @@ def measure_other_temperature(own, pool, params, celsius):
     ratios = settled_ratios(swept, settled, ANCHOR_CODES) if len(fresh) < CODES else [1.0] * CODES
     counted = scaled_sweep(swept, fresh, ratios)
     print(f"free-running clk4 at {middle:.3f} V and {celsius:g} C (GHz): " + " ".join(f"{hertz / 1e9:.3f}" for hertz in counted))
-    curves = {band: filled_curve(params["vco_vctrl_v"], params[f"vco_band{band}_hz"], volts, future.result())
-              for band, future in tuning.items()}
-    return bench, params_at(params, celsius, curves, counted, thresholds.result(), force.result())
+    return {"bench": bench, "volts": volts, "tuning": {band: future.result() for band, future in tuning.items()},
+            "counted": counted, "thresholds": thresholds.result(), "force": force.result(), "ohms": ohms.result()}
+
+
+def params_from_runs(params, celsius, measured):
+    """The corner's parameters with what the calibration sees taken from the runs at celsius."""
+    curves = {band: filled_curve(params["vco_vctrl_v"], params[f"vco_band{band}_hz"], measured["volts"], hertz)
+              for band, hertz in measured["tuning"].items()}
+    return params_at(params, celsius, curves, measured["counted"], measured["thresholds"], measured["force"])
 
 
 def divides_at(bench, code, vctrl, input_hz, name):
@@ -835,16 +851,18 @@ def divider_checks(cases):
     return sorted(picked)
 
 
-def crossed_runs(bench, params, params_path, folder, pool):
+def crossed_runs(bench, params, params_path, folder, pool, others):
     """Every cross-temperature case as (name, case): the model calibrated over the references at one
-    extreme, its codes held at the other, and the divider driven there at the locked vctrl."""
+    extreme, its codes held at the other, and the divider driven there at the locked vctrl. others
+    holds the runs at each other temperature, as futures of measure_other_temperature."""
     own_c = params["temp_c"]
     pairs = temperature_pairs(own_c)
     benches, paths, sets = {own_c: bench}, {own_c: params_path}, {own_c: params}
     own_ohms = bench.coil_ohms()
-    for celsius in sorted({value for pair in pairs for value in pair} - {own_c}):
-        other, other_params = measure_other_temperature(bench, pool, params, celsius)
-        ohms = other.coil_ohms()
+    for celsius in other_temperatures(own_c):
+        measured = others[celsius].result()
+        other, ohms = measured["bench"], measured["ohms"]
+        other_params = params_from_runs(params, celsius, measured)
         print(f"coil resistance {own_ohms:.3f} ohm at {own_c:g} C and {ohms:.3f} ohm at {celsius:g} C")
         if not follows_temperature(own_ohms, ohms, own_c, celsius):
             raise RuntimeError(f"the coil's resistance at {celsius:g} C does not follow its tc1, so the runs there "
@@ -956,7 +974,12 @@ def cpu_minutes():
 def run(bench):
     folder = bench.folder
     failures = []
-    with ThreadPoolExecutor(WORKERS) as pool:
+    # The runs at the other temperatures are driven from threads of their own, which wait on the
+    # workers' results, so that no worker waits on another.
+    with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(DRIVERS) as drivers:
+        own_c = float(os.environ["SIGNOFF_TEMP"])
+        others = {celsius: drivers.submit(measure_other_temperature, bench, pool, celsius)
+                  for celsius in other_temperatures(own_c)}
         params = measure_parameters(bench, pool)
         print(f"parameter runs: {cpu_minutes():.2f} CPU minutes")
         params_path = folder / "params.txt"
@@ -981,19 +1004,21 @@ def run(bench):
 
         try:
             import noise_budget
-            estimate = noise_budget.estimate
+            jitter = drivers.submit(noise_budget.estimate, bench, params)
         except (ImportError, AttributeError) as error:
             print(f"no jitter figure: the noise budget cannot be called ({error})")
-            estimate = None
-        if estimate is not None:
+            jitter = None
+        starts, losses = model_runs(params_path, folder, pool)
+        try:
+            crossed = crossed_runs(bench, params, params_path, folder, pool, others)
+        except (RuntimeError, ValueError, loopmeas.MeasurementError) as error:
+            failures.append(f"cross-temperature cases: {error}")
+            crossed = None
+        if jitter is not None:
             try:
-                print(f"jitter_ps = {estimate(bench, params)['jitter_ps']:.4f}")
+                print(f"jitter_ps = {jitter.result()['jitter_ps']:.4f}")
             except Exception as error:  # noqa: BLE001
                 failures.append(f"noise budget: {error}")
-
-        print(f"after the noise budget: {cpu_minutes():.2f} CPU minutes")
-        starts, losses = model_runs(params_path, folder, pool)
-
 
     for reference, result in starts:
         print(f"cold start at {reference / 1e6:.0f} MHz: lock {result.get('lock_time_s')}, ibias {result.get('ibias')}, "
@@ -1021,29 +1046,12 @@ def run(bench):
         failures.append(str(error))
     violations = sum(int(result["violations"]) for _, result in starts + losses)
     print(f"rule_violations = {violations}")
+    if crossed is not None:
+        try:
+            report_crossed(crossed)
+        except ModelFailure as error:
+            failures.append(f"cross-temperature cases: {error}")
 
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     if failures:
         raise SystemExit("model bench failed: " + "; ".join(failures))
-
-
-def run_crossed(bench):
-    """The cross-temperature cases, apart from the corner's own runs so that a fault on the lock rows
-    does not wait for them. The corner's parameters are measured again here, since they are the
-    lock temperature's for one direction."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        params = measure_parameters(bench, pool)
-        print(f"parameter runs: {cpu_minutes():.2f} CPU minutes")
-        params_path = bench.folder / "params.txt"
-        write_params(params_path, params, f"generated by benches/modelbench.py (python3 benches/pll.py model-xtemp) "
-                     f"at corner {params['corner']}")
-        params = read_params(params_path)
-        try:
-            crossed = crossed_runs(bench, params, params_path, bench.folder, pool)
-        except (RuntimeError, ValueError, loopmeas.MeasurementError) as error:
-            raise SystemExit(f"cross-temperature bench failed: {error}")
-    try:
-        report_crossed(crossed)
-    except ModelFailure as error:
-        raise SystemExit(f"cross-temperature bench failed: {error}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")

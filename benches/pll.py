@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -64,12 +65,14 @@ class LoopBench(Bench):
             top = re.sub(r"(?m)^Xcoil .*$", "", top)
         if "div4" not in self.behavioural:
             top = top.replace(".ends trock_analog", f"{self.RING_KICK}\n.ends trock_analog")
-        (self.folder / "trock_analog.spice").write_text(top)
+        # the settling run and the transistor run go side by side, so each top has a file of its own
+        path = self.folder / ("trock_analog_stand_ins.spice" if self.behavioural else "trock_analog.spice")
+        path.write_text(top)
         pump = f"PULSE(0 {self.vdd} {pump_on} 50p 50p 1 2)" if pump_on < stop else "0"
         initial = {"x1.vctrl": vctrl, "x1.xlpf.n1": vctrl}
         initial.update({f"x1.{net}": value for net, value in start.items()})
         return self.preamble(title) + [
-            f'.include "{self.folder / "trock_analog.spice"}"',
+            f'.include "{path}"',
             f"Vsupply vdd 0 {self.vdd}",
             f"Vref ref_source 0 {reference}",
             "Rref ref_source ref_in 50",
@@ -344,7 +347,7 @@ def report(figures, run_name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "loop-full", "model", "model-xtemp"])
+    parser.add_argument("bench", choices=["loop", "loop-full", "model"])
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to replace by their stand-ins")
     arguments = parser.parse_args()
     behavioural = [block for block in arguments.behavioural.split(",") if block]
@@ -354,10 +357,6 @@ def main():
     if arguments.bench == "model":
         import modelbench
         modelbench.run(bench)
-        return
-    if arguments.bench == "model-xtemp":
-        import modelbench
-        modelbench.run_crossed(bench)
         return
 
     setting = preset(bench)
@@ -383,20 +382,24 @@ def main():
     else:
         curve, start, pushed = tuning_curve(bench, setting, settled)
         cpu_note("the tuning runs")
-        run, figures = settling_run(bench, setting, settled, curve)
-        cpu_note("the settling run")
-        report(figures, "settling run (behavioural oscillator and dividers, other blocks transistors)")
-        write_errors(bench, "settling", run)
         lock = curve["lock_vctrl"]
         # vctrl starts low by the charge that the varactors push onto it while the kicked swing grows,
         # which the node's own capacitance takes before the filter's resistor can pass it on
         fast = setting["load"] + setting["filter"][2]
         start = start | {"vctrl": lock - pushed / fast}
         print(f"lock vctrl from the tuning points near it: {lock:.4f} V, vctrl node started at {start['vctrl']:.4f} V")
-        run, figures = transistor_run(bench, setting, start, lock, TRANSISTOR, "transistor")
+
+        # the two runs share nothing but the tuning points, so they go side by side
+        with ThreadPoolExecutor(2) as pool:
+            settling = pool.submit(settling_run, bench, setting, settled, curve)
+            transistor = pool.submit(transistor_run, bench, setting, start, lock, TRANSISTOR, "transistor")
+            run, figures = settling.result()
+            report(figures, "settling run (behavioural oscillator and dividers, other blocks transistors)")
+            write_errors(bench, "settling", run)
+            run, figures = transistor.result()
         report(figures, "transistor run (every block transistors, started in lock)")
         write_errors(bench, "transistor", run)
-        cpu_note("the transistor run")
+        cpu_note("the settling and transistor runs")
         report(compare_model(bench, setting, settled, curve, run), "model's phase step against the transistor run")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -66,6 +66,8 @@ let dc = vector(12)
 let state = vector(12)
 let offset = vector(12)*0
 let offset_before = vector(12)*0
+let bank = vector(12*points)*0
+let entry = 0
 let means = vector(12)
 let target = vector(12)
 * eight rising crossings after the settling time, down to 4.7 GHz
@@ -111,8 +113,9 @@ let s11 = 0
 let error_mv = 0
 let ghz = 0
 
-* bands in turn, the control voltage up on even bands and down on odd ones, so each point
-* starts from the state of its neighbour
+* Bands in turn, the control voltage up on even bands and down on odd ones. A point starts from the
+* state of its neighbour along the first band, and from the band before at the same control voltage
+* after that, which lands within about 2 mV of the running state.
 dowhile band < 8
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
@@ -153,10 +156,17 @@ dowhile band < 8
     end
     let dc[1] = volts
 
-    * offsets from the running state carried over, in a straight line along the band
+    * offsets from the running state carried over, in a straight line along the first band
     let state = dc + offset
-    if index ge 2
+    if band eq 0 and index ge 2
       let state = dc + 2*offset - offset_before
+    end
+    if band gt 0
+      let entry = 0
+      dowhile entry < 12
+        let state[entry] = dc[entry] + bank[12*position + entry]
+        let entry = entry + 1
+      end
     end
 
     * rerun from the measured running state until every slow node sits at its bias
@@ -295,6 +305,11 @@ dowhile band < 8
     end
     let offset_before = offset
     let offset = state - dc
+    let entry = 0
+    dowhile entry < 12
+      let bank[12*position + entry] = offset[entry]
+      let entry = entry + 1
+    end
     let index = index + 1
   end
   let band = band + 1

@@ -287,15 +287,15 @@ def test_two_runs_leave_the_third_out(tmp_path):
     assert result["cross_code"] == 9
 
 
-def test_drawn_block_figures(tmp_path):
+def test_drawn_block_figures_come_from_the_run_at_the_corner(tmp_path):
     result = figures(simulate(tmp_path, "layout_range.sp"))
-    assert result["fmax_ghz"] == 7.9 and result["fmax_cross_ghz"] == 6.9
-    assert result["own_code"] == 12 and result["cross_code"] == 15
+    assert result["fmax_ghz"] == 7.9 and result["own_code"] == 12
     assert result["free_ghz"] == 1.52
-    result = figures(simulate(tmp_path, "layout_range.sp", high1=6.9, high2=7.1))
-    assert result["fmax_cross_ghz"] == 6.9 and result["cross_code"] == 9
-    result = figures(simulate(tmp_path, "layout_range.sp", runs=2, high2=0))
-    assert result["fmax_cross_ghz"] == 7.1 and result["cross_code"] == 9
+    assert "fmax_cross_ghz" not in result
+    # a lower edge in a later slot is not the corner's
+    result = figures(simulate(tmp_path, "layout_range.sp", high0=7.3, high1=6.9, code0=14))
+    assert result["fmax_ghz"] == 7.3 and result["own_code"] == 14
+    assert figures(simulate(tmp_path, "layout_range.sp", runs=1))["fmax_ghz"] == 7.9
 
 
 # div4_ctrl tracking
@@ -380,7 +380,10 @@ def test_runs_without_a_corner_temperature_fail(tmp_path):
     assert voided(simulate(tmp_path, "runs_no_temp.sp"), "runs")
 
 
-@pytest.mark.parametrize("case, name", [("range.sp", "fmax_cross_ghz"), ("layout_range.sp", "fmax_cross_ghz")])
-def test_figures_without_an_other_temperature_run_fail(tmp_path, case, name):
+def test_figures_without_an_other_temperature_run_fail(tmp_path):
     # a single run would take run 0 for the cross-temperature figures
-    assert voided(simulate(tmp_path, case, runs=1), name)
+    assert voided(simulate(tmp_path, "range.sp", runs=1), "fmax_cross_ghz")
+
+
+def test_drawn_block_figures_without_a_run_fail(tmp_path):
+    assert voided(simulate(tmp_path, "layout_range.sp", runs=0), "fmax_ghz")

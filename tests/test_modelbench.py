@@ -327,6 +327,29 @@ def test_temperature_pairs_lock_at_the_corner_or_both_ways(temp_c, pairs):
     assert modelbench.temperature_pairs(temp_c) == pairs
 
 
+@pytest.mark.parametrize("temp_c, others", [(125.0, [-40.0]), (-40.0, [125.0]), (27.0, [-40.0, 125.0])])
+def test_other_temperatures_leave_the_corner_out(temp_c, others):
+    assert modelbench.other_temperatures(temp_c) == others
+
+
+def test_parameters_from_the_runs_at_another_temperature():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    volts = [params["vco_vctrl_v"][index] for index in modelbench.OTHER_POINTS]
+    # every band 20 MHz faster at the three points, so the filled curve moves by 20 MHz throughout
+    tuning = {band: [hertz + 20e6 for hertz in np.interp(volts, params["vco_vctrl_v"], params[f"vco_band{band}_hz"])]
+              for band in range(8)}
+    counted = [params[f"div4_free_code{code}_hz"][1] * 1.05 for code in range(32)]
+    measured = {"volts": volts, "tuning": tuning, "counted": counted, "thresholds": (0.8, 0.4), "force": 0.62}
+    other = modelbench.params_from_runs(params, 125, measured)
+    assert other["temp_c"] == 125
+    assert other["vco_band0_hz"] == pytest.approx([hertz + 20e6 for hertz in params["vco_band0_hz"]])
+    assert other["div4_free_code16_hz"][1] == pytest.approx(1.05 * params["div4_free_code16_hz"][1])
+    assert (other["vwin_hi_v"], other["vwin_lo_v"], other["force_v"]) == (0.8, 0.4, 0.62)
+    tuning[3] = tuning[3][:1]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.params_from_runs(params, 125, measured)
+
+
 def test_coil_resistance_follows_its_coefficient_and_catches_a_header_that_did_not_take():
     # 3.92 ohm at 27 C with tc1 = 3.8e-3: 2.922 ohm at -40 C and 5.380 ohm at 125 C
     assert modelbench.follows_temperature(3.92, 2.922, 27, -40)

@@ -1,4 +1,4 @@
-div4 drawn: figures from stand-in edges and codes of the own-temperature run and the other-temperature runs
+div4 drawn: figures from stand-in edges and codes, the corner's run first
 
 .param runs = 3
 .param high0 = 7.9

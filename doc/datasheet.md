@@ -90,8 +90,8 @@ one sampled on the third clk_half edge after `rst_n` rises. `mode` is asynchrono
 two clk_half samples agree.
 
 **Analog top.** `analog/trock_analog.spice` wires the analog blocks, and its ports meet the logic's as
-in the second pin table. Its `bias_en` port has no driver in `trock_ctrl`. The loop bench ties it high
-through 1 kΩ, and it must be tied to `vdd` on the chip.
+in the second pin table. The bias block's enable is tied to `vdd` inside the analog top, because the
+prescaler and the watchdog run in every mode.
 
 ## Pins
 
@@ -135,7 +135,6 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 | ibias4 to ibias0 | trock_ctrl | div4_ctrl | clk_half | divider bias code |
 | sel_pll, sel_ref | trock_ctrl | outgate | clk_half, cleared from fb2 | output gate selects |
 | ref_loss | trock_ctrl | outgate | fb2 | clears the gate's reference branch |
-| bias_en | tied to vdd | bias | | bias enable |
 
 `force` is a SystemVerilog keyword, so the logic declares it as the escaped identifier `\force `.
 
