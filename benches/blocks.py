@@ -11,8 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "refdiv2", "pfd", "cp", "lpf", "vwin", "vco", "div4_ctrl", "div4", "c2c", "div8", "outgate"]
 
 STEP_S = 3.2e-12
-# Free-running ring with the oscillator off, about 30 steps a clk4 period. With this step fixed, a
-# looser truncation check (trtol=20) saves about 15 % and moved a 30 ns run at tt by 4 ppm.
+# free-running ring with the oscillator off, about 30 steps a clk4 period
 FREE_STEP_S = 20e-12
 IBIAS_MID = 16
 
@@ -148,7 +147,7 @@ class Bench:
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}", "Voff off 0 0",
             *self.code_sources("i", 5, code),
             *self.oscillator_and_divider("off off off off"),
-            ".options method=trap trtol=20",
+            ".options method=trap",
             f".tran {FREE_STEP_S} 25n 0 {FREE_STEP_S}",
             ".control", "run", "let swing = v(q_p) - v(q_n)",
             "meas tran t_first when swing=0 rise=1 td=15n",
@@ -312,7 +311,7 @@ class Bench:
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
             "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f",
             f"Ikick xdiv4.l1_n xdiv4.l1_p PWL({' '.join(kicks)})",
-            ".options method=trap rshunt=1e10 trtol=20",
+            ".options method=trap rshunt=1e10",
             ".control",
             f"tran {step} {len(codes) * dwell} 0 {step}",
             "set wr_singlescale", "set wr_vecnames",
