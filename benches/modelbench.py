@@ -20,7 +20,7 @@ import runner  # noqa: E402
 N = 32
 NOMINAL_HZ = 195e6
 REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
-WORKERS = 3
+WORKERS = 2
 DRIVERS = 3
 
 # oscillator tuning

@@ -139,8 +139,9 @@ Second review
        19 %, and the trim at ss and -40 C finds a running code (``doc/notes/div4-cross-temperature.md``).
      - ``div4`` bench at every corner (rows ``div4_fmin_cross`` and ``div4_fmax_cross``, the choice
        of runs by temperature tested on stand-ins in ``tests/test_deck_dividers.py``) and the
-       ``model_xtemp`` bench's cross-temperature cases (row ``xtemp_failures``, figure
-       ``xtemp_margin_mv``), ``tests/test_modelbench.py``. In the sign-off run of 4fb585a
+       ``model`` bench's cross-temperature cases (row ``xtemp_failures``, figure
+       ``xtemp_margin_mv``, a bench of their own, ``model_xtemp``, in the run of 85a61b1),
+       ``tests/test_modelbench.py``. In the sign-off run of 4fb585a
        ``xtemp_failures`` was 0 at every corner and the divider's rows were missed at ss_hot, where the
        trim at -40 C found no running code. In the CI run of 85a61b1, with the replica bias, the
        divider's rows are met at every corner (2.9 and 7.1 GHz at ss_hot), and ``xtemp_failures`` is 5
@@ -322,3 +323,45 @@ Changes after the review of the first loop
        (``doc/notes/cp-enable-settling.md``).
      - ``loop`` bench transistor run at every corner (row ``model_agreement``,
        ``doc/notes/model-agreement.md``) and the ``pfd_cp`` bench.
+
+Review of the drawn divider and the whole IP
+--------------------------------------------
+
+The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
+The rows below are the findings taken up so far. The others (D1 to D3, D5, D7, D8, D10) stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D4
+     - CI took 108 minutes of its 120 on one machine. On a second 8-core machine it failed after
+       2 h 46 min, when the planted DAC fault's rerun of the model bench passed signoff's 60 minutes
+       for a fault. The model and cross-temperature benches measured the same blocks at the corner's
+       own temperature, the two configurations ran one after the other, and every fault waited for
+       the slowest bench.
+     - Blocks every landing by time-out
+     - Cross-temperature cases inside the model bench, beside the corner's runs. The DAC fault caught
+       in CI by the ``div4_ctrl`` bench, and through the model's lock time at a release. The drawn
+       divider's configuration beside the loop's, its bench at its own temperature. Shorter preset
+       counts, pump ripple run and oscillator settling (``doc/notes/ci-time.md``).
+     - CI_RUN
+   * - D6
+     - ``bias_en`` of the analog top had no driver in ``trock_ctrl``. It must stay high in every
+       mode, because the prescaler and the watchdog run in every mode.
+     - Leaves a floating enable
+     - Tied to ``vdd`` inside ``analog/trock_analog.spice``, and gone from its ports.
+     - Netlist read (``analog/trock_analog.spice``). The ``loop`` bench, whose transistor run holds the
+       analog top, and ``make loop-full`` run on it (D9).
+   * - D9
+     - The whole transistor loop had not been run with the drawn divider, and the lock transient plot
+       showed the schematic divider.
+     - Leaves the drawn block's loop unshown
+     - ``benches/loop_full.toml`` takes the extracted divide-by-4, as ``signoff/trock.toml`` does.
+     - LOOP_FULL

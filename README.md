@@ -117,11 +117,12 @@ The unit tests of the project's own measurements, the model's runner and the log
 
 Every bench simulates the drawn divide-by-4, so each target first draws it into
 `build/layout/div4.gds` (`make layout`, with `$PDK_ROOT` set). `make blocks` runs every block bench at
-one corner, `make model` the parameter runs, noise budget and model runs, `make model-xtemp` the model locked at
-one temperature extreme with the codes calibrated at the other, `make logic` the logic's
-testbench, `make flow` the logic through the stock OpenROAD flow (about 6 minutes), `make div4-layout` the drawn block's own sign-off (DRC, LVS and its extracted bench), `make
-signoff` both sign-offs, and `.ci/run` does what CI does (tools, tests, the drawing, sign-off on every
-configuration in `signoff/`, and the open items). `make typical-params` regenerates
+one corner, `make model` the parameter runs, noise budget and model runs with the model locked at one
+temperature extreme on the codes calibrated at the other, `make logic` the logic's testbench, `make
+flow` the logic through the stock OpenROAD flow (about 6 minutes), `make div4-layout` the drawn
+block's own sign-off (DRC, LVS and its extracted bench), `make signoff` both sign-offs, and `.ci/run`
+does what CI does (tools, tests, the drawing, sign-off on every configuration in `signoff/` side by
+side, and the open items). `make typical-params` regenerates
 `model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use
 (`python3 model/typical_params.py --run PATH` takes it from the tt `params.txt` of an earlier model run;
 the committed set comes from the CI run of 85a61b1).

@@ -168,7 +168,7 @@ reason. A stretch row gates nothing.
 | `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.90 | 7.71 | 6.70 | model | CI, bench `model` |
 | `ref_loss`, missing reference periods before the flag | at most 8 | 4.19 | 3.54 | 4.27 | model | CI, bench `model` |
 | `model_rules`, model rule breaches | 0 | 0 | 0 | 0 | model | CI, bench `model` |
-| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | **unmet**, 5 | **unmet**, 3 | model | CI, bench `model_xtemp` |
+| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | **unmet**, 5 | **unmet**, 3 | model | CI, bench `model` |
 | `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | CI, bench `output` |
 | `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 | schematic | CI, bench `outgate` |
 | `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | CI, bench `outgate` |
@@ -206,9 +206,11 @@ kicks in one transient and the device noise from `.noise` at bias points along t
 them with the pump, filter, reference and divider noise through the loop's transfer functions.
 
 The cross-temperature rows hold a part that is calibrated at one temperature extreme and kept locked
-at the other. At ss_hot the divider trimmed at -40 °C finds no running code (codes 15 to 31 are silent
-from the operating point at ss, 1.14 V, -40 °C), so no divided range exists. The cause is in
-`doc/notes/div4-tail-headroom.md` and the open item in `signoff/pending` (div4-dead-codes).
+at the other, in the same process corner and supply. The divide-by-4 bench trims at the other extreme
+and divides at the corner's own temperature, both ways round at tt, and the held code keeps a divided
+range at every corner (`div4_fmin_cross` and `div4_fmax_cross` above). The model bench runs the whole
+loop the same way (`xtemp_failures`), and it is there that the DAC's span falls short at ss_hot and
+ff_cold.
 
 ## Registers
 
