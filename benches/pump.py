@@ -18,9 +18,7 @@ EDGE_S = 50e-12
 SOURCE_OHM = 100
 FIRST_EDGE_S = 2e-9
 
-# The ripple's component over four periods agrees within 2 % from any start between the second and
-# the sixth period (tt), so two periods settle it.
-RIPPLE_PERIODS = 6
+RIPPLE_PERIODS = 10
 RIPPLE_WINDOW = 4
 
 SETTLE_CYCLES = 2
