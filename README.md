@@ -34,8 +34,13 @@ Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open st
 
 ## Results
 
-Every figure below comes from one `signoff run` of each configuration as `.ci/run` calls it, on a
-clean clone of commit 85a61b1, read from its `spec/values.csv` and the benches' logs. The transistor
+Every figure below comes from the benches' logs of one `signoff run` of each configuration as
+`.ci/run` calls it, on a clean clone of commit 16f31a6. In that run the div4 bench at tt and ff_cold
+and the outgate bench passed their time-outs beside three whole-loop runs (`doc/notes/ci-time.md`), so
+their figures, and the pump's spur (whose ripple run was shortened in that commit and put back since),
+come from the CI run of 85a61b1, whose decks are those of the present tree. Every figure that both runs
+gave agrees to the digits shown, except the oscillator bench's overlap and swing, which moved within
+its settling tolerance. The transistor
 figures come from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics =
 "c"`), and the divider rows from the extracted block alone. The model figures come from the
 real-number model with its parameters taken from block simulations of the same netlists at the same
@@ -45,8 +50,8 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 |---|---|---|---|---|---|---|
 | Oscillator lowest frequency | at most 6.112 GHz | 5.800 | 5.892 | 5.678 | schematic, divide-by-4 extracted | `vco` |
 | Oscillator highest frequency | at least 6.368 GHz | 6.725 | 6.953 | 6.473 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap | at least 20 % | 59.8 | 55.1 | 65.4 | schematic, divide-by-4 extracted | `vco` |
-| Smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap | at least 20 % | 59.7 | 55.3 | 65.3 | schematic, divide-by-4 extracted | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.298 | 0.606 | schematic, divide-by-4 extracted | `vco` |
 | Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.8 | 3.0 | 2.7 | extracted | `div4` |
 | Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted | `div4` |
 | Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted | `div4` of `signoff/div4.toml` |
@@ -59,7 +64,7 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 | Cold start to 100 ppm, both calibrations | at most 10 us | 6.90 | 7.71 | 6.70 | model | `model` |
 | Missing reference periods before ref_loss | at most 8 | 4.19 | 3.54 | 4.27 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
-| Codes held across temperature that fail | 0 | 0 | **5** | **3** | model | `model_xtemp` |
+| Codes held across temperature that fail | 0 | 0 | **5** | **3** | model | `model` |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
@@ -76,7 +81,7 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 The row in bold is unmet and stands in `signoff/pending`: with the bias block's own current, the
 Ibias DAC's 32 codes do not cover the divider's drift from -40 to 125 °C at ss and ff, so some
 references find no code at the other temperature extreme. The divide-by-4's drawn area is 6802.6 um2
-(`div4.area_um2` of the same run).
+(`div4.area_um2` of the run of 16f31a6).
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner (`doc/notes/loop-cpu-time.md`). The settling run has the oscillator

@@ -141,9 +141,11 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 ## Specification
 
 Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
-limit and its figure at the three sign-off corners. "CI" in the run column marks the sign-off run of
-commit 85a61b1 in CI (`signoff run` on each configuration in `signoff/`), whose figures are also in
-the README's results table. "Schematic, div4 extracted" means that every block is simulated from its
+limit and its figure at the three sign-off corners. "CI" in the run column marks the clean-clone
+sign-off run of commit 16f31a6 (`signoff run` on each configuration in `signoff/`, as `.ci/run` calls
+it), whose figures are also in the README's results table. The div4 bench at tt and ff_cold and the
+outgate bench passed their time-outs in that run, beside three whole-loop runs, so their figures and
+the pump's spur come from the CI run of 85a61b1, with the decks of the present tree. "Schematic, div4 extracted" means that every block is simulated from its
 schematic with junction areas and estimated wire loads, and the divide-by-4 from its drawn and
 extracted layout (capacitance only). Rows marked **unmet** stand in `signoff/pending` with their
 reason. A stretch row gates nothing.
@@ -152,8 +154,8 @@ reason. A stretch row gates nothing.
 |---|---|---|---|---|---|---|
 | `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.800 | 5.892 | 5.678 | schematic, div4 extracted | CI, bench `vco` |
 | `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.725 | 6.953 | 6.473 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.8 | 55.1 | 65.4 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.7 | 55.3 | 65.3 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.298 | 0.606 | schematic, div4 extracted | CI, bench `vco` |
 | `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.8 | 3.0 | 2.7 | extracted layout | CI, bench `div4` |
 | `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted layout | CI, bench `div4` |
 | `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |

@@ -1,0 +1,114 @@
+# CI time
+
+CI runs `make test`, draws the divide-by-4, and then signs off every configuration in `signoff/`.
+Nearly all of its time goes into the benches of `signoff/trock.toml`, which signoff runs at the three
+corners with one core a run, and into its faults, which start only once every bench has ended. Every
+simulation that holds the drawn divide-by-4 pays for its 236 extracted MOSFETs (each tail source is 64
+fingers), which is why the benches that read the free-running divider or the oscillator with its load
+take three times what they took on the schematic divider (`doc/notes/loop-cpu-time.md`).
+
+## Before
+
+A clean-clone CI run of 77ddb93 on another 8-core machine, with nothing else running for its first
+100 minutes, took 13 minutes for `signoff/div4.toml` and 92 minutes for the spec part of
+`signoff/trock.toml`, then ran past signoff's 60 minutes for a fault on the planted DAC fault, which
+reran the model bench at every corner on the two cores that signoff gives each of three faults. It
+ended after 2 h 46 min and 783 CPU minutes. The last CI run on this kind of machine, of 85a61b1, took
+108 minutes (spec 3636 s, faults 2323 s), partly beside `make crossings`.
+
+The benches at tt on this machine, each one `signoff sim signoff/trock.toml BENCH --corner tt` run
+side by side with the other six and with three whole-loop runs (`make loop-full`), on 8 cores with a
+load of 10 to 12 (CPU minutes, user time of the whole run, and the bench's `minutes`):
+
+| Bench | tt, CPU minutes | minutes | Share of minutes | Largest part |
+|---|---|---|---|---|
+| model | 33.4 | 45 | 74 % | free-running table, 3 sweeps and the anchors (about 12), tuning curves (about 10) |
+| model_xtemp | 61.6 | 90 | 68 % | the corner's own parameters again (27.5), then the two other temperatures (30.4) |
+| loop | 36.7 | 65 | 56 % | preset (11.7, of it 10 in five free-running counts at the oscillator's 3.2 ps step), transistor run (12.5) |
+| chain | 19.8 | 40 | 50 % | 38 runs of the free-running chain from a 10 mV kick |
+| div4 | 19.5 | 30 | 65 % | 54 runs: the trim and the driven range at three control voltages, at three temperatures |
+| pump | 9.1 and 12 samples of 0.4 | 15 | 61 % | ripple run of 10 reference periods (about 5), tuning (about 3.5) |
+| vco | 13.3 | 30 | 44 % | 70 oscillator runs for 40 points |
+
+The model and cross-temperature benches measured the same tuning curves and free-running table at the
+corner's own temperature: their parameter files at tt are the same but for the comment line.
+
+## Changes
+
+- The cross-temperature cases run inside the model bench (`python3 benches/pll.py model`), so each
+  block is measured once at each temperature. The runs at the other temperatures need nothing from
+  the corner's own runs, so they are driven from threads of their own beside them, and the noise
+  budget runs beside the model runs.
+- The planted DAC fault (`tests/faults/div4_ctrl_dropped_base.patch`) is caught in CI by the
+  `div4_ctrl` bench (row `div4_ctrl_tracking`, 64 % at tt against 10 %), which takes seconds a corner.
+  Its catch through a row of the model, `lock_time`, reran the whole model bench at every corner, so
+  that entry is planted at a release (`release = true`).
+- `signoff/div4.toml` runs beside `signoff/trock.toml` (`.ci/run`), and its bench
+  (`benches/div4_layout.sp`) trims and divides at the corner's own temperature alone. The codes held
+  across temperature are judged on the same extracted block by the `div4` bench of
+  `signoff/trock.toml`.
+- The loop bench's preset counts the free-running divider at the 20 ps step of the model bench's
+  sweeps, not at the oscillator's 3.2 ps, and its settling and transistor runs go side by side.
+- The oscillator bench starts each point after the first band from the band before at the same control
+  voltage, which lands within about 2 mV of the running state, so the points of those bands settle
+  in one run (46 runs for 40 points at tt, 8.4 CPU minutes, with every figure within the bench's own
+  tolerance of the earlier run: `fmin_ghz` 5.8001 against 5.8002, `overlap_pct` 59.73 against 59.75).
+- Two cuts were tried and left out. A looser truncation check (`trtol=20`) on the free-running runs
+  saved 15 % but moved the model's free-running table at tt by up to 0.3 % at codes 24 to 31. A pump
+  ripple run of 6 reference periods in place of 10 read the same component at tt (within 2 % from any
+  start between the second and the sixth period) but read the spur at ff_cold 9 dB lower (-74.07
+  against -65.0 dBc), so the ripple there is still changing after six periods.
+- The configurations run side by side (`.ci/run`). The drawn divider's configuration takes one core,
+  and the loop's two fewer than the machine has, because the model bench runs two simulations on its
+  one core (two workers, and the noise budget beside them for a few minutes) and the loop bench two
+  in its last stage. In the first run below, with more threads than cores, the div4 and outgate
+  benches passed their time-outs.
+
+## After
+
+One clean-clone run of 16f31a6 (`CI=true`, empty HOME, `bash .ci/run`, before the model bench went to
+two workers and the loop's configuration to six cores) ran beside three whole-loop runs (`make
+loop-full`, one core each), with a load of 14 to 17 on the 8 cores for most of its 88 minutes (5291 s).
+`signoff/div4.toml` passed in 23 minutes beside it. `signoff/trock.toml` ended in SIGNOFF FAIL,
+because the div4 bench at tt and ff_cold passed its 30 minutes and the outgate bench its 4 minutes at
+every corner (its figures were printed, but ngspice had not ended). Every other row gave the figures
+of the CI run of 85a61b1 to the digits printed, except the oscillator bench's (within its tolerance)
+and the pump's spur with the ripple run that was then put back. The faults took 220 s, all three
+caught.
+
+CPU minutes a run in that run, summed from five-second samples of each ngspice process (user and
+system), and the command benches' own `cpu_minutes` where they print one. Under a load of twice the
+cores each CPU minute does less work than at the tt runs above, so the two columns are not equal in
+work.
+
+| Bench | minutes | tt | ss_hot | ff_cold | Before, tt |
+|---|---|---|---|---|---|
+| model, with the cross-temperature cases | 90 | 71.2 | 46.0 | 54.2 | 33.4 and 61.6 (model_xtemp) |
+| loop | 65 | 34.1 | 35.1 | 42.0 | 36.7 |
+| chain | 40 | 25.9 | 24.9 | 26.5 | 19.8 |
+| div4 | 30 | 16.9, timed out | 15.3 | 16.9, timed out | 19.5 |
+| vco | 30 | 9.7 | 10.0 | 10.1 | 13.3 |
+| pump, 10-period ripple run back since | 15 | 7.7 | 6.6 | 7.5 | 9.1 |
+| pump, 12 mismatch samples | 15 each | 4.4 in all | | | |
+| outgate | 4 | 1.8, timed out | 1.7, timed out | 1.9, timed out | |
+| output | 5 | 1.6 | 1.4 | 1.4 | |
+| logic, flow | 3, 25 | 0.4, about 9 | | | |
+| div4 of `signoff/div4.toml` | 20 | 7.6 | 7.0 | 8.6 | three runs a corner, not timed alone |
+| faults (div4_ctrl, output, logic) | | 0.0, 5.3, 0.4 | | | the model bench at three corners, about 100 |
+
+The sum is about 500 CPU minutes against about 783 on the other machine and about 740 here,
+about two thirds, not half (the estimate takes the tt runs above at each corner). The vco, output,
+div4_ctrl, logic and flow benches are within 40 % of their minutes, and the others are not. The model
+bench takes 46 to 71 CPU minutes of its 90 a corner (on three workers in that run), the loop 34 to 42
+of 65, the chain 25 to 27 of 40, the div4 bench 15 to 17 of 30. At about 500 CPU minutes, eight cores need an hour, so CI is not
+within 35 minutes, and the `ci-time` item stays open.
+
+## What would bring it further
+
+Nearly every remaining CPU minute is spent in runs that hold the drawn divide-by-4, whose extraction
+gives 236 MOSFETs, 128 of them the fingers of the two tail sources, against 39 devices in its
+schematic. A step of the free-running chain (about 430 MOSFETs) costs about 20 ms, and the same chain
+with the divider's parallel fingers taken together ran a 30 ns free-running test 1.5 times faster.
+Tail sources drawn with fewer, wider fingers would take most of that into the extracted netlist.
+The rows are judged in the order of the locked limits, so the chain bench's three runs, whose row is
+the project's, start last (after 50 minutes in the run above) and set the end of the spec part.
