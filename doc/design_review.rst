@@ -361,11 +361,15 @@ The rows below are the findings taken up so far. The others (D1 to D3, D5, D7, D
        mode, because the prescaler and the watchdog run in every mode.
      - Leaves a floating enable
      - Tied to ``vdd`` inside ``analog/trock_analog.spice``, and gone from its ports.
-     - Netlist read (``analog/trock_analog.spice``). The ``loop`` bench, whose transistor run holds the
-       analog top, and ``make loop-full`` run on it (D9).
+     - Netlist read (``analog/trock_analog.spice``). The ``loop`` bench, whose settling and transistor
+       runs hold the analog top, in the CI run of 16f31a6 (lock rows met at every corner, power
+       8.91 mW at tt), and ``make loop-full`` (D9).
    * - D9
      - The whole transistor loop had not been run with the drawn divider, and the lock transient plot
        showed the schematic divider.
      - Leaves the drawn block's loop unshown
      - ``benches/loop_full.toml`` takes the extracted divide-by-4, as ``signoff/trock.toml`` does.
-     - LOOP_FULL
+     - ``make loop-full`` at tt, ss_hot and ff_cold on 11db73c (``doc/notes/loop-full.md``): 150 cycles
+       from the preset, every block transistors and the divide-by-4 extracted, end at 19.2, 10.9 and
+       4.4 ps (largest of the last 20 cycles) with no count error, in 112 to 125 CPU minutes a corner.
+       ``doc/lock_transient.png`` redrawn from the tt run.

@@ -89,9 +89,9 @@ and the dividers as stand-ins fitted at the corner, with every other block as tr
 from the preset with a 150 ps phase step and the reference at exactly 195 MHz, for 130 cycles, and gives the phase
 error over its last 20 cycles and their mean (the static error, `static_error_ps` in the bench's log). The transistor run has every block
 as transistors and starts in lock with a phase step. It gives the count, the correction and the power.
-The whole transistor loop (`make loop-full`, every block transistors for 150 cycles from the preset)
-ended at 3.9, 0.7 and 11.7 ps at tt, ss_hot and ff_cold with no count error, with the schematic
-divider before it was drawn (`doc/notes/loop-full.md`). It has not been run with the drawn divider.
+The whole transistor loop (`make loop-full`, every block transistors and the divide-by-4 extracted,
+150 cycles from the preset) ended at 19.2, 10.9 and 4.4 ps at tt, ss_hot and ff_cold with no count
+error, in two CPU hours a corner (`doc/notes/loop-full.md`).
 
 The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise
 analysis, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
@@ -102,10 +102,10 @@ what it took, is in `doc/notes/model-agreement.md`.
 
 Plots in `doc/`: `tuning_curves.png` (`benches/plot_tuning.py` on the `vco` runs at the three corners,
 schematic with the divide-by-4 extracted) and `phase_noise.png` (`model/plot_phase_noise.py` on the
-`model` run at tt, model estimate) are drawn from the CI run of 85a61b1 named above, and `make
-tuning-plot` and `make phase-noise` redraw them from runs of their own. `lock_transient.png` (`make
-lock-plot`, from the runs named in `doc/notes/loop-full.md`) was drawn before the divider was drawn
-and has not been redrawn, because the whole transistor loop has not been run with the drawn divider.
+`model` run at tt, model estimate) are drawn from the CI run of 85a61b1, and `make tuning-plot` and
+`make phase-noise` redraw them from runs of their own. `lock_transient.png` (`benches/plot_lock.py`,
+`make lock-plot`) shows the whole transistor loop at tt beside the CI bench's settling run, from the
+runs named in `doc/notes/loop-full.md`, with the divide-by-4 extracted.
 `div4_layout.png` (`make layout-plot`) shows the drawn divide-by-4.
 
 ## Running

@@ -198,9 +198,9 @@ takes about an hour of CPU a corner. The settling run has the oscillator and the
 fitted at the corner, every other block as transistors, and runs 130 reference cycles from the preset
 with a 150 ps phase step and the reference at exactly 195 MHz. The transistor run has every block as
 transistors and runs 11 reference cycles from a chain settled near lock, with a 150 ps step. The whole
-transistor loop (`make loop-full`, 150 cycles from the preset) ended at 3.9, 0.7 and 11.7 ps at tt,
-ss_hot and ff_cold with no count error, on the schematic divider before it was drawn
-(`doc/notes/loop-full.md`). It has not been run with the drawn divider.
+transistor loop (`make loop-full`, 150 cycles from the preset, the divide-by-4 extracted) ended at
+19.2, 10.9 and 4.4 ps at tt, ss_hot and ff_cold with no count error (`doc/notes/loop-full.md`, runs of
+11db73c).
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
@@ -333,7 +333,7 @@ and MIM footprints. The estimate leaves out the wiring between blocks, the suppl
 | Plot | Content | Source | How it was drawn |
 |---|---|---|---|
 | [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot and ff_cold, with the locked range | schematic, div4 extracted | `benches/plot_tuning.py` on the `vco` runs of the CI run of 85a61b1 (`make tuning-plot` redraws it) |
-| [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic | `make lock-plot`, from the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`) and the settling run of `signoff sim signoff/trock.toml loop --corner tt` |
+| [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic, div4 extracted | `benches/plot_lock.py` on the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`, commit 11db73c) and the settling run of the `loop` bench at tt in the CI run of 16f31a6 (`make lock-plot` redraws it) |
 | [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `model/plot_phase_noise.py` on the `model` run at tt of the CI run of 85a61b1 (406 fs, as the `jitter` row; `make phase-noise` redraws it) |
 | [div4_layout.png](div4_layout.png) | the drawn divide-by-4 | layout | `make layout-plot`, from `build/layout/div4.gds` |
 
