@@ -156,6 +156,6 @@ drawn block with the kit's decks, Magic and Netgen. `signoff` judges every figur
 | `benches/` | ngspice decks and the measurement files they include (`measure/`), the loop, model and pump benches and their measurements, behavioural stand-ins, the crossings' configuration |
 | `flow/` | the OpenROAD flow script, its settings and constraints, and the report reader |
 | `layout/` | the klayout.db script that draws the divide-by-4, and its plot |
-| `signoff/` | the sign-off configurations of the loop and of the drawn divide-by-4, their locked limits and the open items |
+| `signoff/` | the sign-off configurations of the loop and of the drawn divide-by-4, the locked limits (also those of the drawn oscillator core, which no configuration includes yet) and the open items |
 | `tests/` | pytest tests of the measurements, with their input cases and the planted faults |
 | `doc/` | the datasheet, design review table, the logic's description, plots, the area estimate and design notes |
