@@ -103,6 +103,13 @@ bench takes 46 to 71 CPU minutes of its 90 a corner (on three workers in that ru
 of 65, the chain 25 to 27 of 40, the div4 bench 15 to 17 of 30. At about 500 CPU minutes, eight cores need an hour, so CI is not
 within 35 minutes, and the `ci-time` item stays open.
 
+A second clean-clone run, of 62fb236 with the core split and the model bench's two workers, was
+started with nothing else running and stopped after 22 minutes, when the session that ran it ended. Its
+load stayed between 7 and 10. In those minutes the vco bench took 8.3 to 8.6 CPU minutes and about 8.5
+minutes wall a corner, the div4 bench 13.6 to 16.1 CPU minutes and 14 to 18 minutes wall (of its 30,
+with the figures of 85a61b1), the pump bench 7.2 to 8.3, the output bench 1.2 to 1.3, and the spec
+part of `signoff/div4.toml` 21 minutes on its one core. The rest of that run was not seen.
+
 ## What would bring it further
 
 Nearly every remaining CPU minute is spent in runs that hold the drawn divide-by-4, whose extraction
