@@ -77,7 +77,6 @@ let volts = 0
 let good = 0
 let bad = 0
 let searching = 0
-let wanted = 0
 let measure = 0
 let calibrated = 1
 let index = 0
