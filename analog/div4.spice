@@ -16,11 +16,13 @@ XCD vbiasp vdd cap_cmim w=20u l=20u
 * from power-up at ff_cold. Split by phase, those two latches only ever get their own source's current.
 * replica: Idc/4
 XMPR nbias vbiasp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-* same 2 um fingers as the sources
-XMNR nbias nbias vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-* 16 times the replica, 4 Idc to the latches whose clock is high
-XMTSN tsn nbias vss vss sg13_lv_nmos w=128u l=0.13u ng=64 as=22.44p ad=21.76p ps=154.44u pd=149.76u
-XMTSP tsp nbias vss vss sg13_lv_nmos w=128u l=0.13u ng=64 as=22.44p ad=21.76p ps=154.44u pd=149.76u
+* one 8 um finger, the finger of the sources, so that the mirror ratios are finger counts
+XMNR nbias nbias vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 16 times the replica, 4 Idc to the latches whose clock is high; 8 um fingers, below the width where
+* a single finger stops scaling (doc/notes/cp-wide-finger-clamp.md), and few of them, since the
+* extraction gives every finger a transistor of its own (doc/notes/ci-time.md)
+XMTSN tsn nbias vss vss sg13_lv_nmos w=128u l=0.13u ng=16 as=24.48p ad=21.76p ps=150.12u pd=133.44u
+XMTSP tsp nbias vss vss sg13_lv_nmos w=128u l=0.13u ng=16 as=24.48p ad=21.76p ps=150.12u pd=133.44u
 
 * tail gate bias
 * The tail gates are AC coupled and biased from a replica of the tail stack, so that with the clock at rest
@@ -31,7 +33,7 @@ XMTSP tsp nbias vss vss sg13_lv_nmos w=128u l=0.13u ng=64 as=22.44p ad=21.76p ps
 XMPH hold vbiasp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=5 as=0.85p ad=0.85p ps=7u pd=7u
 * one 8 um tail finger on 1/8 of a source: 1/8 of a phase's two tails
 XMHT hold hold hts vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMHS hts nbias vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
+XMHS hts nbias vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 * 0.94 pF, several times the two tail gates it drives, and 20 kohm put the corner near 7 MHz
 XCTN clk_n gtn cap_cmim w=25u l=25u
 XRTN gtn hold vss rppd w=0.5u l=38u b=0

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 # div4.area_um2 of `signoff run signoff/div4.toml` (extracted layout)
-DRAWN_DIV4_UM2 = 6802.6
+DRAWN_DIV4_UM2 = 7173.9
 
 # the wiring top level and the coil model hold no kit devices of their own
 NOT_BLOCKS = ("trock_analog", "coil")

@@ -185,9 +185,9 @@ array_right = ARRAY_X + 4 * PITCH
 
 RAIL_Y = 0.0
 SOURCE_Y = 1.6
-SOURCE2_Y = -2.82
-BAND1_Y = SOURCE_Y + 3.0
-TAIL_Y = 8.6
+SOURCE_FINGER = 8.0
+BAND1_Y = SOURCE_Y + SOURCE_FINGER + 1.0
+TAIL_Y = BAND1_Y + 4.6
 TAIL_FINGER = 8.0
 MIDDLE_RAIL_Y = TAIL_Y + TAIL_FINGER + 0.6
 PAIR_Y = TAIL_Y + TAIL_FINGER + 2.0
@@ -202,6 +202,7 @@ track("feed_n", "clk_n", BAND1_Y + 1.2)
 track("feed_p", "clk_p", BAND1_Y + 1.8)
 track("gtn", "gtn", BAND1_Y + 2.4)
 track("gtp", "gtp", BAND1_Y + 3.0)
+track("tsp", "tsp", BAND1_Y + 3.6)
 
 # the ring: latch k takes the outputs of latch k - 1, latch 1 inverted
 LATCHES = [
@@ -217,21 +218,23 @@ for row, nets in enumerate(BAND2):
     for net in nets:
         track(net, net, BAND2_Y + 1.0 * row)
 
-# Tail sources either side of one substrate rail, clk_n's above and clk_p's below, and the replicas
+# Tail sources side by side above one substrate rail, clk_n's on the left and clk_p's on the right, then
+# the replicas. Every device on nbias has 8 um fingers, so the mirror ratios are the finger counts.
 tap(ARRAY_X - 1.0, RAIL_Y, array_right + 7.0, RAIL_Y + 0.78, "vss")
-source_x = (ARRAY_X + array_right) / 2 - 16.47
-gate_y, bars = mos("nmos", source_x, SOURCE_Y, 128, 64, "tsn", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
-for xc in centres:
-    drop("nbias", xc + 0.8, gate_y, 1)
-gate2_y, bars2 = mos("nmos", source_x, SOURCE2_Y, 128, 64, "tsp", "nbias", "vss", False, source_rail=RAIL_Y + 0.4)
-for xc in centres[1::2]:
-    drop("nbias", xc + 0.8, gate2_y, 1)
+for net, x in (("tsn", ARRAY_X + 7.0), ("tsp", ARRAY_X + 18.0)):
+    gate_y, bars = mos("nmos", x, SOURCE_Y, 128, 16, net, "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
+    drop("nbias", x + 2.0, gate_y, 1)
+    drop("nbias", x + 6.2, gate_y, 1)
+    drop(net, x + 4.1, bars[net], 2)
 replica_x = array_right + 2.0
-gate_y, bars = mos("nmos", replica_x, SOURCE_Y, 8, 4, "nbias", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
-drop("nbias", replica_x + 0.6, gate_y, 1)
-drop("nbias", replica_x + 1.8, bars["nbias"], 2)
-gate2_y, bars_hts = mos("nmos", replica_x, SOURCE2_Y, 16, 8, "hts", "nbias", "vss", False, source_rail=RAIL_Y + 0.4)
-drop("nbias", replica_x + 0.6, gate2_y, 1)
+gate_y, bars = mos("nmos", replica_x, SOURCE_Y, 8, 1, "nbias", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
+vertical("nbias", replica_x + 0.405, [(bars["nbias"], 2), (gate_y, 1), (tracks["nbias"][1], 4)])
+# a lone gate contact and its pad fall short of Metal1's minimum area
+rect("Metal1", replica_x + 0.2, gate_y - 0.145, replica_x + 0.61, gate_y + 0.145, "nbias")
+tracks["nbias"][2].append(replica_x + 0.405)
+hts_x = replica_x + 2.0
+gate_hts, bars_hts = mos("nmos", hts_x, SOURCE_Y, 16, 2, "hts", "nbias", "vss", True, source_rail=RAIL_Y + 0.4)
+drop("nbias", hts_x + 0.66, gate_hts, 1)
 
 # Latches, tails and pairs inside a guard ring with a rail between the two rows
 ring_bottom, ring_top = TAIL_Y - 1.6, PAIR_Y + 3.58
@@ -246,11 +249,7 @@ for i, (out_p, out_n, in_a, in_b, clock, load_gate, tail, source) in enumerate(L
     # clocked tail, fed from below, with its source straight down to its phase's source
     gate_y, bars = mos("nmos", xc - 1.17, TAIL_Y, 4 * TAIL_FINGER, 4, tail, clock, source, False, drain_high=True)
     drop(clock, xc, gate_y, 1)
-    if source == "tsn":
-        vertical(source, xc - 0.8, [(bars[source], 2), (tracks[source][1], 4), (SOURCE_Y + 1.805, 2)])
-        tracks[source][2].append(xc - 0.8)
-    else:
-        vertical(source, xc - 0.8, [(bars[source], 2), (bars2[source], 2)])
+    drop(source, xc - 0.8, bars[source], 2)
 
     # pair: B drives out_p on the left, A drives out_n on the right, mirrored about xc
     gate_b, bars_b = mos("nmos", xc - 2.94, PAIR_Y, 8, 4, out_p, in_b, tail, True)
@@ -299,8 +298,10 @@ tracks["ga"][2].append(coupled_a[0])
 drop("gb", coupled_b[0], coupled_b[1], 4)
 
 # Tail gate coupling below the sources, with the replica tail that sets its bias
-TAIL_MIM_Y = -38.0
-TAIL_PIN_Y = -15.0
+# the region below the rail, 2.5 um higher since the second tail source left it
+LIFT = 2.5
+TAIL_MIM_Y = -38.0 + LIFT
+TAIL_PIN_Y = -15.0 + LIFT
 clock_tn, coupled_tn = mim(20.0, TAIL_MIM_Y, 25, "clk_n", "gtn", TAIL_PIN_Y, TAIL_PIN_Y)
 clock_tp, coupled_tp = mim(50.0, TAIL_MIM_Y, 25, "clk_p", "gtp", TAIL_PIN_Y, TAIL_PIN_Y)
 vertical("clk_n", clock_tn[0], [(clock_tn[1], 4), (tracks["feed_n"][1], 4)])
@@ -310,26 +311,26 @@ tracks["feed_p"][2].append(clock_tp[0])
 drop("gtn", coupled_tn[0], coupled_tn[1], 4)
 drop("gtp", coupled_tp[0], coupled_tp[1], 4)
 
-gtn_end, hold_n = resistor(26.0, -5.0, 38)
-gtp_end, hold_p = resistor(27.0, -6.5, 38)
+gtn_end, hold_n = resistor(26.0, -5.0 + LIFT, 38)
+gtp_end, hold_p = resistor(27.0, -6.5 + LIFT, 38)
 drop("gtn", gtn_end[0], gtn_end[1], 1)
 drop("gtp", gtp_end[0], gtp_end[1], 1)
 
-HOLD_Y = -6.2
-HTS_Y = -8.0
+HOLD_Y = -6.2 + LIFT
+HTS_Y = -8.0 + LIFT
 replica_tail_x = hold_x + 0.7
-_, bars_rt = mos("nmos", replica_tail_x, -12.5, 8, 1, "hold", "hold", "hts", True, drain_high=True)
+_, bars_rt = mos("nmos", replica_tail_x, -12.5 + LIFT, 8, 1, "hold", "hold", "hts", True, drain_high=True)
 
 # gate joined to drain on Metal1
-rect("Metal1", replica_tail_x + 0.58, -4.5, replica_tail_x + 0.74, -4.02, "hold")
-rect("Metal1", replica_tail_x + 0.275, -4.28, replica_tail_x + 0.74, -4.02, "hold")
+rect("Metal1", replica_tail_x + 0.58, -4.5 + LIFT, replica_tail_x + 0.74, -4.02 + LIFT, "hold")
+rect("Metal1", replica_tail_x + 0.275, -4.28 + LIFT, replica_tail_x + 0.74, -4.02 + LIFT, "hold")
 
 hold_riser = hold_x + 1.6
 vertical("hold", hold_riser, [(bars_h["hold"], 2), (bars_rt["hold"], 2), (HOLD_Y, 4)])
 vertical("hold", hold_n[0], [(hold_n[1], 1), (HOLD_Y, 4)])
 vertical("hold", hold_p[0], [(hold_p[1], 1), (HOLD_Y, 4)])
 rect("Metal4", hold_n[0] - 0.15, HOLD_Y - 0.1, hold_riser + 0.15, HOLD_Y + 0.1, "hold")
-hts_riser = replica_x + 3.5
+hts_riser = hts_x + 0.66
 vertical("hts", replica_tail_x + 0.2, [(bars_rt["hts"], 2), (HTS_Y, 4)])
 vertical("hts", hts_riser, [(bars_hts["hts"], 2), (HTS_Y, 4)])
 rect("Metal4", hts_riser - 0.15, HTS_Y - 0.1, replica_tail_x + 0.35, HTS_Y + 0.1, "hts")

@@ -80,7 +80,7 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 
 The row in bold is unmet and stands in `signoff/pending`: with the bias block's own current, the
 Ibias DAC's 32 codes do not cover the divider's drift from -40 to 125 °C at ss and ff, so some
-references find no code at the other temperature extreme. The divide-by-4's drawn area is 6802.6 um2
+references find no code at the other temperature extreme. The divide-by-4's drawn area is 7173.9 um2
 (`div4.area_um2` of the run of 16f31a6).
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop

@@ -297,30 +297,31 @@ no power figure of their own and are not split further.
 
 ## Area
 
-The drawn divide-by-4 measures 90.6 x 75.1 µm, and signoff reports 6802.6 µm² (`div4.area_um2`,
-`signoff run signoff/div4.toml` in the CI run of efc801a, extracted layout). The other blocks are not
+The drawn divide-by-4 measures 90.6 x 79.2 µm, and signoff reports 7173.9 µm² (`div4.area_um2`,
+`signoff run signoff/div4.toml` on the block with its tail sources in 8 um fingers, extracted layout).
+The other blocks are not
 drawn, so their area is an estimate by `doc/area_estimate.py` from the devices in `analog/*.spice`.
 It takes each MOSFET's footprint as its gate area plus its two junction areas (the netlist's `as` and
 `ad`), and each rppd and MIM at its body area. The MOSFET footprints are scaled by the ratio that the
 drawn divide-by-4 shows between its layout (less its passives) and its own MOSFET footprint, which is
-15.8. That ratio holds the wiring bands, guard rings and spacing of one hand-drawn block whose large
+16.57. That ratio holds the wiring bands, guard rings and spacing of one hand-drawn block whose large
 tail-gate MIMs leave room around them, so the estimate is a rough one and likely high.
 
 | Block | Devices | Area (µm²) | Source |
 |---|---|---|---|
-| vco (without the coil) | 64 | 15,295 | estimate |
+| vco (without the coil) | 64 | 15,910 | estimate |
 | lpf | 9 | 9,191 | estimate, nearly all of it C1 (13.6 pF) |
-| cp | 37 | 7,511 | estimate |
-| div4 | 39 | 6,802.6 | drawn, `signoff run signoff/div4.toml` |
-| div4_ctrl | 53 | 4,369 | estimate |
-| bias | 57 | 4,072 | estimate |
-| c2c | 42 | 3,206 | estimate |
-| outgate | 104 | 1,541 | estimate |
-| pfd | 80 | 1,250 | estimate |
-| vwin | 45 | 1,200 | estimate |
-| div8 | 50 | 709 | estimate |
-| refdiv2 | 17 | 272 | estimate |
-| analog blocks in all | 597 | 55,418 | estimate with the drawn divide-by-4 |
+| cp | 37 | 7,872 | estimate |
+| div4 | 39 | 7,173.9 | drawn, `signoff run signoff/div4.toml` |
+| div4_ctrl | 53 | 4,553 | estimate |
+| bias | 57 | 4,262 | estimate |
+| c2c | 42 | 3,341 | estimate |
+| outgate | 104 | 1,619 | estimate |
+| pfd | 80 | 1,313 | estimate |
+| vwin | 45 | 1,246 | estimate |
+| div8 | 50 | 745 | estimate |
+| refdiv2 | 17 | 285 | estimate |
+| analog blocks in all | 597 | 57,511 | estimate with the drawn divide-by-4 |
 | logic (`trock_ctrl`), standard cells without fill | 2,019 cells | 33,006 | routed, bench `flow` |
 | logic (`trock_ctrl`), die of the routed block | | 80,296 (283.4 µm square) | routed, bench `flow` |
 | coil | | not estimated | a pi model only, not drawn |
@@ -337,5 +338,6 @@ and MIM footprints. The estimate leaves out the wiring between blocks, the suppl
 | [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `model/plot_phase_noise.py` on the `model` run at tt of the CI run of 85a61b1 (406 fs, as the `jitter` row; `make phase-noise` redraws it) |
 | [div4_layout.png](div4_layout.png) | the drawn divide-by-4 | layout | `make layout-plot`, from `build/layout/div4.gds` |
 
-The tuning curves and the phase noise were drawn with the extracted divide-by-4. The lock transient
-was drawn before the divider was drawn and shows the loop with the schematic divider.
+The tuning curves and the phase noise were drawn with the extracted divide-by-4 as it stood before
+its tail sources went to 8 um fingers. The lock transient's transistor part is the whole loop with
+the extracted divide-by-4 of that drawing.

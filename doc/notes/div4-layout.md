@@ -18,9 +18,9 @@ mirror-symmetric about its own vertical axis: the left half (pair device B and l
 `_p` output and the right half (A and N) the `_n` output, and the clocked tail sits on the axis with
 the node between tail and pair on an axis riser. From bottom to top the block holds:
 
-- the two tail sources XMTSN and XMTSP (64 fingers of 2 um each) on either side of a vss tie rail,
+- the two tail sources XMTSN and XMTSP (16 fingers of 8 um each) side by side above a vss tie rail,
   the replica XMNR and the hold replica's source XMHS beside them, and the hold replica's tail finger
-  XMHT below,
+  XMHT below the rail,
 - the tail-gate MIMs XCTN and XCTP (25 um) with their rppd XRTN and XRTP under the sources,
 - a band of Metal4 tracks for nbias, tsn, tsp and the tail gates gtn and gtp,
 - the clocked tails (8 um fingers) and the pairs, inside a p+ guard ring with a vss rail between them,
@@ -50,8 +50,9 @@ slowed the ring by about 9 % (`doc/notes/div4-track-coupling.md`).
 
 ## Size and wiring
 
-The block measures 90.6 x 75.1 um, and signoff reports `div4.area_um2` = 6802.6 (3308.9 before the
-replica bias and the second tail source). The wiring figures below are those of the earlier drawing. Magic's extraction
+The block measures 90.6 x 79.2 um, and signoff reports `div4.area_um2` = 7173.9 (6802.6 with the
+tail sources in 2 um fingers, 3308.9 before the replica bias and the second tail source). The wiring
+figures below are those of an earlier drawing. Magic's extraction
 (the pex step of `signoff run signoff/div4.toml`, capacitance only) gives 180.5 fF of wiring in all
 (`div4.wiring_fF`).
 The nodes that set the ring's speed carry the following, where the schematic had estimated 2 fF on
@@ -134,3 +135,32 @@ the crossings of the specification were not run on the drawn block.
 The schematic `analog/div4.spice` no longer carries its estimated wire loads (the `Cw` capacitors),
 since LVS refuses ideal elements and the extraction now gives the wires. A configuration that lists
 div4 without its layout therefore simulates the schematic with no wire load at all.
+
+## Tail sources in 8 um fingers
+
+Magic gives every finger a transistor of its own in the extracted netlist, so the two tail sources
+in 64 fingers of 2 um each put 128 of the block's 236 MOSFETs into every simulation that holds it.
+They are now 16 fingers of 8 um each, and so are the devices that mirror them: the replica XMNR (one
+finger) and the hold replica's source XMHS (two). Every device on nbias has the same finger, so the
+mirror ratios are finger counts as before, and 8 um stays below the width where a single finger
+stops scaling (`doc/notes/cp-wide-finger-clamp.md`). The extraction now holds 131 MOSFETs. The
+sources stand side by side above the vss rail, each with its drain bar risen to a Metal4 track of its
+own (tsn and tsp), and the region below the rail is 2.5 um shorter for the second source gone from it.
+
+Before the redraw, a scratch copy of the extracted netlist with the nbias fingers taken together in
+fours (8 um) ran the free-running chain at code 16 at 1.6271 GHz against 1.6300 GHz, and an
+oscillator run and a driven run of the model bench in 0.62 and 0.75 of the time. The same scratch copy
+with the latches' 2 um fingers also taken together in pairs ran 1.6 % slower and gained only about
+12 % more, so the latches keep their fingers.
+
+`signoff run signoff/div4.toml` on the redrawn block (DRC and LVS clean, spec in 276 s on three cores
+against 13 minutes before):
+
+| Corner | fmax_ghz | free_ghz | own_code | Before: fmax_ghz, free_ghz, own_code |
+|---|---|---|---|---|
+| tt | 8.2 | 1.5502 | 17 | 8.1, 1.5533, 17 |
+| ss_hot | 7.4 | 1.5507 | 17 | 7.4, 1.5540, 17 |
+| ff_cold | 8.8 | 1.5487 | 19 | 8.8, 1.5539, 19 |
+
+The "before" column is the clean-clone run of 62fb236.
+
