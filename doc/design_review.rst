@@ -328,7 +328,7 @@ Review of the drawn divider and the whole IP
 --------------------------------------------
 
 The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
-The rows below are the findings taken up so far. The others (D1 to D3, D5, D7, D8, D10) stand in
+The rows below are the findings taken up so far. The others (D1, D3, D5, D7, D8, D10) stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -340,6 +340,16 @@ The rows below are the findings taken up so far. The others (D1 to D3, D5, D7, D
      - Severity
      - Fix
      - Test or run
+   * - D2
+     - Leaving STANDBY for locked mode went straight to BAND_SEARCH with the Ibias code of the last
+       calibration, so a part that idled in bypass or disabled mode through a temperature change
+       locked with a stale code.
+     - Can lose the clock after idling
+     - Leaving STANDBY for mode 01 runs IBIAS_CAL (about 3 us, the oscillator already off) before the
+       band search (``rtl/ctrl_sequencer.sv``).
+     - Logic bench case ``standby_recalibration`` (``python3 tb/run.py``): the free-running table moves
+       by four codes in STANDBY, then mode 01 must run IBIAS_CAL and lock at the new code 20. It passes,
+       and fails twice on the sequencer of a89a9fe (no IBIAS_CAL, lock at code 16).
    * - D4
      - CI took 108 minutes of its 120 on one machine. On a second 8-core machine it failed after
        2 h 46 min, when the planted DAC fault's rerun of the model bench passed signoff's 60 minutes

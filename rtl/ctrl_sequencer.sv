@@ -3,6 +3,7 @@
 // of the pair that straddles the target, keeping the nearer one if it fits. BAND_SEARCH runs a
 // three-bit search with vctrl forced to mid-rail, and ACQUIRE closes the loop and may step the band
 // twice on hi or lo. A lost reference parks the sequence in REF_WAIT until the watchdog clears.
+// Leaving STANDBY for locked mode starts again at IBIAS_CAL.
 module ctrl_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -286,10 +287,12 @@ module ctrl_sequencer (
                     LOCKED:
                         band_steps <= '0;
 
+                    // The divider's free-running table may have moved while the part idled, so
+                    // locked mode calibrates Ibias again before the band search.
                     STANDBY:
                         if (mode == MODE_LOCKED) begin
-                            state  <= BAND_SEARCH;
-                            step   <= '0;
+                            state  <= IBIAS_CAL;
+                            step   <= ibias_force ? STEP_OVERRIDE : 3'd0;
                             search <= '0;
                         end
 

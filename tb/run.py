@@ -59,6 +59,7 @@ PLANT_CASES = {
     "loss_cal_fail": 15,
     "registers": 15,
     "restart_after_cal_fail": 30,
+    "standby_recalibration": 30,
     "lock_watch": 30,
     "acquire_band_step": 30,
     "loss_flapping": 30,

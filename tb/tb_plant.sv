@@ -230,6 +230,32 @@ module tb_plant;
             fail("Ibias override not at the pins");
     endtask
 
+    // D2: leaving STANDBY for locked mode calibrates Ibias again, so a free-running table that moved
+    // by four codes while the part idled locks at the new code, not at the one of the first calibration.
+    task automatic case_standby_recalibration();
+        logic [2:0] final_state;
+        real lock_ns;
+        bit reached;
+        linear_codes(195e6, 0.0075, 0.0295);
+        power_up(195e6, MODE_DISABLED, 0.4);
+        wait_end(6000, final_state);
+        if (final_state !== S_STANDBY || ibias !== 5'd16) begin
+            fail("code 16 not chosen before the move");
+            return;
+        end
+        linear_codes(195e6, 0.0075 - 4 * 0.0295, 0.0295);
+        #1000000;
+        mode = MODE_LOCKED;
+        wait_state(S_IBIAS_CAL, 2000, reached);
+        if (!reached)
+            fail("no IBIAS_CAL on leaving STANDBY");
+        wait_lock(16000, lock_ns);
+        if (lock_ns < 0)
+            fail("no lock after STANDBY");
+        else if (ibias !== 5'd20)
+            fail($sformatf("locked at code %0d, not 20", ibias));
+    endtask
+
     // CAL_FAIL is left by a restart, which then runs the whole sequence to lock.
     task automatic case_restart();
         logic [2:0] final_state;
@@ -395,6 +421,7 @@ module tb_plant;
                 else if (case_name == "loss_cal_fail")           case_loss_cal_fail();
                 else if (case_name == "registers")               case_registers();
                 else if (case_name == "restart_after_cal_fail")  case_restart();
+                else if (case_name == "standby_recalibration")   case_standby_recalibration();
                 else if (case_name == "lock_watch")              case_lock_watch();
                 else if (case_name == "acquire_band_step")       case_band_step();
                 else if (case_name == "loss_flapping")           case_loss_flapping();

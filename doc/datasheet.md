@@ -85,7 +85,8 @@ high and then low after time 0, because an asynchronous reset acts only on its e
 leaves reset on the second edge of its own clock after `rst_n` rises. Reset puts every block off but
 the prescaler, which runs at Ibias code 16, so fb2 and the watchdog run from the start. After release
 the logic always calibrates Ibias first, whatever the mode, then runs the band search and acquisition
-in mode 01 or waits in STANDBY in the other modes. The first register write that takes effect is the
+in mode 01 or waits in STANDBY in the other modes. Leaving STANDBY for mode 01 calibrates Ibias again
+before the band search, so a part that idled through a temperature change locks with a fresh code. The first register write that takes effect is the
 one sampled on the third clk_half edge after `rst_n` rises. `mode` is asynchronous and is taken once
 two clk_half samples agree.
 
@@ -258,7 +259,7 @@ testbench's cold starts at 191, 195 and 199 MHz on the model with the typical pa
 
 | Step | Work | clk_half cycles | Time |
 |---|---|---|---|
-| IBIAS_CAL | five-bit binary search on the free-running divider, then a count of the other code of the pair that straddles the target, each 8 settling and 32 counting cycles. The target is a count of 64 (fb equal to the reference). The nearer code is kept if it lies within half the measured step plus one count | about 300 | 3.1 to 3.2 µs |
+| IBIAS_CAL (after reset, a restart, a loss outside ACQUIRE and LOCKED, and on leaving STANDBY for mode 01) | five-bit binary search on the free-running divider, then a count of the other code of the pair that straddles the target, each 8 settling and 32 counting cycles. The target is a count of 64 (fb equal to the reference). The nearer code is kept if it lies within half the measured step plus one count | about 300 | 3.1 to 3.2 µs |
 | BAND_SEARCH | three-bit binary search with vctrl forced to mid-rail, each 16 settling and 64 counting cycles, keeping the slowest band that counts at least 128 | about 270 | 2.7 to 2.9 µs |
 | ACQUIRE | force released, pump on, 50 cycles, then a look at hi and lo. Out of the window, the band steps once toward the centre with vctrl forced to mid-rail for 20 cycles, and ACQUIRE starts again. A third out-of-window result ends in CAL_FAIL | 50, and 70 a band step | 0.5 µs, and 0.7 µs a band step |
 | LOCKED | four lock windows of 64 cycles within one count raise `lock` | about 290 | 2.9 µs |

@@ -155,11 +155,13 @@ the codes and runs ACQUIRE again, any other restarts from IBIAS_CAL. A loss in C
 | Mode | After calibration | Output |
 |---|---|---|
 | 00 disabled | STANDBY, prescaler free-running at the calibrated code | low |
-| 01 locked | BAND_SEARCH, ACQUIRE, LOCKED | clk4 once LOCKED is reached |
+| 01 locked | BAND_SEARCH, ACQUIRE, LOCKED; from STANDBY, IBIAS_CAL first | clk4 once LOCKED is reached |
 | 10 bypass | STANDBY, as disabled | the reference |
 
 The mode pins are synchronised on clk_half and taken once two samples agree. Leaving 01 drops vco_en,
-pump and sel_pll and enters STANDBY, and entering 01 from STANDBY runs the band search again.
+pump and sel_pll and enters STANDBY, and entering 01 from STANDBY calibrates Ibias again (about 3 us)
+before the band search, because the divider's free-running table moves with temperature while the
+part idles (design review D2).
 `sel_ref` rises only once the gate reports `pll_on` low, and `sel_pll` only once `ref_on` is low.
 `vco_en` stays high while `pll_on` is high, so the oscillator never stops before the gate has closed.
 CAL_FAIL is left only by a restart or a reset.
@@ -210,6 +212,7 @@ fail on any rule violation that the model counts.
 | loss_cal_fail | stand-in | flag and release in CAL_FAIL, which is kept |
 | registers | stand-in | reset values, read-back, overrides at the pins, STATUS and CALCOUNT |
 | restart_after_cal_fail | stand-in | the restart bit leaves CAL_FAIL and the sequence locks |
+| standby_recalibration | stand-in | the free-running table moves by four codes in STANDBY; mode 01 then runs IBIAS_CAL and locks at the new code (D2) |
 | lock_watch | stand-in | a 3 % frequency error in LOCKED drops lock, which returns after it |
 | acquire_band_step | stand-in | bands 180 MHz apart, one band step in ACQUIRE, lock on the next band |
 | loss_flapping | stand-in | three short returns of the reference keep the flag up and the band frozen, then lock |
@@ -220,14 +223,14 @@ unknown.
 
 ## Results
 
-`python3 tb/run.py` gave `failures = 1` and `cases = 57`, with 25 s of simulator CPU (43 s for the
-whole `signoff sim signoff/trock.toml logic` on a loaded machine), and `python3 tb/run.py --full` gave
-`failures = 2` and `cases = 65` with 68 s. The model cases used
-`model/params/typical.txt` (tt, from the schematic). Every failure is `loss_to_disabled` or
-`loss_to_bypass` on the model, which stop the reference right after lock rises. The model's rule that
-a locked vctrl stays inside the window then fires on the last dn pulse before ref_loss, which pulls the
-vctrl node (C2) below the window for a few ns (0.34 V at the breach) while lock is still up. The same
-cases pass on the stand-in, where the output is taken away 139 ns into the outage.
+`python3 tb/run.py` gave `failures = 0` and `cases = 58`, with 51 s of simulator CPU on a machine
+that was running CI beside it. The model cases used `model/params/typical.txt` (tt, from the
+schematic). Without the STANDBY recalibration (the sequencer of commit a89a9fe), the case
+standby_recalibration fails twice: the sequencer goes from STANDBY straight to BAND_SEARCH and locks
+at code 16. `python3 tb/run.py --full` was not run again after that change. In an earlier run it
+gave `failures = 2` and `cases = 65`: `loss_to_disabled` and `loss_to_bypass` on the model, which
+stop the reference right after lock rises, where the model's rule that a locked vctrl stays inside
+the window fired on the last dn pulse before ref_loss (0.34 V at the breach) while lock was still up.
 
 The stand-in cases test the logic alone and say nothing about the analog blocks. The fault in
 `tests/faults/logic_farther_code.patch` (the nearer-code test reversed) makes five stand-in cases fail
