@@ -364,8 +364,10 @@ The rows below are the findings taken up so far. The others (D1, D3, D5, D7, D8,
      - Clean-clone CI run of 16f31a6 beside three whole-loop runs (``doc/notes/ci-time.md``): 88
        minutes and about 500 CPU minutes against about 783, the faults in 220 s, three of three caught.
        Its div4 and outgate benches passed their time-outs under a load of 14 to 17 on 8 cores, which
-       the model bench's two workers and the loop configuration's six cores now avoid. CI is not yet
-       within 35 minutes, and ``ci-time`` stands in ``signoff/pending``.
+       the model bench's two workers and the loop configuration's six cores now avoid. A clean-clone run
+       of a89a9fe, with the divider's tail sources redrawn in 8 um fingers (131 extracted MOSFETs
+       against 236), passed in 67 minutes and about 380 CPU minutes. CI is not yet within 35 minutes,
+       and ``ci-time`` stands in ``signoff/pending``.
    * - D6
      - ``bias_en`` of the analog top had no driver in ``trock_ctrl``. It must stay high in every
        mode, because the prescaler and the watchdog run in every mode.

@@ -110,12 +110,57 @@ minutes wall a corner, the div4 bench 13.6 to 16.1 CPU minutes and 14 to 18 minu
 with the figures of 85a61b1), the pump bench 7.2 to 8.3, the output bench 1.2 to 1.3, and the spec
 part of `signoff/div4.toml` 21 minutes on its one core. The rest of that run was not seen.
 
+## Second attempt: tail sources in fewer fingers
+
+The extraction gives every finger a MOSFET of its own, and the two tail sources held 128 of the drawn
+divider's 236. They and the devices that mirror them are now drawn in 8 um fingers
+(`doc/notes/div4-layout.md`), which leaves 131 MOSFETs. In scratch copies of the extracted netlist
+the change cut an oscillator run of the model bench to 0.62 of its time and a driven run to 0.75, with
+the free-running chain within 0.2 % of its frequency. The drawn divider's own figures moved by at most
+one step of its search (`signoff run signoff/div4.toml`: fmax 8.2, 7.4 and 8.8 GHz against 8.1, 7.4
+and 8.8).
+
+The six longest benches at tt, each `signoff sim signoff/trock.toml BENCH --corner tt` run side by
+side with the others and nothing else (load 4 to 7 on 8 cores), took in CPU minutes: model 52.8,
+loop 27.0, chain 14.3, div4 11.3, pump 6.9 (and 0.4 to 0.6 for each of its 12 mismatch samples), vco
+5.7.
+
+A clean-clone CI run of a89a9fe (`CI=true`, empty HOME, `bash .ci/run`) passed in 4016 s (67
+minutes). For its first 50 minutes a scratch characterisation ran beside it at the lowest priority
+(`nice -n 19`, two ngspice runs), and for its last 15 minutes three single-bench runs of the next
+change, on the cores that the CI run left idle; the load was 11 to 14 while the model and loop
+benches ran. `signoff/div4.toml` passed in 16 minutes (spec 938 s on its one core). The spec part of
+`signoff/trock.toml` took 3578 s and the faults 383 s, all three caught. CPU minutes a run, from the
+benches' own `cpu_minutes` where they print one and otherwise from five-second samples of each
+simulator process:
+
+| Bench | minutes | tt | ss_hot | ff_cold | Share of minutes, worst |
+|---|---|---|---|---|---|
+| model | 90 | 53.1 | 37.5 | 41.5 | 59 % |
+| loop | 65 | 27.3 | 25.0 | 28.5 | 44 % |
+| chain | 40 | 15.2 | 13.9 | 17.1 | 43 % |
+| div4 | 30 | 13.4 | 9.4 | 10.3 | 45 % |
+| pump | 15 | 8.7 | 8.0 | 8.8 | 59 % |
+| pump, 12 mismatch samples | 15 each | 4.5 in all | | | |
+| vco | 30 | 5.8 | 6.1 | 6.0 | 20 % |
+| outgate | 4 | 1.6 | 1.6 | 1.3 | 40 % |
+| output | 5 | 1.4 | 1.5 | 1.5 | 30 % |
+| div4 of `signoff/div4.toml` | 20 | 4.9 | 4.1 | 5.3 | 27 % |
+| faults (output at three corners, logic) | | 6.1, 0.3 | | | |
+
+The sum, with about 9 for the flow, is about 380 CPU minutes against about 500 in the run of 16f31a6
+and about 740 estimated before either change on this machine: half of that is 370, so the sum is not
+yet halved. The model, loop, chain, div4 and pump benches are still over 40 % of their minutes at
+their worst corner. On 8 cores 380 CPU minutes need at least 48 minutes, and the chain bench, whose row
+is the project's and so is submitted last, started only after 42 minutes and ended the spec part, so CI
+is not within 35 minutes and the `ci-time` item stays open.
+
 ## What would bring it further
 
-Nearly every remaining CPU minute is spent in runs that hold the drawn divide-by-4, whose extraction
-gives 236 MOSFETs, 128 of them the fingers of the two tail sources, against 39 devices in its
-schematic. A step of the free-running chain (about 430 MOSFETs) costs about 20 ms, and the same chain
-with the divider's parallel fingers taken together ran a 30 ns free-running test 1.5 times faster.
-Tail sources drawn with fewer, wider fingers would take most of that into the extracted netlist.
-The rows are judged in the order of the locked limits, so the chain bench's three runs, whose row is
-the project's, start last (after 50 minutes in the run above) and set the end of the spec part.
+Most remaining CPU minutes are still spent in runs that hold the drawn divide-by-4, now 131 MOSFETs,
+80 of them the 2 um fingers of the latches. A scratch copy with those fingers taken together in pairs
+ran only about 12 % faster and moved the free-running frequency by 1.6 %, so that is not taken.
+The model bench alone is a third of the sum: 121 oscillator runs for its tuning curves at three
+temperatures and five free-running sweeps of 174 ns with three anchor runs. The rows are judged in
+the order of the locked limits, so the chain bench's three runs, whose row is the project's, start
+last and set the end of the spec part.
