@@ -1,4 +1,4 @@
-* bias: pump reference from vdd/2 across Rb, other currents from a constant-gm cell
+* bias: pump reference from vdd/2 across Rb, other currents from a constant-gm cell, the divider DAC's from both
 .subckt bias en ib_cp ib_ota ib_dac ib_c2c vdd vss
 
 XMen1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -70,11 +70,19 @@ XMf2 fc vg vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.6
 XMo1 ib_cp ncas oc vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u $ output works down to 0.25 V
 XMo2 oc vg vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
 
+* Divider DAC reference, 48 uA: one constant-gm unit and 1.5 copies of the Rb current. The ring's current
+* need at code 16 rises 11 % from -40 to 125 C and 11 % from 1.14 to 1.26 V; the Rb current follows the
+* supply but not the temperature, the constant-gm current rises 1.7 times hot, and one part in five of
+* constant-gm holds the need over reference to 1.34 across process, supply, temperature and passives
+* (doc/notes/div4-reference.md).
+XMr1 ib_dac ncas r1c vss sg13_lv_nmos w=6u l=0.5u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMr2 r1c vg vss vss sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 3 fingers of XMf2's 2, 38 uA
+
 * constant-gm outputs
 XMt1 ib_ota ncas t1 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u
 XMt2 t1 nref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=0.68u $ 2 units, 20 uA
 XMt3 ib_dac ncas t3 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMt4 t3 nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit, 10 uA
+XMt4 t3 nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit, 10 uA, into the DAC reference
 XMt5 ib_c2c ncas t5 vss sg13_lv_nmos w=10u l=0.5u ng=5 as=2.04p ad=2.04p ps=6.04u pd=6.04u
 XMt6 t5 nref vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=2.04p ps=6.04u pd=6.04u $ 5 units, 50 uA
 

@@ -57,8 +57,10 @@ XRZ comp reg vss rppd w=0.5u l=19u b=0
 XMCP cpd gate vdd vdd sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
 XMCC sum vcas cpd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Ibias DAC, 1.25 uA a finger from the 10 uA reference
-XMIB ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u
+* Ibias DAC, 1.19 uA a finger from the bias block's 48 uA reference, which puts 1.56 GHz at code 15 at tt
+* through the real chain and leaves at least 7 codes beyond the targets at each end over the
+* specification's ranges (doc/notes/div4-reference.md)
+XMIB ib ib vdd vdd sg13_lv_pmos w=40u l=1u ng=40 as=7.14p ad=6.8p ps=56.28u pd=53.6u
 * base: 35 fingers, so the calibrated codes of every corner lie well inside the DAC's range on the drawn divider
 XMBASE sum ib vdd vdd sg13_lv_pmos w=35u l=1u ng=35 as=6.12p ad=6.12p ps=48.24u pd=48.24u
 * binary legs of 1 to 16 fingers, switches with the bits inverted

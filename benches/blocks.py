@@ -14,6 +14,8 @@ STEP_S = 3.2e-12
 # free-running ring with the oscillator off, about 30 steps a clk4 period
 FREE_STEP_S = 20e-12
 IBIAS_MID = 16
+# loads on the bias block's unused outputs, each dropping about 0.25 V at its current (20, 48 and 50 uA)
+SPARE_OHMS = {"ib_ota": "12k", "ib_dac": "5k", "ib_c2c": "5k"}
 
 
 class Bench:
@@ -168,7 +170,7 @@ class Bench:
             f"Xcp_up on off off on off ib_cp_up vctrl_up vdd 0 {self.cell('cp')}",
             f"Xbias_dn on ib_cp_dn ib_ota_dn ib_dac_dn ib_c2c_dn vdd 0 {self.cell('bias')}",
             f"Xcp_dn off on on off off ib_cp_dn vctrl_dn vdd 0 {self.cell('cp')}",
-            *[f"Rspare_{port}_{side} {port}_{side} vdd 20k" for side in ("up", "dn") for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *[f"Rspare_{port}_{side} {port}_{side} vdd {SPARE_OHMS[port]}" for side in ("up", "dn") for port in ("ib_ota", "ib_dac", "ib_c2c")],
             *self.nodesets("xbias_up", "xcp_up", "ib_cp_up"), *self.nodesets("xbias_dn", "xcp_dn", "ib_cp_dn"),
             ".op",
             ".control", "op", "let up_current = i(Vup_out)", "let down_current = -i(Vdn_out)",
@@ -373,7 +375,7 @@ class Bench:
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xcp off vdd off vdd on ib_cp vctrl vdd 0 {self.cell('cp')}",
             f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
-            *[f"R{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *[f"R{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac", "ib_c2c")],
             *self.nodesets("xbias", "xcp", "ib_cp"),
             ".control", "op", "let held = v(vctrl)", "print held", ".endc",
         ]
@@ -427,7 +429,7 @@ class Bench:
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xcp up upb dn dnb off ib_cp vctrl vdd 0 {self.cell('cp')}",
             f"Vvctrl vctrl 0 {self.vdd / 2}",
-            *[f"R{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *[f"R{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac", "ib_c2c")],
             *self.nodesets("xbias", "xcp", "ib_cp"),
             ".options method=trap",
             ".control",

@@ -15,7 +15,8 @@ Vb1 ibias1 0 0
 Vb0 ibias0 0 0
 
 * bias block sinks, with the output resistance of a transistor sink
-Iib ib 0 10u
+* the bias block's DAC reference at tt, which puts code 16 near the Idc of the part's calibrated code
+Iib ib 0 48u
 Iota ib_ota 0 20u
 Ic2c ib_c2c 0 50u
 Rib ib_c2c 0 1meg

@@ -1,4 +1,4 @@
-chain: calibration count path from the free-running divide-by-4 to fb at every Ibias code
+chain: calibration count path from the free-running divide-by-4 to fb at every Ibias code, and the DAC's span
 
 .param vc = 0.5
 .param b4 = 0
@@ -89,51 +89,13 @@ while run lt runs
     let guess = 0.75e9
     let last_start = 2e-9
   end
-  let bit4 = floor(code/16)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  alterparam vc = $&fraction
-
-  * Codes run in ascending order and the frequency rises with the code, so the last code's frequency
-  * leaves at least 17 clk4 periods after the start, which is taken from the last code with some margin.
-  * A run that still ends too early for a whole fb period is repeated once, twice as long.
-  let stop = 1.3*last_start + 1.5e-9 + 17/guess
-  if stop lt 8e-9
-    let stop = 8e-9
-  end
-  * A stop time that is not a whole number of steps can end in a step too small to solve.
-  let stop = 1e-11*floor(stop/1e-11 + 1)
-
-  let attempt = 0
-  let pending = 1
-  while pending
-    reset
-    * 40 steps a ring period at 2.5 GHz
-    tran 10p $&stop 0 10p
-.include measure/chain.ngspice
-    let pending = 0
-    if running and edges_fb lt 4 and attempt eq 0
-      let stop = 2*stop
-      let attempt = 1
-      let pending = 1
-    end
-  end
-  if running and hz gt 0
-    let guess = hz
-    let last_start = start
-  end
+.include measure/chain_run.ngspice
 
 .include measure/chain_tally.ngspice
   let run = run + 1
 end
 
+.include measure/chain_span.ngspice
 .include measure/chain_figures.ngspice
 .endc
 

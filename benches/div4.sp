@@ -21,9 +21,11 @@ Vb2 ibias2 0 {vdd*b2}
 Vb1 ibias1 0 {vdd*b1}
 Vb0 ibias0 0 {vdd*b0}
 
-* bias block
-Iib ib 0 10u
-Iota ib_ota 0 20u
+* bias block: the DAC takes the bias block's own reference current, so the calibrated code is the part's
+Xbias en ib_cp ib_ota ib ib_c2c vdd 0 bias
+Rcp ib_cp vdd 20k
+Rc2c ib_c2c vdd 20k
+.nodeset v(xbias.vn)=0.36 v(xbias.vp)=0.69 v(xbias.vg)=0.46 v(xbias.nref)=0.43 v(xbias.ncas)=0.57
 
 Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
 

@@ -3,7 +3,9 @@ div4_ctrl: Idc against Ibias + Vctrl/R1 across the control window
 * R1 is the typical rppd value (260 ohm a square, 250 squares), so the error at the
 * resistor corners also contains the resistor's own spread
 .param r1 = {260*250}
-.param iunit = 5u
+.param iref = 48u
+* the DAC's 40-finger diode takes iref, and each unit is one finger's current scaled by the 1:4 sink
+.param iunit = {4*iref/40}
 .param base = 35
 .param code = 16
 .param ibias = {iunit*(base+code)}
@@ -20,7 +22,7 @@ Vb1 ibias1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vb0 ibias0 0 {vdd*(code - 2*floor(code/2))}
 
 * bias block
-Iib ib 0 10u
+Iib ib 0 {iref}
 Iota ib_ota 0 20u
 
 Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl

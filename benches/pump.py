@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 import pumpmeas  # noqa: E402
-from blocks import IBIAS_MID, STEP_S, Bench  # noqa: E402
+from blocks import IBIAS_MID, SPARE_OHMS, STEP_S, Bench  # noqa: E402
 
 N = 32
 REFERENCE_HZ = 195e6
@@ -97,7 +97,7 @@ class PumpBench(Bench):
             # The comparators, the divider control and the varactors are left out. They would hang
             # on vctrl beyond the meter and carry none of the pump's net charge.
             "Vmeter pump_out vctrl 0",
-            *[f"Rspare_{port} {port} vdd 20k" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *[f"Rspare_{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac", "ib_c2c")],
             f".ic v(vctrl)={vctrl} v(xlpf.n1)={vctrl}",
             ".options method=trap",
             ".control",

@@ -5,7 +5,8 @@ Xvco tank_p tank_n vctrl band2 band1 band0 en vdd 0 vco
 Xcoil tank_p tank_n 0 coil
 Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 div4
 Xctrl vctrl vdd 0 0 0 0 en ib ib_ota vbiasp vdd 0 div4_ctrl
-Iib ib 0 10u
+* the bias block's DAC reference at tt, which puts code 16 near the Idc of the part's calibrated code
+Iib ib 0 48u
 Iota ib_ota 0 20u
 Cc2c_p q_p 0 15f
 Cc2c_n q_n 0 15f

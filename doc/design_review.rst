@@ -146,7 +146,7 @@ Second review
        trim at -40 C found no running code. In the CI run of 85a61b1, with the replica bias, the
        divider's rows are met at every corner (2.9 and 7.1 GHz at ss_hot), and ``xtemp_failures`` is 5
        at ss_hot and 3 at ff_cold, because with the bias block's current the DAC's 32 codes no longer
-       span the ring's drift between -40 and 125 C. That row stands in ``signoff/pending``.
+       span the ring's drift between -40 and 125 C. The DAC's reference of D1 below brings it to 0.
    * - S2
      - In bypass, a reference restarting 0.1 ns before ref_loss rises is cut to a 0.1 ns pulse by an
        immediate clear of the reference branch.
@@ -328,7 +328,7 @@ Review of the drawn divider and the whole IP
 --------------------------------------------
 
 The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
-The rows below are the findings taken up so far. The others (D1, D3, D5, D7, D8, D10) stand in
+The rows below are the findings taken up so far. The others (D3, D5, D7, D8, D10) stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -340,6 +340,23 @@ The rows below are the findings taken up so far. The others (D1, D3, D5, D7, D8,
      - Severity
      - Fix
      - Test or run
+   * - D1
+     - The Ibias DAC took its reference from the constant-gm current, which rises 1.7 to 1.8 times
+       from -40 to 125 C where the ring needs 10 to 12 % more. Through the real chain the targets lay
+       beyond code 31 with ss devices, wcs passives, 1.14 V and -40 C and below code 0 with ff, bcs,
+       1.26 V and 125 C, and ``xtemp_failures`` was 5 at ss_hot and 3 at ff_cold.
+     - Blocks calibration at the range's ends
+     - The DAC's reference is one constant-gm unit and three fingers of the vdd/2 over Rb mirror (48 uA
+       at tt, ``analog/bias.spice``), into a 40-finger diode (``analog/div4_ctrl.spice``); base, legs
+       and code step are unchanged. Of the mixes tried on block runs at the 16 extremes of process,
+       supply, temperature and passives, one part in five of constant-gm spreads the ring's need over
+       its reference least, 1.34 times (``doc/notes/div4-reference.md``). The div4 benches take the
+       bias block's current.
+     - Chain bench, new figure ``span_margin_codes`` (row ``div4_dac_span``, at least 3), at the corner's
+       temperature and by search at the other extremes, at tt, ss_hot, ff_cold and the four crossings:
+       8 to 14 codes beyond each target, no miscount (``doc/notes/div4-reference.md``); the span's
+       scan and search tested on stand-ins in ``tests/test_deck_chain.py``. Model bench at ss_hot:
+       ``xtemp_failures`` 0.
    * - D2
      - Leaving STANDBY for locked mode went straight to BAND_SEARCH with the Ibias code of the last
        calibration, so a part that idled in bypass or disabled mode through a temperature change

@@ -117,7 +117,8 @@ def isf_deck(bench, band, vctrl, times, charge, stop):
         "Xcoil tank_p tank_n 0 coil",
         f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {bench.cell('div4')}",
         f"Xctrl vctrl i4 i3 i2 i1 i0 en ib ib_ota vbiasp vdd 0 {bench.cell('div4_ctrl')}",
-        "Iib ib 0 10u", "Iota ib_ota 0 20u",
+        # the bias block's DAC reference at tt, which puts code 16 near the Idc of the calibrated code
+        "Iib ib 0 48u", "Iota ib_ota 0 20u",
         "Cc2c_p q_p 0 15f", "Cc2c_n q_n 0 15f",
         "Ikick 0 tank_p PWL(" + " ".join(points) + ")",
         f".ic v(tank_p)={bench.vdd / 2 + 0.05} v(tank_n)={bench.vdd / 2 - 0.05}",
@@ -268,7 +269,8 @@ def oscillator_lines(bench, band, vctrl, title):
         f"Xvco tank_p tank_n vctrl b2 b1 b0 en vdd 0 {bench.cell('vco')}",
         f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {bench.cell('div4')}",
         f"Xctrl vctrl i4 i3 i2 i1 i0 en ib ib_ota vbiasp vdd 0 {bench.cell('div4_ctrl')}",
-        "Iib ib 0 10u", "Iota ib_ota 0 20u",
+        # the bias block's DAC reference at tt, which puts code 16 near the Idc of the calibrated code
+        "Iib ib 0 48u", "Iota ib_ota 0 20u",
         "Cc2c_p q_p 0 15f", "Cc2c_n q_n 0 15f",
     ]
 

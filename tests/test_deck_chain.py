@@ -50,8 +50,11 @@ def test_chain_bench_measures_through_its_measurement_files():
     lines = (ROOT / "benches" / "chain.sp").read_text().splitlines()
     control = lines[lines.index(".control"):lines.index(".endc")]
     includes = [line for line in control if line.startswith(".include")]
-    assert includes == [f".include measure/{name}.ngspice" for name in ["chain_setup", "chain", "chain_tally", "chain_figures"]]
-    assert control.index(includes[0]) < min(i for i, line in enumerate(control) if line.strip().startswith("tran "))
+    assert includes == [f".include measure/{name}.ngspice"
+                        for name in ["chain_setup", "chain_run", "chain_tally", "chain_span", "chain_figures"]]
+    run_file = (MEASURE / "chain_run.ngspice").read_text().splitlines()
+    assert [line for line in run_file if line.startswith(".include")] == [".include chain.ngspice"]
+    assert not [line for line in control if line.strip().startswith("tran ")]
     assert not [line for line in control if re.search(r"\b(vecmin|vecmax|echo)\b", line)]
 
 
@@ -167,3 +170,67 @@ def test_missing_node_fails(tmp_path, source):
     code, figures, codes, log = run(tmp_path, "code.sp", drop=source, **CODE)
     assert code != 0, log
     assert not figures and not codes
+
+
+def span_lines(log):
+    return [line for line in log.splitlines() if line.startswith("span at ")]
+
+
+def table(hertz):
+    return ",".join(f"{value:.6g}" for value in hertz)
+
+
+def test_span_of_a_known_table(tmp_path):
+    # 1.40 GHz at code 0 and 20 MHz a code: codes 0 to 6 lie below 1.528 GHz and 10 to 31 above 1.592 GHz
+    code, figures, _, log = run(tmp_path, "span_table.sp", table=table([1.40e9 + 20e6 * code for code in range(32)]))
+    assert code == 0, log
+    assert figures == {"span_low_codes": 7, "span_high_codes": 22, "span_margin_codes": 7}, log
+    assert "highest code below 1.528 GHz 6 (1.52 GHz), lowest above 1.592 GHz 10 (1.6 GHz)" in span_lines(log)[0]
+
+
+def test_span_margin_takes_the_fewer_end(tmp_path):
+    # 1.0 GHz at code 0: codes 0 to 26 below, 30 and 31 above, so the high end sets the margin
+    code, figures, _, log = run(tmp_path, "span_table.sp", table=table([1.0e9 + 20e6 * code for code in range(32)]))
+    assert code == 0, log
+    assert figures == {"span_low_codes": 27, "span_high_codes": 2, "span_margin_codes": 2}, log
+
+
+def test_code_that_does_not_count_ends_the_scan(tmp_path):
+    hertz = [1.40e9 + 20e6 * code for code in range(32)]
+    hertz[3] = 0
+    hertz[29] = 0
+    code, figures, _, log = run(tmp_path, "span_table.sp", table=table(hertz))
+    assert code == 0, log
+    assert figures == {"span_low_codes": 3, "span_high_codes": 2, "span_margin_codes": 2}, log
+
+
+def test_no_counting_code_gives_no_span(tmp_path):
+    code, figures, _, log = run(tmp_path, "span_table.sp", table=table([0] * 32))
+    assert code == 0, log
+    assert figures == {"span_low_codes": 0, "span_high_codes": 0, "span_margin_codes": 0}, log
+
+
+@pytest.mark.parametrize("own, searched", [(-40, ["125"]), (125, ["-40"]), (27, ["-40", "125"])])
+def test_search_at_the_other_extremes_finds_the_table_codes(tmp_path, own, searched):
+    code, figures, _, log = run(tmp_path, "span_search.sp", low_hz="1.40e9", step_hz="20e6", own=own)
+    assert code == 0, log
+    lines = span_lines(log)
+    assert [line.split()[2] for line in lines] == [str(own)] + searched, log
+    for line in lines:
+        assert "highest code below 1.528 GHz 6 (1.52 GHz), lowest above 1.592 GHz 10 (1.6 GHz)" in line, log
+    assert figures["span_margin_codes"] == 7
+
+
+def test_search_with_every_code_too_fast(tmp_path):
+    # 1.6 GHz at code 0: no code below the lower target at any temperature
+    code, figures, _, log = run(tmp_path, "span_search.sp", low_hz="1.60e9", step_hz="20e6", own=125)
+    assert code == 0, log
+    assert figures["span_low_codes"] == 0 and figures["span_margin_codes"] == 0, log
+    assert "highest code below 1.528 GHz -1" in span_lines(log)[1], log
+
+
+def test_search_needs_the_corner_temperature(tmp_path):
+    code, figures, _, log = run(tmp_path, "span_search.sp", drop=".temp", low_hz="1.40e9", step_hz="20e6", own=27)
+    assert code != 0, log
+    assert "no corner temperature" in log
+    assert "span_margin_codes" not in figures

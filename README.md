@@ -59,12 +59,13 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 | Highest input, code from the other temperature extreme | at least 6.7 GHz | 7.6 | 7.1 | 9.2 | extracted | `div4` |
 | Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | `div4_ctrl` |
 | Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `chain` |
+| Ibias codes beyond each calibration target, worst temperature | at least 3 | 14 | 8 | 8 | schematic, divide-by-4 extracted | `chain` |
 | Reference spur | at most -45 dBc | -64.7 | -62.0 | -65.0 | schematic, divide-by-4 extracted | `pump` |
 | Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.406 | 0.521 | 0.309 | model | `model` |
 | Cold start to 100 ppm, both calibrations | at most 10 us | 6.90 | 7.71 | 6.70 | model | `model` |
 | Missing reference periods before ref_loss | at most 8 | 4.19 | 3.54 | 4.27 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
-| Codes held across temperature that fail | 0 | 0 | **5** | **3** | model | `model` |
+| Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
@@ -78,10 +79,7 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | routed layout | `flow` |
 | Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.044, +0.090 | | | routed layout | `flow` |
 
-The row in bold is unmet and stands in `signoff/pending`: with the bias block's own current, the
-Ibias DAC's 32 codes do not cover the divider's drift from -40 to 125 °C at ss and ff, so some
-references find no code at the other temperature extreme. The divide-by-4's drawn area is 7173.9 um2
-(`div4.area_um2` of the run of 16f31a6).
+The divide-by-4's drawn area is 7173.9 um2 (`div4.area_um2`).
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner (`doc/notes/loop-cpu-time.md`). The settling run has the oscillator

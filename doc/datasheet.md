@@ -187,12 +187,13 @@ reason. A stretch row gates nothing.
 | `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.044 | | | routed layout | CI, bench `flow`, slow corner |
 | `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.090 | | | routed layout | CI, bench `flow`, fast corner |
 
-`xtemp_failures` is unmet at ss_hot and ff_cold. With the bias block's own current the Ibias DAC's
-32 codes do not cover the divider's drift between -40 and 125 °C: at ss, 1.14 V and -40 °C code 31
-free-runs at 1.506 GHz, below the targets, and at ff, 1.26 V and 125 °C the ring is too fast even at
-code 1. The same holds for a part that calibrates at those temperatures. At ss, 1.14 V and -40 °C
-five of the nine references find no code, which the three sign-off corners (ss at 125 °C, ff at
--40 °C) do not show.
+The Ibias DAC takes its reference from the bias block: one constant-gm unit and 1.5 copies of the
+vdd/2 over Rb current, 48 uA at tt, into a 40-finger diode. The ring's current need rises about 11 %
+from -40 to 125 C and about 10 % from 1.14 to 1.26 V; that mix follows both, where the constant-gm
+current alone rose 1.7 times with temperature (`doc/notes/div4-reference.md`). Through the real chain
+the targets lie at least 8 codes inside each end of the DAC's 32 codes at tt, ss_hot and ff_cold and
+at the four crossings of the specification's ranges, at the corner's temperature and at both
+temperature extremes (`div4_dac_span`).
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner. The settling run has the oscillator and the dividers as stand-ins
@@ -212,8 +213,7 @@ The cross-temperature rows hold a part that is calibrated at one temperature ext
 at the other, in the same process corner and supply. The divide-by-4 bench trims at the other extreme
 and divides at the corner's own temperature, both ways round at tt, and the held code keeps a divided
 range at every corner (`div4_fmin_cross` and `div4_fmax_cross` above). The model bench runs the whole
-loop the same way (`xtemp_failures`), and it is there that the DAC's span falls short at ss_hot and
-ff_cold.
+loop the same way (`xtemp_failures`).
 
 ## Registers
 
