@@ -45,6 +45,11 @@ figures come from the schematic with the divide-by-4 extracted from its drawn la
 "c"`), and the divider rows from the extracted block alone. The model figures come from the
 real-number model with its parameters taken from block simulations of the same netlists at the same
 corner. The flow figures come from the routed logic at the cells' slow and fast Liberty corners.
+Since that run the divider's tail sources were redrawn in 8 um fingers and the Ibias DAC took a new
+reference (`doc/notes/div4-layout.md`, `doc/notes/div4-reference.md`). The rows of the DAC's span and
+of the codes held across temperature come from `signoff sim signoff/trock.toml chain` and `model` at
+each corner on the tree of 4a5a074, and the logic bench's cases from `python3 tb/run.py` on 1826283;
+the other rows were not run again on that tree outside CI.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -75,7 +80,7 @@ corner. The flow figures come from the routed logic at the cells' slow and fast 
 | Model against transistors on a phase step | at most 20 % | 4.43 | 2.77 | 0.92 | model and schematic, divide-by-4 extracted | `loop` |
 | Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.91 | 7.00 | 11.22 | schematic, divide-by-4 extracted | `loop` |
 | Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, divide-by-4 extracted | `pump` |
-| Logic testbench failures, cases run | 0, at least 6 | 0, 57 | | | RTL and model | `logic` |
+| Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | RTL and model | `logic` |
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | routed layout | `flow` |
 | Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.044, +0.090 | | | routed layout | `flow` |
 
