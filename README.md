@@ -47,9 +47,9 @@ real-number model with its parameters taken from block simulations of the same n
 corner. The flow figures come from the routed logic at the cells' slow and fast Liberty corners.
 Since that run the divider's tail sources were redrawn in 8 um fingers and the Ibias DAC took a new
 reference (`doc/notes/div4-layout.md`, `doc/notes/div4-reference.md`). The rows of the DAC's span and
-of the codes held across temperature come from `signoff sim signoff/trock.toml chain` and `model` at
-each corner on the tree of 4a5a074, and the logic bench's cases from `python3 tb/run.py` on 1826283;
-the other rows were not run again on that tree outside CI.
+of the codes held across temperature, and the logic bench's cases, come from the clean-clone CI run of
+91279a3 (3750 s, SIGNOFF PASS for both configurations), which gave the same figures as the block runs
+of 4a5a074 (`doc/notes/div4-reference.md`); the other rows were not taken again from that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|

@@ -191,9 +191,11 @@ The Ibias DAC takes its reference from the bias block: one constant-gm unit and 
 vdd/2 over Rb current, 48 uA at tt, into a 40-finger diode. The ring's current need rises about 11 %
 from -40 to 125 C and about 10 % from 1.14 to 1.26 V; that mix follows both, where the constant-gm
 current alone rose 1.7 times with temperature (`doc/notes/div4-reference.md`). Through the real chain
-the targets lie at least 8 codes inside each end of the DAC's 32 codes at tt, ss_hot and ff_cold and
-at the four crossings of the specification's ranges, at the corner's temperature and at both
-temperature extremes (`div4_dac_span`).
+(schematic, divide-by-4 extracted) the targets lie at least 8 codes inside each end of the DAC's 32
+codes at the corner's temperature and at both temperature extremes: `div4_dac_span` 14, 8 and 8 at
+tt, ss_hot and ff_cold in the CI run of 91279a3, and 8 to 10 at the four crossings of the
+specification's ranges (`signoff sim benches/crossings.toml chain` on the tree of 4a5a074). In the same
+CI run `xtemp_failures` is 0 at every corner (model).
 
 The loop bench runs the specification's two runs at each corner, because the whole transistor loop
 takes about an hour of CPU a corner. The settling run has the oscillator and the dividers as stand-ins
