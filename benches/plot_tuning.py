@@ -35,6 +35,7 @@ def main(folders):
     for folder in folders:
         corner, table = find_table(folder)
         curves = vco_tuning.read_table(table)
+        trips = vco_tuning.read_trips(table.parent / vco_tuning.TRIPS)
         colour = COLOURS.get(corner)
         for band, points in curves.items():
             volts = [point[0] for point in points]
@@ -42,10 +43,13 @@ def main(folders):
             line, = axes.plot(volts, ghz, marker="o", markersize=3, color=colour,
                               label=corner if band == 0 else None)
             colour = line.get_color()
+        for trip in trips:
+            axes.axvline(trip, color=colour, linestyle="--", linewidth=0.8)
             if corner == "tt":
                 axes.annotate(f"{band}", (volts[-1], ghz[-1]), xytext=(4, -2), textcoords="offset points",
                               fontsize=7, color=colour)
     axes.axhspan(LOCK_LOW_GHZ, LOCK_HIGH_GHZ, color="0.85", zorder=0, label="locked range")
+    axes.plot([], [], color="0.4", linestyle="--", linewidth=0.8, label="window comparator trips")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
     axes.set_title("Oscillator tuning per band (schematic, extracted divide-by-4 load, benches/vco.sp at steady state)", fontsize=10)

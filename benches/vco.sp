@@ -13,6 +13,12 @@ Cc2c_n q_n 0 15f
 Cw_p tank_p 0 5f
 Cw_n tank_n 0 5f
 
+* window comparators on a control voltage of their own, swept once to find their trips
+Xvwin vctrl_sweep en trip_hi trip_lo vdd 0 vwin
+Vsweep vctrl_sweep 0 0
+Chi trip_hi 0 5f
+Clo trip_lo 0 5f
+
 * supply and enable
 Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
@@ -62,7 +68,17 @@ Rband0 band0_source band0 1k
 * constant plot. State index: 0 tank common mode, 1 vctrl, 2 top, 3 tail, 4 vbiasp, 5 bias_low,
 * 6 and 7 low varactor gates, 8 and 9 high varactor gates, 10 and 11 divider load gates.
 let points = 5
-let share = 0.25 + 0.5*vector(points)/(points - 1)
+* points at vdd/4, the lower trip, mid-rail, the upper trip and 3vdd/4
+let point_v = vector(points)
+let trips = vector(2)
+let half = 0
+let sweep_end = 0
+let below = 0
+let above = 0
+let crossed = 0
+let n = 0
+let lo_trip = 0
+let hi_trip = 0
 let dc = vector(12)
 let state = vector(12)
 let offset = vector(12)*0
@@ -114,6 +130,35 @@ let s11 = 0
 let error_mv = 0
 let ghz = 0
 
+* The trips, from a 1 mV sweep of the comparators' own input: lo falls as vctrl rises past the lower
+* one, hi rises past the upper one. Each is interpolated between the two sweep points around it.
+let sweep_end = supply
+dc Vsweep 0 $&sweep_end 1m
+let half = supply/2
+let n = length(v(vctrl_sweep))
+let below = v(trip_lo)[0,n-2] - half
+let above = v(trip_lo)[1,n-1] - half
+let crossed = (below ge 0)*(above lt 0)
+let trips[0] = vecmin((v(vctrl_sweep)[0,n-2] + 1e-3*below/(below - above + 1 - crossed))*crossed + (1 - crossed)*1e3)
+let below = v(trip_hi)[0,n-2] - half
+let above = v(trip_hi)[1,n-1] - half
+let crossed = (below lt 0)*(above ge 0)
+let trips[1] = vecmin((v(vctrl_sweep)[0,n-2] - 1e-3*below/(above - below + 1 - crossed))*crossed + (1 - crossed)*1e3)
+destroy all
+if trips[0] ge supply/2 or trips[1] le supply/2 or trips[1] ge 3*supply/4 or trips[0] le supply/4
+  echo "vco: the window comparators' trips were not found either side of mid-rail"
+  quit 1
+end
+echo lo_trip_v hi_trip_v > trips.txt
+let lo_trip = trips[0]
+let hi_trip = trips[1]
+echo $&lo_trip $&hi_trip >> trips.txt
+let point_v[0] = supply/4
+let point_v[1] = trips[0]
+let point_v[2] = supply/2
+let point_v[3] = trips[1]
+let point_v[4] = 3*supply/4
+
 * Bands in turn, the control voltage up on even bands and down on odd ones. A point starts from the
 * state of its neighbour along the first band, and from the band before at the same control voltage
 * after that, which lands within about 2 mV of the running state.
@@ -127,7 +172,7 @@ dowhile band < 8
     if bit0 eq 1
       let position = points - 1 - index
     end
-    let volts = supply*share[position]
+    let volts = point_v[position]
 
     * bias point with the tank still, once a corner
     * Only vctrl, vbiasp and the divider load gates move with vctrl at DC, and the offsets carried

@@ -1,4 +1,9 @@
-"""Coverage, band overlap and mid-window gain from the tuning table that benches/vco.sp writes."""
+"""Coverage, band overlap and mid-window gain from the tuning table that benches/vco.sp writes.
+
+Coverage and overlap are given over the whole window, vdd/4 to 3vdd/4, and again between the window
+comparators' trips that the bench measures at its corner, where ACQUIRE accepts a lock (design review
+D3); the rows read the first. The gains and the swing take every point from vdd/4 to 3vdd/4, where the
+loop may take vctrl while it acquires."""
 
 import math
 import os
@@ -9,6 +14,9 @@ BANDS = 8
 MIN_POINTS = 5
 TABLE = "tuning.txt"
 HEADER = "band vctrl_v frequency_hz swing_v runs residual_mv"
+TRIPS = "trips.txt"
+TRIPS_HEADER = "lo_trip_v hi_trip_v"
+SAME_V = 1e-4
 
 
 class TableError(Exception):
@@ -48,11 +56,41 @@ def read_table(path):
     return curves
 
 
-def check_window(curves, vdd):
-    """Every band must run from vdd/4 to 3vdd/4."""
+def read_trips(path):
+    """The window comparators' trips (low, high) in volts, as the bench wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or lines[0] != TRIPS_HEADER:
+        raise TableError(f"{path} does not hold its header and one line of trips")
+    try:
+        low, high = (float(field) for field in lines[1].split())
+    except ValueError:
+        raise TableError(f"{path}: cannot read '{lines[1]}'") from None
+    if not all(map(math.isfinite, (low, high))):
+        raise TableError(f"{path}: impossible trips '{lines[1]}'")
+    return low, high
+
+
+def check_window(curves, vdd, trips):
+    """Every band must run from vdd/4 to 3vdd/4 through both trips, which lie either side of mid-rail."""
+    low, high = trips
+    if not vdd / 4 < low < vdd / 2 < high < 3 * vdd / 4:
+        raise TableError(f"trips at {low} and {high} V do not lie either side of mid-rail inside the window at {vdd} V")
     for band, points in curves.items():
         if abs(points[0][0] - vdd / 4) > 1e-3 or abs(points[-1][0] - 3 * vdd / 4) > 1e-3:
             raise TableError(f"band {band} spans {points[0][0]} to {points[-1][0]} V, not the window at {vdd} V")
+        for trip in trips:
+            if not any(abs(volts - trip) < SAME_V for volts, _, _ in points):
+                raise TableError(f"band {band} has no point at the trip {trip} V")
+
+
+def accepted(curves, trips):
+    """Each band's points between the trips, where ACQUIRE accepts a lock."""
+    low, high = trips
+    return {band: [point for point in points if low - SAME_V <= point[0] <= high + SAME_V]
+            for band, points in curves.items()}
 
 
 def band_range(points):
@@ -84,13 +122,20 @@ def mid_gain(points, vdd):
     return (f_high - f_low) / (v_high - v_low)
 
 
-def figures(curves, vdd):
-    check_window(curves, vdd)
+def figures(curves, vdd, trips):
+    check_window(curves, vdd, trips)
+    inside = accepted(curves, trips)
+    locked = [point for band in range(BANDS) for point in inside[band]]
     everything = [point for band in range(BANDS) for point in curves[band]]
     result = {
         "fmin_ghz": min(hz for _, hz, _ in everything) / 1e9,
         "fmax_ghz": max(hz for _, hz, _ in everything) / 1e9,
         "overlap_pct": overlap_pct(curves),
+        "trip_low_v": trips[0],
+        "trip_high_v": trips[1],
+        "fmin_window_ghz": min(hz for _, hz, _ in locked) / 1e9,
+        "fmax_window_ghz": max(hz for _, hz, _ in locked) / 1e9,
+        "overlap_window_pct": overlap_pct(inside),
     }
     for band in range(BANDS):
         result[f"gain_b{band}_mhz_per_v"] = mid_gain(curves[band], vdd) / 1e6
@@ -102,7 +147,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        result = figures(read_table(folder / TABLE), vdd)
+        result = figures(read_table(folder / TABLE), vdd, read_trips(folder / TRIPS))
     except TableError as error:
         print(f"vco_tuning: {error}", file=sys.stderr)
         return 1

@@ -350,7 +350,8 @@ def test_too_few_periods_give_no_frequency(tmp_path):
 
 def tuning_figures(tmp_path, **params):
     figures(simulate(tmp_path, "vco_table.sp", folder=tmp_path, **params))
-    return vco_tuning.figures(vco_tuning.read_table(tmp_path / vco_tuning.TABLE), 1.2)
+    # the stand-in's points lie at 3/8 and 5/8 of 1.2 V, where the trips are taken here
+    return vco_tuning.figures(vco_tuning.read_table(tmp_path / vco_tuning.TABLE), 1.2, (0.45, 0.75))
 
 
 def test_band_overlap_from_the_tuning_table(tmp_path):
@@ -361,6 +362,9 @@ def test_band_overlap_from_the_tuning_table(tmp_path):
     assert result["fmax_ghz"] == pytest.approx(6.75, rel=1e-3)
     assert result["gain_b3_mhz_per_v"] == pytest.approx(500, rel=0.02)
     assert result["swing_min_v"] == pytest.approx(0.3, rel=5e-3)
+    # between the trips each band tunes 0.15 GHz, 0.1 GHz apart
+    assert result["overlap_window_pct"] == pytest.approx(100 * 0.05 / 0.15, abs=0.5)
+    assert result["fmin_window_ghz"] == pytest.approx(5.825, rel=1e-3)
 
 
 def test_band_overlap_of_wider_spaced_bands(tmp_path):

@@ -11,8 +11,16 @@ CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 
 
-def figures(name, vdd=VDD):
-    return vco_tuning.figures(vco_tuning.read_table(CASES / name), vdd)
+# trips at 3/8 and 5/8 of 1.2 V, where the older tables have points
+EIGHTHS = (0.45, 0.75)
+
+
+def figures(name, vdd=VDD, trips=EIGHTHS):
+    return vco_tuning.figures(vco_tuning.read_table(CASES / name), vdd, trips)
+
+
+def window_figures(trips="vco_trips.txt"):
+    return vco_tuning.figures(vco_tuning.read_table(CASES / "vco_window.txt"), VDD, vco_tuning.read_trips(CASES / trips))
 
 
 def test_coverage_of_known_lines():
@@ -21,8 +29,34 @@ def test_coverage_of_known_lines():
     assert result["fmin_ghz"] == pytest.approx(5.10, abs=1e-9)
 
 
+def test_coverage_of_known_lines_between_the_trips():
+    # band 0 at 0.75 V and band 7 at 0.45 V, not the window's ends
+    result = figures("vco_gap_low_bands.txt")
+    assert result["fmax_window_ghz"] == pytest.approx(6.775, abs=1e-9)
+    assert result["fmin_window_ghz"] == pytest.approx(5.175, abs=1e-9)
+
+
+def test_coverage_between_measured_trips():
+    # 500 MHz/V in every band: band 0 runs 6.70 to 7.00 GHz from 0.3 to 0.9 V, band 7 5.83 to 6.13 GHz
+    result = window_figures()
+    assert (result["trip_low_v"], result["trip_high_v"]) == (0.44, 0.76)
+    assert result["fmax_window_ghz"] == pytest.approx(6.93, abs=1e-9)
+    assert result["fmin_window_ghz"] == pytest.approx(5.90, abs=1e-9)
+    assert (result["fmin_ghz"], result["fmax_ghz"]) == (pytest.approx(5.83), pytest.approx(7.00))
+
+
+def test_overlap_between_the_trips_picks_the_larger_step():
+    # steps of 120 MHz and one of 150 MHz between bands 2 and 3; over 0.32 V each band tunes 160 MHz,
+    # so that step leaves 10 MHz of overlap (6.25 %), where the whole window gives 50 %
+    result = window_figures()
+    assert result["overlap_window_pct"] == pytest.approx(6.25, abs=1e-6)
+    assert result["overlap_pct"] == pytest.approx(50, abs=1e-6)
+
+
 def test_overlap_picks_the_gap_between_bands_1_and_2():
     assert figures("vco_gap_low_bands.txt")["overlap_pct"] == pytest.approx(100 / 6, abs=1e-6)
+    # between the trips each band tunes 150 MHz: 200 MHz apart elsewhere, 250 MHz between bands 1 and 2
+    assert figures("vco_gap_low_bands.txt")["overlap_window_pct"] == pytest.approx(-200 / 3, abs=1e-6)
 
 
 def test_overlap_picks_the_gap_between_bands_5_and_6():
@@ -41,6 +75,32 @@ def test_gain_at_mid_window_per_band():
 def test_falling_curve_gives_negative_gain():
     points = [(0.3, 6.6e9, 0.4), (0.45, 6.5e9, 0.4), (0.6, 6.4e9, 0.4), (0.75, 6.3e9, 0.4), (0.9, 6.2e9, 0.4)]
     assert vco_tuning.mid_gain(points, VDD) == pytest.approx(-666.667e6, rel=1e-6)
+
+
+def test_gain_and_swing_take_the_whole_window():
+    # the gain from the points either side of mid-rail, and the swing over every point
+    result = window_figures()
+    assert result["gain_b5_mhz_per_v"] == pytest.approx(500, abs=1e-6)
+    assert result["swing_min_v"] == pytest.approx(0.40)
+
+
+@pytest.mark.parametrize("name", ["vco_trips_swapped.txt", "vco_trips_off_points.txt"])
+def test_trips_that_do_not_fit_the_table_fail(name):
+    with pytest.raises(vco_tuning.TableError):
+        window_figures(name)
+
+
+@pytest.mark.parametrize("trips", [(0.25, 0.75), (0.45, 0.9), (0.65, 0.75), (0.45, 0.55)])
+def test_trips_outside_their_half_of_the_window_fail(trips):
+    with pytest.raises(vco_tuning.TableError):
+        figures("vco_gap_low_bands.txt", trips=trips)
+
+
+@pytest.mark.parametrize("name", ["vco_trips_garbled.txt", "vco_trips_one.txt", "vco_trips_nan.txt",
+                                  "vco_trips_no_header.txt", "no_such_trips.txt"])
+def test_bad_trips_fail(name):
+    with pytest.raises(vco_tuning.TableError):
+        vco_tuning.read_trips(CASES / name)
 
 
 def test_smallest_swing():
@@ -66,13 +126,23 @@ def test_table_for_another_supply_fails():
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "vco_gap_low_bands.txt", tmp_path / "tuning.txt")
+    shutil.copy(CASES / "vco_window.txt", tmp_path / "tuning.txt")
+    shutil.copy(CASES / "vco_trips.txt", tmp_path / "trips.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert vco_tuning.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["overlap_pct"]) == pytest.approx(16.6667, abs=1e-3)
+    assert float(printed["overlap_window_pct"]) == pytest.approx(6.25, abs=1e-3)
+    assert float(printed["overlap_pct"]) == pytest.approx(50, abs=1e-3)
+    assert float(printed["trip_low_v"]) == pytest.approx(0.44)
     assert float(printed["gain_b0_mhz_per_v"]) == pytest.approx(500)
+
+
+def test_main_fails_without_trips(tmp_path, monkeypatch):
+    shutil.copy(CASES / "vco_window.txt", tmp_path / "tuning.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert vco_tuning.main() != 0
 
 
 def test_main_fails_without_table(tmp_path, monkeypatch):
