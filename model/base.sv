@@ -34,6 +34,11 @@ package trock_model;
                                          "c2c_delay_s", "div8_delay_s", "vwin_hi_v", "vwin_lo_v"};
   string words [0:MAX_POINTS];
 
+  // |x|, since $abs is not a system function of IEEE 1800-2017
+  function automatic real magnitude(input real x);
+    return x < 0 ? -x : x;
+  endfunction
+
   function automatic bit is_space(input byte character);
     return character == 8'd32 || character == 8'd9 || character == 8'd13 || character == 8'd10;
   endfunction

@@ -21,7 +21,6 @@ module phase_accumulator (
   real anchor_hz, gain;
   real phase;
   logic active;
-  event never;
 
   initial begin
     tick = 0;
@@ -87,7 +86,7 @@ module phase_accumulator (
     if (remaining > 0 && gain != 0)
       for (int step = 0; step < 4; step++) begin
         look_ahead(seconds, cycles, vctrl_after, node1_after);
-        if ($abs(cycles - remaining) < 1e-9)
+        if (magnitude(cycles - remaining) < 1e-9)
           break;
         rate = anchor_hz + gain * (vctrl_after - anchor_vctrl);
         if (rate <= 0)
@@ -99,16 +98,27 @@ module phase_accumulator (
   endtask
 
   real delay_s;
+  // Every change of the trajectory counts here, and the wait for the next tick ends on it, so that the
+  // tick is placed again from the new anchor.
+  int unsigned moves = 0;
 
   always begin : waiting
+    int unsigned seen;
+    seen = moves;
     if (active && anchor_hz > 0) begin
       seconds_to_tick(delay_s);
-      #(delay_s * 1e12);
-      catch_up();
-      phase -= 0.5;
-      tick = ~tick;
+      fork
+        #(delay_s * 1e12);
+        wait (moves != seen);
+      join_any
+      disable fork;
+      if (moves == seen) begin
+        catch_up();
+        phase -= 0.5;
+        tick = ~tick;
+      end
     end else
-      @(never);
+      wait (moves != seen);
   end
 
   always @(update) begin
@@ -117,7 +127,7 @@ module phase_accumulator (
     anchor_node1 = node1;
     anchor_amps = amps;
     linearise();
-    disable waiting;
+    moves++;
   end
 
   always @(run or ring or code) begin
@@ -126,6 +136,6 @@ module phase_accumulator (
       phase = 0;
     active = run === 1'b1;
     linearise();
-    disable waiting;
+    moves++;
   end
 endmodule

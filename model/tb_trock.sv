@@ -147,7 +147,7 @@ module tb_trock;
   always @(posedge dut.fb)
     if (measuring) begin
       if (last_fb_s >= 0) begin
-        if ($abs(1 / ((now_s() - last_fb_s) * reference_hz) - 1) <= 100e-6) begin
+        if (magnitude(1 / ((now_s() - last_fb_s) * reference_hz) - 1) <= 100e-6) begin
           if (entered_s < 0)
             entered_s = now_s();
         end else

@@ -26,7 +26,9 @@ module trock_checks (
   real last_output_s;
   bit reset_since_edge, reference_lost, outside_window;
   logic [2:0] frozen_band;
-  event never;
+  // reference edges so far: the loss deadline is set again from each, so its wait ends on the next
+  // edge or at the deadline, whichever comes first
+  int unsigned edges = 0;
 
   initial begin
     violations = 0;
@@ -88,15 +90,28 @@ module trock_checks (
     last_reference_s = now_s();
     reset_since_edge = rst_n !== 1'b1;
     reference_lost = 0;
-    disable loss_deadline;
+    edges++;
   end
 
   always @(negedge rst_n)
     reset_since_edge = 1;
 
   always begin : loss_deadline
+    int unsigned seen;
+    bit expired;
+    seen = edges;
+    expired = 0;
     if (reference_period_s > 0 && !reference_lost) begin
-      #((last_reference_s + LOSS_PERIODS * reference_period_s - now_s()) * 1e12);
+      fork
+        begin
+          #((last_reference_s + LOSS_PERIODS * reference_period_s - now_s()) * 1e12);
+          expired = 1;
+        end
+        wait (edges != seen);
+      join_any
+      disable fork;
+    end
+    if (expired && edges == seen) begin
       if (!reset_since_edge && rst_n === 1'b1) begin
         reference_lost = 1;
         frozen_band = band;
@@ -106,7 +121,8 @@ module trock_checks (
           breach($sformatf("pump still enabled %0d reference periods after the last edge", LOSS_PERIODS));
       end
     end
-    @(never);
+    // until the next reference edge
+    wait (edges != seen);
   end
 
   // A running reference has its last edge under one period back, so a flag raised within 1.5 periods

@@ -218,3 +218,14 @@ def test_checks_count_each_planted_breach(checks_bench, case, count):
                             capture_output=True, text=True, timeout=60)
     results, _ = runner.parse(result.stdout)
     assert results["violations"] == count, result.stdout
+
+
+# a second simulator
+
+@pytest.mark.parametrize("top", ["trock", runner.TOP])
+def test_model_lints_in_verilator(tmp_path, top):
+    # standard SystemVerilog only, so that Verilator reads the model and its bench as Icarus does
+    result = subprocess.run(["verilator", "--lint-only", "--timing", "-Wno-fatal", "--top-module", top,
+                             *map(str, runner.sources())], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr[-3000:]
+    assert "%Error" not in result.stderr, result.stderr[-3000:]
