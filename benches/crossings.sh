@@ -7,7 +7,7 @@ config=benches/crossings.toml
 runs=build/crossings
 corners=(ss_cold ff_hot_lv ss_bcs ff_wcs)
 # longest first, so the last two runs end close together
-benches=(chain vco div4 span c2c div8 pfd_cp outgate div4_ctrl refdiv2 vwin)
+benches=(chain vco div4 c2c div8 pfd_cp outgate div4_ctrl refdiv2 vwin)
 parallel=${CROSSINGS_PARALLEL:-2}
 signoff=${SIGNOFF:-signoff}
 

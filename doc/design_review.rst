@@ -353,8 +353,7 @@ The rows below are the findings taken up so far. The others (D3, D5, D7, D8, D10
        its reference least, 1.34 times (``doc/notes/div4-reference.md``). The div4 benches take the
        bias block's current.
      - Chain bench, new figure ``span_margin_codes`` (row ``div4_dac_span``, at least 3), at the corner's
-       temperature, and by search at the other extremes (since bb346a7 the span bench, row
-       ``div4_dac_span_extremes``), at tt, ss_hot, ff_cold and the four crossings:
+       temperature and by search at the other extremes, at tt, ss_hot, ff_cold and the four crossings:
        8 to 14 codes beyond each target, no miscount (``doc/notes/div4-reference.md``); the span's
        scan and search tested on stand-ins in ``tests/test_deck_chain.py``. Model bench at ss_hot:
        ``xtemp_failures`` 0.

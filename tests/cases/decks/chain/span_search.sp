@@ -1,4 +1,4 @@
-span bench's search on a stand-in chain
+chain span by search on a stand-in chain
 * The ring runs at low_hz plus step_hz a code, the same at every temperature, and own (C) is the
 * corner's temperature, so that the other extremes are searched.
 * values from the test: low_hz, step_hz, own
@@ -18,7 +18,13 @@ Vfb fb 0 pulse(0 {vdd} 0.4n 20p 20p {4/hz - 20p} {8/hz})
 let run = 40
 let guess = 0.75e9
 let last_start = 2e-9
-.include @measure@/span_search.ngspice
+* the corner's own table is the same line
+let code = 0
+while code lt 32
+  let mid_hz[code] = @low_hz@ + @step_hz@*code
+  let code = code + 1
+end
+.include @measure@/chain_span.ngspice
 quit
 .endc
 .end

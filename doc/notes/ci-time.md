@@ -164,32 +164,3 @@ The model bench alone is a third of the sum: 121 oscillator runs for its tuning 
 temperatures and five free-running sweeps of 174 ns with three anchor runs. The rows are judged in
 the order of the locked limits, so the chain bench's three runs, whose row is the project's, start
 last and set the end of the spec part.
-
-## Third attempt: the chain's tail and the eighth core
-
-Samples of each simulator process (five-second `ps` readings) in `signoff sim signoff/trock.toml
-BENCH --corner tt` runs of 3e893b8, the model, loop, chain, div4 and pump benches side by side (load 6
-to 12 on 8 cores), put the model bench's 43 simulator CPU minutes at tt into the tuning curves (120
-oscillator runs, 15.0), the five free-running sweeps (14.0), the three anchor runs (5.2), the model's
-55 Icarus runs (3.2), the noise budget (2.5) and the driven runs (2.3). The loop bench's 25.5 went to
-the transistor run (7.9) and its probe (2.9), the settling run (4.0), the stepped tuning run (3.5),
-the settled chain (2.7), the preset's oscillator and free-running runs (3.9). Per-step options were
-tried on a 10 ns free-running run: saving four vectors in place of all, and looser `vntol`, `abstol`
-or `reltol`, changed its 11 to 14 s by no more than the spread between repeats, since 90 % of the time
-is the devices' load (2393 iterations for 594 time points), not the solver or the output.
-
-In the CI run of 91279a3 the spec part of `signoff/trock.toml` took about 57 minutes for about 380 CPU
-minutes: signoff starts the rows' runs in the order of the rows, locked rows first, on its six slots,
-so the model benches started only once the oscillator and divider benches had ended, and the chain
-bench, read only by project rows, started last and ran 17 to 21 minutes with five cores idle.
-
-Changes:
-
-- The DAC's span at the other temperature extremes is a bench of its own (`benches/span.sp`, row
-  `div4_dac_span_extremes`), beside the chain bench, which keeps the 38 count runs and the span at the
-  corner's own temperature (row `div4_dac_span`). Both take the same circuit
-  (`benches/chain_circuit.spice`). The search runs a code only once a temperature: it ran codes 14 and
-  15 at -40 C twice before, and 16 and 17 at 125 C. At tt the chain bench took 12.3 CPU minutes and
-  the span bench 4.9 (12 runs), against 15.2 for the one bench in the CI run of a89a9fe, with the
-  same codes and frequencies as the one bench (`span_margin_codes` 14 at both).
-- `.ci/run` gives the loop's configuration every core but the drawn divider's one.
