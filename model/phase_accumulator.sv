@@ -35,8 +35,12 @@ module phase_accumulator (
     frequency_hz = 0;
   end
 
+  // $realtime is taken into a variable first: Verilator 5.046 returns $realtime * 1e-12 from a
+  // function in whole time units
   function automatic real now_s();
-    return $realtime * 1e-12;
+    realtime now;
+    now = $realtime;
+    return now * 1e-12;
   endfunction
 
   // phase gained and vctrl reached after the next seconds

@@ -38,8 +38,12 @@ module tb_trock;
     reg_wdata = 0;
   end
 
+  // $realtime is taken into a variable first: Verilator 5.046 returns $realtime * 1e-12 from a
+  // function in whole time units
   function automatic real now_s();
-    return $realtime * 1e-12;
+    realtime now;
+    now = $realtime;
+    return now * 1e-12;
   endfunction
 
   task automatic wait_until(input real seconds);

@@ -43,8 +43,12 @@ module trock_checks (
     outside_window = 0;
   end
 
+  // $realtime is taken into a variable first: Verilator 5.046 returns $realtime * 1e-12 from a
+  // function in whole time units
   function automatic real now_s();
-    return $realtime * 1e-12;
+    realtime now;
+    now = $realtime;
+    return now * 1e-12;
   endfunction
 
   task automatic breach(input string rule);
