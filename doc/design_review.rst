@@ -383,8 +383,11 @@ The rows below are the findings taken up so far. The others (D3, D5, D7, D8, D10
        Its div4 and outgate benches passed their time-outs under a load of 14 to 17 on 8 cores, which
        the model bench's two workers and the loop configuration's six cores now avoid. A clean-clone run
        of a89a9fe, with the divider's tail sources redrawn in 8 um fingers (131 extracted MOSFETs
-       against 236), passed in 67 minutes and about 380 CPU minutes. CI is not yet within 35 minutes,
-       and ``ci-time`` stands in ``signoff/pending``.
+       against 236), passed in 67 minutes and about 380 CPU minutes, and one of 91279a3 in 3750 s. A
+       third attempt (the DAC span in a bench of its own, seven slots; run of d3ae765, 3718 s) ended no
+       sooner and was taken back. At about 380 CPU minutes eight cores need at least 48 minutes, and the
+       runs that remain are read by rows, so CI is not within 35 minutes and ``ci-time`` stands in
+       ``signoff/pending`` with its three attempts.
    * - D6
      - ``bias_en`` of the analog top had no driver in ``trock_ctrl``. It must stay high in every
        mode, because the prescaler and the watchdog run in every mode.

@@ -35,54 +35,53 @@ Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open st
 ## Results
 
 Every figure below comes from the benches' logs of one `signoff run` of each configuration as
-`.ci/run` calls it, on a clean clone of commit 16f31a6. In that run the div4 bench at tt and ff_cold
-and the outgate bench passed their time-outs beside three whole-loop runs (`doc/notes/ci-time.md`), so
-their figures, and the pump's spur (whose ripple run was shortened in that commit and put back since),
-come from the CI run of 85a61b1, whose decks are those of the present tree. Every figure that both runs
-gave agrees to the digits shown, except the oscillator bench's overlap and swing, which moved within
-its settling tolerance. The transistor
-figures come from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics =
-"c"`), and the divider rows from the extracted block alone. The model figures come from the
-real-number model with its parameters taken from block simulations of the same netlists at the same
-corner. The flow figures come from the routed logic at the cells' slow and fast Liberty corners.
-Since that run the divider's tail sources were redrawn in 8 um fingers and the Ibias DAC took a new
-reference (`doc/notes/div4-layout.md`, `doc/notes/div4-reference.md`). The rows of the DAC's span and
-of the codes held across temperature, and the logic bench's cases, come from the clean-clone CI run of
-91279a3 (3750 s, SIGNOFF PASS for both configurations), which gave the same figures as the block runs
-of 4a5a074 (`doc/notes/div4-reference.md`); the other rows were not taken again from that run.
+`.ci/run` calls it, on a clean clone of commit 1e5733b (3865 s, SIGNOFF PASS for both configurations).
+The transistor figures come from the schematic with the divide-by-4 extracted from its drawn layout
+(`parasitics = "c"`), and the divider rows from the extracted block alone. The model figures come
+from the real-number model with its parameters taken from block simulations of the same netlists at
+the same corner. The flow figures come from the routed logic at the cells' slow and fast Liberty
+corners. The oscillator bench also prints its coverage and overlap between the window comparators'
+trips, which the rows do not yet read (`band-window` in `signoff/pending`,
+`doc/notes/vco-window.md`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.800 | 5.892 | 5.678 | schematic, divide-by-4 extracted | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.725 | 6.953 | 6.473 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap | at least 20 % | 59.7 | 55.3 | 65.3 | schematic, divide-by-4 extracted | `vco` |
-| Smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.298 | 0.606 | schematic, divide-by-4 extracted | `vco` |
-| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.8 | 3.0 | 2.7 | extracted | `div4` |
-| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted | `div4` |
-| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted | `div4` of `signoff/div4.toml` |
-| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.9 | 2.8 | extracted | `div4` |
-| Highest input, code from the other temperature extreme | at least 6.7 GHz | 7.6 | 7.1 | 9.2 | extracted | `div4` |
-| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | `div4_ctrl` |
+| Oscillator lowest frequency | at most 6.112 GHz | 5.802 | 5.893 | 5.680 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.728 | 6.956 | 6.475 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap | at least 20 % | 59.7 | 55.3 | 65.2 | schematic, divide-by-4 extracted | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, divide-by-4 extracted | `vco` |
+| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.6 | 2.8 | 2.5 | extracted | `div4` |
+| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted | `div4` |
+| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted | `div4` of `signoff/div4.toml` |
+| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.4 | extracted | `div4` |
+| Highest input, code from the other temperature extreme | at least 6.7 GHz | 8.0 | 7.3 | 8.7 | extracted | `div4` |
+| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 | schematic | `div4_ctrl` |
 | Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `chain` |
 | Ibias codes beyond each calibration target, worst temperature | at least 3 | 14 | 8 | 8 | schematic, divide-by-4 extracted | `chain` |
-| Reference spur | at most -45 dBc | -64.7 | -62.0 | -65.0 | schematic, divide-by-4 extracted | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.406 | 0.521 | 0.309 | model | `model` |
-| Cold start to 100 ppm, both calibrations | at most 10 us | 6.90 | 7.71 | 6.70 | model | `model` |
-| Missing reference periods before ref_loss | at most 8 | 4.19 | 3.54 | 4.27 | model | `model` |
+| Reference spur | at most -45 dBc | -64.8 | -61.0 | -65.1 | schematic, divide-by-4 extracted | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.520 | 0.309 | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 6.84 | 7.73 | 6.71 | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 4.08 | 4.43 | 3.75 | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
 | Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` |
-| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | `output` |
+| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
-| Phase error, last 20 cycles (settling run) | at most 50 ps | 26.9 | 45.5 | 10.7 | schematic, fitted stand-ins | `loop` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 26.8 | 46.1 | 10.5 | schematic, fitted stand-ins | `loop` |
 | Count error (transistor run) | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `loop` |
-| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 65.8 | 77.3 | 91.0 | schematic, divide-by-4 extracted | `loop` |
-| Model against transistors on a phase step | at most 20 % | 4.43 | 2.77 | 0.92 | model and schematic, divide-by-4 extracted | `loop` |
-| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.91 | 7.00 | 11.22 | schematic, divide-by-4 extracted | `loop` |
-| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, divide-by-4 extracted | `pump` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 66.0 | 77.8 | 91.5 | schematic, divide-by-4 extracted | `loop` |
+| Model against transistors on a phase step | at most 20 % | 4.44 | 2.92 | 1.36 | model and schematic, divide-by-4 extracted | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.96 | 7.04 | 11.30 | schematic, divide-by-4 extracted | `loop` |
+| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | | | schematic, divide-by-4 extracted | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | RTL and model | `logic` |
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | routed layout | `flow` |
-| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.044, +0.090 | | | routed layout | `flow` |
+| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0045, +0.078 | | | routed layout | `flow` |
+
+Between the window comparators' trips, which the rows do not yet read, the same CI run gave the
+lowest band at 5.857, 5.949 and 5.728 GHz, the highest at 6.673, 6.891 and 6.426 GHz and the
+smallest overlap at 24.1, 11.6 and 39.2 % at tt, ss_hot and ff_cold (`vco` bench, schematic with the
+divide-by-4 extracted). The stretch row of the static phase is missed: 2 of its 12 samples lie over
+30 ps (`signoff/pending`).
 
 The divide-by-4's drawn area is 7173.9 um2 (`div4.area_um2`).
 

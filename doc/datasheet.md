@@ -150,49 +150,47 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 
 Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
 limit and its figure at the three sign-off corners. "CI" in the run column marks the clean-clone
-sign-off run of commit 16f31a6 (`signoff run` on each configuration in `signoff/`, as `.ci/run` calls
-it), whose figures are also in the README's results table. The div4 bench at tt and ff_cold and the
-outgate bench passed their time-outs in that run, beside three whole-loop runs, so their figures and
-the pump's spur come from the CI run of 85a61b1, with the decks of the present tree. "Schematic, div4 extracted" means that every block is simulated from its
+sign-off run of commit 1e5733b (`signoff run` on each configuration in `signoff/`, as `.ci/run` calls
+it, 3865 s, SIGNOFF PASS for both), whose figures are also in the README's results table. "Schematic, div4 extracted" means that every block is simulated from its
 schematic with junction areas and estimated wire loads, and the divide-by-4 from its drawn and
 extracted layout (capacitance only). Rows marked **unmet** stand in `signoff/pending` with their
 reason. A stretch row gates nothing.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.800 | 5.892 | 5.678 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.725 | 6.953 | 6.473 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.7 | 55.3 | 65.3 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.298 | 0.606 | schematic, div4 extracted | CI, bench `vco` |
-| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.8 | 3.0 | 2.7 | extracted layout | CI, bench `div4` |
-| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted layout | CI, bench `div4` |
-| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.1 | 7.4 | 8.8 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
-| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.9 | 2.8 | extracted layout | CI, bench `div4` |
-| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 7.6 | 7.1 | 9.2 | extracted layout | CI, bench `div4` |
-| `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.12 | 3.39 | 6.92 | schematic | CI, bench `div4_ctrl` |
+| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.802 | 5.893 | 5.680 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.728 | 6.956 | 6.475 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.7 | 55.3 | 65.2 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, div4 extracted | CI, bench `vco` |
+| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.6 | 2.8 | 2.5 | extracted layout | CI, bench `div4` |
+| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted layout | CI, bench `div4` |
+| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
+| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.4 | extracted layout | CI, bench `div4` |
+| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 8.0 | 7.3 | 8.7 | extracted layout | CI, bench `div4` |
+| `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 | schematic | CI, bench `div4_ctrl` |
 | `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `chain` |
-| `ref_spur`, reference spur | at most -45 dBc | -64.7 | -62.0 | -65.0 | schematic, div4 extracted | CI, bench `pump` |
-| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 16.4 | | | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples at tt |
-| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.406 | 0.521 | 0.309 | model | CI, bench `model` |
-| `jitter_stretch` (stretch) | at most 1.2 ps | 0.406 | 0.521 | 0.309 | model | CI, bench `model` |
-| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.90 | 7.71 | 6.70 | model | CI, bench `model` |
-| `ref_loss`, missing reference periods before the flag | at most 8 | 4.19 | 3.54 | 4.27 | model | CI, bench `model` |
+| `ref_spur`, reference spur | at most -45 dBc | -64.8 | -61.0 | -65.1 | schematic, div4 extracted | CI, bench `pump` |
+| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | | | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples at tt |
+| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.520 | 0.309 | model | CI, bench `model` |
+| `jitter_stretch` (stretch) | at most 1.2 ps | 0.351 | 0.520 | 0.309 | model | CI, bench `model` |
+| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.84 | 7.73 | 6.71 | model | CI, bench `model` |
+| `ref_loss`, missing reference periods before the flag | at most 8 | 4.08 | 4.43 | 3.75 | model | CI, bench `model` |
 | `model_rules`, model rule breaches | 0 | 0 | 0 | 0 | model | CI, bench `model` |
-| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | **unmet**, 5 | **unmet**, 3 | model | CI, bench `model` |
-| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.1 | schematic | CI, bench `output` |
+| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 | model | CI, bench `model` |
+| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | CI, bench `output` |
 | `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 | schematic | CI, bench `outgate` |
 | `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | CI, bench `outgate` |
-| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 26.9 | | | schematic, fitted stand-ins | CI, bench `loop`, settling run |
-| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 26.9 | 45.5 | 10.7 | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 26.8 | | | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 26.8 | 46.1 | 10.5 | schematic, fitted stand-ins | CI, bench `loop`, settling run |
 | `lock_count`, count error | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 65.8 | 77.3 | 91.0 | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `model_agreement`, model against transistors on a phase step | at most 20 % | 4.43 | 2.77 | 0.92 | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.91 | 7.00 | 11.22 | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 66.0 | 77.8 | 91.5 | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `model_agreement`, model against transistors on a phase step | at most 20 % | 4.44 | 2.92 | 1.36 | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.96 | 7.04 | 11.30 | schematic, div4 extracted | CI, bench `loop`, transistor run |
 | `logic_failures`, logic testbench failures | 0 | 0 | | | RTL and model | CI, bench `logic` |
-| `logic_cases`, logic testbench cases run | at least 6 | 57 | | | RTL and model | CI, bench `logic` |
+| `logic_cases`, logic testbench cases run | at least 6 | 58 | | | RTL and model | CI, bench `logic` |
 | `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 | | | routed layout | CI, bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
-| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.044 | | | routed layout | CI, bench `flow`, slow corner |
-| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.090 | | | routed layout | CI, bench `flow`, fast corner |
+| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.0045 | | | routed layout | CI, bench `flow`, slow corner |
+| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.078 | | | routed layout | CI, bench `flow`, fast corner |
 
 The Ibias DAC takes its reference from the bias block: one constant-gm unit and 1.5 copies of the
 vdd/2 over Rb current, 48 uA at tt, into a 40-finger diode. The ring's current need rises about 11 %

@@ -164,3 +164,74 @@ The model bench alone is a third of the sum: 121 oscillator runs for its tuning 
 temperatures and five free-running sweeps of 174 ns with three anchor runs. The rows are judged in
 the order of the locked limits, so the chain bench's three runs, whose row is the project's, start
 last and set the end of the spec part.
+
+## Third attempt: the chain bench's tail and the eighth core
+
+Samples of each simulator process (five-second `ps` readings) in `signoff sim signoff/trock.toml
+BENCH --corner tt` runs of 3e893b8, with the model, loop, chain, div4 and pump benches side by side
+(load 6 to 12 on 8 cores), put the model bench's 43 simulator CPU minutes at tt into the tuning curves
+(120 oscillator runs, 15.0), the five free-running sweeps (14.0), the three anchor runs (5.2), the
+model's 55 Icarus runs (3.2), the noise budget (2.5) and the driven runs (2.3). The loop bench's 25.5
+went to the transistor run (7.9) and its probe (2.9), the settling run (4.0), the stepped tuning run
+(3.5), the settled chain (2.7) and the preset's oscillator and free-running runs (3.9). On a 10 ns
+free-running run, saving four vectors in place of all and looser `vntol`, `abstol` or `reltol` changed
+its 11 to 14 s by no more than repeats differ, since about 90 % of the time is the devices' load (2393
+iterations for 594 time points), not the solver or the output.
+
+In the CI run of 91279a3 signoff started the rows' runs in the order of the rows, locked rows first,
+on six slots: the model benches started only once the oscillator and divider benches had ended, and
+the chain bench, read only by project rows, started last and ran 17 to 21 minutes with most cores idle.
+Two changes were tried against that tail:
+
+- The DAC's span at the other temperature extremes went to a bench of its own (`benches/span.sp`,
+  row `div4_dac_span_extremes`, bb346a7) beside the chain bench, and its search ran each code once a
+  temperature (before, it ran codes 14 and 15 twice at -40 C at tt, and 16 and 17 at 125 C). At tt
+  on their own the chain bench took 12.3 CPU minutes and the span bench 4.9, with the codes and
+  frequencies of the one bench.
+- `.ci/run` gave the loop's configuration every core but the drawn divider's one (seven slots).
+
+A clean-clone CI run of d3ae765 (`CI=true`, empty HOME, `bash .ci/run`) took 3718 s and ended in
+SIGNOFF FAIL: signoff voided the span bench at ss_hot and ff_cold, because every analysis of that deck
+ran at the other extreme and none at the corner's own temperature (at tt its two temperatures passed).
+Every other row was met. In its last 20 minutes about 3 CPU minutes of scratch runs went beside it
+(model and logic tests, two Verilator builds at the lowest priority). The spec part took 3452 s
+(about 3400 s in 91279a3), the faults 235 s, and `signoff/div4.toml` 1489 s on its one core. CPU
+minutes a run, from the benches' own `cpu_minutes` where they print one and otherwise from the samples,
+with the minutes of the run (from the start of the spec part) in which each simulated:
+
+| Bench | minutes | tt | ss_hot | ff_cold | Ran in minutes |
+|---|---|---|---|---|---|
+| model | 90 | 52.3 | 37.3 | 41.7 | 8 to 43 |
+| loop | 65 | 26.6 | 24.4 | 28.1 | 17 to 51 |
+| chain | 40 | 14.7 | 15.5 | 13.9 | 41 to 57 |
+| span | 15 | 6.1 | 2.9 | 3.0 | 43 to 51 |
+| div4 | 30 | 18.0 | 12.4 | 14.6 | 0 to 21 |
+| pump | 15 | 7.8 | 7.2 | 8.3 | 0 to 19, the mismatch samples to 30 |
+| vco | 30 | 7.2 | 7.7 | 8.7 | 0 to 9 |
+| output, outgate | 5, 4 | 1.9, 1.6 | 1.8, 1.6 | 1.6, 1.5 | 17 to 22, 33 to 41 |
+| flow | 25 | 8.4 | | | 31 to 40 |
+| div4 of `signoff/div4.toml` | 20 | 6.4 | 6.3 | 7.2 | 0 to 25 |
+
+The sum is about 380 CPU minutes, as in the run of a89a9fe. With seven slots the benches ran under a
+higher load and took more CPU for the same work (the div4 bench at tt 18.0 against 13.4 CPU minutes and
+21 of its 30 minutes), so the model and loop benches ended no sooner, and the chain bench still
+started after 41 minutes and set the end. The span bench is therefore back inside the chain bench
+(1e5733b), whose search keeps running each code once a temperature, and `.ci/run` gives the loop's
+configuration two cores fewer than the machine has, as before.
+
+The clean-clone CI run of 1e5733b, with the span search back in the chain bench, passed in 3865 s
+(SIGNOFF PASS for both configurations; spec part 3593 s, faults 240 s, nothing else running beside
+it). The chain bench started after 42 minutes and ended the spec part at 60, as in 91279a3.
+
+## Out of reach with these benches
+
+Three attempts took the sum from about 740 to about 380 CPU minutes and the clean-clone run from 108
+to about 62 minutes (3750 s, CI run of 91279a3), and no further. At 380 CPU minutes eight cores need at
+least 48 minutes with nothing idle, so 35 minutes needs about 40 % less CPU, near 230 minutes. The
+remaining time is in runs that a row reads: the model bench's tuning curves and free-running tables at
+the corner's temperature and at the other extremes (the cross-temperature rows), the chain bench's 32
+counted codes (`chain_miscount`, L11) and its span search (D1), the loop bench's transistor runs (the
+lock rows), and the divider's driven range at three temperatures (S1). The per-step cost is the
+extracted divider's 131 devices and the rest of the chain, and neither ngspice's output nor its
+tolerances reduce it. The item `ci-time` stays in `signoff/pending` with these three attempts and the
+best figure, 3750 s.
