@@ -102,21 +102,15 @@ module trock_checks (
 
   always begin : loss_deadline
     int unsigned seen;
-    bit expired;
     seen = edges;
-    expired = 0;
     if (reference_period_s > 0 && !reference_lost) begin
       fork
-        begin
-          #((last_reference_s + LOSS_PERIODS * reference_period_s - now_s()) * 1e12);
-          expired = 1;
-        end
+        #((last_reference_s + LOSS_PERIODS * reference_period_s - now_s()) * 1e12);
         wait (edges != seen);
       join_any
       disable fork;
-    end
-    if (expired && edges == seen) begin
-      if (!reset_since_edge && rst_n === 1'b1) begin
+      // no edge came, so the deadline passed
+      if (edges == seen && !reset_since_edge && rst_n === 1'b1) begin
         reference_lost = 1;
         frozen_band = band;
         if (ref_loss !== 1'b1)
