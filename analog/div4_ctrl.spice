@@ -46,8 +46,9 @@ XMRS rsd gate vdd vdd sg13_lv_pmos w=8u l=1u ng=8 as=1.7p ad=1.36p ps=13.4u pd=1
 XMRC reg vcas rsd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 XR1 reg vss vss rppd w=0.5u l=125u b=0
 * R1 and the DAC base follow equations (2) and (3) of "An Ultra-Wideband Self-Calibrating Frequency Divider for
-* Multi-GHz PLL Applications", Section III, with the control window in place of the pump's range: 65 kohm
-* moves Idc, and so the free-running frequency, by 3.7 % across the window, as the oscillator moves within a band.
+* Multi-GHz PLL Applications", Section III, over the pump's range vdd/4 to 3vdd/4: 65 kohm moves Idc, and so
+* the free-running frequency, by 3.2 % across it at tt (code 15 of the typical parameter set), as the oscillator
+* moves within a band.
 * Miller compensation: 1 pF and 10 kohm settle a full-window step in about 100 ns without ringing
 XCC gate comp cap_cmim w=26u l=26u
 XRZ comp reg vss rppd w=0.5u l=19u b=0

@@ -97,9 +97,11 @@ error, in two CPU hours a corner (`doc/notes/loop-full.md`).
 
 The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise
 analysis, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
-kicks in one transient and the device noise from `.noise` at bias points along the cycle, and combines
-them with the pump, filter, varactor bias, reference and divider noise through the loop's transfer
-functions (`doc/phase_noise.png`). The model's agreement with the transistors on a phase step, and
+kicks in one transient and the device noise from `.noise` at bias points along the cycle (the tank's
+devices and the varactor gates' bias). It combines them through the loop's transfer functions with the
+pump's noise, the filter resistors' noise and the edge noise of the reference buffer and of the
+divide-by-8's input gate (`doc/phase_noise.png`). The divide-by-4, the converter and the divide-by-8's
+later stages are not counted. The model's agreement with the transistors on a phase step, and
 what it took, is in `doc/notes/model-agreement.md`.
 
 Plots in `doc/`: `tuning_curves.png` (`benches/plot_tuning.py` on the `vco` runs at the three corners,

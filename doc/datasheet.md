@@ -26,6 +26,13 @@ before the `lock` flag rises. Every change of mode goes through a retimed break-
 no output pulse is cut short. Each select changes only in the low phase of the clock that it stops or
 starts.
 
+In bypass, a reference that stops and restarts can still shorten one pulse, though never below the
+row's 40 % of the 1.592 GHz period. The worst case is a restart 0.1 ns before `ref_loss` rises, which
+leaves a pulse of 1103, 1535 and 830 ps at tt, ss_hot and ff_cold (bench `outgate`, row
+`outgate_restart`, schematic, CI run of 1e5733b). At ff_cold that is about a third of the reference's
+own high time, so logic clocked from the bypass output must close its timing on an 830 ps pulse across
+a loss and restart.
+
 `lock` rises after four lock-detector windows in a row count fb within tolerance, and falls on one
 window outside it. At reset the window is 64 clk_half cycles and the tolerance one count (LOCKCFG).
 
