@@ -5,6 +5,10 @@ package trock_model;
 
   localparam int MAX_POINTS = 64;
 
+  // oscillator bank, band 0 the fastest
+  localparam int BANDS = 16;
+  localparam int BAND_BITS = $clog2(BANDS);
+
   // corner parameters, read once at time 0 by load_parameters
   bit loaded;
   string corner;
@@ -12,7 +16,7 @@ package trock_model;
 
   int vco_points;
   real vco_vctrl_v [0:MAX_POINTS-1];
-  real vco_band_hz [0:7][0:MAX_POINTS-1];
+  real vco_band_hz [0:BANDS-1][0:MAX_POINTS-1];
 
   int div4_points;
   real div4_vctrl_v [0:MAX_POINTS-1];
@@ -101,7 +105,7 @@ package trock_model;
     real values [0:MAX_POINTS-1];
     real scalars [0:SCALARS-1];
     bit scalar_seen [0:SCALARS-1];
-    bit band_seen [0:7];
+    bit band_seen [0:BANDS-1];
     bit code_seen [0:31];
     bit corner_seen;
     int file, count, line_number, band, code, found;
@@ -164,7 +168,7 @@ package trock_model;
       end else if (name.len() > 11 && name.substr(0, 7) == "vco_band") begin
         digits = name.substr(8, name.len() - 4);
         band = digits.atoi();
-        if (name != $sformatf("vco_band%0d_hz", band) || band > 7 || band_seen[band])
+        if (name != $sformatf("vco_band%0d_hz", band) || band >= BANDS || band_seen[band])
           $fatal(1, "%s:%0d: unknown or repeated parameter %s", path, line_number, name);
         if (count != vco_points)
           $fatal(1, "%s:%0d: %s has %0d values for %0d control voltages (vco_vctrl_v must come first)",

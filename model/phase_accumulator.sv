@@ -57,7 +57,7 @@ module phase_accumulator (
     end else if (ring)
       free_running_point(code, anchor_vctrl, anchor_hz, gain);
     else begin
-      oscillator_point(code[2:0], anchor_vctrl, anchor_hz, gain);
+      oscillator_point(code, anchor_vctrl, anchor_hz, gain);
       anchor_hz = anchor_hz / 4;
       gain = gain / 4;
     end

@@ -3,6 +3,7 @@
 import hashlib
 import math
 import os
+import re
 import shutil
 import subprocess
 import threading
@@ -18,6 +19,17 @@ LOSS_WATCH_PERIODS = 20
 SETTLE_S = 0.2e-6
 STATES = ("IBIAS_CAL", "BAND_SEARCH", "ACQUIRE", "LOCKED")
 MODES = ("disabled", "locked", "bypass")
+
+
+def _bank_size():
+    """The band count from the model's package, so that the runner checks against the same bank."""
+    found = re.search(r"localparam int BANDS = (\d+);", (MODEL / "base.sv").read_text())
+    if not found:
+        raise RuntimeError("model/base.sv declares no BANDS")
+    return int(found.group(1))
+
+
+BANDS = _bank_size()
 
 
 def sources():
@@ -127,8 +139,8 @@ def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S,
     for a part calibrated at another temperature."""
     if not 0 <= window_phase < 1:
         raise ValueError("window_phase is a fraction of a reference period, from 0 to below 1")
-    if band is not None and not 0 <= int(band) <= 7 or ibias is not None and not 0 <= int(ibias) <= 31:
-        raise ValueError("band is 0 to 7 and ibias 0 to 31")
+    if band is not None and not 0 <= int(band) < BANDS or ibias is not None and not 0 <= int(ibias) <= 31:
+        raise ValueError(f"band is 0 to {BANDS - 1} and ibias 0 to 31")
     results, _, _ = run(params, folder, "cold_start", reference_hz=float(reference_hz),
                         window_phase=float(window_phase), run_s=float(run_s),
                         band=-1 if band is None else int(band), ibias=-1 if ibias is None else int(ibias))
@@ -193,8 +205,8 @@ def phase_errors(reference, feedback, period, cycles):
 def phase_step(params, folder, band, ibias, vctrl_v, reference_hz, step_s, cycles):
     """The loop's blocks running at band, code and vctrl with the pump enabled and the reference step_s
     ahead of the first compared feedback edge; errors_s holds one phase error a reference cycle."""
-    if not 0 <= int(band) <= 7 or not 0 <= int(ibias) <= 31 or int(cycles) < 1:
-        raise ValueError("band is 0 to 7, ibias 0 to 31 and cycles at least 1")
+    if not 0 <= int(band) < BANDS or not 0 <= int(ibias) <= 31 or int(cycles) < 1:
+        raise ValueError(f"band is 0 to {BANDS - 1}, ibias 0 to 31 and cycles at least 1")
     results, edges, _ = run(params, folder, "phase_step", reference_hz=float(reference_hz), band=int(band),
                             ibias=int(ibias), vctrl_v=float(vctrl_v), step_s=float(step_s), cycles=int(cycles))
     errors = phase_errors(edges["reference"], edges["feedback"], 1 / reference_hz, int(cycles))

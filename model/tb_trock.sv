@@ -170,6 +170,8 @@ module tb_trock;
     run_s = real_plusarg("run_s");
     band_code = int_plusarg("band");
     ibias_code = int_plusarg("ibias");
+    if (band_code < -1 || band_code >= BANDS || ibias_code < -1 || ibias_code > 31)
+      $fatal(1, "band is -1 or 0 to %0d, ibias -1 or 0 to 31", BANDS - 1);
     start_reference(window_phase * period_s);
     wait_until(RESET_RELEASE_S);
     rst_n = 1;
@@ -315,18 +317,22 @@ module tb_trock;
   // phase step
   // The loop runs open until fb's period is known, then the pump is enabled half a period ahead of the
   // first compared fb edge and the reference placed step_s ahead of that edge.
-  logic [2:0] preset_band;
+  logic [BAND_BITS-1:0] preset_band;
   logic [4:0] preset_ibias;
 
   task automatic phase_step();
     real vctrl_v, step_s, feedback_s, feedback_period_s, compared_s;
-    int cycles;
+    int cycles, band_code, ibias_code;
     vctrl_v = real_plusarg("vctrl_v");
     step_s = real_plusarg("step_s");
     cycles = int_plusarg("cycles");
+    band_code = int_plusarg("band");
+    ibias_code = int_plusarg("ibias");
+    if (band_code < 0 || band_code >= BANDS || ibias_code < 0 || ibias_code > 31)
+      $fatal(1, "band is 0 to %0d and ibias 0 to 31", BANDS - 1);
 
-    preset_band = int_plusarg("band");
-    preset_ibias = int_plusarg("ibias");
+    preset_band = band_code;
+    preset_ibias = ibias_code;
     force dut.band = preset_band;
     force dut.ibias = preset_ibias;
     force dut.div_en = 1;

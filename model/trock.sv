@@ -21,7 +21,7 @@ module trock (
   logic up, dn, hi, lo, update, free_running;
   logic pll_on, ref_on, vco_on, div_on;
   wire vco_en, div_en, pump_en, guard, force_mid, sel_pll, sel_ref;
-  wire [2:0] band;
+  wire [BAND_BITS-1:0] band;
   wire [4:0] ibias;
   real vctrl, node1, amps, vco_hz;
   int violations;

@@ -9,7 +9,7 @@ module trock_checks (
   input  logic       vco_on,
   input  logic       free_running,
   input  logic       pump_en,
-  input  logic [2:0] band,
+  input  logic [trock_model::BAND_BITS-1:0] band,
   input  logic       ref_loss,
   input  logic       lock,
   input  real        vctrl,
@@ -25,7 +25,7 @@ module trock_checks (
   real clk4_period_s, last_clk4_s;
   real last_output_s;
   bit reset_since_edge, reference_lost, outside_window;
-  logic [2:0] frozen_band;
+  logic [BAND_BITS-1:0] frozen_band;
   // reference edges so far: the loss deadline is set again from each, so its wait ends on the next
   // edge or at the deadline, whichever comes first
   int unsigned edges = 0;

@@ -3,7 +3,7 @@
 
 module vco_model (
   input  logic       en,
-  input  logic [2:0] band,
+  input  logic [trock_model::BAND_BITS-1:0] band,
   input  real        vctrl,
   input  real        node1,
   input  real        amps,
@@ -14,7 +14,7 @@ module vco_model (
   real quarter_hz;
 
   phase_accumulator tank (
-    .run(en), .ring(1'b0), .code({2'b00, band}),
+    .run(en), .ring(1'b0), .code(5'(band)),
     .vctrl(vctrl), .node1(node1), .amps(amps), .update(update),
     .tick(quarter), .frequency_hz(quarter_hz)
   );

@@ -7,7 +7,7 @@ module ctrl_regs (
     input  logic [7:0] wdata,
     output logic [7:0] rdata,
     input  logic [4:0] ibias_in_use,
-    input  logic [2:0] band_in_use,
+    input  logic [3:0] band_in_use,
     input  logic       lock,
     input  logic       ref_loss,
     input  logic       cal_fail,
@@ -17,7 +17,7 @@ module ctrl_regs (
     output logic       ibias_force,
     output logic [4:0] ibias_value,
     output logic       band_force,
-    output logic [2:0] band_value,
+    output logic [3:0] band_value,
     output logic       lock_enable,
     output logic [3:0] lock_window,
     output logic [3:0] lock_tolerance
@@ -37,7 +37,7 @@ module ctrl_regs (
             band_force     <= 1'b0;
             lock_enable    <= 1'b1;
             ibias_value    <= 5'd16;
-            band_value     <= 3'd0;
+            band_value     <= 4'd0;
             lock_window    <= 4'd4;
             lock_tolerance <= 4'd1;
         end else begin
@@ -50,7 +50,7 @@ module ctrl_regs (
                         lock_enable <= wdata[3];
                     end
                     ADDR_IBIAS:   ibias_value <= wdata[4:0];
-                    ADDR_BAND:    band_value  <= wdata[2:0];
+                    ADDR_BAND:    band_value  <= wdata[3:0];
                     ADDR_LOCKCFG: {lock_window, lock_tolerance} <= wdata;
                     default: ;
                 endcase
@@ -62,7 +62,7 @@ module ctrl_regs (
         case (addr)
             ADDR_CTRL:     rdata = {4'b0, lock_enable, band_force, ibias_force, 1'b0};
             ADDR_IBIAS:    rdata = {3'b0, ibias_in_use};
-            ADDR_BAND:     rdata = {5'b0, band_in_use};
+            ADDR_BAND:     rdata = {4'b0, band_in_use};
             ADDR_STATUS:   rdata = {lock, ref_loss, cal_fail, 2'b0, state};
             ADDR_LOCKCFG:  rdata = {lock_window, lock_tolerance};
             ADDR_CALCOUNT: rdata = cal_count;

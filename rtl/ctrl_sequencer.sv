@@ -1,7 +1,7 @@
 // Start-up sequencer on clk_half: Ibias calibration, band search, acquisition and lock.
 // IBIAS_CAL runs a five-bit binary search on the free-running divider and then counts the other code
 // of the pair that straddles the target, keeping the nearer one if it fits. BAND_SEARCH runs a
-// three-bit search with vctrl forced to mid-rail, and ACQUIRE closes the loop and may step the band
+// four-bit search with vctrl forced to mid-rail, and ACQUIRE closes the loop and may step the band
 // twice on hi or lo. A lost reference parks the sequence in REF_WAIT until the watchdog clears.
 // Leaving STANDBY for locked mode starts again at IBIAS_CAL.
 module ctrl_sequencer (
@@ -17,7 +17,7 @@ module ctrl_sequencer (
     input  logic       ibias_force,
     input  logic [4:0] ibias_value,
     input  logic       band_force,
-    input  logic [2:0] band_value,
+    input  logic [3:0] band_value,
     input  logic       measure_done,
     input  logic [9:0] measure_count,
     output logic       measure_start,
@@ -26,7 +26,7 @@ module ctrl_sequencer (
     output logic [7:0] count_cycles,
     output logic [2:0] state,
     output logic [4:0] ibias_code,
-    output logic [2:0] band_code,
+    output logic [3:0] band_code,
     output logic [7:0] cal_count,
     output logic       vco_on,
     output logic       pump_on,
@@ -134,7 +134,7 @@ module ctrl_sequencer (
             resume_acquire <= 1'b0;
             pll_ready      <= 1'b0;
             ibias_code     <= 5'd16;
-            band_code      <= 3'd0;
+            band_code      <= 4'd0;
             cal_count      <= '0;
             measure_start  <= 1'b0;
             measure_abort  <= 1'b0;
@@ -234,9 +234,10 @@ module ctrl_sequencer (
                             waiting       <= 1'b0;
                             measure_abort <= 1'b1;
                         end else if (!waiting) begin
-                            band_code     <= step == 3'd0 ? 3'b100
-                                           : step == 3'd1 ? search[2:0] | 3'b010
-                                           :                search[2:0] | 3'b001;
+                            band_code     <= step == 3'd0 ? 4'b1000
+                                           : step == 3'd1 ? search[3:0] | 4'b0100
+                                           : step == 3'd2 ? search[3:0] | 4'b0010
+                                           :                search[3:0] | 4'b0001;
                             settle_cycles <= BAND_SETTLE;
                             count_cycles  <= 8'd64;
                             measure_start <= 1'b1;
@@ -245,14 +246,14 @@ module ctrl_sequencer (
                             waiting   <= 1'b0;
                             cal_count <= measure_count > 10'd255 ? 8'd255 : measure_count[7:0];
                             // band 0 is the fastest, so a fast count keeps the bit
-                            if (step == 3'd2) begin
-                                band_code  <= band_fast ? band_code : search[2:0];
+                            if (step == 3'd3) begin
+                                band_code  <= band_fast ? band_code : search[3:0];
                                 state      <= ACQUIRE;
                                 timer      <= '0;
                                 centring   <= 1'b0;
                                 band_steps <= '0;
                             end else begin
-                                search <= band_fast ? {2'b0, band_code} : search;
+                                search <= band_fast ? {1'b0, band_code} : search;
                                 step   <= step + 1'b1;
                             end
                         end
@@ -272,8 +273,8 @@ module ctrl_sequencer (
                             if (band_force || (!hi && !lo)) begin
                                 state     <= LOCKED;
                                 pll_ready <= 1'b1;
-                            end else if (band_steps == 2'd2 || (hi && band_code == 3'd0)
-                                         || (lo && band_code == 3'd7)) begin
+                            end else if (band_steps == 2'd2 || (hi && band_code == 4'd0)
+                                         || (lo && band_code == 4'd15)) begin
                                 state     <= CAL_FAIL;
                                 pll_ready <= 1'b0;
                             end else begin

@@ -21,7 +21,7 @@ module trock_ctrl (
     output logic       pump_en,
     output logic       guard,
     output logic       \force ,
-    output logic [2:0] band,
+    output logic [3:0] band,
     output logic [4:0] ibias,
     output logic       sel_pll,
     output logic       sel_ref,
@@ -67,7 +67,7 @@ module trock_ctrl (
     // registers
     logic       restart, ibias_force, band_force, lock_enable;
     logic [4:0] ibias_value;
-    logic [2:0] band_value;
+    logic [3:0] band_value;
     logic [3:0] lock_window, lock_tolerance;
     logic [2:0] state;
     logic [7:0] cal_count;
@@ -89,7 +89,7 @@ module trock_ctrl (
     logic       measure_done;
     logic [9:0] measure_count;
     logic [4:0] ibias_code;
-    logic [2:0] band_code;
+    logic [3:0] band_code;
     logic       vco_on, pump_on, force_on, guard_on, pll_select, ref_select, failed;
 
     ctrl_sequencer sequencer (
@@ -129,12 +129,12 @@ module trock_ctrl (
     // cycles later, and rate_hold stays up two cycles beyond that. The watchdog keeps its widest limit
     // meanwhile, because a limit trained on a slower code would raise a false ref_loss.
     logic [4:0] ibias_next;
-    logic [2:0] band_next;
-    logic [8:0] decided_key;
+    logic [3:0] band_next;
+    logic [9:0] decided_key;
     logic       rate_changed, rate_hold;
     logic [2:0] hold_count;
     logic [4:0] ibias_delay [0:2];
-    logic [2:0] band_delay [0:2];
+    logic [3:0] band_delay [0:2];
 
     assign ibias_next   = ibias_force ? ibias_value : ibias_code;
     assign band_next    = band_force ? band_value : band_code;
@@ -142,12 +142,12 @@ module trock_ctrl (
 
     always_ff @(posedge clk_half or negedge rst_half_n) begin
         if (!rst_half_n) begin
-            decided_key <= {1'b0, 3'd0, 5'd16};
+            decided_key <= {1'b0, 4'd0, 5'd16};
             hold_count  <= '0;
             rate_hold   <= 1'b0;
             for (int stage = 0; stage < 3; stage++) begin
                 ibias_delay[stage] <= 5'd16;
-                band_delay[stage]  <= 3'd0;
+                band_delay[stage]  <= 4'd0;
             end
         end else begin
             decided_key <= {vco_on, band_next, ibias_next};

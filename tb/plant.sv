@@ -1,7 +1,9 @@
 // Bench-side stand-in for the analog blocks around trock_ctrl, with settings that can make it misbehave
 `timescale 1ps/1fs
 
-module ctrl_plant (
+module ctrl_plant #(
+    parameter int BANDS = 16
+) (
     input  logic       reference,
     output logic       clk_half,
     output logic       fb,
@@ -14,7 +16,7 @@ module ctrl_plant (
     input  logic       div_en,
     input  logic       pump_en,
     input  logic       force_mid,
-    input  logic [2:0] band,
+    input  logic [3:0] band,
     input  logic [4:0] ibias,
     input  logic       sel_pll,
     input  logic       sel_ref,
@@ -24,7 +26,7 @@ module ctrl_plant (
     // settings
     real reference_hz = 195e6;
     real free_fb2_hz [0:31];
-    real band_hz [0:7];
+    real band_hz [0:BANDS-1];
     real gain_hz_per_v = 420e6;
     real fixed_fb2_hz = 0;
     real fb2_start_ps = 0;
@@ -38,8 +40,8 @@ module ctrl_plant (
     initial begin
         for (int code = 0; code < 32; code++)
             free_fb2_hz[code] = (0.8e9 + code * 1.5e9 / 31) / 4;
-        for (int index = 0; index < 8; index++)
-            band_hz[index] = 6.56e9 / (1.0 + 0.016 * index);
+        for (int index = 0; index < BANDS; index++)
+            band_hz[index] = 6.56e9 / (1.0 + 0.008 * index);
         vctrl = 0.6;
         hi = 1'b0;
         lo = 1'b0;

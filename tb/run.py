@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Runs the logic bench: compiles both testbenches with Icarus and runs every case once."""
 
+import argparse
 import os
 import re
 import resource
@@ -118,7 +119,11 @@ def summarize(results):
     return failures, cases, lines
 
 
-def parameter_file():
+def parameter_file(given=None):
+    """The model's parameter file: the one given, else the committed typical set or its local copy."""
+    if given:
+        path = Path(given).resolve()
+        return path if path.is_file() else None
     for path in (ROOT / "model" / "params" / "typical.txt", ROOT / "build" / "logic" / "typical.txt"):
         if path.is_file():
             return path
@@ -172,19 +177,23 @@ def run_case(name, bench, limit_us, image, params, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", help="run every shared case on the model too")
+    parser.add_argument("--params", help="the model's parameter file, instead of the typical set")
+    arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic") / "tb"
     folder.mkdir(parents=True, exist_ok=True)
-    params = parameter_file()
+    params = parameter_file(arguments.params)
 
     images = {}
     problems = {}
     for bench in ("plant", "model"):
         images[bench], problems[bench] = compile_bench(bench, folder)
     if params is None and problems["model"] is None:
-        problems["model"] = "no typical parameter file"
+        problems["model"] = "no parameter file" if arguments.params else "no typical parameter file"
 
     results = []
-    for name, bench, limit_us in case_list("--full" in sys.argv[1:]):
+    for name, bench, limit_us in case_list(arguments.full):
         if problems[bench]:
             results.append((name, bench, False, False, problems[bench]))
             continue

@@ -15,6 +15,8 @@ localparam logic [2:0] S_REF_WAIT    = 3'd6;
 localparam logic [3:0] ADDR_CTRL  = 4'h0;
 localparam logic [3:0] ADDR_IBIAS = 4'h1;
 
+localparam int BANDS = 16;
+
 string case_name;
 int    problems = 0;
 int    breaches = 0;
@@ -97,7 +99,7 @@ endtask
 // monitors
 // Every output of trock_ctrl must be known at every clk_half edge from the moment reset is applied.
 // The check reduces the outputs with XOR, because Icarus misreads $isunknown of a concatenation.
-wire [25:0] ctrl_outputs = {`CTRL.reg_rdata, `CTRL.vco_en, `CTRL.div_en, `CTRL.pump_en, `CTRL.guard,
+wire [26:0] ctrl_outputs = {`CTRL.reg_rdata, `CTRL.vco_en, `CTRL.div_en, `CTRL.pump_en, `CTRL.guard,
                             `CTRL.\force , `CTRL.band, `CTRL.ibias, `CTRL.sel_pll, `CTRL.sel_ref,
                             `CTRL.lock, `CTRL.ref_loss, `CTRL.cal_fail};
 
@@ -192,7 +194,7 @@ task automatic case_loss(input logic [1:0] loss_mode, input logic [2:0] loss_sta
                          input bit stop_high, input real hz);
     real lock_ns, flag_ns, periods, stop_ps;
     bit reached;
-    logic [2:0] band_before;
+    logic [3:0] band_before;
     logic [2:0] resumed;
 
     power_up(hz, loss_mode, 0.3);

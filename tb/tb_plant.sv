@@ -9,7 +9,7 @@ module tb_plant;
 
     logic clk_half, fb, fb2, hi, lo, pll_on, ref_on;
     logic vco_en, div_en, pump_en, guard, force_mid, sel_pll, sel_ref, lock, ref_loss, cal_fail;
-    logic [2:0] band;
+    logic [3:0] band;
     logic [4:0] ibias;
     logic [7:0] reg_rdata;
 
@@ -24,7 +24,7 @@ module tb_plant;
         .lock(lock), .ref_loss(ref_loss), .cal_fail(cal_fail)
     );
 
-    ctrl_plant plant (
+    ctrl_plant #(.BANDS(BANDS)) plant (
         .reference(reference), .clk_half(clk_half), .fb(fb), .fb2(fb2), .hi(hi), .lo(lo),
         .pll_on(pll_on), .ref_on(ref_on),
         .vco_en(vco_en), .div_en(div_en), .pump_en(pump_en), .force_mid(force_mid),
@@ -118,14 +118,17 @@ module tb_plant;
             fail("neither a fit nor CAL_FAIL");
     endtask
 
-    task automatic case_no_band_fits(input real scale);
+    // Every band too slow or too fast: the search ends on the end band, and ACQUIRE fails there at once.
+    task automatic case_no_band_fits(input real scale, input logic [3:0] end_band);
         logic [2:0] final_state;
-        for (int index = 0; index < 8; index++)
+        for (int index = 0; index < BANDS; index++)
             plant.band_hz[index] = scale * plant.band_hz[index];
         power_up(195e6, MODE_LOCKED, 0.8);
         wait_end(12000, final_state);
         if (final_state !== S_CAL_FAIL || cal_fail !== 1'b1 || pump_en !== 1'b0)
             fail("no clean CAL_FAIL");
+        if (band !== end_band)
+            fail($sformatf("failed on band %0d, not %0d", band, end_band));
     endtask
 
     // R3: every count at a fixed fb rate is within one of its expected value
@@ -214,12 +217,12 @@ module tb_plant;
         expect_register(4'h5, 8'(counts[$]), "CALCOUNT");
         write_register(4'h4, 8'h52);
         expect_register(4'h4, 8'h52, "LOCKCFG");
-        write_register(4'h2, 8'h05);
+        write_register(4'h2, 8'hfb);
         write_register(4'h0, 8'h0c);
         repeat (4) @(posedge clk_half);
-        if (band !== 3'd5)
+        if (band !== 4'd11)
             fail("band override not at the pins");
-        expect_register(4'h2, 8'h05, "BAND");
+        expect_register(4'h2, 8'h0b, "BAND");
         expect_register(4'h0, 8'h0c, "CTRL");
         expect_register(4'h7, 8'h00, "unused address");
         write_register(4'h1, 8'h03);
@@ -299,17 +302,17 @@ module tb_plant;
             fail("LOCKED left");
     endtask
 
-    // Bands 180 MHz apart: the search keeps band 3, whose lock point lies below the window, and
-    // ACQUIRE steps once to band 4.
+    // Bands 180 MHz apart: the search keeps band 7, whose lock point lies below the window, and
+    // ACQUIRE steps once to band 8, a step that carries into the top bit.
     task automatic case_band_step();
         real lock_ns;
-        for (int index = 0; index < 8; index++)
-            plant.band_hz[index] = 32 * 195e6 + 130e6 - (index - 3) * 180e6;
+        for (int index = 0; index < BANDS; index++)
+            plant.band_hz[index] = 32 * 195e6 + 130e6 - (index - 7) * 180e6;
         power_up(195e6, MODE_LOCKED, 0.6);
         wait_lock(16000, lock_ns);
         if (lock_ns < 0)
             fail("no lock");
-        else if (band !== 3'd4)
+        else if (band !== 4'd8)
             fail($sformatf("locked on band %0d", band));
     endtask
 
@@ -317,7 +320,7 @@ module tb_plant;
     // frozen, and the loop locks once it stays.
     task automatic case_loss_flapping();
         real lock_ns;
-        logic [2:0] band_before;
+        logic [3:0] band_before;
         power_up(195e6, MODE_LOCKED, 0.1);
         wait_lock(16000, lock_ns);
         if (lock_ns < 0) begin
@@ -412,8 +415,8 @@ module tb_plant;
                 else if (case_name == "fb_stopped")              case_fb_stopped();
                 else if (case_name == "dead_codes_high")         case_dead_codes(-0.18, 24, 21, 23);
                 else if (case_name == "dead_codes_above_target") case_dead_codes(-0.012, 17, 16, 16);
-                else if (case_name == "no_band_fits_slow")       case_no_band_fits(0.92);
-                else if (case_name == "no_band_fits_fast")       case_no_band_fits(1.08);
+                else if (case_name == "no_band_fits_slow")       case_no_band_fits(0.92, 4'd0);
+                else if (case_name == "no_band_fits_fast")       case_no_band_fits(1.10, 4'd15);
                 else if (case_name == "fb_plus_1pct")            case_fb_rate(195e6 * 1.01, 195e6);
                 else if (case_name == "fb_minus_1pct")           case_fb_rate(195e6 * 0.99, 195e6);
                 else if (case_name == "fb_312mhz")               case_fb_rate(312e6, 195e6);

@@ -85,3 +85,10 @@ def test_missing_sources_fail_every_case(tmp_path, monkeypatch, capsys):
     assert f"failures = {len(run.case_list(False))}" in output
     assert "cases = 0" in output
     assert "no RTL found" in output
+
+
+def test_a_given_parameter_file_is_taken_only_if_it_exists(tmp_path):
+    given = tmp_path / "params.txt"
+    assert run.parameter_file(str(given)) is None
+    given.write_text("corner tt\n")
+    assert run.parameter_file(str(given)) == given.resolve()

@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "model_typical.txt"
 ZERO_PUMP = CASES / "model_zero_pump.txt"
 STEP_S = 150e-12
-BAND = 3
+BAND = 6
 VCTRL_V = 0.6
 
 
@@ -153,8 +153,8 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("model")
 
 
-def matched_reference(path):
-    return tuning(read_parameters(path), BAND, VCTRL_V) / 32
+def matched_reference(path, band=BAND):
+    return tuning(read_parameters(path), band, VCTRL_V) / 32
 
 
 def test_phase_step_holds_with_the_pump_at_zero(folder):
@@ -162,6 +162,22 @@ def test_phase_step_holds_with_the_pump_at_zero(folder):
     assert len(result["errors_s"]) == 12
     assert result["errors_s"] == pytest.approx([STEP_S] * 12, abs=0.05e-12)
     assert result["violations"] == 0
+
+
+@pytest.mark.parametrize("band", [8, runner.BANDS - 1], ids=["top bit alone", "top band"])
+def test_phase_step_runs_on_the_band_it_is_given(folder, band):
+    # a neighbouring band is 0.8 % off, which moves fb by about 40 ps a cycle
+    result = runner.phase_step(ZERO_PUMP, folder, band, 16, VCTRL_V, matched_reference(ZERO_PUMP, band), STEP_S, 4)
+    assert result["errors_s"] == pytest.approx([STEP_S] * 4, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("band", [-1, runner.BANDS])
+def test_a_band_outside_the_bank_is_refused(folder, band):
+    with pytest.raises(ValueError):
+        runner.phase_step(ZERO_PUMP, folder, band, 16, VCTRL_V, 195e6, STEP_S, 4)
+    with pytest.raises(RuntimeError):
+        runner.run(ZERO_PUMP, folder, "phase_step", reference_hz=195e6, band=band, ibias=16, vctrl_v=0.6,
+                   step_s=STEP_S, cycles=4)
 
 
 @pytest.mark.parametrize("step", [STEP_S, -STEP_S], ids=["feedback lags", "feedback leads"])
@@ -188,8 +204,8 @@ def test_a_missing_or_garbled_parameter_stops_the_run(folder, case):
     ("force_v 0.6", "force_v 0.6\nforce_level_v 0.6"),
     ("vco_vctrl_v 0.3 0.4", "vco_vctrl_v 0.4 0.3"),
     ("div4_vctrl_v 0.3 ", "div4_vctrl_v 0.2 0.3 "),
-    ("vco_band7_hz", "vco_band8_hz"),
-], ids=["repeated", "two values", "two points", "unknown", "descending", "short table", "no band 7"])
+    ("vco_band15_hz", "vco_band16_hz"),
+], ids=["repeated", "two values", "two points", "unknown", "descending", "short table", "no band 15"])
 def test_a_wrong_parameter_file_stops_the_run(folder, tmp_path, old, new):
     text = TYPICAL.read_text()
     assert old in text

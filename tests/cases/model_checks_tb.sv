@@ -6,7 +6,7 @@ module model_checks_tb;
 
   logic ref_in = 0, rst_n = 1, clk4 = 0, out_p = 0, vco_on = 0, free_running = 0, pump_en = 1;
   logic ref_loss = 0, lock = 0, update = 0;
-  logic [2:0] band = 3;
+  logic [BAND_BITS-1:0] band = 3;
   real vctrl = 0.6;
   string name;
   bit reference_on = 1, output_follows = 1;

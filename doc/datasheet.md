@@ -8,8 +8,10 @@ to 1.592 GHz. The feedback path is the divide-by-4 followed by a TSPC divide-by-
 The divide-by-4 is a ring of four dynamic latches with load modulation. Its control unit sets the
 latch current to Idc = Ibias + Vctrl/R1, so the ring's own oscillation follows the oscillator across a
 band. Ibias is a 5-bit code that the control logic trims at every start by counting the ring while it
-free-runs with the oscillator off. The oscillator has eight bands (a 3-bit MIM bank), which the logic
-picks by a binary search with vctrl held at mid-rail.
+free-runs with the oscillator off. The oscillator has sixteen bands (a 4-bit MIM bank), which the
+logic picks by a binary search with vctrl held at mid-rail. The bank has four bits where the plan had
+three, because three bits could not cover the locked range between the window comparators' trips at
+the passive crossings (`doc/notes/vco-window.md`).
 
 ## Operation
 
@@ -40,7 +42,7 @@ calibration.
 
 `cal_fail` rises when no Ibias code counts within its fit tolerance of the target, when the divider
 returns no count at all, or when ACQUIRE finds vctrl outside the window a third time or would step
-past band 0 or 7. The part then stays in CAL_FAIL with the oscillator off until a restart (CTRL bit 0)
+past band 0 or 15. The part then stays in CAL_FAIL with the oscillator off until a restart (CTRL bit 0)
 or a reset.
 
 ## Integration
@@ -139,7 +141,7 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 | pump_en | trock_ctrl | pfd | clk_half, cleared from fb2 | detector enable, low while ref_loss is high |
 | guard | trock_ctrl | pfd | clk_half | detector guard, high in LOCKED |
 | force | trock_ctrl | cp | clk_half | holds vctrl at mid-rail |
-| band2 to band0 | trock_ctrl | vco | clk_half | oscillator band, 0 the fastest |
+| band3 to band0 | trock_ctrl | vco | clk_half | oscillator band, 0 the fastest |
 | ibias4 to ibias0 | trock_ctrl | div4_ctrl | clk_half | divider bias code |
 | sel_pll, sel_ref | trock_ctrl | outgate | clk_half, cleared from fb2 | output gate selects |
 | ref_loss | trock_ctrl | outgate | fb2 | clears the gate's reference branch |
@@ -233,7 +235,7 @@ The register port is synchronous to clk_half. Unused bits and addresses read 0.
 | | | 2 | band_override | 0 | RW | band follows the BAND register, the band search is skipped and ACQUIRE never steps |
 | | | 3 | lock_enable | 1 | RW | lock detector enable |
 | 0x1 | IBIAS | 4:0 | ibias | 16 | W: override value, R: code at the pins | Ibias code of the divide-by-4 |
-| 0x2 | BAND | 2:0 | band | 0 | W: override value, R: band at the pins | oscillator band, 0 the fastest |
+| 0x2 | BAND | 3:0 | band | 0 | W: override value, R: band at the pins | oscillator band, 0 the fastest |
 | 0x3 | STATUS | 7 | lock | 0 | R | loop locked |
 | | | 6 | ref_loss | 1 (reads 0 from the second clk_half edge after reset release) | R | reference lost, as clk_half sees it |
 | | | 5 | cal_fail | 0 | R | calibration failed |
@@ -261,18 +263,20 @@ on without the fit test.
 The sequence runs on clk_half (10.3 ns at a 195 MHz reference). Each code reaches the pins three
 clk_half cycles after the sequencer sets it, and the settling counts include that delay. The cycle
 counts come from `rtl/ctrl_sequencer.sv` and `rtl/ctrl_lock_detect.sv`, and the times from the logic
-testbench's cold starts at 191, 195 and 199 MHz on the model with the typical parameters
-(`doc/logic.md`).
+testbench's cold starts at 191, 195 and 199 MHz on the model (`doc/logic.md`). Until the typical set
+is remade from the sixteen-band oscillator, those model runs take a sixteen-band set made from the
+eight-band `model/params/typical.txt` by splitting each band in two, interpolated in 1/f².
 
 | Step | Work | clk_half cycles | Time |
 |---|---|---|---|
 | IBIAS_CAL (after reset, a restart, a loss outside ACQUIRE and LOCKED, and on leaving STANDBY for mode 01) | five-bit binary search on the free-running divider, then a count of the other code of the pair that straddles the target, each 8 settling and 32 counting cycles. The target is a count of 64 (fb equal to the reference). The nearer code is kept if it lies within half the measured step plus one count | about 300 | 3.1 to 3.2 µs |
-| BAND_SEARCH | three-bit binary search with vctrl forced to mid-rail, each 16 settling and 64 counting cycles, keeping the slowest band that counts at least 128 | about 270 | 2.7 to 2.9 µs |
+| BAND_SEARCH | four-bit binary search from band 8 with vctrl forced to mid-rail, each 16 settling and 64 counting cycles, keeping the slowest band that counts at least 128 | about 360 | 3.7 to 3.8 µs |
 | ACQUIRE | force released, pump on, 50 cycles, then a look at hi and lo. Out of the window, the band steps once toward the centre with vctrl forced to mid-rail for 20 cycles, and ACQUIRE starts again. A third out-of-window result ends in CAL_FAIL | 50, and 70 a band step | 0.5 µs, and 0.7 µs a band step |
 | LOCKED | four lock windows of 64 cycles within one count raise `lock` | about 290 | 2.9 µs |
 
-In those cold starts LOCKED was reached 6.3 to 6.6 µs after reset release and `lock` rose 9.3 to
-9.7 µs after reset release, with no band step. The frequency settles well before the flag rises. The
+In those cold starts LOCKED was reached 7.3 to 7.6 µs after reset release and `lock` rose 10.2 to
+10.6 µs after reset release, with no band step. The search's fourth step, which the three-bit bank
+did not need, takes about 90 cycles (0.9 µs). The frequency settles well before the flag rises. The
 `lock_time` row measures from reset release to the first of the fb periods that stay within 100 ppm of
 the reference, and takes the worst of cold starts at 191 to 199 MHz in 1 MHz steps on the model at
 each corner. With a stopped divider, IBIAS_CAL ends in CAL_FAIL after about 3.9 µs.

@@ -36,7 +36,7 @@ is asynchronous, and `pll_on` reaches `vco_en` through one OR gate.
 | pump_en | out | detector enable (low holds up and dn low, so the pump idles into its dummy), dropped at once by ref_loss |
 | guard | out | detector guard, high in LOCKED |
 | force | out | holds vctrl at mid-rail |
-| band[2:0] | out | oscillator band, 0 the fastest |
+| band[3:0] | out | oscillator band, 0 the fastest |
 | ibias[4:0] | out | divider bias code |
 | sel_pll, sel_ref | out | output gate selects |
 | lock, ref_loss, cal_fail | out | status flags |
@@ -53,7 +53,7 @@ connected as `.\force (net)`.
 | | | 2 | 0 | band override: band follows the BAND register |
 | | | 3 | 1 | lock detector enable |
 | 0x1 | IBIAS | 4:0 | 16 | write: override value. Read: the code at the pins |
-| 0x2 | BAND | 2:0 | 0 | write: override value. Read: the band at the pins |
+| 0x2 | BAND | 3:0 | 0 | write: override value. Read: the band at the pins |
 | 0x3 | STATUS | 7, 5 | 0 | lock, cal_fail, both as clk_half sees them |
 | | | 6 | 1 | ref_loss as clk_half sees it, high in reset and until the second clk_half edge after it |
 | | | 2:0 | 0 | sequencer state (table below) |
@@ -81,17 +81,18 @@ Benches can read the state name with `control.state_name()`, a function that the
 
 Reset leaves everything off but the prescaler, with Ibias at code 16, so fb2 runs from the start. After
 reset the sequencer always calibrates Ibias first, whatever the mode. The times below come from the
-logic bench (`cold_start_191`, `_195` and `_199` on the model, see Verification).
+logic bench (`cold_start_191`, `_195` and `_199` on the model, see Results).
 
 | Step | Work | clk_half cycles | Time |
 |---|---|---|---|
 | IBIAS_CAL | five-bit binary search and one more count, each 8 settling and 32 counting cycles at the pins | about 300 | 3.1 to 3.2 us |
-| BAND_SEARCH | three-bit binary search with vctrl at mid-rail, each 16 settling and 64 counting cycles | about 270 | 2.7 to 2.9 us |
+| BAND_SEARCH | four-bit binary search with vctrl at mid-rail, each 16 settling and 64 counting cycles | about 360 | 3.7 to 3.8 us |
 | ACQUIRE | 50 cycles with the loop closed, then a look at hi and lo (70 more for each band step) | 50 | 0.5 us |
 | LOCKED | four lock windows of 64 cycles within one count raise lock | about 290 | 2.9 us |
 
-LOCKED was reached 6.3 to 6.6 us after reset release and lock rose 9.3 to 9.7 us after it, with no
+LOCKED was reached 7.3 to 7.6 us after reset release and lock rose 10.2 to 10.6 us after it, with no
 band step, in the model's cold starts at 191, 195 and 199 MHz. Each band step in ACQUIRE adds 0.7 us.
+The fourth step of the band search, which the three-bit bank did not need, takes about 90 cycles.
 The codes reach the pins three clk_half cycles after the sequencer sets them (see the watchdog below),
 and the settling counts include that delay. A count comes back about five cycles after its window
 closes.
@@ -114,12 +115,13 @@ forced code (for CALCOUNT) and goes on without the fit test.
 
 ### Band search and acquisition
 
-The band search keeps a bit while fb counts at least 128 in 64 cycles, so it ends on the slowest band
-that is still fast enough at mid-rail. ACQUIRE then releases force and enables the pump. After 50
-cycles, hi steps the band down by one (faster) and lo steps it up by one, vctrl is forced back to
-mid-rail for 20 cycles and ACQUIRE starts again. A third out-of-window result, or a step past band 0
-or 7, ends in CAL_FAIL. With neither comparator set the sequencer enters LOCKED. With the band override
-set, the band search is skipped and ACQUIRE never steps.
+The band search starts at band 8 (binary 1000) and keeps a bit while fb counts at least 128 in 64
+cycles, so after four steps it ends on the slowest band that is still fast enough at mid-rail. ACQUIRE
+then releases force and enables the pump. After 50 cycles, hi steps the band down by one (faster) and
+lo steps it up by one, vctrl is forced back to mid-rail for 20 cycles and ACQUIRE starts again. A
+third out-of-window result, or a step past band 0 or 15, ends in CAL_FAIL. With neither comparator
+set the sequencer enters LOCKED. With the band override set, the band search is skipped and ACQUIRE
+never steps.
 
 In LOCKED the lock detector counts fb over back-to-back LOCKCFG windows. Four windows in a row within
 the tolerance of twice the window length raise lock, and one window outside drops it.
@@ -174,7 +176,8 @@ While `ref_loss` is high the mode pins also act through the fb2 domain: they can
 The testbench in `tb/` runs every case as its own Icarus simulation and prints one verdict a case.
 `python3 tb/run.py` compiles both testbenches, runs every case with a bound on its simulated time and
 prints `failures` and `cases` for signoff (bench `logic`). Logs go to `build/logic/tb/` or to
-`$SIGNOFF_DIR/tb/`. `python3 tb/run.py --full` also runs every shared case on the model.
+`$SIGNOFF_DIR/tb/`. `python3 tb/run.py --full` also runs every shared case on the model, and
+`--params PATH` gives the model another parameter file.
 
 Two testbenches share the cases in `tb/scenarios.svh`. `tb_model` wraps the real-number model
 (`model/trock.sv`) with the typical parameter file, `model/params/typical.txt` (or a local copy in
@@ -204,17 +207,17 @@ fail on any rule violation that the model counts.
 | no_code_fits_slow, no_code_fits_fast | stand-in | CAL_FAIL with the oscillator off |
 | fb_stopped | stand-in | CAL_FAIL within 6 us with no fb at all |
 | dead_codes_high, dead_codes_above_target | stand-in | a fit near the target or CAL_FAIL |
-| no_band_fits_slow, no_band_fits_fast | stand-in | CAL_FAIL with the pump off |
+| no_band_fits_slow, no_band_fits_fast | stand-in | every band too slow or too fast, CAL_FAIL with the pump off on band 0 or band 15 |
 | fb_plus_1pct, fb_minus_1pct, fb_312mhz | stand-in | every count within one of its expected value |
 | fb2_fastest_191 | stand-in | no ref_loss with fb2 at 625 MHz and the reference at 191 MHz |
 | code_jumps_191 | stand-in | no ref_loss through twelve override jumps between codes 0 and 31 |
 | no_reference | stand-in | ref_loss from fb2 alone with no reference after reset |
 | loss_cal_fail | stand-in | flag and release in CAL_FAIL, which is kept |
-| registers | stand-in | reset values, read-back, overrides at the pins, STATUS and CALCOUNT |
+| registers | stand-in | reset values, read-back, overrides at the pins (band 11 from a write of 0xfb), STATUS and CALCOUNT |
 | restart_after_cal_fail | stand-in | the restart bit leaves CAL_FAIL and the sequence locks |
 | standby_recalibration | stand-in | the free-running table moves by four codes in STANDBY; mode 01 then runs IBIAS_CAL and locks at the new code (D2) |
 | lock_watch | stand-in | a 3 % frequency error in LOCKED drops lock, which returns after it |
-| acquire_band_step | stand-in | bands 180 MHz apart, one band step in ACQUIRE, lock on the next band |
+| acquire_band_step | stand-in | bands 180 MHz apart, the search ends on band 7, one step in ACQUIRE, lock on band 8 |
 | loss_flapping | stand-in | three short returns of the reference keep the flag up and the band frozen, then lock |
 
 For simulation, apply reset after time 0 (drive `rst_n` high, then low), because an asynchronous reset
@@ -223,15 +226,23 @@ unknown.
 
 ## Results
 
-`python3 tb/run.py` gave `failures = 0` and `cases = 58`, with 51 s of simulator CPU on a machine
-that was running CI beside it. The model cases used `model/params/typical.txt` (tt, from the
-schematic). Without the STANDBY recalibration (the sequencer of commit a89a9fe), the case
+The committed `model/params/typical.txt` still holds the eight bands of the three-bit oscillator, which
+the model now refuses, so the model cases fail on it until that file is remade from the sixteen-band
+oscillator. For the four-bit logic we made a sixteen-band set from it by splitting each band in two,
+interpolated in 1/f² (which is linear in the bank's capacitance), with band 15 extrapolated beyond the
+old band 7. That set is not committed. With it, `python3 tb/run.py --params SET` gave `failures = 0`
+and `cases = 58`, with 30 s of simulator CPU, on the first four-bit tree. The cold starts
+locked in bands 10, 8 and 5 at 191, 195 and 199 MHz. `python3 tb/run.py --full --params SET` gave
+`failures = 0` and `cases = 66`, with 46 s of simulator CPU. Its model cases include
+`loss_to_disabled` and `loss_to_bypass`, which stop the reference right after lock rises and had
+failed in an earlier full run, where the model's window rule fired on the last dn pulse before
+ref_loss.
+
+Without the STANDBY recalibration (the sequencer of commit a89a9fe), the case
 standby_recalibration fails twice: the sequencer goes from STANDBY straight to BAND_SEARCH and locks
-at code 16. `python3 tb/run.py --full` was not run again after that change. In an earlier run it
-gave `failures = 2` and `cases = 65`: `loss_to_disabled` and `loss_to_bypass` on the model, which
-stop the reference right after lock rises, where the model's rule that a locked vctrl stays inside
-the window fired on the last dn pulse before ref_loss (0.34 V at the breach) while lock was still up.
+at code 16.
 
 The stand-in cases test the logic alone and say nothing about the analog blocks. The fault in
-`tests/faults/logic_farther_code.patch` (the nearer-code test reversed) makes five stand-in cases fail
-(four of the six calibration cases and dead_codes_above_target).
+`tests/faults/logic_farther_code.patch` (the nearer-code test reversed) makes nine stand-in cases fail
+on the four-bit tree, as it did on the three-bit one: four of the six calibration cases,
+dead_codes_above_target, loss_band_search, loss_locked, loss_disabled and loss_bypass.

@@ -70,7 +70,7 @@ the typical set.
 | `corner` | corner name |
 | `vdd_v`, `temp_c` | supply and temperature |
 | `vco_vctrl_v` | at least 5 ascending control voltages from vdd/4 to 3vdd/4 |
-| `vco_band0_hz` to `vco_band7_hz` | oscillator frequency at each of those voltages, band 0 the highest |
+| `vco_band0_hz` to `vco_band15_hz` | oscillator frequency at each of those voltages, band 0 the highest, one row for each of the `BANDS` bands of `trock_model` |
 | `div4_vctrl_v` | at least 3 ascending control voltages |
 | `div4_free_code0_hz` to `div4_free_code31_hz` | free-running clk4 frequency at each of those voltages, counted through c2c and div8, 0 where nothing is counted |
 | `div4_driven_min_hz`, `div4_driven_max_hz` | input range that the divider divides at its calibrated code |
