@@ -14,8 +14,14 @@ STEP_S = 3.2e-12
 # free-running ring with the oscillator off, about 30 steps a clk4 period
 FREE_STEP_S = 20e-12
 IBIAS_MID = 16
+BAND_BITS = 4
+BANDS = 2 ** BAND_BITS
 # loads on the bias block's unused outputs, each dropping about 0.25 V at its current (20, 48 and 50 uA)
 SPARE_OHMS = {"ib_ota": "12k", "ib_dac": "5k", "ib_c2c": "5k"}
+
+
+def band_nets(prefix="b"):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(BAND_BITS)))
 
 
 class Bench:
@@ -116,8 +122,8 @@ class Bench:
     def oscillator_hz(self, band, vctrl):
         lines = self.preamble(f"oscillator band {band} at {vctrl:.3f} V") + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
-            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
-            *self.oscillator_and_divider("b2 b1 b0 en"),
+            *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, IBIAS_MID),
+            *self.oscillator_and_divider(f"{band_nets()} en"),
             f".ic v(tank_p)={self.vdd / 2 + 0.05} v(tank_n)={self.vdd / 2 - 0.05}",
             ".options method=trap",
             f".tran {STEP_S} 6n 0 {STEP_S}",
@@ -133,7 +139,7 @@ class Bench:
         middle = self.vdd / 2
         measured = {}
         band = 0
-        for bit in (4, 2, 1):
+        for bit in (1 << index for index in reversed(range(BAND_BITS))):
             trial = band | bit
             measured[trial] = self.oscillator_hz(trial, middle)
             if measured[trial] >= target:
@@ -148,7 +154,7 @@ class Bench:
         lines = self.preamble(f"free-running divider at code {code}") + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}", "Voff off 0 0",
             *self.code_sources("i", 5, code),
-            *self.oscillator_and_divider("off off off off"),
+            *self.oscillator_and_divider(" ".join(["off"] * (BAND_BITS + 1))),
             ".options method=trap",
             f".tran {FREE_STEP_S} 25n 0 {FREE_STEP_S}",
             ".control", "run", "let swing = v(q_p) - v(q_n)",
@@ -184,11 +190,11 @@ class Bench:
         lines = self.preamble("load on vctrl") + [
             f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
             f"Vvctrl vctrl 0 dc {vctrl} ac 1",
-            *self.code_sources("b", 3, band), *self.code_sources("i", 5, code),
+            *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, code),
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xcp off vdd off vdd off ib_cp vctrl vdd 0 {self.cell('cp')}",
             f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
-            f"Xvco tank_p tank_n vctrl b2 b1 b0 on vdd 0 {self.cell('vco')}",
+            f"Xvco tank_p tank_n vctrl {band_nets()} on vdd 0 {self.cell('vco')}",
             "Xcoil tank_p tank_n 0 coil",
             f"Xctrl vctrl i4 i3 i2 i1 i0 on ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             "Rvbiasp vbiasp vdd 5k",
@@ -227,8 +233,8 @@ class Bench:
         return self.preamble(title) + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl_set 0 {vctrl}", f"Rvctrl vctrl_set vctrl {self.CHAIN_VCTRL_OHM:g}", f"Ven en 0 {self.vdd}",
             f"Xlpf vctrl vdd 0 {self.cell('lpf')}", *self.top_wire_loads(["tank_p", "tank_n", "vctrl", "clk4", "fb"]),
-            *self.code_sources("b", 3, band), *self.code_sources("i", 5, code),
-            *self.oscillator_and_divider("b2 b1 b0 en"),
+            *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, code),
+            *self.oscillator_and_divider(f"{band_nets()} en"),
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
             "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f", self.RING_KICK,
         ]
@@ -270,9 +276,9 @@ class Bench:
         The converter's inputs are 15 fF each, as in the oscillator bench."""
         lines = self.preamble(f"oscillator band {band} at {vctrl:.4f} V") + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
-            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
+            *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, IBIAS_MID),
             f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xvco tank_p tank_n vctrl b2 b1 b0 en vdd 0 {self.cell('vco')}",
+            f"Xvco tank_p tank_n vctrl {band_nets()} en vdd 0 {self.cell('vco')}",
             "Xcoil tank_p tank_n 0 coil",
             f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
@@ -309,7 +315,7 @@ class Bench:
         lines = self.preamble(f"free-running prescaler at {vctrl:.4f} V") + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}", "Voff off 0 0",
             *[bit_source(bit) for bit in reversed(range(5))],
-            *self.oscillator_and_divider("off off off off"),
+            *self.oscillator_and_divider(" ".join(["off"] * (BAND_BITS + 1))),
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
             "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f",
             f"Ikick xdiv4.l1_n xdiv4.l1_p PWL({' '.join(kicks)})",

@@ -5,14 +5,14 @@ import os
 import resource
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from blocks import FREE_STEP_S, IBIAS_MID, ROOT  # noqa: E402
+from blocks import BANDS, FREE_STEP_S, IBIAS_MID, ROOT  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "model"))
 import runner  # noqa: E402
@@ -64,7 +64,8 @@ COIL_TOLERANCE = 0.01
 CROSSED_RUN_S = 6e-6
 CROSSED_DRIVE_V = 0.25
 
-BANDS = 8
+SEED_BAND = BANDS // 2
+WHOLE_NOTE = "bands measured whole:"
 CODES = 32
 VECTORS = ["vco_vctrl_v", *[f"vco_band{band}_hz" for band in range(BANDS)],
            "div4_vctrl_v", *[f"div4_free_code{code}_hz" for code in range(CODES)]]
@@ -89,9 +90,13 @@ def check_params(params):
     missing = [name for name in ORDER if name not in params]
     if missing:
         raise ParamsError(f"parameter {missing[0]} missing")
-    unknown = sorted(set(params) - set(ORDER))
+    unknown = sorted(set(params) - set(ORDER) - {"whole_bands"})
     if unknown:
         raise ParamsError(f"unknown parameter {unknown[0]}")
+    whole = params.get("whole_bands")
+    if whole is not None and (not whole or len(set(whole)) != len(whole)
+                              or not all(isinstance(band, int) and 0 <= band < BANDS for band in whole)):
+        raise ParamsError(f"the bands measured whole must be distinct numbers from 0 to {BANDS - 1}")
     corner = params["corner"]
     if not isinstance(corner, str) or not corner or len(corner.split()) != 1 or "#" in corner:
         raise ParamsError("corner must be one word")
@@ -116,6 +121,9 @@ def write_params(path, params, source):
     """Write the parameter file, its first line a comment naming the command that made it."""
     check_params(params)
     lines = [f"# {source}"]
+    if "whole_bands" in params:
+        lines.append(f"# {WHOLE_NOTE} " + " ".join(str(band) for band in params["whole_bands"])
+                     + " (any other band is its own mid-rail point carried along the nearest of these)")
     for name in ORDER:
         value = params[name]
         if name == "corner":
@@ -137,6 +145,15 @@ def read_params(path):
         raise ParamsError(f"{path}: {error}") from None
     params = {}
     for number, line in enumerate(text.splitlines(), 1):
+        note = line.strip().lstrip("#").strip()
+        if line.strip().startswith("#") and note.startswith(WHOLE_NOTE):
+            if "whole_bands" in params:
+                raise ParamsError(f"{path}:{number}: the bands measured whole are given twice")
+            try:
+                params["whole_bands"] = [int(word) for word in note[len(WHOLE_NOTE):].split("(", 1)[0].split()]
+            except ValueError:
+                raise ParamsError(f"{path}:{number}: the bands measured whole are not band numbers") from None
+            continue
         words = line.split("#", 1)[0].split()
         if not words:
             continue
@@ -322,6 +339,76 @@ def lock_point(params, target_hz):
     index = min(max(int(np.searchsorted(volts, vctrl)), 1), volts.size - 1)
     gain = (curve[index] - curve[index - 1]) / (volts[index] - volts[index - 1])
     return band, vctrl, gain
+
+
+# band choice
+
+def carried_curves(volts, vdd, middles, curves):
+    """Every band's curve over volts from its mid-rail frequency (middles, a value for each band) and the
+    curves of the bands measured whole. A band not measured whole takes the shape of the measured band
+    nearest to it at mid-rail, moved onto its own mid-rail point, with the shape's offsets from mid-rail
+    scaled by the cube of the two bands' frequency ratio: the varactors are the same in every band, and
+    a fixed step of capacitance moves an LC frequency by an amount that grows as its cube."""
+    volts = np.asarray(volts, float)
+    middle = vdd / 2
+    if volts.size < 2 or np.any(np.diff(volts) <= 0) or not volts[0] <= middle <= volts[-1]:
+        raise ParamsError("the control voltages must ascend across mid-rail")
+    if sorted(middles) != list(range(BANDS)):
+        raise ParamsError(f"mid-rail frequencies are given for bands {sorted(middles)}, not for all {BANDS}")
+    for band, hertz in middles.items():
+        if not math.isfinite(hertz) or hertz <= 0:
+            raise ParamsError(f"band {band} has no mid-rail frequency")
+    if not curves:
+        raise ParamsError("no band was measured whole")
+    measured = {}
+    for band, curve in curves.items():
+        curve = np.asarray(curve, float)
+        if band not in middles or curve.shape != volts.shape or not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
+            raise ParamsError(f"band {band} does not rise over the {volts.size} control voltages")
+        measured[band] = curve
+    filled = {}
+    for band in range(BANDS):
+        if band in measured:
+            filled[band] = list(measured[band])
+            continue
+        nearest = min(measured, key=lambda other: (abs(middles[other] - middles[band]), other))
+        shape = measured[nearest]
+        centre = float(np.interp(middle, volts, shape))
+        filled[band] = list(middles[band] + (shape - centre) * (middles[band] / centre) ** 3)
+    return filled
+
+
+def lockable_bands(volts, vdd, curves):
+    """Bands whose curve reaches 32 times some reference from 191 to 199 MHz inside the pump's range,
+    vdd/4 to 3 vdd/4. When no band does, the one nearest 32 times 195 MHz at mid-rail stands in, so
+    that the model still has a measured curve where its search ends."""
+    volts = np.asarray(volts, float)
+    if volts[0] > vdd / 4 or volts[-1] < 3 * vdd / 4:
+        raise ParamsError("the curves do not span the pump's range")
+    if sorted(curves) != list(range(BANDS)):
+        raise ParamsError(f"curves are given for bands {sorted(curves)}, not for all {BANDS}")
+    lowest, highest = N * REFERENCES_HZ[0], N * REFERENCES_HZ[-1]
+    bands = []
+    for band in range(BANDS):
+        bottom, top = np.interp([vdd / 4, 3 * vdd / 4], volts, curves[band])
+        if bottom <= highest and top >= lowest:
+            bands.append(band)
+    if bands:
+        return bands
+    return [min(range(BANDS), key=lambda band: abs(np.interp(vdd / 2, volts, curves[band]) - N * NOMINAL_HZ))]
+
+
+def whole_bands(lockable):
+    """The bands to measure whole: the lockable ones and one beyond each end of them. ACQUIRE steps a band
+    toward the window's centre, and in the band beyond an end no reference lies inside the pump's range,
+    so a step there is followed by a step back."""
+    return sorted({neighbour for band in lockable for neighbour in (band - 1, band, band + 1) if 0 <= neighbour < BANDS})
+
+
+def covering_temperatures(temp_c, celsius):
+    """Temperatures whose lockable bands the curves at celsius must cover: its own, and each at which the
+    cross-temperature cases calibrate codes that are then held at celsius."""
+    return sorted({celsius} | {first for first, second in temperature_pairs(temp_c) if second == celsius})
 
 
 # worst cases
@@ -557,20 +644,76 @@ def settle_oscillator(bench, band, vctrl, initial, name):
     raise RuntimeError(f"band {band} at {vctrl:.3f} V: the oscillator's coupled nodes did not settle")
 
 
-def tuning_curve(bench, band, volts, seed):
-    """Steady-state frequencies of a band, each point starting from the state extrapolated from the
-    two before it, the first from a settled run of another band."""
-    hertz, states = [], []
-    for index, vctrl in enumerate(volts):
+def band_side(bench, band, volts, state):
+    """Steady-state frequencies of a band at volts, in order outward from its settled mid-rail run, each
+    point starting from the state extrapolated from the two runs before it."""
+    hertz, states = [], [state]
+    for vctrl in volts:
         if len(states) >= 2:
             start = {net: 2 * states[-1][net] - states[-2][net] for net in states[-1]}
         else:
-            start = states[-1] if states else seed
-        frequency, state = settle_oscillator(bench, band, vctrl, start, f"tune_b{band}_{index}")
+            start = states[-1]
+        frequency, following = settle_oscillator(bench, band, vctrl, start, f"tune_b{band}_{vctrl * 1e3:.0f}mv")
         hertz.append(frequency)
-        states.append(state)
-    print(f"band {band} (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in hertz))
+        states.append(following)
     return hertz
+
+
+def band_curve(pool, bench, band, volts, middle_hz, state):
+    """A band's curve at volts from its mid-rail run, the points below and above it run side by side."""
+    index = len(volts) // 2
+    below = pool.submit(band_side, bench, band, volts[:index][::-1], state)
+    above = pool.submit(band_side, bench, band, volts[index + 1:], state)
+    return lambda: below.result()[::-1] + [middle_hz] + above.result()
+
+
+def measure_bands(bench, pool, volts, seed, plans, celsius, covering):
+    """Every band's mid-rail frequency, and the curve at volts of each band that the model can lock in at
+    a temperature in covering, as (mid-rail frequencies, curves measured whole).
+
+    The band nearest 32 times 195 MHz at mid-rail is measured whole first, and its curve, carried to
+    the other bands, gives the lockable bands at celsius. They go into plans for the other temperatures
+    before their own are read. Once the curves asked for are measured, the lockable bands are found
+    again from them, until no new band is needed."""
+    index = len(volts) // 2
+    try:
+        if abs(volts[index] - bench.vdd / 2) > 1e-9:
+            raise ValueError("the middle control voltage is not mid-rail")
+        hertz, state = seed.result()
+        runs = {band: pool.submit(settle_oscillator, bench, band, volts[index], state, f"tune_b{band}_mid")
+                for band in range(BANDS) if band != SEED_BAND}
+        middles, states = {SEED_BAND: hertz}, {SEED_BAND: state}
+        for band, run in runs.items():
+            middles[band], states[band] = run.result()
+        first = min(range(BANDS), key=lambda band: abs(middles[band] - N * NOMINAL_HZ))
+        curves = {first: band_curve(pool, bench, first, volts, middles[first], states[first])()}
+        lockable = lockable_bands(volts, bench.vdd, carried_curves(volts, bench.vdd, middles, curves))
+    except BaseException as error:
+        plans[celsius].set_exception(error)
+        raise
+    plans[celsius].set_result(lockable)
+    print(f"mid-rail frequencies at {celsius:g} C (GHz): " + " ".join(f"{middles[band] / 1e9:.4f}" for band in range(BANDS)))
+
+    wanted = set(lockable)
+    for other in covering:
+        if other != celsius:
+            try:
+                wanted.update(plans[other].result())
+            except Exception as error:  # noqa: BLE001
+                print(f"the bands that lock at {other:g} C are not known ({error}), "
+                      f"so only those of {celsius:g} C are measured whole")
+    while True:
+        missing = [band for band in whole_bands(wanted) if band not in curves]
+        if not missing:
+            break
+        pending = {band: band_curve(pool, bench, band, volts, middles[band], states[band]) for band in missing}
+        curves.update({band: result() for band, result in pending.items()})
+        wanted.update(lockable_bands(volts, bench.vdd, carried_curves(volts, bench.vdd, middles, curves)))
+    for band in sorted(curves):
+        print(f"band {band} at {celsius:g} C (GHz): " + " ".join(f"{value / 1e9:.4f}" for value in curves[band]))
+    print(f"bands measured whole at {celsius:g} C: " + " ".join(str(band) for band in sorted(curves))
+          + f", the others carried from their mid-rail points ({len(curves) * (len(volts) - 1) + BANDS} oscillator points)")
+    return middles, curves
 
 
 def free_running(bench, vctrl):
@@ -666,7 +809,7 @@ def tuning_volts(vdd):
     return list(np.linspace(vdd / 4, 3 * vdd / 4, VCO_POINTS))
 
 
-def measure_parameters(bench, pool):
+def measure_parameters(bench, pool, plans):
     vdd = bench.vdd
     params = {"corner": os.environ["SIGNOFF_CORNER"], "vdd_v": vdd,
               "temp_c": float(os.environ["SIGNOFF_TEMP"])}
@@ -675,21 +818,22 @@ def measure_parameters(bench, pool):
     params["vco_vctrl_v"] = volts
     params["div4_vctrl_v"] = window
 
-    seed = pool.submit(settle_oscillator, bench, 3, volts[0], None, "tune_seed")
+    seed = pool.submit(settle_oscillator, bench, SEED_BAND, vdd / 2, None, "tune_seed")
     free = {vctrl: pool.submit(free_running, bench, vctrl) for vctrl in window}
     anchors = pool.submit(sweep_codes, bench, "free_anchors", vdd / 2, ANCHOR_CODES, ANCHOR_DWELLS, True)
     pump = pool.submit(bench.pump_amps, vdd / 2)
-    load = pool.submit(bench.vctrl_load_farads, 3, IBIAS_MID, vdd / 2)
+    load = pool.submit(bench.vctrl_load_farads, SEED_BAND, IBIAS_MID, vdd / 2)
     admittance = pool.submit(bench.filter_admittance, [10e3, 4e6, 40e6])
     force = pool.submit(bench.force_volts)
     thresholds = pool.submit(bench.window_thresholds)
     buffer = pool.submit(bench.reference_buffer_wave, "refdiv2", NOMINAL_HZ, 1e-9 + 4 / NOMINAL_HZ)
     detector = pool.submit(bench.detector_wave, "detector", NOMINAL_HZ, 1e-9 + 2.2 / NOMINAL_HZ)
-    state = seed.result()[1]
-    tuning = {band: pool.submit(tuning_curve, bench, band, volts, state) for band in range(BANDS)}
-
+    own_c = params["temp_c"]
+    middles, whole = measure_bands(bench, pool, volts, seed, plans, own_c, covering_temperatures(own_c, own_c))
+    curves = carried_curves(volts, vdd, middles, whole)
     for band in range(BANDS):
-        params[f"vco_band{band}_hz"] = tuning[band].result()
+        params[f"vco_band{band}_hz"] = curves[band]
+    params["whole_bands"] = sorted(whole)
     settled = anchors.result()
     ratios = settled_ratios(free[vdd / 2].result()[0], settled, ANCHOR_CODES)
     print("settled over swept at codes " + ", ".join(f"{code}: {value:.3f}" for code, value in
@@ -788,21 +932,21 @@ def other_temperatures(temp_c):
     return sorted({value for pair in temperature_pairs(temp_c) for value in pair} - {temp_c})
 
 
-def measure_other_temperature(own, pool, celsius):
-    """The runs at another temperature that the calibration sees: the band curves at three control
-    voltages, the free-running table at mid-rail, the thresholds and the force level. They need nothing
-    from the corner's own runs, so they go beside them."""
+def measure_other_temperature(own, pool, celsius, plans, covering):
+    """The runs at another temperature that the calibration sees: every band at mid-rail and the bands
+    that lock there or at a temperature in covering at three control voltages, the free-running table at
+    mid-rail, the thresholds and the force level. They need nothing from the corner's own runs, so they
+    go beside them."""
     bench = own.at_temperature(celsius, f"temp{celsius:+.0f}")
     middle = own.vdd / 2
     volts = [tuning_volts(own.vdd)[index] for index in OTHER_POINTS]
-    seed = pool.submit(settle_oscillator, bench, 3, volts[0], None, "tune_seed")
+    seed = pool.submit(settle_oscillator, bench, SEED_BAND, middle, None, "tune_seed")
     sweep = pool.submit(free_running, bench, middle)
     anchors = pool.submit(sweep_codes, bench, "free_anchors", middle, ANCHOR_CODES, ANCHOR_DWELLS, True)
     thresholds = pool.submit(bench.window_thresholds)
     force = pool.submit(bench.force_volts)
     ohms = pool.submit(bench.coil_ohms)
-    state = seed.result()[1]
-    tuning = {band: pool.submit(tuning_curve, bench, band, volts, state) for band in range(BANDS)}
+    middles, whole = measure_bands(bench, pool, volts, seed, plans, celsius, covering)
 
     # codes measured again from their own start are settled already, so the anchors only scale the rest
     swept, fresh = sweep.result()
@@ -810,7 +954,7 @@ def measure_other_temperature(own, pool, celsius):
     ratios = settled_ratios(swept, settled, ANCHOR_CODES) if len(fresh) < CODES else [1.0] * CODES
     counted = scaled_sweep(swept, fresh, ratios)
     print(f"free-running clk4 at {middle:.3f} V and {celsius:g} C (GHz): " + " ".join(f"{hertz / 1e9:.3f}" for hertz in counted))
-    return {"bench": bench, "volts": volts, "tuning": {band: future.result() for band, future in tuning.items()},
+    return {"bench": bench, "volts": volts, "middle": middles, "tuning": whole,
             "counted": counted, "thresholds": thresholds.result(), "force": force.result(), "ohms": ohms.result()}
 
 
@@ -818,7 +962,10 @@ def params_from_runs(params, celsius, measured):
     """The corner's parameters with what the calibration sees taken from the runs at celsius."""
     curves = {band: filled_curve(params["vco_vctrl_v"], params[f"vco_band{band}_hz"], measured["volts"], hertz)
               for band, hertz in measured["tuning"].items()}
-    return params_at(params, celsius, curves, measured["counted"], measured["thresholds"], measured["force"])
+    curves = carried_curves(params["vco_vctrl_v"], params["vdd_v"], measured["middle"], curves)
+    other = params_at(params, celsius, curves, measured["counted"], measured["thresholds"], measured["force"])
+    other["whole_bands"] = sorted(measured["tuning"])
+    return other
 
 
 def divides_at(bench, code, vctrl, input_hz, name):
@@ -965,6 +1112,12 @@ def report_crossed(cases):
     print(f"xtemp_margin_mv = {worst[0] * 1e3:.1f}")
 
 
+def unblock(plan, future):
+    """Fail a temperature's plan that its runs ended without setting, so that no other waits on it."""
+    if not plan.done():
+        plan.set_exception(future.exception() or RuntimeError("the runs ended before the bands were chosen"))
+
+
 def cpu_minutes():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -978,9 +1131,13 @@ def run(bench):
     # workers' results, so that no worker waits on another.
     with ThreadPoolExecutor(WORKERS) as pool, ThreadPoolExecutor(DRIVERS) as drivers:
         own_c = float(os.environ["SIGNOFF_TEMP"])
-        others = {celsius: drivers.submit(measure_other_temperature, bench, pool, celsius)
+        plans = {celsius: Future() for celsius in [own_c, *other_temperatures(own_c)]}
+        others = {celsius: drivers.submit(measure_other_temperature, bench, pool, celsius, plans,
+                                          covering_temperatures(own_c, celsius))
                   for celsius in other_temperatures(own_c)}
-        params = measure_parameters(bench, pool)
+        for celsius, future in others.items():
+            future.add_done_callback(lambda future, plan=plans[celsius]: unblock(plan, future))
+        params = measure_parameters(bench, pool, plans)
         print(f"parameter runs: {cpu_minutes():.2f} CPU minutes")
         params_path = folder / "params.txt"
         corner = params["corner"]

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from blocks import ROOT, STEP_S, Bench  # noqa: E402
+from blocks import BAND_BITS, BANDS, ROOT, STEP_S, Bench, band_nets  # noqa: E402
 
 N = 32
 REFERENCE_HZ = 195e6
@@ -79,10 +79,10 @@ class LoopBench(Bench):
             *[f"V{name} {name}_level 0 {self.vdd}" for name in ("vco_en", "div_en", "guard", "sel_pll")],
             *[f"V{name} {name}_level 0 0" for name in ("force", "sel_ref", "ref_loss")],
             f"Vpump_en pump_en_level 0 {pump}",
-            *self.code_sources("band", 3, setting["band"]), *self.code_sources("ibias", 5, setting["code"]),
+            *self.code_sources("band", BAND_BITS, setting["band"]), *self.code_sources("ibias", 5, setting["code"]),
             *[f"R{name} {name}_level {name} 1k" for name in
               ("vco_en", "div_en", "pump_en", "guard", "force", "sel_pll", "sel_ref", "ref_loss")],
-            "X1 ref_in vco_en div_en pump_en guard force band2 band1 band0 ibias4 ibias3 ibias2 ibias1 ibias0",
+            f"X1 ref_in vco_en div_en pump_en guard force {band_nets('band')} ibias4 ibias3 ibias2 ibias1 ibias0",
             "+ sel_pll sel_ref ref_loss out_p out_n pll_on ref_on fb fb2 clk_half hi lo vdd 0 trock_analog",
             "Cout_p out_p 0 50f", "Cout_n out_n 0 50f",
             *[f"Clogic_{name} {name} 0 5f" for name in ("pll_on", "ref_on", "fb", "fb2", "clk_half", "hi", "lo")],
@@ -109,7 +109,7 @@ def preset(bench):
     middle = bench.vdd / 2
 
     band, tuning = bench.band_search(target)
-    if band < 7:
+    if band < BANDS - 1:
         tuning.setdefault(band + 1, bench.oscillator_hz(band + 1, middle))
         if abs(tuning[band + 1] - target) < abs(tuning[band] - target):
             band += 1
@@ -438,7 +438,7 @@ def write_parameters(bench, setting, settled, curve, run):
         f"vco_vctrl_v {numbers(curve['voltages'])}",
         f"# band {band} only: the short tuning runs, moved together onto the longer settled run",
         *[f"vco_band{index}_hz {numbers(curve['hertz'] if index == band else np.zeros(curve['hertz'].size))}"
-          for index in range(8)],
+          for index in range(BANDS)],
         f"div4_vctrl_v {numbers([bench.vdd / 4, bench.vdd / 2, 3 * bench.vdd / 4])}",
         "# free-running frequencies not measured by the loop bench",
         *[f"div4_free_code{code}_hz 0 0 0" for code in range(32)],

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 import pumpmeas  # noqa: E402
-from blocks import IBIAS_MID, SPARE_OHMS, STEP_S, Bench  # noqa: E402
+from blocks import BAND_BITS, IBIAS_MID, SPARE_OHMS, STEP_S, Bench, band_nets  # noqa: E402
 
 N = 32
 REFERENCE_HZ = 195e6
@@ -55,11 +55,11 @@ class PumpBench(Bench):
         stop = FIRST_EDGE_S + RIPPLE_PERIODS * PERIOD_S
         lines = self.preamble(f"locked pump ripple, band {band} at {vctrl:.3f} V") + [
             f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
-            *self.code_sources("b", 3, band), *self.code_sources("i", 5, IBIAS_MID),
+            *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, IBIAS_MID),
             *self.clock_pair([(0, 0, RIPPLE_PERIODS + 1)]),
             *self.detector_and_pump("vctrl"),
             f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
-            f"Xvco tank_p tank_n vctrl b2 b1 b0 on vdd 0 {self.cell('vco')}",
+            f"Xvco tank_p tank_n vctrl {band_nets()} on vdd 0 {self.cell('vco')}",
             "Xcoil tank_p tank_n 0 coil",
             f"Xctrl vctrl i4 i3 i2 i1 i0 on ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",

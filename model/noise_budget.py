@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
-from blocks import IBIAS_MID  # noqa: E402
+from blocks import BAND_BITS, BANDS, IBIAS_MID, band_nets  # noqa: E402
 
 N = 32
 REFERENCE_HZ = 195e6
@@ -81,7 +81,7 @@ def operating_point(params, vdd, reference_hz=REFERENCE_HZ):
     volts = np.asarray(need(params, "vco_vctrl_v"), float)
     target = N * reference_hz
     choices = []
-    for band in range(8):
+    for band in range(BANDS):
         hertz = np.asarray(need(params, f"vco_band{band}_hz"), float)
         if hertz.shape != volts.shape or volts.size < 2:
             raise NoiseError(f"vco_band{band}_hz does not match vco_vctrl_v")
@@ -112,8 +112,8 @@ def isf_deck(bench, band, vctrl, times, charge, stop):
         points.append(f"{time - KICK_HALF_WIDTH_S:.6e} 0 {time:.6e} {peak:.6e} {time + KICK_HALF_WIDTH_S:.6e} 0")
     return bench.preamble("oscillator kicks for the impulse sensitivity function") + [
         f"Vdd vdd 0 {bench.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {bench.vdd}",
-        *bench.code_sources("b", 3, band), *bench.code_sources("i", 5, IBIAS_MID),
-        f"Xvco tank_p tank_n vctrl b2 b1 b0 en vdd 0 {bench.cell('vco')}",
+        *bench.code_sources("b", BAND_BITS, band), *bench.code_sources("i", 5, IBIAS_MID),
+        f"Xvco tank_p tank_n vctrl {band_nets()} en vdd 0 {bench.cell('vco')}",
         "Xcoil tank_p tank_n 0 coil",
         f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {bench.cell('div4')}",
         f"Xctrl vctrl i4 i3 i2 i1 i0 en ib ib_ota vbiasp vdd 0 {bench.cell('div4_ctrl')}",
@@ -265,8 +265,8 @@ def noise_runs(bench, name, lines, source, runs):
 def oscillator_lines(bench, band, vctrl, title):
     return bench.preamble(title) + [
         f"Vdd vdd 0 {bench.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {bench.vdd}",
-        *bench.code_sources("b", 3, band), *bench.code_sources("i", 5, IBIAS_MID),
-        f"Xvco tank_p tank_n vctrl b2 b1 b0 en vdd 0 {bench.cell('vco')}",
+        *bench.code_sources("b", BAND_BITS, band), *bench.code_sources("i", 5, IBIAS_MID),
+        f"Xvco tank_p tank_n vctrl {band_nets()} en vdd 0 {bench.cell('vco')}",
         f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {bench.cell('div4')}",
         f"Xctrl vctrl i4 i3 i2 i1 i0 en ib ib_ota vbiasp vdd 0 {bench.cell('div4_ctrl')}",
         # the bias block's DAC reference at tt, which puts code 16 near the Idc of the calibrated code

@@ -1,5 +1,6 @@
 import math
 import sys
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -190,7 +191,7 @@ def test_filter_elements_refuse_a_bare_capacitor():
 def test_lock_point_takes_the_band_nearest_at_mid_rail_and_its_slope():
     params = modelbench.read_params(CASES / "params_complete.txt")
     band, vctrl, gain = modelbench.lock_point(params, 32 * 195e6)
-    middles = [np.interp(0.6, params["vco_vctrl_v"], params[f"vco_band{index}_hz"]) for index in range(8)]
+    middles = [np.interp(0.6, params["vco_vctrl_v"], params[f"vco_band{index}_hz"]) for index in range(modelbench.BANDS)]
     assert band == int(np.argmin(np.abs(np.array(middles) - 32 * 195e6)))
     assert gain == pytest.approx(0.4e9, rel=1e-6)
     assert np.interp(vctrl, params["vco_vctrl_v"], params[f"vco_band{band}_hz"]) == pytest.approx(32 * 195e6, rel=1e-9)
@@ -335,17 +336,27 @@ def test_other_temperatures_leave_the_corner_out(temp_c, others):
 def test_parameters_from_the_runs_at_another_temperature():
     params = modelbench.read_params(CASES / "params_complete.txt")
     volts = [params["vco_vctrl_v"][index] for index in modelbench.OTHER_POINTS]
-    # every band 20 MHz faster at the three points, so the filled curve moves by 20 MHz throughout
+    # every band 20 MHz faster, bands 2 to 6 at the three points and the rest at mid-rail only
     tuning = {band: [hertz + 20e6 for hertz in np.interp(volts, params["vco_vctrl_v"], params[f"vco_band{band}_hz"])]
-              for band in range(8)}
+              for band in range(2, 7)}
+    middle = {band: params[f"vco_band{band}_hz"][2] + 20e6 for band in range(modelbench.BANDS)}
     counted = [params[f"div4_free_code{code}_hz"][1] * 1.05 for code in range(32)]
-    measured = {"volts": volts, "tuning": tuning, "counted": counted, "thresholds": (0.8, 0.4), "force": 0.62}
+    measured = {"volts": volts, "middle": middle, "tuning": tuning, "counted": counted, "thresholds": (0.8, 0.4),
+                "force": 0.62}
     other = modelbench.params_from_runs(params, 125, measured)
     assert other["temp_c"] == 125
-    assert other["vco_band0_hz"] == pytest.approx([hertz + 20e6 for hertz in params["vco_band0_hz"]])
+    assert other["vco_band4_hz"] == pytest.approx([hertz + 20e6 for hertz in params["vco_band4_hz"]])
+    assert other["whole_bands"] == [2, 3, 4, 5, 6]
+    # band 0 carried along band 2 from 6.70 GHz: 120 MHz at the ends times (6.70 / 6.47956) cubed
+    assert other["vco_band0_hz"][2] == pytest.approx(6.70e9)
+    assert other["vco_band0_hz"][0] == pytest.approx(6.70e9 - 120e6 * 1.10557, rel=1e-5)
     assert other["div4_free_code16_hz"][1] == pytest.approx(1.05 * params["div4_free_code16_hz"][1])
     assert (other["vwin_hi_v"], other["vwin_lo_v"], other["force_v"]) == (0.8, 0.4, 0.62)
     tuning[3] = tuning[3][:1]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.params_from_runs(params, 125, measured)
+    tuning[3] = tuning[4]
+    del middle[9]
     with pytest.raises(modelbench.ParamsError):
         modelbench.params_from_runs(params, 125, measured)
 
@@ -382,7 +393,7 @@ def test_free_table_refuses_a_short_row():
 
 def test_parameters_at_another_temperature_keep_the_rest():
     params = modelbench.read_params(CASES / "params_complete.txt")
-    curves = {band: [hertz * 0.99 for hertz in params[f"vco_band{band}_hz"]] for band in range(8)}
+    curves = {band: [hertz * 0.99 for hertz in params[f"vco_band{band}_hz"]] for band in range(modelbench.BANDS)}
     middle = [params[f"div4_free_code{code}_hz"][1] * 0.9 for code in range(32)]
     other = modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), 0.61)
     assert other["temp_c"] == -40
@@ -521,7 +532,7 @@ def test_filled_curve_refuses_too_few_or_unordered_points(measured_volts, measur
 def test_band_shifts_in_frequency_and_vctrl_with_their_sign():
     params = modelbench.read_params(CASES / "params_complete.txt")
     slower = dict(params, **{f"vco_band{band}_hz": [hertz - 20e6 for hertz in params[f"vco_band{band}_hz"]]
-                             for band in range(8)})
+                             for band in range(modelbench.BANDS)})
     # 0.4 GHz/V in every band, so 20 MHz is 50 mV
     for shift, volts in modelbench.band_shifts(params, slower):
         assert shift == pytest.approx(-20e6) and volts == pytest.approx(0.05)
@@ -533,7 +544,7 @@ def test_edge_margin_of_a_lock_on_either_threshold():
     params = modelbench.read_params(CASES / "params_complete.txt")
     params["vwin_lo_v"], params["vwin_hi_v"] = 0.36, 0.84
     slower = dict(params, **{f"vco_band{band}_hz": [hertz - 20e6 for hertz in params[f"vco_band{band}_hz"]]
-                             for band in range(8)})
+                             for band in range(modelbench.BANDS)})
     # 20 MHz at 0.4 GHz/V moves a lock by 50 mV, to 0.89 V from the upper threshold or 0.31 V from the lower
     margin, band, edge = modelbench.edge_margin(params, slower, [3, 4])
     assert margin == pytest.approx(0.01) and edge == 0.84
@@ -575,3 +586,189 @@ def test_bench_at_another_temperature_refuses_a_header_without_exactly_one_tempe
     bench = bench_with_header(tmp_path, text)
     with pytest.raises(RuntimeError):
         bench.at_temperature(125, "temp+125")
+
+
+# band choice
+
+def ladder(measured=(4,)):
+    """Mid-rail points of the complete parameter file's bands, and the curves of the measured ones."""
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    middles = {band: params[f"vco_band{band}_hz"][2] for band in range(modelbench.BANDS)}
+    return params["vco_vctrl_v"], middles, {band: params[f"vco_band{band}_hz"] for band in measured}
+
+
+def test_carried_curve_scales_the_shape_by_the_cube_of_the_frequency_ratio():
+    middles = {band: 6.0e9 for band in range(modelbench.BANDS)}
+    middles[7] = 6.6e9
+    curves = modelbench.carried_curves([0.3, 0.6, 0.9], 1.2, middles, {8: [5.9e9, 6.0e9, 6.1e9]})
+    assert curves[8] == pytest.approx([5.9e9, 6.0e9, 6.1e9])
+    assert curves[7] == pytest.approx([6.6e9 - 0.1331e9, 6.6e9, 6.6e9 + 0.1331e9])
+    assert curves[0] == pytest.approx([5.9e9, 6.0e9, 6.1e9])
+
+
+def test_carried_curve_takes_the_nearest_measured_band_in_either_order():
+    middles = {band: 6.0e9 for band in range(modelbench.BANDS)}
+    middles.update({4: 6.4e9, 6: 6.25e9, 7: 6.15e9})
+    measured = {4: [6.3e9, 6.4e9, 6.5e9], 8: [5.95e9, 6.0e9, 6.05e9]}
+    for order in (measured, dict(reversed(measured.items()))):
+        curves = modelbench.carried_curves([0.3, 0.6, 0.9], 1.2, middles, order)
+        # band 6 lies 150 MHz from band 4 and 250 MHz from band 8, band 7 the other way round
+        assert curves[6][2] - curves[6][0] == pytest.approx(0.2e9 * (6.25 / 6.4) ** 3)
+        assert curves[7][2] - curves[7][0] == pytest.approx(0.1e9 * (6.15 / 6.0) ** 3)
+
+
+@pytest.mark.parametrize("change", ["missing band", "nan", "zero", "descending", "short", "none measured", "volts"])
+def test_carried_curves_refuse_a_missing_or_garbled_input(change):
+    volts, middles, curves = ladder()
+    if change == "missing band":
+        del middles[11]
+    elif change == "nan":
+        middles[3] = float("nan")
+    elif change == "zero":
+        middles[3] = 0.0
+    elif change == "descending":
+        curves[4] = curves[4][::-1]
+    elif change == "short":
+        curves[4] = curves[4][:4]
+    elif change == "none measured":
+        curves = {}
+    else:
+        volts = [0.3, 0.45, 0.4, 0.75, 0.9]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.carried_curves(volts, 1.2, middles, curves)
+
+
+def test_lockable_bands_of_a_known_table():
+    # 0.4 GHz/V, so each band spans 240 MHz over 0.3 to 0.9 V: band 2 starts at 6.340 GHz, just under
+    # 6.368 GHz, band 1 at 6.450 GHz, band 6 ends at 6.139 GHz, just over 6.112 GHz, band 7 at 6.028 GHz
+    volts, middles, _ = ladder()
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    curves = {band: params[f"vco_band{band}_hz"] for band in range(modelbench.BANDS)}
+    assert modelbench.lockable_bands(volts, 1.2, curves) == [2, 3, 4, 5, 6]
+    assert modelbench.whole_bands([2, 3, 4, 5, 6]) == [1, 2, 3, 4, 5, 6, 7]
+
+
+def test_lockable_bands_from_the_mid_rail_points_and_one_measured_band():
+    # band 4 carried: band 2 then starts at 6.326 GHz, band 1 at 6.430 GHz, band 6 ends at 6.126 GHz
+    # and band 7 at 6.010 GHz
+    volts, middles, measured = ladder()
+    curves = modelbench.carried_curves(volts, 1.2, middles, measured)
+    assert curves[2][0] == pytest.approx(6.3264e9, rel=1e-4)
+    assert modelbench.lockable_bands(volts, 1.2, curves) == [2, 3, 4, 5, 6]
+
+
+def test_whole_bands_stop_at_the_ends_of_the_bank():
+    assert modelbench.whole_bands([0, 1]) == [0, 1, 2]
+    assert modelbench.whole_bands([15]) == [14, 15]
+    assert modelbench.whole_bands([9, 4]) == [3, 4, 5, 8, 9, 10]
+
+
+def test_lockable_bands_fall_back_to_the_band_nearest_the_nominal_reference():
+    volts = [0.3, 0.6, 0.9]
+    curves = {band: [5.0e9 + band * 0.01e9 + step * 0.05e9 for step in range(3)] for band in range(modelbench.BANDS)}
+    assert modelbench.lockable_bands(volts, 1.2, curves) == [15]
+    curves = {band: [7.0e9 + band * 0.01e9 + step * 0.05e9 for step in range(3)] for band in range(modelbench.BANDS)}
+    assert modelbench.lockable_bands(volts, 1.2, curves) == [0]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.lockable_bands([0.45, 0.6, 0.75], 1.2, curves)
+    del curves[15]
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.lockable_bands(volts, 1.2, curves)
+
+
+@pytest.mark.parametrize("temp_c, celsius, covering", [(27.0, 27.0, [27.0]), (27.0, -40.0, [-40.0, 125.0]),
+                                                        (27.0, 125.0, [-40.0, 125.0]), (125.0, 125.0, [-40.0, 125.0]),
+                                                        (125.0, -40.0, [-40.0]), (-40.0, -40.0, [-40.0, 125.0])])
+def test_covering_temperatures_add_the_calibration_temperature_of_each_case_held_there(temp_c, celsius, covering):
+    assert modelbench.covering_temperatures(temp_c, celsius) == covering
+
+
+def fake_oscillator(monkeypatch):
+    """settle_oscillator replaced by the complete parameter file's table, counting its runs."""
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    runs = []
+
+    def settle(bench, band, vctrl, initial, name):
+        runs.append((band, round(vctrl, 3)))
+        return float(np.interp(vctrl, params["vco_vctrl_v"], params[f"vco_band{band}_hz"])), {"xvco.top": 0.9}
+    monkeypatch.setattr(modelbench, "settle_oscillator", settle)
+    return settle, runs
+
+
+def test_bands_measured_whole_are_the_lockable_ones_and_their_neighbours(monkeypatch, capsys):
+    settle, runs = fake_oscillator(monkeypatch)
+    bench = type("Bench", (), {"vdd": 1.2})()
+    volts = [0.3, 0.45, 0.6, 0.75, 0.9]
+    with ThreadPoolExecutor(2) as pool:
+        seed = pool.submit(settle, bench, modelbench.SEED_BAND, 0.6, None, "tune_seed")
+        plans = {27.0: Future()}
+        middles, curves = modelbench.measure_bands(bench, pool, volts, seed, plans, 27.0, [27.0])
+    assert sorted(curves) == [1, 2, 3, 4, 5, 6, 7]
+    assert plans[27.0].result() == [2, 3, 4, 5, 6]
+    assert sorted(middles) == list(range(16))
+    assert len(runs) == 16 + 7 * 4 and len(set(runs)) == len(runs)
+    assert "bands measured whole at 27 C: 1 2 3 4 5 6 7," in capsys.readouterr().out
+
+
+def test_bands_measured_whole_cover_those_locked_at_another_temperature(monkeypatch):
+    settle, runs = fake_oscillator(monkeypatch)
+    bench = type("Bench", (), {"vdd": 1.2})()
+    volts = [0.3, 0.6, 0.9]
+    with ThreadPoolExecutor(2) as pool:
+        seed = pool.submit(settle, bench, modelbench.SEED_BAND, 0.6, None, "tune_seed")
+        plans = {125.0: Future(), -40.0: Future()}
+        plans[-40.0].set_result([10])
+        _, curves = modelbench.measure_bands(bench, pool, volts, seed, plans, 125.0, [-40.0, 125.0])
+    assert sorted(curves) == [1, 2, 3, 4, 5, 6, 7, 9, 10, 11]
+    assert len(runs) == 16 + 10 * 2
+
+
+def test_a_failed_seed_fails_the_plan_that_other_temperatures_wait_on(monkeypatch):
+    bench = type("Bench", (), {"vdd": 1.2})()
+    with ThreadPoolExecutor(2) as pool:
+        seed = pool.submit(lambda: (_ for _ in ()).throw(RuntimeError("seed did not settle")))
+        plans = {27.0: Future()}
+        with pytest.raises(RuntimeError):
+            modelbench.measure_bands(bench, pool, [0.3, 0.6, 0.9], seed, plans, 27.0, [27.0])
+    with pytest.raises(RuntimeError):
+        plans[27.0].result(timeout=1)
+
+
+def test_parameter_file_keeps_the_bands_measured_whole(tmp_path):
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    assert "whole_bands" not in params
+    params["whole_bands"] = [3, 4, 5, 6, 7]
+    path = tmp_path / "params.txt"
+    modelbench.write_params(path, params, "written by the test")
+    assert path.read_text().splitlines()[1].startswith("# bands measured whole: 3 4 5 6 7 (")
+    assert modelbench.read_params(path)["whole_bands"] == [3, 4, 5, 6, 7]
+
+
+@pytest.mark.parametrize("note", ["# bands measured whole: 3 four 5", "# bands measured whole: 3 4 16",
+                                  "# bands measured whole: 3 3 4", "# bands measured whole:",
+                                  "# bands measured whole: 3\n# bands measured whole: 4"])
+def test_parameter_file_refuses_a_garbled_list_of_bands_measured_whole(tmp_path, note):
+    path = tmp_path / "params.txt"
+    path.write_text(note + "\n" + (CASES / "params_complete.txt").read_text())
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.read_params(path)
+
+
+def test_bands_measured_whole_grow_when_the_measured_gain_is_larger_than_the_first_bands(monkeypatch):
+    # bands 150 MHz apart, band 4 at 6.24 GHz and 0.1 GHz/V, every other band 1.2 GHz/V: band 4's
+    # curve alone makes bands 3 to 5 lockable, and bands 2 and 6 measured make 1 and 7 lockable too
+    runs = []
+
+    def settle(bench, band, vctrl, initial, name):
+        runs.append(band)
+        gain = 0.1e9 if band == 4 else 1.2e9
+        return 6.84e9 - 0.15e9 * band + gain * (vctrl - 0.6), {"xvco.top": 0.9}
+    monkeypatch.setattr(modelbench, "settle_oscillator", settle)
+    bench = type("Bench", (), {"vdd": 1.2})()
+    with ThreadPoolExecutor(2) as pool:
+        seed = pool.submit(settle, bench, modelbench.SEED_BAND, 0.6, None, "tune_seed")
+        plans = {27.0: Future()}
+        _, curves = modelbench.measure_bands(bench, pool, [0.3, 0.6, 0.9], seed, plans, 27.0, [27.0])
+    assert plans[27.0].result() == [3, 4, 5]
+    assert sorted(curves) == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert len(runs) == 16 + 9 * 2

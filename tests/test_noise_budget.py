@@ -232,6 +232,17 @@ def test_operating_point_takes_the_band_nearest_mid_rail_in_either_order():
     assert nb.operating_point(params, 1.2)["band"] == 4
 
 
+def test_operating_point_looks_through_all_sixteen_bands():
+    params = nb.read_params(CASES / "noise_params.txt")
+    params["vco_band3_hz"] = [6.10e9, 6.20e9, 6.30e9]
+    params["vco_band12_hz"] = [6.15e9, 6.25e9, 6.35e9]
+    point = nb.operating_point(params, 1.2)
+    assert point["band"] == 12 and point["vctrl"] == pytest.approx(0.57)
+    del params["vco_band15_hz"]
+    with pytest.raises(nb.NoiseError):
+        nb.operating_point(params, 1.2)
+
+
 def test_operating_point_fails_when_no_band_reaches_the_target():
     params = nb.read_params(CASES / "noise_params.txt")
     params["vco_band3_hz"] = [5.0e9, 5.1e9, 5.2e9]

@@ -1,0 +1,36 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+
+
+def ladder_bench(step_hz=40e6, fastest_hz=6.6e9):
+    """A bench whose oscillator runs step_hz slower with each band code, recording the bands it tried."""
+    bench = object.__new__(blocks.Bench)
+    bench.vdd = 1.2
+    bench.tried = []
+
+    def oscillator_hz(band, vctrl):
+        bench.tried.append(band)
+        return fastest_hz - step_hz * band
+    bench.oscillator_hz = oscillator_hz
+    return bench
+
+
+@pytest.mark.parametrize("target_hz, band, tried", [(6.23e9, 9, [8, 12, 10, 9]), (6.29e9, 7, [8, 4, 6, 7]),
+                                                    (6.7e9, 0, [8, 4, 2, 1, 0]), (5.9e9, 15, [8, 12, 14, 15])])
+def test_band_search_keeps_the_slowest_band_at_or_above_the_target_in_four_steps(target_hz, band, tried):
+    bench = ladder_bench()
+    found, measured = bench.band_search(target_hz)
+    assert found == band
+    assert bench.tried == tried
+    assert measured[band] == pytest.approx(6.6e9 - 40e6 * band)
+
+
+def test_band_sources_drive_four_bits_with_the_most_significant_first():
+    bench = ladder_bench()
+    assert blocks.band_nets() == "b3 b2 b1 b0" and blocks.band_nets("band") == "band3 band2 band1 band0"
+    assert bench.code_sources("b", blocks.BAND_BITS, 9) == ["Vb3 b3 0 1.2", "Vb2 b2 0 0", "Vb1 b1 0 0", "Vb0 b0 0 1.2"]
