@@ -1,6 +1,6 @@
 * Trock analog top: every block wired as in the block diagram
 .subckt trock_analog ref_in vco_en div_en pump_en guard force
-+ band2 band1 band0 ibias4 ibias3 ibias2 ibias1 ibias0
++ band3 band2 band1 band0 ibias4 ibias3 ibias2 ibias1 ibias0
 + sel_pll sel_ref ref_loss
 + out_p out_n pll_on ref_on fb fb2 clk_half hi lo vdd vss
 
@@ -16,7 +16,7 @@ Xlpf vctrl vdd vss lpf
 Xvwin vctrl vco_en hi lo vdd vss vwin
 
 * oscillator and coil
-Xvco tank_p tank_n vctrl band2 band1 band0 vco_en vdd vss vco
+Xvco tank_p tank_n vctrl band3 band2 band1 band0 vco_en vdd vss vco
 Xcoil tank_p tank_n vss coil
 
 * prescaler

@@ -1,5 +1,5 @@
-* Trock LC oscillator: complementary pair, 3-bit MIM bank, MOS varactors
-.subckt vco tank_p tank_n vctrl band2 band1 band0 en vdd vss
+* Trock LC oscillator: complementary pair, 4-bit MIM bank, MOS varactors
+.subckt vco tank_p tank_n vctrl band3 band2 band1 band0 en vdd vss
 
 * cross-coupled pairs
 XMN1 tank_p tank_n tail vss sg13_lv_nmos w=72u l=0.3u ng=18 as=13.6p ad=12.24p ps=86.8u pd=78.12u $ l=0.3u: lower Vth than l=0.13u (reverse short-channel effect), which leaves the tail its headroom
@@ -29,49 +29,76 @@ XMSP tank_p enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMSN tank_n enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * varactor bias
-* The varactor gates are AC coupled and biased apart: the low group at 0.48 of
-* top and the high group at top, which spreads the two C-V steps across the
-* window and keeps the gain within 1.5x from end to end.
-XRB1 top bias_low vss rppd w=0.5u l=40u b=0 $ 0.48 of top, about 0.56 V
-XRB2 bias_low vss vss rppd w=0.5u l=37u b=0
-XCB bias_low vss cap_cmim w=11.5u l=11.5u
+* The varactor gates are AC coupled and biased apart, the low group one diode
+* drop below top and the high group 35/75 of that drop below top. The drop grows
+* as the part cools, which moves the curves toward lower vctrl and offsets the
+* larger cold swing, so a lock taken on either trip stays inside vdd/4 to 3vdd/4
+* from one temperature extreme to the other.
+XMB top top bias_low vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ wide and lightly run, so that its drop falls about 0.45 mV/K as it warms
+XRB2 bias_low vss vss rppd w=0.5u l=25u b=0 $ about 60 uA, low group near 0.78 V at tt
+XCB bias_low vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the low gates' common bias
+XRB3 top bias_high vss rppd w=0.5u l=35u b=0 $ 35 of 75 um across the diode, high group near 0.99 V at tt
+XRB4 bias_high bias_low vss rppd w=0.5u l=40u b=0 $ about 10 uA, a fifth of the diode's current
+XCBH bias_high vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, as XCB for the low group
 
 * varactors, low group, tank_p
-XVpL vctrl gate_low_p vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1 $ 5u x 0.3u fingers have the best Q (10 to 35); one ng=14 device simulates three times faster than single fingers
+XVpL vctrl gate_low_p vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1 $ 5u x 0.3u fingers have the best Q (10 to 35); 13 of them leave adjacent bands at least 50 % overlap between the trips
 XCCpL tank_p gate_low_p cap_cmim w=22u l=22u $ 0.73 pF, several times the group, so most of the swing reaches the gates
 XRGpL gate_low_p bias_low vss rppd w=0.5u l=38u b=0 $ 20 kohm adds about 1 % to the tank loss
 
 * varactors, high group, tank_p
-XVpH vctrl gate_high_p vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1
+XVpH vctrl gate_high_p vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1
 XCCpH tank_p gate_high_p cap_cmim w=22u l=22u
-XRGpH gate_high_p top vss rppd w=0.5u l=38u b=0
+XRGpH gate_high_p bias_high vss rppd w=0.5u l=38u b=0
 
 * varactors, low group, tank_n
-XVnL vctrl gate_low_n vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1
+XVnL vctrl gate_low_n vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1
 XCCnL tank_n gate_low_n cap_cmim w=22u l=22u
 XRGnL gate_low_n bias_low vss rppd w=0.5u l=38u b=0
 
 * varactors, high group, tank_n
-XVnH vctrl gate_high_n vctrl vss sg13_lv_nmos w=70u l=0.3u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u rfmode=1
+XVnH vctrl gate_high_n vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1
 XCCnH tank_n gate_high_n cap_cmim w=22u l=22u
-XRGnH gate_high_n top vss rppd w=0.5u l=38u b=0
+XRGnH gate_high_n bias_high vss rppd w=0.5u l=38u b=0
 
-* fixed capacitance
-XCF tank_p tank_n cap_cmim w=5u l=5u $ 38 fF across the tank leaves the bank about 3 % margin to the locked range at both ends
+* bank bit 3
+XB3P band3_b band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB3N band3_b band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC3P0 tank_p bank3_p cap_cmim w=4.7u l=4.7u $ 33 fF unit: fifteen steps of 0.9 to 1.3 % at tt cover the locked range at both passive crossings with 2 % to spare
+XC3N0 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P1 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N1 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P2 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N2 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P3 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N3 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P4 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N4 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P5 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N5 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P6 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N6 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XC3P7 tank_p bank3_p cap_cmim w=4.7u l=4.7u
+XC3N7 tank_n bank3_n cap_cmim w=4.7u l=4.7u
+XS3 bank3_p band3 bank3_n vss sg13_lv_nmos w=96u l=0.13u ng=32 as=17.34p ad=16.32p ps=113.6u pd=106.9u $ 12u per unit, as for the 46 fF unit before, so the on-state Q is above 20; off-state 7 fF a unit
+XR3P bank3_p band3_b vss rppd w=0.5u l=20u b=0 $ off-state bias at vdd keeps the switch junctions reverse biased
+XR3N bank3_n band3_b vss rppd w=0.5u l=20u b=0
+Cw3P bank3_p vss 2f
+Cw3N bank3_n vss 2f
 
 * bank bit 2
 XB2P band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB2N band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2P0 tank_p bank2_p cap_cmim w=5.5u l=5.5u $ 46 fF unit, a 1.6 % step at the top band
-XC2N0 tank_n bank2_n cap_cmim w=5.5u l=5.5u
-XC2P1 tank_p bank2_p cap_cmim w=5.5u l=5.5u
-XC2N1 tank_n bank2_n cap_cmim w=5.5u l=5.5u
-XC2P2 tank_p bank2_p cap_cmim w=5.5u l=5.5u
-XC2N2 tank_n bank2_n cap_cmim w=5.5u l=5.5u
-XC2P3 tank_p bank2_p cap_cmim w=5.5u l=5.5u
-XC2N3 tank_n bank2_n cap_cmim w=5.5u l=5.5u
-XS2 bank2_p band2 bank2_n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=9.18p ad=8.16p ps=60.12u pd=53.44u $ 12u per unit: on-state Q near 20, off-state 7 fF
-XR2P bank2_p band2_b vss rppd w=0.5u l=20u b=0 $ off-state bias at vdd keeps the switch junctions reverse biased
+XC2P0 tank_p bank2_p cap_cmim w=4.7u l=4.7u
+XC2N0 tank_n bank2_n cap_cmim w=4.7u l=4.7u
+XC2P1 tank_p bank2_p cap_cmim w=4.7u l=4.7u
+XC2N1 tank_n bank2_n cap_cmim w=4.7u l=4.7u
+XC2P2 tank_p bank2_p cap_cmim w=4.7u l=4.7u
+XC2N2 tank_n bank2_n cap_cmim w=4.7u l=4.7u
+XC2P3 tank_p bank2_p cap_cmim w=4.7u l=4.7u
+XC2N3 tank_n bank2_n cap_cmim w=4.7u l=4.7u
+XS2 bank2_p band2 bank2_n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=9.18p ad=8.16p ps=60.12u pd=53.44u
+XR2P bank2_p band2_b vss rppd w=0.5u l=20u b=0
 XR2N bank2_n band2_b vss rppd w=0.5u l=20u b=0
 Cw2P bank2_p vss 1f
 Cw2N bank2_n vss 1f
@@ -79,10 +106,10 @@ Cw2N bank2_n vss 1f
 * bank bit 1
 XB1P band1_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB1N band1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1P0 tank_p bank1_p cap_cmim w=5.5u l=5.5u
-XC1N0 tank_n bank1_n cap_cmim w=5.5u l=5.5u
-XC1P1 tank_p bank1_p cap_cmim w=5.5u l=5.5u
-XC1N1 tank_n bank1_n cap_cmim w=5.5u l=5.5u
+XC1P0 tank_p bank1_p cap_cmim w=4.7u l=4.7u
+XC1N0 tank_n bank1_n cap_cmim w=4.7u l=4.7u
+XC1P1 tank_p bank1_p cap_cmim w=4.7u l=4.7u
+XC1N1 tank_n bank1_n cap_cmim w=4.7u l=4.7u
 XS1 bank1_p band1 bank1_n vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u
 XR1P bank1_p band1_b vss rppd w=0.5u l=20u b=0
 XR1N bank1_n band1_b vss rppd w=0.5u l=20u b=0
@@ -92,8 +119,8 @@ Cw1N bank1_n vss 1f
 * bank bit 0
 XB0P band0_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB0N band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC0P0 tank_p bank0_p cap_cmim w=5.5u l=5.5u
-XC0N0 tank_n bank0_n cap_cmim w=5.5u l=5.5u
+XC0P0 tank_p bank0_p cap_cmim w=4.7u l=4.7u
+XC0N0 tank_n bank0_n cap_cmim w=4.7u l=4.7u
 XS0 bank0_p band0 bank0_n vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u
 XR0P bank0_p band0_b vss rppd w=0.5u l=20u b=0
 XR0N bank0_n band0_b vss rppd w=0.5u l=20u b=0
@@ -108,6 +135,7 @@ CwH top vss 3f
 CwB tail_bias vss 2f
 CwE enb vss 3f
 CwL bias_low vss 1f
+CwBH bias_high vss 1f
 CwGLP gate_low_p vss 2f
 CwGLN gate_low_n vss 2f
 CwGHP gate_high_p vss 2f

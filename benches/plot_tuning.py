@@ -14,7 +14,8 @@ import vco_tuning  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "tuning_curves.png"
 LOCK_LOW_GHZ, LOCK_HIGH_GHZ = 6.112, 6.368
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green", "ss_hot_bcs": "tab:orange",
+           "ff_cold_wcs": "tab:purple"}
 
 
 def find_table(folder):
@@ -24,7 +25,7 @@ def find_table(folder):
     return tables[0].parent.name, tables[0]
 
 
-USAGE = """usage: python3 benches/plot_tuning.py build/vco/tt build/vco/ss_hot build/vco/ff_cold
+USAGE = """usage: python3 benches/plot_tuning.py build/vco/tt build/vco/ss_hot_bcs build/vco/ff_cold_wcs
 Each folder is the --out folder of `signoff sim signoff/trock.toml vco --corner CORNER`."""
 
 
@@ -43,16 +44,16 @@ def main(folders):
             line, = axes.plot(volts, ghz, marker="o", markersize=3, color=colour,
                               label=corner if band == 0 else None)
             colour = line.get_color()
-        for trip in trips:
-            axes.axvline(trip, color=colour, linestyle="--", linewidth=0.8)
-            if corner == "tt":
+            if corner == "tt" and band % 5 == 0:
                 axes.annotate(f"{band}", (volts[-1], ghz[-1]), xytext=(4, -2), textcoords="offset points",
                               fontsize=7, color=colour)
+        for trip in trips:
+            axes.axvline(trip, color=colour, linestyle="--", linewidth=0.8)
     axes.axhspan(LOCK_LOW_GHZ, LOCK_HIGH_GHZ, color="0.85", zorder=0, label="locked range")
     axes.plot([], [], color="0.4", linestyle="--", linewidth=0.8, label="window comparator trips")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title("Oscillator tuning per band (schematic, extracted divide-by-4 load, benches/vco.sp at steady state)", fontsize=10)
+    axes.set_title("Oscillator tuning of the sixteen bands (schematic, extracted divide-by-4 load, benches/vco.sp)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()

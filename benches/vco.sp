@@ -1,7 +1,7 @@
 Trock oscillator bench: steady-state tuning curves over the control window
 
 * oscillator, coil and the divide-by-4 that it drives
-Xvco tank_p tank_n vctrl band2 band1 band0 en vdd 0 vco
+Xvco tank_p tank_n vctrl band3 band2 band1 band0 en vdd 0 vco
 Xcoil tank_p tank_n 0 coil
 Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 div4
 Xctrl vctrl vdd 0 0 0 0 en ib ib_ota vbiasp vdd 0 div4_ctrl
@@ -31,10 +31,12 @@ Rctrl vctrl_source vctrl 1k
 Cfilter vctrl 0 0.7p
 
 * band code from logic drivers
-.param b2 = 0 b1 = 0 b0 = 0
+.param b3 = 0 b2 = 0 b1 = 0 b0 = 0
+Vband3 band3_source 0 {b3*vdd}
 Vband2 band2_source 0 {b2*vdd}
 Vband1 band1_source 0 {b1*vdd}
 Vband0 band0_source 0 {b0*vdd}
+Rband3 band3_source band3 1k
 Rband2 band2_source band2 1k
 Rband1 band1_source band1 1k
 Rband0 band0_source band0 1k
@@ -44,11 +46,12 @@ Rband0 band0_source band0 1k
 * then holds about the energy of the final swing. Every slow node starts where it runs, so the
 * AC-coupled varactor and divider load gates need not settle through their 20 kohm resistors.
 .param kick = 0.08
-.param ic_cm = 0.65 ic_vctrl = 0.3 ic_top = 1.17 ic_tail = 0.15 ic_vbiasp = 0.58 ic_bias_low = 0.56
-.param ic_gate_low_p = 0.56 ic_gate_low_n = 0.56 ic_gate_high_p = 1.17 ic_gate_high_n = 1.17
+.param ic_cm = 0.65 ic_vctrl = 0.3 ic_top = 1.17 ic_tail = 0.15 ic_vbiasp = 0.58
+.param ic_bias_low = 0.70 ic_bias_high = 0.94
+.param ic_gate_low_p = 0.70 ic_gate_low_n = 0.70 ic_gate_high_p = 0.94 ic_gate_high_n = 0.94
 .param ic_ga = 0.58 ic_gb = 0.58
 .ic v(tank_p)={ic_cm + kick/2} v(tank_n)={ic_cm - kick/2} v(vctrl)={ic_vctrl} v(vbiasp)={ic_vbiasp}
-.ic v(xvco.top)={ic_top} v(xvco.tail)={ic_tail} v(xvco.bias_low)={ic_bias_low}
+.ic v(xvco.top)={ic_top} v(xvco.tail)={ic_tail} v(xvco.bias_low)={ic_bias_low} v(xvco.bias_high)={ic_bias_high}
 .ic v(xvco.gate_low_p)={ic_gate_low_p} v(xvco.gate_low_n)={ic_gate_low_n}
 .ic v(xvco.gate_high_p)={ic_gate_high_p} v(xvco.gate_high_n)={ic_gate_high_n}
 .ic v(xdiv4.ga)={ic_ga} v(xdiv4.gb)={ic_gb}
@@ -66,9 +69,11 @@ Rband0 band0_source band0 1k
 .control
 * Vectors used across analyses are made here, before the first one, so that they live in the
 * constant plot. State index: 0 tank common mode, 1 vctrl, 2 top, 3 tail, 4 vbiasp, 5 bias_low,
-* 6 and 7 low varactor gates, 8 and 9 high varactor gates, 10 and 11 divider load gates.
-let points = 5
-* points at vdd/4, the lower trip, mid-rail, the upper trip and 3vdd/4
+* 6 bias_high, 7 and 8 low varactor gates, 9 and 10 high varactor gates, 11 and 12 divider load
+* gates.
+let points = 4
+let nodes = 13
+* points at vdd/4, the two trips and 3vdd/4, which are all that the figures read
 let point_v = vector(points)
 let trips = vector(2)
 let half = 0
@@ -79,14 +84,14 @@ let crossed = 0
 let n = 0
 let lo_trip = 0
 let hi_trip = 0
-let dc = vector(12)
-let state = vector(12)
-let offset = vector(12)*0
-let offset_before = vector(12)*0
-let bank = vector(12*points)*0
+let dc = vector(nodes)
+let state = vector(nodes)
+let offset = vector(nodes)*0
+let offset_before = vector(nodes)*0
+let bank = vector(nodes*points)*0
 let entry = 0
-let means = vector(12)
-let target = vector(12)
+let means = vector(nodes)
+let target = vector(nodes)
 * eight rising crossings after the settling time, down to 4.7 GHz
 let settle = 0.8e-9
 let stop = 2.5e-9
@@ -102,11 +107,14 @@ let position = 0
 let runs = 0
 let settled = 0
 let retried = 0
+let bit3 = 0
 let bit2 = 0
 let bit1 = 0
 let bit0 = 0
 let volts = 0
-let ratio = 0
+let slope_low = 0
+let slope_high = 0
+let supply_step = 0
 let ring_dc = 0
 let kick = 0.08
 let first_peak = 0
@@ -127,6 +135,7 @@ let s8 = 0
 let s9 = 0
 let s10 = 0
 let s11 = 0
+let s12 = 0
 let error_mv = 0
 let ghz = 0
 
@@ -155,16 +164,16 @@ let hi_trip = trips[1]
 echo $&lo_trip $&hi_trip >> trips.txt
 let point_v[0] = supply/4
 let point_v[1] = trips[0]
-let point_v[2] = supply/2
-let point_v[3] = trips[1]
-let point_v[4] = 3*supply/4
+let point_v[2] = trips[1]
+let point_v[3] = 3*supply/4
 
 * Bands in turn, the control voltage up on even bands and down on odd ones. A point starts from the
 * state of its neighbour along the first band, and from the band before at the same control voltage
 * after that, which lands within about 2 mV of the running state.
-dowhile band < 8
-  let bit2 = floor(band/4)
-  let bit1 = floor(band/2) - 2*bit2
+dowhile band < 16
+  let bit3 = floor(band/8)
+  let bit2 = floor(band/4) - 2*bit3
+  let bit1 = floor(band/2) - 2*floor(band/4)
   let bit0 = band - 2*floor(band/2)
   let index = 0
   dowhile index < points
@@ -178,6 +187,7 @@ dowhile band < 8
     * Only vctrl, vbiasp and the divider load gates move with vctrl at DC, and the offsets carried
     * from the last point already hold their change.
     alterparam vc = $&volts
+    alterparam b3 = $&bit3
     alterparam b2 = $&bit2
     alterparam b1 = $&bit1
     alterparam b0 = $&bit0
@@ -189,15 +199,25 @@ dowhile band < 8
       let dc[3] = v(xvco.tail)
       let dc[4] = v(vbiasp)
       let dc[5] = v(xvco.bias_low)
-      let dc[6] = v(xvco.gate_low_p)
-      let dc[7] = v(xvco.gate_low_n)
-      let dc[8] = v(xvco.gate_high_p)
-      let dc[9] = v(xvco.gate_high_n)
-      let dc[10] = v(xdiv4.ga)
-      let dc[11] = v(xdiv4.gb)
-      let ratio = dc[5]/dc[2]
+      let dc[6] = v(xvco.bias_high)
+      let dc[7] = v(xvco.gate_low_p)
+      let dc[8] = v(xvco.gate_low_n)
+      let dc[9] = v(xvco.gate_high_p)
+      let dc[10] = v(xvco.gate_high_n)
+      let dc[11] = v(xdiv4.ga)
+      let dc[12] = v(xdiv4.gb)
       let ring_dc = v(xdiv4.l1_p)
       alterparam ring_cm = $&ring_dc
+      destroy all
+
+      * The bias nodes hang on top through diodes, so their share of a change of top is taken
+      * from a second operating point 10 mV up in supply.
+      let supply_step = supply + 0.01
+      alter Vdd dc = $&supply_step
+      op
+      let slope_low = (v(xvco.bias_low) - dc[5])/(v(xvco.top) - dc[2])
+      let slope_high = (v(xvco.bias_high) - dc[6])/(v(xvco.top) - dc[2])
+      alter Vdd dc = $&supply
       destroy all
     end
     let dc[1] = volts
@@ -209,8 +229,8 @@ dowhile band < 8
     end
     if band gt 0
       let entry = 0
-      dowhile entry < 12
-        let state[entry] = dc[entry] + bank[12*position + entry]
+      dowhile entry < nodes
+        let state[entry] = dc[entry] + bank[nodes*position + entry]
         let entry = entry + 1
       end
     end
@@ -232,18 +252,20 @@ dowhile band < 8
       let s9 = state[9]
       let s10 = state[10]
       let s11 = state[11]
+      let s12 = state[12]
       alterparam ic_cm = $&s0
       alterparam ic_vctrl = $&s1
       alterparam ic_top = $&s2
       alterparam ic_tail = $&s3
       alterparam ic_vbiasp = $&s4
       alterparam ic_bias_low = $&s5
-      alterparam ic_gate_low_p = $&s6
-      alterparam ic_gate_low_n = $&s7
-      alterparam ic_gate_high_p = $&s8
-      alterparam ic_gate_high_n = $&s9
-      alterparam ic_ga = $&s10
-      alterparam ic_gb = $&s11
+      alterparam ic_bias_high = $&s6
+      alterparam ic_gate_low_p = $&s7
+      alterparam ic_gate_low_n = $&s8
+      alterparam ic_gate_high_p = $&s9
+      alterparam ic_gate_high_n = $&s10
+      alterparam ic_ga = $&s11
+      alterparam ic_gb = $&s12
       alterparam kick = $&kick
       reset
       tran 3p $&stop 0 3p
@@ -265,18 +287,20 @@ dowhile band < 8
         let means[4] = mean(weight*(x[0,n-2] + x[1,n-1]))
         let x = v(xvco.bias_low)
         let means[5] = mean(weight*(x[0,n-2] + x[1,n-1]))
-        let x = v(xvco.gate_low_p)
+        let x = v(xvco.bias_high)
         let means[6] = mean(weight*(x[0,n-2] + x[1,n-1]))
-        let x = v(xvco.gate_low_n)
+        let x = v(xvco.gate_low_p)
         let means[7] = mean(weight*(x[0,n-2] + x[1,n-1]))
-        let x = v(xvco.gate_high_p)
+        let x = v(xvco.gate_low_n)
         let means[8] = mean(weight*(x[0,n-2] + x[1,n-1]))
-        let x = v(xvco.gate_high_n)
+        let x = v(xvco.gate_high_p)
         let means[9] = mean(weight*(x[0,n-2] + x[1,n-1]))
-        let x = v(xdiv4.ga)
+        let x = v(xvco.gate_high_n)
         let means[10] = mean(weight*(x[0,n-2] + x[1,n-1]))
-        let x = v(xdiv4.gb)
+        let x = v(xdiv4.ga)
         let means[11] = mean(weight*(x[0,n-2] + x[1,n-1]))
+        let x = v(xdiv4.gb)
+        let means[12] = mean(weight*(x[0,n-2] + x[1,n-1]))
       end
       if swing lt 0.05
         if retried eq 0
@@ -290,18 +314,19 @@ dowhile band < 8
           echo band $&band at $&volts V: no steady oscillation
         end
       else
-        * vctrl at its source, gates at their bias, bias_low at its share of top, fast nodes at
-        * their own mean
+        * vctrl at its source, both bias nodes and their gates where the mean of top puts them,
+        * fast nodes at their own mean
         let target = means
         let target[1] = dc[1]
-        let target[5] = ratio*means[2]
-        let target[6] = ratio*means[2]
-        let target[7] = ratio*means[2]
-        let target[8] = means[2]
-        let target[9] = means[2]
-        let target[10] = means[4]
+        let target[5] = dc[5] + slope_low*(means[2] - dc[2])
+        let target[6] = dc[6] + slope_high*(means[2] - dc[2])
+        let target[7] = target[5]
+        let target[8] = target[5]
+        let target[9] = target[6]
+        let target[10] = target[6]
         let target[11] = means[4]
-        let slow_error = vecmax(abs(means[5,11] - target[5,11]))
+        let target[12] = means[4]
+        let slow_error = vecmax(abs(means[5,12] - target[5,12]))
         * vctrl counts three times, since it moves all four varactor groups
         if 3*abs(means[1] - target[1]) gt slow_error
           let slow_error = 3*abs(means[1] - target[1])
@@ -352,8 +377,8 @@ dowhile band < 8
     let offset_before = offset
     let offset = state - dc
     let entry = 0
-    dowhile entry < 12
-      let bank[12*position + entry] = offset[entry]
+    dowhile entry < nodes
+      let bank[nodes*position + entry] = offset[entry]
       let entry = entry + 1
     end
     let index = index + 1

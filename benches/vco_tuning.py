@@ -1,17 +1,17 @@
-"""Coverage, band overlap and mid-window gain from the tuning table that benches/vco.sp writes.
+"""Coverage, band overlap and gain from the tuning table that benches/vco.sp writes.
 
 Coverage and overlap are given over the whole window, vdd/4 to 3vdd/4, and again between the window
 comparators' trips that the bench measures at its corner, where ACQUIRE accepts a lock (design review
-D3); the rows read the first. The gains and the swing take every point from vdd/4 to 3vdd/4, where the
-loop may take vctrl while it acquires."""
+D3). Each band's gain is taken between the trips. The swing takes every point from vdd/4 to 3vdd/4,
+where vctrl may drift once locked."""
 
 import math
 import os
 import sys
 from pathlib import Path
 
-BANDS = 8
-MIN_POINTS = 5
+BANDS = 16
+MIN_POINTS = 4
 TABLE = "tuning.txt"
 HEADER = "band vctrl_v frequency_hz swing_v runs residual_mv"
 TRIPS = "trips.txt"
@@ -111,14 +111,12 @@ def overlap_pct(curves):
     return min(shares)
 
 
-def mid_gain(points, vdd):
-    """Slope between the nearest points on either side of mid-rail, in Hz/V."""
-    middle = vdd / 2
-    below = [point for point in points if point[0] < middle - 1e-6]
-    above = [point for point in points if point[0] > middle + 1e-6]
-    if not below or not above:
-        raise TableError("no points on both sides of mid-rail")
-    (v_low, f_low, _), (v_high, f_high, _) = below[-1], above[0]
+def trip_gain(points, trips):
+    """Slope between the band's points at the two trips, in Hz/V."""
+    at_trips = [[point for point in points if abs(point[0] - trip) < SAME_V] for trip in trips]
+    if not all(at_trips):
+        raise TableError("no point at one of the trips")
+    (v_low, f_low, _), (v_high, f_high, _) = at_trips[0][0], at_trips[1][0]
     return (f_high - f_low) / (v_high - v_low)
 
 
@@ -137,8 +135,11 @@ def figures(curves, vdd, trips):
         "fmax_window_ghz": max(hz for _, hz, _ in locked) / 1e9,
         "overlap_window_pct": overlap_pct(inside),
     }
-    for band in range(BANDS):
-        result[f"gain_b{band}_mhz_per_v"] = mid_gain(curves[band], vdd) / 1e6
+    gains = [trip_gain(curves[band], trips) / 1e6 for band in range(BANDS)]
+    for band, gain in enumerate(gains):
+        result[f"gain_b{band}_mhz_per_v"] = gain
+    result["gain_min_mhz_per_v"] = min(gains)
+    result["gain_max_mhz_per_v"] = max(gains)
     result["swing_min_v"] = min(swing for _, _, swing in everything)
     return result
 

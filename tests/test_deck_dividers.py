@@ -359,8 +359,9 @@ def test_band_overlap_from_the_tuning_table(tmp_path):
     result = tuning_figures(tmp_path)
     assert result["overlap_pct"] == pytest.approx(100 * 0.2 / 0.3, abs=0.3)
     assert result["fmin_ghz"] == pytest.approx(5.75, rel=1e-3)
-    assert result["fmax_ghz"] == pytest.approx(6.75, rel=1e-3)
+    assert result["fmax_ghz"] == pytest.approx(7.55, rel=1e-3)
     assert result["gain_b3_mhz_per_v"] == pytest.approx(500, rel=0.02)
+    assert result["gain_b15_mhz_per_v"] == pytest.approx(500, rel=0.02)
     assert result["swing_min_v"] == pytest.approx(0.3, rel=5e-3)
     # between the trips each band tunes 0.15 GHz, 0.1 GHz apart
     assert result["overlap_window_pct"] == pytest.approx(100 * 0.05 / 0.15, abs=0.5)

@@ -26,23 +26,23 @@ def window_figures(trips="vco_trips.txt"):
 def test_coverage_of_known_lines():
     result = figures("vco_gap_low_bands.txt")
     assert result["fmax_ghz"] == pytest.approx(6.85, abs=1e-9)
-    assert result["fmin_ghz"] == pytest.approx(5.10, abs=1e-9)
+    assert result["fmin_ghz"] == pytest.approx(4.90, abs=1e-9)
 
 
 def test_coverage_of_known_lines_between_the_trips():
-    # band 0 at 0.75 V and band 7 at 0.45 V, not the window's ends
+    # band 0 at 0.75 V and band 15 at 0.45 V, not the window's ends
     result = figures("vco_gap_low_bands.txt")
     assert result["fmax_window_ghz"] == pytest.approx(6.775, abs=1e-9)
-    assert result["fmin_window_ghz"] == pytest.approx(5.175, abs=1e-9)
+    assert result["fmin_window_ghz"] == pytest.approx(4.975, abs=1e-9)
 
 
 def test_coverage_between_measured_trips():
-    # 500 MHz/V in every band: band 0 runs 6.70 to 7.00 GHz from 0.3 to 0.9 V, band 7 5.83 to 6.13 GHz
+    # 500 MHz/V in every band: band 0 runs 6.70 to 7.00 GHz from 0.3 to 0.9 V, band 15 4.87 to 5.17 GHz
     result = window_figures()
     assert (result["trip_low_v"], result["trip_high_v"]) == (0.44, 0.76)
     assert result["fmax_window_ghz"] == pytest.approx(6.93, abs=1e-9)
-    assert result["fmin_window_ghz"] == pytest.approx(5.90, abs=1e-9)
-    assert (result["fmin_ghz"], result["fmax_ghz"]) == (pytest.approx(5.83), pytest.approx(7.00))
+    assert result["fmin_window_ghz"] == pytest.approx(4.94, abs=1e-9)
+    assert (result["fmin_ghz"], result["fmax_ghz"]) == (pytest.approx(4.87), pytest.approx(7.00))
 
 
 def test_overlap_between_the_trips_picks_the_larger_step():
@@ -55,33 +55,56 @@ def test_overlap_between_the_trips_picks_the_larger_step():
 
 def test_overlap_picks_the_gap_between_bands_1_and_2():
     assert figures("vco_gap_low_bands.txt")["overlap_pct"] == pytest.approx(100 / 6, abs=1e-6)
-    # between the trips each band tunes 150 MHz: 200 MHz apart elsewhere, 250 MHz between bands 1 and 2
+    # between the trips each band tunes 150 MHz: 100 MHz apart elsewhere, 250 MHz between bands 1 and 2
     assert figures("vco_gap_low_bands.txt")["overlap_window_pct"] == pytest.approx(-200 / 3, abs=1e-6)
 
 
-def test_overlap_picks_the_gap_between_bands_5_and_6():
-    # band 4 is weaker and band 3 bent, but their overlaps (31.5 % and 24.8 %) are not the smallest
+def test_overlap_picks_the_gap_between_bands_13_and_14():
+    # band 4 is weaker, band 9 stronger and band 3 bent, but their overlaps are not the smallest
     assert figures("vco_gap_high_bands.txt")["overlap_pct"] == pytest.approx(100 / 6, abs=1e-6)
 
 
-def test_gain_at_mid_window_per_band():
+def test_gain_between_the_trips_per_band():
     result = figures("vco_gap_high_bands.txt")
     assert result["gain_b4_mhz_per_v"] == pytest.approx(450, abs=1e-6)
-    # a one-sided slope of the bent band 3 would read 530 or 470
+    # the bent band 3 reads 650 MHz/V over the whole window and 800 MHz/V outside the trips
     assert result["gain_b3_mhz_per_v"] == pytest.approx(500, abs=1e-6)
-    assert result["gain_b7_mhz_per_v"] == pytest.approx(500, abs=1e-6)
+    assert result["gain_b9_mhz_per_v"] == pytest.approx(550, abs=1e-6)
+    assert result["gain_b15_mhz_per_v"] == pytest.approx(500, abs=1e-6)
+
+
+def test_gain_spread_picks_the_weakest_and_strongest_bands():
+    result = figures("vco_gap_high_bands.txt")
+    assert (result["gain_min_mhz_per_v"], result["gain_max_mhz_per_v"]) == (pytest.approx(450), pytest.approx(550))
+
+
+def test_gain_spread_in_the_other_order():
+    # the stronger band before the weaker one
+    curves = vco_tuning.read_table(CASES / "vco_gap_high_bands.txt")
+    curves[4], curves[9] = ([(volts, hz + 100e6 * (volts - 0.6), swing) for volts, hz, swing in curves[4]],
+                            [(volts, hz - 100e6 * (volts - 0.6), swing) for volts, hz, swing in curves[9]])
+    result = vco_tuning.figures(curves, VDD, EIGHTHS)
+    assert result["gain_b4_mhz_per_v"] == pytest.approx(550)
+    assert (result["gain_min_mhz_per_v"], result["gain_max_mhz_per_v"]) == (pytest.approx(450), pytest.approx(550))
 
 
 def test_falling_curve_gives_negative_gain():
-    points = [(0.3, 6.6e9, 0.4), (0.45, 6.5e9, 0.4), (0.6, 6.4e9, 0.4), (0.75, 6.3e9, 0.4), (0.9, 6.2e9, 0.4)]
-    assert vco_tuning.mid_gain(points, VDD) == pytest.approx(-666.667e6, rel=1e-6)
+    points = [(0.3, 6.6e9, 0.4), (0.45, 6.5e9, 0.4), (0.75, 6.3e9, 0.4), (0.9, 6.2e9, 0.4)]
+    assert vco_tuning.trip_gain(points, EIGHTHS) == pytest.approx(-666.667e6, rel=1e-6)
 
 
-def test_gain_and_swing_take_the_whole_window():
-    # the gain from the points either side of mid-rail, and the swing over every point
+def test_gain_without_a_point_at_a_trip_fails():
+    points = [(0.3, 6.6e9, 0.4), (0.45, 6.5e9, 0.4), (0.75, 6.3e9, 0.4), (0.9, 6.2e9, 0.4)]
+    with pytest.raises(vco_tuning.TableError):
+        vco_tuning.trip_gain(points, (0.45, 0.76))
+
+
+def test_swing_takes_the_whole_window():
+    # the gain between the trips, and the swing over every point
     result = window_figures()
     assert result["gain_b5_mhz_per_v"] == pytest.approx(500, abs=1e-6)
     assert result["swing_min_v"] == pytest.approx(0.40)
+    assert figures("vco_gap_high_bands.txt")["swing_min_v"] == pytest.approx(0.31)
 
 
 @pytest.mark.parametrize("name", ["vco_trips_swapped.txt", "vco_trips_off_points.txt"])

@@ -19,7 +19,11 @@ Rn tank_n 0 1k
 set num_threads=1
 set numdgt=10
 let supply = 1.2
-let share = 0.25 + 0.5*vector(5)/4
+let share = vector(4)
+let share[0] = 0.25
+let share[1] = 0.375
+let share[2] = 0.625
+let share[3] = 0.75
 let settle = 0.8e-9
 let stop = 2.5e-9
 let rows = 0
@@ -29,9 +33,9 @@ let band = 0
 let index = 0
 let volts = 0
 let wanted = 0
-while band lt 8
+while band lt 16
   let index = 0
-  while index lt 5
+  while index lt 4
     let volts = supply*share[index]
     let wanted = centre_hz + band*spacing_hz + gain_hz*(volts - supply/2)
     alterparam freq = $&wanted

@@ -1,9 +1,9 @@
 # Oscillator bench: tuning at steady state
 
 The oscillator bench (`benches/vco.sp`) runs the oscillator with its coil and the divide-by-4 with
-its control unit at code 16 as the load. It measures each of the eight bands at five control
-voltages from vdd/4 to 3vdd/4 and writes every point to `tuning.txt` in its run folder, and
-`benches/vco_tuning.py` turns that table into the coverage, overlap and mid-window gain figures.
+its control unit at code 16 as the load. It measures each of the sixteen bands at vdd/4, at the
+window comparators' two trips and at 3vdd/4, writes every point to `tuning.txt` in its run folder,
+and `benches/vco_tuning.py` turns that table into the coverage, overlap and gain figures.
 
 ## What was still moving
 
@@ -30,10 +30,13 @@ that state. The starting values are node voltages given by `.ic`.
 | tank_p, tank_n | running common mode plus and minus half a step | common mode equals its own mean |
 | top, tail, vbiasp | running mean | equal to their own mean |
 | vctrl | below its source by the lift that the oscillation gives it | mean equals the source (no DC current in the bench's 1 kohm) |
-| four varactor gates | running mean | mean equals the mean of their bias node (no DC current in 20 kohm) |
-| bias_low | running mean | mean equals its DC share of `top` |
+| four varactor gates | running mean | mean equals the level of their bias node (no DC current in 20 kohm) |
+| bias_low, bias_high | running mean | mean equals its DC level moved by its slope against `top` times the change of top's mean |
 | divider load gates ga, gb | running mean | mean equals the mean of vbiasp |
 | divider latches l1 and l3 | 0.2 V apart, in opposite senses | the ring divides from the first cycle |
+
+The varactor bias nodes hang on `top` through a diode, so they do not follow it in proportion. The
+bench takes each node's slope against `top` from a second operating point 10 mV up in supply.
 
 The differential step across the coil makes the operating point drive a current through the coil's
 series resistance, so the tank starts at a zero crossing with about the energy of its final swing
