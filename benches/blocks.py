@@ -2,6 +2,7 @@
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the bench's own run folder."""
 
 import copy
+import math
 import os
 import re
 import subprocess
@@ -210,7 +211,7 @@ class Bench:
     CHAIN_NETS = ["tank_p", "tank_n", "q_p", "q_n", "clk4", "fb", "fb2", "vctrl", "vbiasp", "xdiv4.ga", "xdiv4.gb",
                   "xdiv4.gtp", "xdiv4.gtn", "xdiv4.hold",
                   "xvco.gate_low_p", "xvco.gate_low_n", "xvco.gate_high_p", "xvco.gate_high_n",
-                  "xvco.bias_low", "xvco.top", "xc2c.vb", "xc2c.avg", "xc2c.sx", "xc2c.tap"]
+                  "xvco.bias_low", "xvco.bias_high", "xvco.top", "xc2c.vb", "xc2c.avg", "xc2c.sx", "xc2c.tap"]
 
     CHAIN_VCTRL_OHM = 1e3
 
@@ -240,7 +241,7 @@ class Bench:
         ]
 
     def chain_operating_point(self, band, code, vctrl):
-        nets = ["tank_p", "vbiasp", "xvco.bias_low", "xvco.top", "xdiv4.hold"]
+        nets = ["tank_p", "vbiasp", "xvco.bias_low", "xvco.bias_high", "xvco.top", "xdiv4.hold"]
         lines = self.chain_lines("prescaler chain operating point", band, code, vctrl) + [
             ".control", "op", *[f"print v({net})" for net in nets], ".endc",
         ]
@@ -271,10 +272,10 @@ class Bench:
 
     # model parameter runs
 
-    def oscillator_wave(self, name, band, vctrl, initial, stop, nets=()):
-        """Tank difference and the slow nets of the oscillator driving the divide-by-4, vctrl held.
-        The converter's inputs are 15 fF each, as in the oscillator bench."""
-        lines = self.preamble(f"oscillator band {band} at {vctrl:.4f} V") + [
+    def oscillator_lines(self, title, band, vctrl):
+        """The oscillator driving the divide-by-4, vctrl held. The converter's inputs are 15 fF each, as
+        in the oscillator bench."""
+        return self.preamble(title) + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
             *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, IBIAS_MID),
             f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
@@ -285,6 +286,11 @@ class Bench:
             "Cc2c_p q_p 0 15f", "Cc2c_n q_n 0 15f",
             "Rcp ib_cp vdd 20k", "Rc2c ib_c2c vdd 20k",
             *self.nodesets("xbias"),
+        ]
+
+    def oscillator_wave(self, name, band, vctrl, initial, stop, nets=()):
+        """Tank difference and the given slow nets of the oscillator driving the divide-by-4."""
+        lines = self.oscillator_lines(f"oscillator band {band} at {vctrl:.4f} V", band, vctrl) + [
             ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items()),
             ".options method=trap",
             ".control",
@@ -295,6 +301,29 @@ class Bench:
         ]
         self.simulate(name, lines)
         return self.folder / f"{name}.txt"
+
+    def varactor_bias(self):
+        """top and the varactor bias nodes with the tank still, and each bias node's slope against top.
+        The bias nodes hang on top through the diode, so the slope is taken from a second operating
+        point 10 mV up in supply, as in the oscillator bench."""
+        nets = {"top": "xvco.top", "low": "xvco.bias_low", "high": "xvco.bias_high"}
+        control = []
+        for supply, suffix in ((self.vdd, "first"), (self.vdd + 0.01, "second")):
+            control += [f"alter vdd dc = {supply}", "op",
+                        *[f"let {name}_{suffix} = v({net})" for name, net in nets.items()],
+                        "print " + " ".join(f"{name}_{suffix}" for name in nets)]
+        text = self.simulate("varactor_bias", self.oscillator_lines("varactor bias at two supplies", 0, self.vdd / 2)
+                             + [".control", *control, ".endc"])
+        first = {name: self.measure(text, f"{name}_first") for name in nets}
+        second = {name: self.measure(text, f"{name}_second") for name in nets}
+        if not all(math.isfinite(value) for value in [*first.values(), *second.values()]):
+            raise RuntimeError("the varactor bias operating points are not numbers")
+        rise = second["top"] - first["top"]
+        if not rise > 0:
+            raise RuntimeError("top does not rise with the supply")
+        return {"top": first["top"],
+                "levels": {nets[name]: first[name] for name in ("low", "high")},
+                "slopes": {nets[name]: (second[name] - first[name]) / rise for name in ("low", "high")}}
 
     def free_running_wave(self, name, vctrl, codes, dwell, step):
         """The prescaler chain free-running with the oscillator off, stepping through the codes.

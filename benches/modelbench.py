@@ -29,11 +29,12 @@ OSCILLATOR_STOP_S = 2.3e-9
 OSCILLATOR_WINDOW_S = 0.9e-9
 COUPLED_TOLERANCE_V = 10e-3
 COUPLED_NETS = {"xvco.gate_low_p": "xvco.bias_low", "xvco.gate_low_n": "xvco.bias_low",
-                "xvco.gate_high_p": "xvco.top", "xvco.gate_high_n": "xvco.top",
+                "xvco.gate_high_p": "xvco.bias_high", "xvco.gate_high_n": "xvco.bias_high",
                 "xdiv4.ga": "vbiasp", "xdiv4.gb": "vbiasp", "xdiv4.gtp": "xdiv4.hold", "xdiv4.gtn": "xdiv4.hold"}
 FOLLOWER_NETS = ["xdiv4.tsp", "xdiv4.tsn", "xvco.tail"]
 FOLLOWER_TOLERANCE_V = 20e-3
-SLOW_NETS = [*COUPLED_NETS, "xvco.bias_low", "xvco.top", "vbiasp", "xdiv4.hold", *FOLLOWER_NETS]
+DIODE_NETS = ["xvco.bias_low", "xvco.bias_high"]
+SLOW_NETS = [*COUPLED_NETS, *DIODE_NETS, "xvco.top", "vbiasp", "xdiv4.hold", *FOLLOWER_NETS]
 
 # free-running prescaler
 FREE_WARMUP_S = 30e-9
@@ -608,6 +609,23 @@ def worst_crossed(cases):
 
 # parameter runs
 
+BIAS_POINTS = {}
+BIAS_LOCK = threading.Lock()
+
+
+def varactor_bias(bench):
+    """The bench's operating point of top and the varactor bias nodes, run once a bench folder."""
+    with BIAS_LOCK:
+        if bench.folder not in BIAS_POINTS:
+            BIAS_POINTS[bench.folder] = bench.varactor_bias()
+        return BIAS_POINTS[bench.folder]
+
+
+def diode_targets(bias, top):
+    """Levels of the varactor bias nodes at a mean of top, along their slopes from the operating point."""
+    return {net: level + bias["slopes"][net] * (top - bias["top"]) for net, level in bias["levels"].items()}
+
+
 def settle_oscillator(bench, band, vctrl, initial, name):
     """One steady-state frequency, and the start that the next run at a nearby point should take.
 
@@ -615,25 +633,24 @@ def settle_oscillator(bench, band, vctrl, initial, name):
     nanoseconds once the tank swings. Each run therefore starts with those nodes holding the charge
     that makes their mean equal to their bias node's, found from the run before, and with the tail
     nodes at their running levels. A run whose coupled nodes are off by over 10 mV (about 0.05 % of
-    frequency), or whose tails moved by over 20 mV, is repeated from the corrected start."""
+    frequency), or whose tails moved by over 20 mV, is repeated from the corrected start. The bias
+    nodes of the varactors follow the mean of top through the diode and start at that level."""
     kick = {"tank_p": bench.vdd / 2 + 0.025, "tank_n": bench.vdd / 2 - 0.025}
     initial = dict(kick, **(initial or {}))
+    bias = varactor_bias(bench)
     for attempt in range(4):
-        nodes = {net: value for net, value in initial.items() if net != "ratio"}
-        path = bench.oscillator_wave(f"{name}_{attempt}", band, vctrl, nodes, OSCILLATOR_STOP_S, SLOW_NETS)
+        path = bench.oscillator_wave(f"{name}_{attempt}", band, vctrl, initial, OSCILLATOR_STOP_S, SLOW_NETS)
         waves = loopmeas.read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)", *[f"v({net})" for net in SLOW_NETS]])
         time = waves["time"]
         frequency, inside = tank_window(time, waves["v(tank_p)"] - waves["v(tank_n)"], OSCILLATOR_WINDOW_S)
         means = {net: window_mean(time, waves[f"v({net})"], inside) for net in SLOW_NETS}
         starts = {net: waves[f"v({net})"][0] for net in SLOW_NETS}
-        ratio = initial.get("ratio", starts["xvco.bias_low"] / starts["xvco.top"])
-        targets = {"xvco.bias_low": ratio * means["xvco.top"], "xvco.top": means["xvco.top"], "vbiasp": means["vbiasp"],
-                   "xdiv4.hold": means["xdiv4.hold"]}
-        following = dict(kick, ratio=ratio, **{"xvco.bias_low": targets["xvco.bias_low"]})
-        error = 0.0
-        for net, bias in COUPLED_NETS.items():
-            following[net] = starts[net] + targets[bias] - means[net]
-            error = max(error, abs(targets[bias] - means[net]))
+        targets = diode_targets(bias, means["xvco.top"]) | {"vbiasp": means["vbiasp"], "xdiv4.hold": means["xdiv4.hold"]}
+        following = dict(kick, **{net: targets[net] for net in DIODE_NETS})
+        error = max(abs(targets[net] - means[net]) for net in DIODE_NETS)
+        for net, source in COUPLED_NETS.items():
+            following[net] = starts[net] + targets[source] - means[net]
+            error = max(error, abs(targets[source] - means[net]))
         drift = max(abs(means[net] - starts[net]) for net in FOLLOWER_NETS)
         following.update({net: means[net] for net in FOLLOWER_NETS})
         print(f"  band {band} at {vctrl:.3f} V, run {attempt}: {frequency / 1e9:.5f} GHz, "

@@ -31,7 +31,7 @@ STAND_INS = ["vco", "div4", "c2c", "div8"]
 # their coupling capacitors start with the charge of the running oscillator.
 COUPLED_TO_P = ["xvco.gate_low_p", "xvco.gate_high_p", "xdiv4.ga", "xdiv4.gtp"]
 COUPLED_TO_N = ["xvco.gate_low_n", "xvco.gate_high_n", "xdiv4.gb", "xdiv4.gtn"]
-HELD = ["xvco.bias_low", "vbiasp", "xdiv4.hold", "xc2c.vb", "xc2c.avg"]
+HELD = ["xvco.bias_low", "xvco.bias_high", "vbiasp", "xdiv4.hold", "xc2c.vb", "xc2c.avg"]
 
 
 class Shape:
@@ -168,9 +168,9 @@ def settled_start(bench, setting):
     band, code, vctrl = setting["band"], setting["code"], setting["vctrl"]
     point = bench.chain_operating_point(band, code, vctrl)
     start = kicked(point["tank_p"],
-                   {"xvco.gate_low_p": point["xvco.bias_low"], "xvco.gate_high_p": point["xvco.top"], "xdiv4.ga": point["vbiasp"],
+                   {"xvco.gate_low_p": point["xvco.bias_low"], "xvco.gate_high_p": point["xvco.bias_high"], "xdiv4.ga": point["vbiasp"],
                     "xdiv4.gtp": point["xdiv4.hold"]},
-                   {"xvco.gate_low_n": point["xvco.bias_low"], "xvco.gate_high_n": point["xvco.top"], "xdiv4.gb": point["vbiasp"],
+                   {"xvco.gate_low_n": point["xvco.bias_low"], "xvco.gate_high_n": point["xvco.bias_high"], "xdiv4.gb": point["vbiasp"],
                     "xdiv4.gtn": point["xdiv4.hold"]},
                    {})
     # The gates settle with about 30 ns, so a second run from the first one's means gets closer than

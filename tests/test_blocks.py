@@ -34,3 +34,25 @@ def test_band_sources_drive_four_bits_with_the_most_significant_first():
     bench = ladder_bench()
     assert blocks.band_nets() == "b3 b2 b1 b0" and blocks.band_nets("band") == "band3 band2 band1 band0"
     assert bench.code_sources("b", blocks.BAND_BITS, 9) == ["Vb3 b3 0 1.2", "Vb2 b2 0 0", "Vb1 b1 0 0", "Vb0 b0 0 1.2"]
+
+
+def bias_bench(log):
+    bench = object.__new__(blocks.Bench)
+    bench.vdd = 1.2
+    bench.oscillator_lines = lambda title, band, vctrl: []
+    bench.simulate = lambda name, lines: (Path(__file__).resolve().parent / "cases" / log).read_text()
+    return bench
+
+
+def test_varactor_bias_takes_each_slope_against_top_from_the_two_supplies():
+    bias = bias_bench("varactor_bias.log").varactor_bias()
+    assert bias["top"] == pytest.approx(1.1629072)
+    assert bias["levels"] == pytest.approx({"xvco.bias_low": 0.7842507, "xvco.bias_high": 0.9861084})
+    assert bias["slopes"]["xvco.bias_low"] == pytest.approx(0.0077749 / 0.0090336, rel=1e-4)
+    assert bias["slopes"]["xvco.bias_high"] == pytest.approx(0.0084459 / 0.0090336, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", ["varactor_bias_nan.log", "varactor_bias_missing.log"])
+def test_varactor_bias_fails_on_a_missing_or_garbled_point(log):
+    with pytest.raises(RuntimeError):
+        bias_bench(log).varactor_bias()

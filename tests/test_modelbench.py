@@ -772,3 +772,11 @@ def test_bands_measured_whole_grow_when_the_measured_gain_is_larger_than_the_fir
     assert plans[27.0].result() == [3, 4, 5]
     assert sorted(curves) == [0, 1, 2, 3, 4, 5, 6, 7, 8]
     assert len(runs) == 16 + 9 * 2
+
+
+def test_diode_targets_move_each_bias_node_along_its_own_slope():
+    bias = {"top": 1.16, "levels": {"xvco.bias_low": 0.78, "xvco.bias_high": 0.99},
+            "slopes": {"xvco.bias_low": 0.86, "xvco.bias_high": 0.94}}
+    assert modelbench.diode_targets(bias, 1.16) == pytest.approx({"xvco.bias_low": 0.78, "xvco.bias_high": 0.99})
+    assert modelbench.diode_targets(bias, 1.14) == pytest.approx({"xvco.bias_low": 0.78 - 0.0172,
+                                                                  "xvco.bias_high": 0.99 - 0.0188})

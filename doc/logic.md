@@ -226,17 +226,15 @@ unknown.
 
 ## Results
 
-The committed `model/params/typical.txt` still holds the eight bands of the three-bit oscillator, which
-the model now refuses, so the model cases fail on it until that file is remade from the sixteen-band
-oscillator. For the four-bit logic we made a sixteen-band set from it by splitting each band in two,
-interpolated in 1/f² (which is linear in the bank's capacitance), with band 15 extrapolated beyond the
-old band 7. That set is not committed. With it, `python3 tb/run.py --params SET` gave `failures = 0`
-and `cases = 58`, with 30 s of simulator CPU, on the first four-bit tree. The cold starts
-locked in bands 10, 8 and 5 at 191, 195 and 199 MHz. `python3 tb/run.py --full --params SET` gave
-`failures = 0` and `cases = 66`, with 46 s of simulator CPU. Its model cases include
-`loss_to_disabled` and `loss_to_bypass`, which stop the reference right after lock rises and had
-failed in an earlier full run, where the model's window rule fired on the last dn pulse before
-ref_loss.
+The committed `model/params/typical.txt` is the sixteen-band set from the `model` bench at tt on
+50e65c9 with the benches' oscillator starts moved to the diode-referenced varactor bias (schematic,
+divide-by-4 extracted). With it, `python3 tb/run.py` gave `failures = 0` and `cases = 58`, with 29 s
+of simulator CPU. The cold starts locked in bands 9, 7 and 5 at 191, 195 and 199 MHz. `python3
+tb/run.py --full` gave `failures = 0` and `cases = 66`, with 52 s of simulator CPU. Its model cases
+include `loss_to_disabled` and `loss_to_bypass`, which stop the reference right after lock rises and
+had failed in an earlier full run, where the model's window rule fired on the last dn pulse before
+ref_loss. Before that set existed, a sixteen-band set split from the eight-band one in 1/f² gave the
+same counts, with the cold starts in bands 10, 8 and 5.
 
 Without the STANDBY recalibration (the sequencer of commit a89a9fe), the case
 standby_recalibration fails twice: the sequencer goes from STANDBY straight to BAND_SEARCH and locks
