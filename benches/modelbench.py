@@ -63,6 +63,7 @@ COIL_TC1 = 3.8e-3
 COIL_TOLERANCE = 0.01
 CROSSED_RUN_S = 6e-6
 CROSSED_DRIVE_V = 0.25
+TRIP_INSET_V = 2e-3
 
 BANDS = 8
 CODES = 32
@@ -462,6 +463,46 @@ def edge_margin(before, after, bands):
     return min(margins)
 
 
+def trip_references(before, after, bands, inset=TRIP_INSET_V):
+    """For each ACQUIRE threshold of the first parameter set, the lock inset inside it that keeps the
+    smallest window margin once moved to the second set, over the bands whose reference there lies
+    from 191 to 199 MHz: (margin, band, threshold, reference). A threshold that no reference reaches
+    in any band gives nothing."""
+    volts = before["vco_vctrl_v"]
+    picked = []
+    for edge, inside in ((before["vwin_lo_v"], before["vwin_lo_v"] + inset),
+                         (before["vwin_hi_v"], before["vwin_hi_v"] - inset)):
+        candidates = []
+        for band in bands:
+            target = float(np.interp(inside, volts, before[f"vco_band{band}_hz"]))
+            if not REFERENCES_HZ[0] <= target / N <= REFERENCES_HZ[-1]:
+                continue
+            vctrl = static_lock_vctrl(after, band, target)
+            candidates.append((window_margin(vctrl, after["vdd_v"]), band, edge, target / N))
+        if candidates:
+            picked.append(min(candidates))
+    return picked
+
+
+def worst_edge(directions):
+    """The smaller edge margin over the directions, each (first, second, margin), with its direction.
+    A direction with no margin, or none at all, fails."""
+    if not directions:
+        raise ModelFailure("no direction to judge at the thresholds")
+    for first, second, margin in directions:
+        if margin is None or not math.isfinite(margin):
+            raise ModelFailure(f"no edge margin from {first:g} C to {second:g} C")
+    return min(directions, key=lambda direction: direction[2])
+
+
+def other_breaches(result):
+    """Model rule breaches of a run other than the window rule's, which a drift after lock may breach."""
+    counts = result.get("breaches")
+    if not isinstance(counts, dict) or "window" not in counts:
+        raise ModelFailure("the run gave no breach count by rule")
+    return sum(count for rule, count in counts.items() if rule != "window")
+
+
 def reachable_bands(params):
     """Bands in which some reference from 191 to 199 MHz locks between the ACQUIRE thresholds."""
     lowest, highest = N * REFERENCES_HZ[0], N * REFERENCES_HZ[-1]
@@ -482,7 +523,8 @@ def window_margin(vctrl, vdd):
 def judge_crossed(case):
     """The reasons a cross-temperature case fails, none when it passes. The calibration must have locked
     at its own temperature, and the lock run must hold lock with the given codes, its count within
-    100 ppm to the end, vctrl inside the control window and the divider dividing there."""
+    100 ppm to the end, vctrl inside the control window and the divider dividing there. Neither run
+    may breach a model rule but the window rule's."""
     reasons = []
     calibration, lock = case.get("calibration"), case.get("lock")
     if not calibration or not lock:
@@ -503,6 +545,11 @@ def judge_crossed(case):
         reasons.append("vctrl outside the window")
     if case.get("divides") is not True:
         reasons.append("divider does not divide")
+    try:
+        if other_breaches(calibration) or other_breaches(lock):
+            reasons.append("model rule breach")
+    except ModelFailure:
+        reasons.append("no breach count")
     return reasons
 
 
@@ -872,6 +919,7 @@ def crossed_runs(bench, params, params_path, folder, pool, others):
                      f"{params['corner']} and {celsius:g} C for the cross-temperature cases")
         benches[celsius], paths[celsius], sets[celsius] = other, path, read_params(path)
     low, high = EXTREMES_C
+    directions, trips = [], {}
     for first, second in ((low, high), (high, low)):
         print(f"band shift from {first:g} C to {second:g} C at mid-rail: " + ", ".join(
             f"band {band} {shift / 1e6:+.1f} MHz ({volts * 1e3:+.0f} mV)"
@@ -879,32 +927,51 @@ def crossed_runs(bench, params, params_path, folder, pool, others):
         bands = reachable_bands(sets[first])
         if not bands:
             print(f"no band locks a reference between the ACQUIRE thresholds at {first:g} C")
+            directions.append((first, second, None))
             continue
         margin, band, edge = edge_margin(sets[first], sets[second], bands)
+        directions.append((first, second, margin))
         print(f"a lock on an ACQUIRE threshold at {first:g} C keeps {margin * 1e3:.0f} mV to the window's edge at "
               f"{second:g} C at worst (band {band}, threshold {edge:.3f} V)"
               + ("" if (first, second) in pairs else ", a direction not run here"))
+        if (first, second) not in pairs:
+            continue
+        for predicted, band, edge, reference in trip_references(sets[first], sets[second], bands):
+            side = "upper" if edge == sets[first]["vwin_hi_v"] else "lower"
+            trips[(first, second, reference, band)] = {"trip": side, "predicted_v": predicted}
+            print(f"trip case from {first:g} C to {second:g} C: {reference / 1e6:.4f} MHz locks band {band} "
+                  f"{TRIP_INSET_V * 1e3:g} mV inside the {side} threshold ({edge:.3f} V), "
+                  f"{predicted * 1e3:.1f} mV to the window's edge at {second:g} C by the table")
+    try:
+        first, second, margin = worst_edge(directions)
+        print(f"smallest edge margin from {first:g} C to {second:g} C")
+        print(f"edge_margin_mv = {margin * 1e3:.1f}")
+    except ModelFailure as error:
+        print(f"no edge margin is given: {error}")
     print(f"cross-temperature parameter runs done: {cpu_minutes():.2f} CPU minutes")
 
     place = worker_folders(folder)
 
+    # A trip case holds its band through the calibration as well, since the search may take the
+    # neighbouring band at that reference, while a miscount or a comparator's offset can leave a part
+    # on the trip.
     def calibrate(job):
-        celsius, reference = job
-        return job, runner.cold_start(str(paths[celsius]), str(place()), reference)
+        celsius, reference, band = job
+        return job, runner.cold_start(str(paths[celsius]), str(place()), reference, band=band)
 
-    calibrated = dict(pool.map(calibrate, [(first, reference) for first in sorted({pair[0] for pair in pairs})
-                                           for reference in REFERENCES_HZ]))
+    jobs = [(first, reference, None) for first in sorted({pair[0] for pair in pairs}) for reference in REFERENCES_HZ]
+    calibrated = dict(pool.map(calibrate, jobs + [(first, reference, band) for first, _, reference, band in trips]))
 
     def hold(job):
-        first, second, reference = job
-        codes = calibrated[(first, reference)]
+        first, second, reference, band = job
+        codes = calibrated[(first, reference, band)]
         return job, runner.cold_start(str(paths[second]), str(place()), reference, run_s=CROSSED_RUN_S,
                                       band=codes["band"], ibias=codes["ibias"])
 
+    jobs = [(first, second, reference, None) for first, second in pairs for reference in REFERENCES_HZ]
     cases = []
-    for (first, second, reference), result in pool.map(hold, [(first, second, reference) for first, second in pairs
-                                                               for reference in REFERENCES_HZ]):
-        calibration = calibrated[(first, reference)]
+    for (first, second, reference, band), result in pool.map(hold, jobs + list(trips)):
+        calibration = calibrated[(first, reference, band)]
         vdd = sets[second]["vdd_v"]
         target = N * reference
         static = static_lock_vctrl(sets[second], calibration["band"], target)
@@ -912,9 +979,12 @@ def crossed_runs(bench, params, params_path, folder, pool, others):
         held = calibration["locked"] and not calibration["cal_fail"]
         vctrl = result["node1_v"] if locked else static
         name = f"{first:g}C_to_{second:g}C_{reference / 1e6:.0f}MHz"
+        trip = trips.get((first, second, reference, band))
+        if trip:
+            name = f"{first:g}C_to_{second:g}C_{reference / 1e6:.4f}MHz_band{band}_{trip['trip']}_trip"
         cases.append((name, {"calibration_c": first, "lock_c": second, "reference_hz": reference,
                              "calibration": calibration, "lock": result, "static_v": static, "vctrl_v": vctrl,
-                             "margin_v": window_margin(vctrl, vdd) if held else None,
+                             "margin_v": window_margin(vctrl, vdd) if held else None, "trip": trip,
                              "ring_hz": ring_hz(sets[second], calibration["ibias"], min(max(vctrl, 0.0), vdd))}))
 
     # a case whose calibration failed holds no code worth driving
@@ -947,13 +1017,19 @@ def report_crossed(cases):
             print(f"cross-temperature {name}: no lock at {case['calibration_c']:g} C (cal_fail "
                   f"{calibration['cal_fail']}, ibias {calibration['ibias']}), so no codes to hold: fails")
             continue
+        found = ", ".join(f"{rule} {count}" for rule, count in (lock.get("breaches") or {}).items() if count)
+        trip = case.get("trip")
+        if trip:
+            print(f"cross-temperature {name}: a lock {TRIP_INSET_V * 1e3:g} mV inside the {trip['trip']} threshold, "
+                  f"{trip['predicted_v'] * 1e3:.1f} mV to the window's edge by the table")
         print(f"cross-temperature {name}: band {calibration['band']}, ibias {calibration['ibias']} from "
               f"{case['calibration_c']:g} C (vctrl there {calibration['node1_v']:.3f} V), locked {lock['locked']}, "
               f"lock time {lock['lock_time_s'] * 1e6:.2f} us, vctrl {case['vctrl_v']:.3f} V "
               f"(static {case['static_v']:.3f} V), margin {case['margin_v'] * 1e3:.0f} mV, "
               f"ring {case['ring_hz'] / 1e9:.3f} GHz, divider {'divides' if case['divides'] else 'fails'}"
               f"{f' at {CROSSED_DRIVE_V:g} V a side' if case['driven'] else ' (between the two driven cases)'}, "
-              f"model rule breaches {lock['violations']}: " + ("passes" if not reasons else "fails, " + ", ".join(reasons)))
+              f"model rule breaches {lock['violations']} ({found or 'none'}): "
+              + ("passes" if not reasons else "fails, " + ", ".join(reasons)))
     failures, worst = worst_crossed(cases)
     print(f"xtemp_failures = {len(failures)}")
     if worst is None:

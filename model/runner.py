@@ -3,6 +3,7 @@
 import hashlib
 import math
 import os
+import re
 import shutil
 import subprocess
 import threading
@@ -18,6 +19,19 @@ LOSS_WATCH_PERIODS = 20
 SETTLE_S = 0.2e-6
 STATES = ("IBIAS_CAL", "BAND_SEARCH", "ACQUIRE", "LOCKED")
 MODES = ("disabled", "locked", "bypass")
+
+# model rule breaches by rule, told apart by the text that trock_checks prints
+BREACH = re.compile(r"model rule breach at (\S+) ns: (.*)")
+RULES = {
+    "output_pulse": re.compile(r"output (high|low) time \S+ ps under 40 % of \S+ ps"),
+    "prescaler": re.compile(r"prescaler free-running while the oscillator is enabled"),
+    "loss_flag": re.compile(r"ref_loss not up \d+ reference periods after the last edge"),
+    "loss_pump": re.compile(r"pump still enabled \d+ reference periods after the last edge"),
+    "false_flag": re.compile(r"ref_loss raised while the reference runs"),
+    "frozen_band": re.compile(r"band code changed while the reference is lost"),
+    "frozen_pump": re.compile(r"pump enabled while the reference is lost"),
+    "window": re.compile(r"vctrl \S+ V outside the window while locked"),
+}
 
 
 def sources():
@@ -84,6 +98,24 @@ def parse(text):
     return results, edges
 
 
+def breaches(text, violations):
+    """Count of each rule's breaches in a run's printed lines. A breach of no known rule, or a count
+    that differs from the run's own violation count, raises."""
+    counts = dict.fromkeys(RULES, 0)
+    for line in text.splitlines():
+        found = BREACH.search(line)
+        if not found:
+            continue
+        _number(found.group(1), line)
+        rules = [rule for rule, pattern in RULES.items() if pattern.fullmatch(found.group(2).strip())]
+        if len(rules) != 1:
+            raise RuntimeError(f"breach of no known rule in line: {line!r}")
+        counts[rules[0]] += 1
+    if sum(counts.values()) != violations:
+        raise RuntimeError(f"{sum(counts.values())} breaches printed for a violation count of {violations:g}")
+    return counts
+
+
 def _number(text, line):
     try:
         value = float(text)
@@ -124,14 +156,14 @@ def _required(results, names):
 def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S, band=None, ibias=None):
     """Reset release to lock in locked mode. lock_time_s is infinite when the frequency never settled
     within 100 ppm for good. A band or Ibias code given here is held through its register override, as
-    for a part calibrated at another temperature."""
+    for a part calibrated at another temperature. breaches holds the count of each rule's breaches."""
     if not 0 <= window_phase < 1:
         raise ValueError("window_phase is a fraction of a reference period, from 0 to below 1")
     if band is not None and not 0 <= int(band) <= 7 or ibias is not None and not 0 <= int(ibias) <= 31:
         raise ValueError("band is 0 to 7 and ibias 0 to 31")
-    results, _, _ = run(params, folder, "cold_start", reference_hz=float(reference_hz),
-                        window_phase=float(window_phase), run_s=float(run_s),
-                        band=-1 if band is None else int(band), ibias=-1 if ibias is None else int(ibias))
+    results, _, output = run(params, folder, "cold_start", reference_hz=float(reference_hz),
+                             window_phase=float(window_phase), run_s=float(run_s),
+                             band=-1 if band is None else int(band), ibias=-1 if ibias is None else int(ibias))
     _required(results, ["lock_time_s", "cal_fail", "locked", "ibias", "band", "vctrl_v", "node1_v"])
     lock_time = results["lock_time_s"]
     return {
@@ -143,6 +175,7 @@ def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S,
         "vctrl_v": results["vctrl_v"],
         "node1_v": results["node1_v"],
         "violations": int(results["violations"]),
+        "breaches": breaches(output, results["violations"]),
     }
 
 

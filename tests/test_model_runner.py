@@ -63,6 +63,40 @@ def test_parse_rejects_a_missing_or_garbled_line(text):
         runner.parse(text)
 
 
+# breaches by rule
+
+BREACHES = """model rule breach at 9.000 ns: ref_loss raised while the reference runs
+model rule breach at 12.000 ns: output high time 100.0 ps under 40 % of 640.0 ps
+model rule breach at 4012.250 ns: vctrl 0.912 V outside the window while locked
+model rule breach at 5100.000 ns: vctrl 0.288 V outside the window while locked
+model rule breach at 6000.500 ns: pump enabled while the reference is lost
+result violations 5
+result done 1
+"""
+
+
+def test_breaches_are_counted_by_rule():
+    counts = runner.breaches(BREACHES, 5)
+    assert counts == {**dict.fromkeys(runner.RULES, 0), "false_flag": 1, "output_pulse": 1, "window": 2,
+                      "frozen_pump": 1}
+    assert runner.breaches(GOOD_RUN, 1)["output_pulse"] == 1
+    assert sum(runner.breaches("result violations 0\nresult done 1\n", 0).values()) == 0
+
+
+@pytest.mark.parametrize("text, violations", [
+    (BREACHES, 6),
+    (BREACHES, 4),
+    (BREACHES.replace("outside the window", "outside the band"), 5),
+    (BREACHES.replace("ref_loss raised", "ref_loss rose"), 5),
+    (BREACHES.replace("at 12.000 ns", "at twelve ns"), 5),
+    (BREACHES.replace("vctrl 0.912 V outside", "vctrl outside"), 5),
+    ("", 1),
+], ids=["missing line", "extra line", "unknown rule", "changed wording", "garbled time", "garbled value", "empty"])
+def test_breaches_refuse_an_unknown_rule_or_a_count_that_disagrees(text, violations):
+    with pytest.raises(RuntimeError):
+        runner.breaches(text, violations)
+
+
 # phase errors
 
 def test_phase_errors_take_the_nearest_feedback_edge_with_its_sign():
@@ -210,14 +244,17 @@ def checks_bench(tmp_path_factory):
     return compiled
 
 
-@pytest.mark.parametrize("case, count", [
-    ("clean", 0), ("pulse", 1), ("prescaler", 1), ("loss", 3), ("false_flag", 1), ("window", 1),
+@pytest.mark.parametrize("case, rules", [
+    ("clean", {}), ("pulse", {"output_pulse": 1}), ("prescaler", {"prescaler": 1}),
+    ("loss", {"loss_flag": 1, "loss_pump": 1, "frozen_band": 1}), ("false_flag", {"false_flag": 1}),
+    ("window", {"window": 1}),
 ])
-def test_checks_count_each_planted_breach(checks_bench, case, count):
+def test_checks_count_each_planted_breach(checks_bench, case, rules):
     result = subprocess.run(["vvp", "-n", str(checks_bench), f"+params={TYPICAL}", f"+case={case}"],
                             capture_output=True, text=True, timeout=60)
     results, _ = runner.parse(result.stdout)
-    assert results["violations"] == count, result.stdout
+    assert results["violations"] == sum(rules.values()), result.stdout
+    assert runner.breaches(result.stdout, results["violations"]) == {**dict.fromkeys(runner.RULES, 0), **rules}
 
 
 # a second simulator

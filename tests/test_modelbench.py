@@ -415,14 +415,27 @@ def test_window_margin_from_the_nearer_edge():
     assert modelbench.window_margin(0.2, 1.14) == pytest.approx(-0.085)
 
 
-def crossed(margin=0.1, locked=1, cal_fail=0, lock_time=8e-6, band=4, ibias=20, divides=True, calibrated=1):
-    return {"calibration": {"band": 4, "ibias": 20, "locked": calibrated, "cal_fail": 0},
-            "lock": {"band": band, "ibias": ibias, "locked": locked, "cal_fail": cal_fail, "lock_time_s": lock_time},
+def rules(**counts):
+    assert set(counts) <= set(modelbench.runner.RULES)
+    return {**dict.fromkeys(modelbench.runner.RULES, 0), **counts}
+
+
+def crossed(margin=0.1, locked=1, cal_fail=0, lock_time=8e-6, band=4, ibias=20, divides=True, calibrated=1,
+            breaches=None, calibration_breaches=None):
+    return {"calibration": {"band": 4, "ibias": 20, "locked": calibrated, "cal_fail": 0,
+                            "breaches": rules() if calibration_breaches is None else calibration_breaches},
+            "lock": {"band": band, "ibias": ibias, "locked": locked, "cal_fail": cal_fail, "lock_time_s": lock_time,
+                     "breaches": rules() if breaches is None else breaches},
             "margin_v": margin, "divides": divides}
 
 
 def test_crossed_case_that_holds_lock_passes():
     assert modelbench.judge_crossed(crossed()) == []
+
+
+def test_crossed_case_passes_a_breach_of_the_window_rule_alone():
+    assert modelbench.judge_crossed(crossed(breaches=rules(window=3))) == []
+    assert modelbench.judge_crossed(crossed(calibration_breaches=rules(window=1))) == []
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -436,6 +449,11 @@ def test_crossed_case_that_holds_lock_passes():
     (crossed(calibrated=0), "no lock at the calibration temperature"),
     (crossed(margin=None), "no margin"),
     (crossed(margin=float("nan")), "no margin"),
+    (crossed(breaches=rules(window=2, output_pulse=1)), "model rule breach"),
+    (crossed(breaches=rules(frozen_band=1)), "model rule breach"),
+    (crossed(calibration_breaches=rules(prescaler=1)), "model rule breach"),
+    (crossed(breaches={}), "no breach count"),
+    (crossed(breaches={"output_pulse": 0}), "no breach count"),
     ({}, "no result"),
 ])
 def test_crossed_case_fails_for_each_reason(case, reason):
@@ -476,6 +494,22 @@ def test_report_crossed_gives_the_smallest_margin_when_one_case_calibrated(capsy
     out = capsys.readouterr().out
     assert "xtemp_failures = 1" in out
     assert "xtemp_margin_mv = 50.0" in out
+
+
+def test_report_crossed_names_a_trip_case_and_counts_its_breach_by_rule(capsys):
+    cases = []
+    for name, breaches in (("a", rules(window=2)), ("b", rules(window=1, loss_pump=1))):
+        case = dict(crossed(0.05, breaches=breaches), calibration_c=125, lock_c=-40, static_v=0.6, vctrl_v=0.6,
+                    ring_hz=2e9, driven=True, trip={"trip": "upper", "predicted_v": -0.014})
+        case["calibration"]["node1_v"] = 0.8
+        case["lock"]["violations"] = sum(breaches.values())
+        cases.append((name, case))
+    modelbench.report_crossed(cases)
+    out = capsys.readouterr().out
+    assert "inside the upper threshold, -14.0 mV to the window's edge by the table" in out
+    assert "model rule breaches 2 (window 2): passes" in out
+    assert "model rule breaches 2 (loss_pump 1, window 1): fails, model rule breach" in out
+    assert "xtemp_failures = 1" in out
 
 
 def test_worst_crossed_fails_without_cases():
@@ -541,6 +575,55 @@ def test_edge_margin_of_a_lock_on_either_threshold():
     assert margin == pytest.approx(0.01) and edge == 0.36
     with pytest.raises(modelbench.ModelFailure):
         modelbench.edge_margin(params, slower, [])
+
+
+def test_other_breaches_leave_out_the_window_rule_alone():
+    assert modelbench.other_breaches({"breaches": rules(window=4)}) == 0
+    assert modelbench.other_breaches({"breaches": rules(window=4, loss_flag=1, output_pulse=2)}) == 3
+    for garbled in ({}, {"breaches": None}, {"breaches": {"loss_flag": 0}}, {"breaches": 0}):
+        with pytest.raises(modelbench.ModelFailure):
+            modelbench.other_breaches(garbled)
+
+
+def test_worst_edge_takes_the_smaller_direction_in_either_order():
+    directions = [(-40.0, 125.0, 0.021), (125.0, -40.0, -0.014)]
+    assert modelbench.worst_edge(directions) == (125.0, -40.0, -0.014)
+    assert modelbench.worst_edge(directions[::-1]) == (125.0, -40.0, -0.014)
+    assert modelbench.worst_edge(directions[:1]) == (-40.0, 125.0, 0.021)
+
+
+@pytest.mark.parametrize("directions", [[], [(-40.0, 125.0, 0.02), (125.0, -40.0, None)],
+                                        [(125.0, -40.0, float("nan")), (-40.0, 125.0, 0.02)]])
+def test_worst_edge_fails_without_a_margin_in_every_direction(directions):
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.worst_edge(directions)
+
+
+def test_trip_references_take_the_worst_band_at_each_threshold():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    params["vwin_lo_v"], params["vwin_hi_v"] = 0.36, 0.84
+    # band b slower by 10 + 5 b MHz at 0.4 GHz/V, so its lock rises by 25 + 12.5 b mV
+    after = dict(params, **{f"vco_band{band}_hz": [hertz - (10 + 5 * band) * 1e6 for hertz in params[f"vco_band{band}_hz"]]
+                            for band in range(modelbench.BANDS)})
+    # 2 mV inside the upper threshold bands 4 to 6 lie from 191 to 199 MHz, band 6 rising furthest; inside the
+    # lower one bands 2 to 4 do, band 2 rising least and so keeping the least margin from vdd/4
+    for bands in ([2, 3, 4, 5, 6], [6, 5, 4, 3, 2]):
+        lower, upper = modelbench.trip_references(params, after, bands)
+        assert lower[1:3] == (2, 0.36) and upper[1:3] == (6, 0.84)
+        assert lower[0] == pytest.approx(0.362 + 0.05 - 0.3) and upper[0] == pytest.approx(0.9 - 0.838 - 0.1)
+        assert lower[3] == pytest.approx((6.33956e9 + 0.062 * 0.4e9) / 32)
+        assert upper[3] == pytest.approx((5.89868e9 + 0.538 * 0.4e9) / 32)
+
+
+def test_trip_references_skip_a_threshold_that_no_reference_reaches():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    params["vwin_lo_v"], params["vwin_hi_v"] = 0.36, 0.84
+    # bands 2 and 3 reach 204.8 and 201.4 MHz at the upper threshold, beyond 199 MHz
+    picked = modelbench.trip_references(params, params, [2, 3])
+    assert [(band, edge) for _, band, edge, _ in picked] == [(2, 0.36)]
+    assert picked[0][0] == pytest.approx(0.062)
+    assert modelbench.trip_references(params, params, [0, 7]) == []
+    assert modelbench.trip_references(params, params, [2], inset=0.01)[0][3] == pytest.approx((6.33956e9 + 0.07 * 0.4e9) / 32)
 
 
 def test_reachable_bands_lock_some_reference_between_the_thresholds():
