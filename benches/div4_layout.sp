@@ -1,7 +1,6 @@
 div4 drawn: highest divided input with Ibias at its calibrated code, over the control window
 
-* Drive at the oscillator's smallest swing over bands, window and corners, which the
-* oscillator bench measured at 0.258 V a side (band 7 at vdd/4, ss_hot).
+* Drive at the smallest oscillator swing that the vco_swing row allows.
 .param amp = 0.25
 .param fin = 6.24g
 .param drive = 0
@@ -24,7 +23,6 @@ Vb0 ibias0 0 {vdd*b0}
 * bias block: the DAC takes the bias block's own reference current, so the calibrated code is the part's
 Xbias en ib_cp ib_ota ib ib_c2c vdd 0 bias
 Rcp ib_cp vdd 20k
-Rc2c ib_c2c vdd 20k
 .nodeset v(xbias.vn)=0.36 v(xbias.vp)=0.69 v(xbias.vg)=0.46 v(xbias.nref)=0.43 v(xbias.ncas)=0.57
 
 Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
@@ -37,12 +35,20 @@ Roscn oscn clk_n 100
 
 Xdiv clk_p clk_n vbiasp i_p i_n q_p q_n vdd 0 div4
 
-* converter input
-Cinp q_p 0 15f
-Cinn q_n 0 15f
+* next stage as on the part, as in benches/div4.sp
+Xc2c q_p q_n ib_c2c clk4 vdd 0 c2c
+Xdiv8 clk4 en fb fb2 vdd 0 div8
+Cgate clk4 0 20f
+Cfb fb 0 30f
+Cw_fb fb 0 6f
+Cfb2 fb2 0 20f
+Cw_clk4 clk4 0 8f
 
-* small imbalance so the free-running ring starts
-.ic v(xdiv.l1_p)=0.9 v(xdiv.l1_n)=0.8
+* 0.3 fC across the divider outputs starts the free-running ring
+Ikick q_n q_p pulse(0 10u 0.2n 10p 10p 20p)
+
+* The 10 Gohm shunts let gmin stepping finish on the floating TSPC nodes of div8.
+.options rshunt=1e10
 
 .csparam supply={vdd}
 .control
@@ -51,26 +57,11 @@ set num_threads=1
 * Crossings are found by vector arithmetic, since meas prints its results in the form of
 * a figure. Every vector the loops use is made here, before the first simulation, so it lives in the
 * constant plot. A vector first made after a tran belongs to that plot and is gone after the next one.
-let target = 6.24e9/4
 let settle = 3n
 let cycles = 4
-let code = 0
-let bit4 = 0
-let bit3 = 0
-let bit2 = 0
-let bit1 = 0
-let bit0 = 0
-let frequency = 0
 let shown = 0
-let best = 0
-let best_error = 1e12
 let trial = 0
-let low = 0
-let high = 31
-let ghz = 0
-let hz = 0
 let tstep = 0
-let stop = 0
 let window = 0
 let divided = 0
 let direction = 1
@@ -79,8 +70,6 @@ let volts = 0
 let good = 0
 let bad = 0
 let searching = 0
-let measure = 0
-let calibrated = 1
 let index = 0
 let centre = 6.24
 let coarse = 0.4
@@ -96,7 +85,7 @@ let trim_ghz = 0
 let fmax_own = 100
 let own_code = 0
 let own_free = 0
-let freerun = vector(32)
+.include measure/div4_cal_setup.ngspice
 
 * mid-rail starts where the upper edge sat at tt on the drawn block, as a multiple of four times the
 * free-running frequency
@@ -119,55 +108,19 @@ let divide_temp = vector(2)*0 + corner
 let run_code = vector(2)
 let run_high = vector(2)
 
-* Trim as the calibration does it, with vctrl forced to mid-rail: binary search on the free-running
-* frequency with the clock at its common mode, then the nearest of the best code and its neighbours.
+* calibration with vctrl forced to mid-rail and the clock at its common mode
 let volts = supply/2
 alterparam vc = $&volts
 alterparam drive = 0
-let index = 0
-while index lt 32
-  let freerun[index] = -1
-  let index = index + 1
-end
-let low = 0
-let high = 31
-let best = 0
-let best_error = 1e12
-let pass = 0
-while pass lt 9
-  .include measure/div4_trim_code.ngspice
-  if measure
-    let bit4 = floor(code/16)
-    let bit3 = floor(code/8) - 2*floor(code/16)
-    let bit2 = floor(code/4) - 2*floor(code/8)
-    let bit1 = floor(code/2) - 2*floor(code/4)
-    let bit0 = code - 2*floor(code/2)
-    alterparam b4 = $&bit4
-    alterparam b3 = $&bit3
-    alterparam b2 = $&bit2
-    alterparam b1 = $&bit1
-    alterparam b0 = $&bit0
-    reset
-
-    * reset returns the circuit to the header's .temp, so the temperature is set after every reset
-    option temp = $&heat
-    tran 10p 11n
-    .include measure/div4_freerun.ngspice
-    let shown = frequency/1e9
-    echo "trim at $&heat C, code $&code: $&shown GHz"
-  end
-  .include measure/div4_trim_step.ngspice
-  let pass = pass + 1
-end
+.include measure/div4_calibrate.ngspice
 let trim_ghz = freerun[best]/1e9
 let free_ghz = trim_ghz
 let run_code[0] = best
-echo "trimmed at $&heat C: code $&best, free-running $&trim_ghz GHz"
+echo "calibrated at $&heat C: code $&best, clk4 $&trim_ghz GHz"
 
-* no running code means the calibration fails, and the run counts as no range at all
-let calibrated = trim_ghz gt 0
+* a code that does not fit fails the calibration, and the run counts as no range at all
 if calibrated eq 0
-  echo "trimmed at $&heat C: no code free-runs, so the calibration fails"
+  echo "calibrated at $&heat C: code $&best does not fit, so the calibration fails"
 end
 let bit4 = floor(best/16)
 let bit3 = floor(best/8) - 2*floor(best/16)
@@ -184,8 +137,8 @@ alterparam drive = 1
 * The upper edge is found as in benches/div4.sp: in coarse steps up until division fails, then by
 * halving down to the fine step, and the last input that divided is the edge. A pass needs the mean
 * output period in each of two windows of 4.5 output periods within 0.2 % of four input periods.
-* Mid-rail goes first and each window end starts from its edge. The lower edge is left to that bench,
-* since the drawn block's row is its highest input alone.
+* Mid-rail goes first and each window end starts from its edge in fine steps. The lower edge is left
+* to that bench, since the drawn block's row is its highest input alone.
 let index = 0
 while index lt 3
   let edge_high[index] = 100
@@ -204,8 +157,10 @@ while position lt 3
       end
     else
       let trial = edge_high[0]
+      let stride = fine
       if trial eq 0
         let trial = centre
+        let stride = coarse
       end
     end
     let good = 0

@@ -53,79 +53,74 @@ def voided(result, name):
     return code != 0 or not math.isfinite(value)
 
 
-# free-running count of the trim
+# calibration on the fb count
 
-def test_free_running_frequency_of_a_known_ring(tmp_path):
-    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g"))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
-    assert figures(simulate(tmp_path, "freerun.sp", freq="1.9g"))["frequency"] == pytest.approx(1.9e9, rel=1e-3)
-
-
-def test_free_running_count_takes_rising_edges_alone(tmp_path):
-    # at a quarter duty a count of both edges would read twice the frequency
-    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g", duty=0.25))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
-    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g", duty=0.75))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
+def calibration(tmp_path, **params):
+    """Codes counted in order, and the figures, of a calibration on a stand-in ring."""
+    result = simulate(tmp_path, "calibration.sp", **params)
+    counted = [int(code) for code in re.findall(r"(?m)^calibration at 27 C, code (\d+): fb count", result[1])]
+    return counted, figures(result)
 
 
-def test_a_ring_that_dies_out_does_not_run(tmp_path):
-    # ten periods from 0.2 ns end at 6.9 ns, with five rises after the settling time and none in the last 4 ns
-    result = figures(simulate(tmp_path, "freerun.sp", freq="1.5g", pulses=10))
-    assert result["rises"] >= 4
-    assert result["frequency"] == 0
+def test_calibration_takes_the_code_whose_count_meets_the_target(tmp_path):
+    # 1.15 GHz + 25 MHz a code: code 16 counts floor(64 x 1.55/8/0.195) = 63 and code 17 counts 64
+    counted, result = calibration(tmp_path)
+    assert counted == [16, 24, 20, 18, 17]
+    assert result["best"] == 17 and result["count_best"] == 64 and result["calibrated"] == 1
 
 
-def test_a_ring_that_starts_late_runs(tmp_path):
-    assert figures(simulate(tmp_path, "freerun.sp", freq="1.5g", start="5n"))["frequency"] == pytest.approx(1.5e9, rel=1e-3)
+def test_calibration_keeps_the_nearer_code_of_the_pair(tmp_path):
+    # 60 MHz a code: 63 at code 16 and 66 at code 17, within the tolerance of 3 counts
+    counted, result = calibration(tmp_path, first="0.59g", step="60meg")
+    assert counted == [16, 24, 20, 18, 17]
+    assert result["best"] == 16 and result["count_best"] == 63 and result["calibrated"] == 1
 
 
-def test_a_ring_too_slow_to_count_does_not_run(tmp_path):
-    assert figures(simulate(tmp_path, "freerun.sp", freq="0.3g"))["frequency"] == 0
+def test_calibration_takes_the_upper_code_on_a_tie(tmp_path):
+    # 36 MHz a code: 63 at code 16 and 65 at code 17
+    _, result = calibration(tmp_path, first="0.974g", step="36meg")
+    assert result["best"] == 17 and result["count_best"] == 65
 
 
-@pytest.mark.parametrize("case", ["freerun_no_q_n.sp", "freerun_no_transient.sp"])
-def test_free_running_count_without_its_input_fails(tmp_path, case):
-    assert voided(simulate(tmp_path, case), "frequency")
+def test_dead_codes_read_as_too_fast(tmp_path):
+    # codes from 16 on do not run, and code 15 counts 62: the dead neighbour caps the step at 4 counts
+    counted, result = calibration(tmp_path, first="1.145g", dead=16)
+    assert counted == [16, 8, 12, 14, 15]
+    assert result["best"] == 15 and result["count_best"] == 62 and result["calibrated"] == 1
 
 
-# trim search
-
-def test_trim_takes_the_nearest_code(tmp_path):
-    # 1.0 GHz + 30 MHz a code: 1.56 GHz lies 10 MHz under code 19 and 20 MHz over code 18
-    result = figures(simulate(tmp_path, "trim.sp"))
-    assert result["best"] == 19
-    assert result["chosen_hz"] == pytest.approx(1.57e9)
+def test_a_code_outside_the_tolerance_fails(tmp_path):
+    # code 15 counts 60 beside a dead code 16, 4 counts short against a tolerance of 3
+    _, result = calibration(tmp_path, first="1.095g", dead=16)
+    assert result["best"] == 15 and result["count_best"] == 60 and result["calibrated"] == 0
 
 
-def test_trim_takes_the_nearest_code_below(tmp_path):
-    # 20 MHz under code 19 and 10 MHz over code 18
-    result = figures(simulate(tmp_path, "trim.sp", first="1.01g"))
-    assert result["best"] == 18
-    assert result["chosen_hz"] == pytest.approx(1.55e9)
+def test_every_code_slow_counts_the_top_pair(tmp_path):
+    # 0.5 GHz + 10 MHz a code never reaches the target, and code 30 was counted on the way. Code 16
+    # at 0.66 GHz has no whole fb period in its first run, so it runs again, twice as long, and counts
+    # 27; a count of zero would have sent the search down.
+    counted, result = calibration(tmp_path, first="0.5g", step="10meg")
+    assert counted == [16, 24, 28, 30, 31]
+    assert result["best"] == 31 and result["calibrated"] == 0
 
 
-def test_trim_keeps_to_the_codes_that_run(tmp_path):
-    # codes from 25 run fastest at 1.75 GHz, and every slower code does not run
-    result = figures(simulate(tmp_path, "trim.sp", dead=25))
-    assert result["best"] == 25
-    assert result["chosen_hz"] == pytest.approx(1.75e9)
+def test_every_code_fast_counts_code_0(tmp_path):
+    # 2.0 GHz + 10 MHz a code: codes 0 and 1 both count 82, so the tie keeps code 1
+    counted, result = calibration(tmp_path, first="2.0g", step="10meg")
+    assert counted == [16, 8, 4, 2, 1, 0]
+    assert result["best"] == 1 and result["count_best"] == 82 and result["calibrated"] == 0
 
 
-def test_trim_with_no_running_code_leaves_no_frequency(tmp_path):
-    result = figures(simulate(tmp_path, "trim.sp", dead=32))
-    assert result["chosen_hz"] == 0
+def test_calibration_without_fb_fails(tmp_path):
+    assert voided(simulate(tmp_path, "calibration_no_fb.sp"), "best")
 
 
-def test_trim_at_the_end_of_the_codes(tmp_path):
-    assert figures(simulate(tmp_path, "trim.sp", first="0.3g"))["best"] == 31
-    assert figures(simulate(tmp_path, "trim.sp", first="1.6g"))["best"] == 0
-
-
-def test_ninth_pass_times_the_code_at_the_divide_temperature(tmp_path):
-    own = figures(simulate(tmp_path, "trim.sp"))
-    assert own["transients"] <= 8
-    assert own["last_heat"] == 0
-    other = figures(simulate(tmp_path, "trim.sp", run=1))
-    assert other["transients"] == own["transients"] + 1
-    assert other["last_heat"] == 125
+def test_both_benches_calibrate_through_the_measurement_files():
+    for deck in ["div4.sp", "div4_layout.sp"]:
+        lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
+        assert ".include measure/div4_cal_setup.ngspice" in lines
+        assert ".include measure/div4_calibrate.ngspice" in lines
+        assert not [line for line in lines if line.startswith(".ic") or line.startswith("Cinp")]
 
 
 # division check
