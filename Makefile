@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/trock.toml
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
+TUNING_CORNERS := tt ss_hot_bcs ff_cold_wcs
 BLOCK_BENCHES := vco div4 div4_ctrl pfd_cp refdiv2 div8 c2c chain outgate output
 
 LAYOUT := build/layout/div4.gds
@@ -83,11 +84,12 @@ typical-params:
 # plots in doc/, each from named runs
 plots: tuning-plot lock-plot phase-noise layout-plot
 
+# the typical corner between the two passive crossings, where the tank reaches its extremes
 tuning-plot: $(LAYOUT)
-	for corner in $(CORNERS); do \
+	for corner in $(TUNING_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) vco --corner $$corner --out build/vco/$$corner || exit 1; \
 	done
-	python3 benches/plot_tuning.py build/vco/tt build/vco/ss_hot build/vco/ff_cold
+	python3 benches/plot_tuning.py $(addprefix build/vco/,$(TUNING_CORNERS))
 
 lock-plot: $(LAYOUT)
 	$(SIGNOFF) sim benches/loop_full.toml loop --corner tt --out build/loop_full/tt

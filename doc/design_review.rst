@@ -328,7 +328,7 @@ Review of the drawn divider and the whole IP
 --------------------------------------------
 
 The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
-The rows below are the findings taken up so far. The others (D3, D5, D7, D8, D10) stand in
+The rows below are the findings taken up so far. The others (D5, D7, D8, D10) stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -367,6 +367,17 @@ The rows below are the findings taken up so far. The others (D3, D5, D7, D8, D10
      - Logic bench case ``standby_recalibration`` (``python3 tb/run.py``): the free-running table moves
        by four codes in STANDBY, then mode 01 must run IBIAS_CAL and lock at the new code 20. It passes,
        and fails twice on the sequencer of a89a9fe (no IBIAS_CAL, lock at code 16).
+   * - D3
+     - The oscillator rows were judged from vdd/4 to 3vdd/4, but ACQUIRE accepts a lock only between
+       the window comparators' trips near 3/8 and 5/8 of vdd. Between the trips adjacent bands
+       overlapped by 24, 12 and 40 % at tt, ss_hot and ff_cold, and at the passive crossings band 0
+       reached only 6.361 GHz and band 7 no lower than 6.136 GHz, so a 199 or a 191 MHz reference
+       ended in CAL_FAIL.
+     - Blocks lock over part of the reference range
+     - The oscillator bench finds the trips from the comparators' own sweep and prints coverage and
+       overlap between them (locked rows ``vco_fmin_window``, ``vco_fmax_window`` and
+       ``vco_overlap_window``). Four bank bits and diode-referenced varactor biases, with E1.
+     - ``vco`` bench at the five sign-off corners, as E1.
    * - D4
      - CI took 108 minutes of its 120 on one machine. On a second 8-core machine it failed after
        2 h 46 min, when the planted DAC fault's rerun of the model bench passed signoff's 60 minutes
@@ -405,3 +416,75 @@ The rows below are the findings taken up so far. The others (D3, D5, D7, D8, D10
        from the preset, every block transistors and the divide-by-4 extracted, end at 19.2, 10.9 and
        4.4 ps (largest of the last 20 cycles) with no count error, in 112 to 125 CPU minutes a corner.
        ``doc/lock_transient.png`` redrawn from the tt run.
+
+Review of the calibration range at five corners
+-----------------------------------------------
+
+The third landing was read again with a clean-clone CI run, the oscillator and model benches at the
+two passive crossings, and the divider bench against the count chain. The sign-off corners are now
+five: tt, ss_hot, ff_cold, and the crossings ss_hot_bcs and ff_cold_wcs, where the oscillator and
+divider rows run. The findings below are those taken up so far. E4 to E7 stand in ``signoff/pending``
+under ``loop-bandwidth`` and ``static-error``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - With ss devices and bcs passives at 1.14 V and 125 C, band 7 reached no lower than 6.136 GHz
+       between the trips, so a cold start at 191 to 192 MHz ended in CAL_FAIL. With ff devices and
+       wcs passives at 1.26 V and -40 C, band 0 topped out at 6.361 GHz. The three sign-off corners
+       could not see it.
+     - Blocks lock over part of the reference range
+     - The crossings are sign-off corners for the oscillator and divider rows. The bank has four
+       binary-weighted bits of 33 fF units with no fixed capacitor, and each varactor group has 13
+       fingers (``analog/vco.spice``). The logic searches four bits, BAND is four bits, and the
+       model and every bench that sets a band take sixteen bands. The oscillator bench runs four
+       points a band, and the model bench measures whole only the bands that the model can lock in.
+     - ``vco`` bench at the five corners (``doc/notes/vco-window.md``, schematic oscillator,
+       divide-by-4 extracted): between the trips the bands reach 5.666, 5.719, 5.563, 5.935 and
+       5.380 GHz at the bottom and 6.841, 7.116, 6.536, 7.143 and 6.500 GHz at the top, at least
+       1.5 % beyond the locked range, and adjacent bands overlap by 50.9 % at least. The smallest
+       swing is 0.268 V at ss_hot.
+   * - E2
+     - Locked on the upper trip at 125 C and cooled to -40 C, the loop needed vctrl 14 mV beyond
+       3vdd/4 at ff_cold, and 25 mV with ff devices and wcs passives. The cross-temperature cases
+       took references in 1 MHz steps and missed a lock on a trip.
+     - Can lose lock after a temperature sweep
+     - The varactor gates hang from a diode-connected NMOS below ``top``, the low group one drop
+       down and the high group 35/75 of it. The drop grows as the part cools and moves every curve
+       toward lower vctrl, against the larger cold swing that moves it the other way
+       (``doc/notes/vco-drift.md``). The model bench prints its edge margin as a row
+       (``edge_margin``, at least 0 mV in both directions), adds a lock 2 mV inside each trip to
+       the cross-temperature cases, and fails a case on any rule breach but the window rule's.
+     - Model bench ``edge_margin_mv`` at tt, ss_hot and ff_cold: EDGE_FIGURES. ``vco`` bench at
+       both temperature extremes at the five corners' process, supply and passives: at least
+       36.0 mV inside the pump's range (band 15 at ss_hot, lower trip, 125 to -40 C). Parser and
+       judge tests in ``tests/test_model_runner.py`` and ``tests/test_modelbench.py``.
+   * - E3
+     - The divider bench loaded q_p and q_n with 15 fF, started the ring from an ``.ic`` imbalance
+       and trimmed to the code whose ring lay nearest 1.56 GHz, which gave code 20 at tt where the
+       part, counting fb through the converter and divide-by-8, calibrates to code 16. The divider
+       rows were judged at a bias the part never uses.
+     - Hides the divider's real range
+     - Both divider benches load the divide-by-4 with c2c and div8 and the chain bench's loads, start
+       the ring from the chain bench's kick, and take the code by the logic's five-bit search on the
+       fb count. The ``.ic`` start, not the load, had read the ring 7 % slow
+       (``doc/notes/div4-calibrated-code.md``).
+     - ``div4`` bench at the five corners against the chain bench's codes (``chain`` at tt, ss_hot
+       and ff_cold, ``benches/crossings.toml`` at ss_bcs and ff_wcs): codes 16, 22, 10, 11 and 21
+       against 16, 22, 10, 11 and 20, and within one at the other temperature extreme. Search tests
+       on a stand-in ring in ``tests/test_deck_dividers.py``.
+   * - E8
+     - In bypass, a reference that restarts 0.1 ns before ``ref_loss`` rises gives an output pulse
+       of 830 ps at ff_cold, a third of the reference's own high time. It meets the row's 40 % of
+       the faster clock's period, but integrators timing logic from the bypass clock need it.
+     - Documentation
+     - The datasheet states the shortest pulse in bypass across a loss and restart, with its run.
+     - ``outgate`` bench, row ``outgate_restart`` (1103, 1535 and 830 ps at tt, ss_hot and ff_cold,
+       CI run of 1e5733b); ``doc/datasheet.md``, Operation.

@@ -104,10 +104,11 @@ divide-by-8's input gate (`doc/phase_noise.png`). The divide-by-4, the converter
 later stages are not counted. The model's agreement with the transistors on a phase step, and
 what it took, is in `doc/notes/model-agreement.md`.
 
-Plots in `doc/`: `tuning_curves.png` (`benches/plot_tuning.py` on the `vco` runs at the three corners,
-schematic with the divide-by-4 extracted) and `phase_noise.png` (`model/plot_phase_noise.py` on the
-`model` run at tt, model estimate) are drawn from the CI run of 85a61b1, and `make tuning-plot` and
-`make phase-noise` redraw them from runs of their own. `lock_transient.png` (`benches/plot_lock.py`,
+Plots in `doc/`: `tuning_curves.png` (`benches/plot_tuning.py` on `signoff sim` runs of the `vco` bench
+at tt, ss_hot_bcs and ff_cold_wcs on commit 8e695b2, schematic with the divide-by-4 extracted, the
+sixteen bands of the present oscillator) and `phase_noise.png` (`model/plot_phase_noise.py` on the
+`model` run at tt of the CI run of 85a61b1, model estimate, eight-band oscillator). `make tuning-plot`
+and `make phase-noise` redraw them from runs of their own. `lock_transient.png` (`benches/plot_lock.py`,
 `make lock-plot`) shows the whole transistor loop at tt beside the CI bench's settling run, from the
 runs named in `doc/notes/loop-full.md`, with the divide-by-4 extracted.
 `div4_layout.png` (`make layout-plot`) shows the drawn divide-by-4.

@@ -9,9 +9,11 @@ The divide-by-4 is a ring of four dynamic latches with load modulation. Its cont
 latch current to Idc = Ibias + Vctrl/R1, so the ring's own oscillation follows the oscillator across a
 band. Ibias is a 5-bit code that the control logic trims at every start by counting the ring while it
 free-runs with the oscillator off. The oscillator has sixteen bands (a 4-bit MIM bank), which the
-logic picks by a binary search with vctrl held at mid-rail. The bank has four bits where the plan had
-three, because three bits could not cover the locked range between the window comparators' trips at
-the passive crossings (`doc/notes/vco-window.md`).
+logic picks by a binary search with vctrl held at mid-rail. The bank has four bits where the
+specification names three. With three bits the bands reached no lower than 6.136 GHz between the
+window comparators' trips at ss_hot_bcs and no higher than 6.361 GHz at ff_cold_wcs, where the locked
+range with 1.5 % to spare needs 6.022 and 6.464 GHz (`vco` bench on 2dab160, schematic oscillator),
+and no three-bit variant reached both within the swing row (`doc/notes/vco-window.md`).
 
 ## Operation
 
@@ -351,7 +353,7 @@ and MIM footprints. The estimate leaves out the wiring between blocks, the suppl
 
 | Plot | Content | Source | How it was drawn |
 |---|---|---|---|
-| [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot and ff_cold, with the locked range | schematic, div4 extracted | `benches/plot_tuning.py` on the `vco` runs of the CI run of 85a61b1 (`make tuning-plot` redraws it) |
+| [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot_bcs and ff_cold_wcs, with the locked range and the window comparators' trips | schematic, div4 extracted | `benches/plot_tuning.py` on `signoff sim` runs of the `vco` bench on commit 8e695b2 (`make tuning-plot` redraws it) |
 | [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic, div4 extracted | `benches/plot_lock.py` on the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`, commit 11db73c) and the settling run of the `loop` bench at tt in the CI run of 16f31a6 (`make lock-plot` redraws it) |
 | [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `model/plot_phase_noise.py` on the `model` run at tt of the CI run of 85a61b1 (406 fs, as the `jitter` row; `make phase-noise` redraws it) |
 | [div4_layout.png](div4_layout.png) | the drawn divide-by-4 | layout | `make layout-plot`, from `build/layout/div4.gds` |

@@ -97,7 +97,7 @@ a source changes), runs one `vvp` call with a bounded simulated time and returns
 
 | Function | Returns |
 |---|---|
-| `cold_start(params, folder, reference_hz, window_phase=0, run_s=14e-6, band=None, ibias=None)` | `lock_time_s` (infinite if never within 100 ppm to the end), `cal_fail`, `locked`, `ibias`, `band`, `vctrl_v` at the end |
+| `cold_start(params, folder, reference_hz, window_phase=0, run_s=14e-6, band=None, ibias=None)` | `lock_time_s` (infinite if never within 100 ppm to the end), `cal_fail`, `locked`, `ibias`, `band`, `vctrl_v` at the end, `breaches` (the count of each rule's breaches) |
 | `loss(params, folder, reference_hz, state, mode, ibias, clk_half_phase, stopped_level, settle_s=0.2e-6)` | `loss_periods` (infinite if no flag within 20 periods) |
 | `phase_step(params, folder, band, ibias, vctrl_v, reference_hz, step_s, cycles)` | `errors_s`, one phase error a reference cycle, positive when fb lags |
 | `mode_changes(params, folder, reference_hz, delay_s=0, hold_s=2e-6)` | `min_pulse_pct`, the shortest output high or low time as a share of the faster clock's period |
@@ -116,7 +116,8 @@ in locked mode) and ends with a reset in locked mode.
 
 ## Checks
 
-`trock_checks` counts every breach into `violations` and prints it with its time.
+`trock_checks` counts every breach into `violations` and prints it with its time. The runner sorts the
+printed breaches by rule and raises when one matches no rule or their count differs from `violations`.
 
 | Rule | Breach |
 |---|---|
