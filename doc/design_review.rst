@@ -462,10 +462,11 @@ under ``loop-bandwidth`` and ``static-error``.
        (``doc/notes/vco-drift.md``). The model bench prints its edge margin as a row
        (``edge_margin``, at least 0 mV in both directions), adds a lock 2 mV inside each trip to
        the cross-temperature cases, and fails a case on any rule breach but the window rule's.
-     - Model bench ``edge_margin_mv`` at tt, ss_hot and ff_cold: EDGE_FIGURES. ``vco`` bench at
-       both temperature extremes at the five corners' process, supply and passives: at least
-       36.0 mV inside the pump's range (band 15 at ss_hot, lower trip, 125 to -40 C). Parser and
-       judge tests in ``tests/test_model_runner.py`` and ``tests/test_modelbench.py``.
+     - Model bench ``edge_margin_mv`` at tt, ss_hot and ff_cold: 100.7, 46.0 and 85.4 mV (signoff sim on the
+       tree of 1649fbb, against -13.7 mV at ff_cold before), with no cross-temperature
+       failure. ``vco`` bench at both temperature extremes at the five corners' process, supply and
+       passives: at least 36.0 mV inside the pump's range (band 15 at ss_hot, lower trip, 125 to -40
+       C). Parser and judge tests in ``tests/test_model_runner.py`` and ``tests/test_modelbench.py``.
    * - E3
      - The divider bench loaded q_p and q_n with 15 fF, started the ring from an ``.ic`` imbalance
        and trimmed to the code whose ring lay nearest 1.56 GHz, which gave code 20 at tt where the
