@@ -135,8 +135,7 @@ does what CI does (tools, tests, the drawing, sign-off on every configuration in
 side, and the open items). `make typical-params` regenerates
 `model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use
 (`python3 model/typical_params.py --run PATH` takes it from the tt `params.txt` of an earlier model run;
-the committed set comes from the `model` bench at tt on 50e65c9 with the benches' oscillator starts
-moved to the diode-referenced varactor bias, schematic with the divide-by-4 extracted).
+the committed set comes from the `model` bench at tt on 66e51ea, signoff sim, schematic with the divide-by-4 extracted).
 `make layout-plot` redraws `doc/div4_layout.png` from the GDS. `make crossings` runs each block's
 shortest bench at the crossings of the specification's ranges, outside CI, and rewrites the table in
 `doc/notes/crossings.md`.

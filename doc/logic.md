@@ -227,7 +227,7 @@ unknown.
 ## Results
 
 The committed `model/params/typical.txt` is the sixteen-band set from the `model` bench at tt on
-50e65c9 with the benches' oscillator starts moved to the diode-referenced varactor bias (schematic,
+66e51ea (signoff sim, schematic,
 divide-by-4 extracted). With it, `python3 tb/run.py` gave `failures = 0` and `cases = 58`, with 29 s
 of simulator CPU. The cold starts locked in bands 9, 7 and 5 at 191, 195 and 199 MHz. `python3
 tb/run.py --full` gave `failures = 0` and `cases = 66`, with 52 s of simulator CPU. Its model cases

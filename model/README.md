@@ -63,8 +63,7 @@ Benches can observe these nets inside `trock`:
 
 One parameter a line as `name value [value ...]`, whitespace separated, SI units, `#` starting a comment.
 The first line is a comment that names the command that made the file. `model/params/typical.txt` holds
-the typical set, from the `model` bench at tt on 50e65c9 with the benches' oscillator starts moved to
-the diode-referenced varactor bias (schematic, divide-by-4 extracted).
+the typical set, from the `model` bench at tt on 66e51ea (signoff sim, schematic, divide-by-4 extracted).
 
 | Name | Values |
 |---|---|
