@@ -20,7 +20,7 @@ Vb0 ibias0 0 {vdd*b0}
 * bias, oscillator held off at its common mode, divider and count path as in the calibration
 Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 bias
 Rcp ib_cp vdd 20k
-Xvco tank_p tank_n vctrl off off off off vdd 0 vco
+Xvco tank_p tank_n vctrl off off off off off vdd 0 vco
 Xcoil tank_p tank_n 0 coil
 Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib_dac ib_ota vbiasp vdd 0 div4_ctrl
 Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 div4
