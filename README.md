@@ -35,53 +35,55 @@ Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open st
 ## Results
 
 Every figure below comes from the benches' logs of one `signoff run` of each configuration as
-`.ci/run` calls it, on a clean clone of commit 1e5733b (3865 s, SIGNOFF PASS for both configurations).
-The transistor figures come from the schematic with the divide-by-4 extracted from its drawn layout
-(`parasitics = "c"`), and the divider rows from the extracted block alone. The model figures come
-from the real-number model with its parameters taken from block simulations of the same netlists at
-the same corner. The flow figures come from the routed logic at the cells' slow and fast Liberty
-corners. The oscillator bench also prints its coverage and overlap between the window comparators'
-trips, which the rows do not yet read (`band-window` in `signoff/pending`,
-`doc/notes/vco-window.md`).
+`.ci/run` calls it, on a clean clone of commit 0125930 (SIGNOFF PASS for both configurations). The
+oscillator and divider rows run at the five sign-off corners, the two passive crossings ss_hot_bcs and
+ff_cold_wcs among them, and every other row at tt, ss_hot and ff_cold. The transistor figures come
+from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics = "c"`), and the
+divider rows from the extracted block alone. The model figures come from the real-number model with
+its parameters taken from block simulations of the same netlists at the same corner. The flow figures
+come from the routed logic at the cells' slow and fast Liberty corners.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
-|---|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.802 | 5.893 | 5.680 | schematic, divide-by-4 extracted | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.728 | 6.956 | 6.475 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap | at least 20 % | 59.7 | 55.3 | 65.2 | schematic, divide-by-4 extracted | `vco` |
-| Smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, divide-by-4 extracted | `vco` |
-| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.6 | 2.8 | 2.5 | extracted | `div4` |
-| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted | `div4` |
-| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted | `div4` of `signoff/div4.toml` |
-| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.4 | extracted | `div4` |
-| Highest input, code from the other temperature extreme | at least 6.7 GHz | 8.0 | 7.3 | 8.7 | extracted | `div4` |
-| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 | schematic | `div4_ctrl` |
-| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `chain` |
-| Ibias codes beyond each calibration target, worst temperature | at least 3 | 14 | 8 | 8 | schematic, divide-by-4 extracted | `chain` |
-| Reference spur | at most -45 dBc | -64.8 | -61.0 | -65.1 | schematic, divide-by-4 extracted | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.520 | 0.309 | model | `model` |
-| Cold start to 100 ppm, both calibrations | at most 10 us | 6.84 | 7.73 | 6.71 | model | `model` |
-| Missing reference periods before ref_loss | at most 8 | 4.08 | 4.43 | 3.75 | model | `model` |
-| Model rule breaches | 0 | 0 | 0 | 0 | model | `model` |
-| Codes held across temperature that fail | 0 | 0 | 0 | 0 | model | `model` |
-| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | `output` |
-| Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 | schematic | `outgate` |
-| Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | `outgate` |
-| Phase error, last 20 cycles (settling run) | at most 50 ps | 26.8 | 46.1 | 10.5 | schematic, fitted stand-ins | `loop` |
-| Count error (transistor run) | 0 | 0 | 0 | 0 | schematic, divide-by-4 extracted | `loop` |
-| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 66.0 | 77.8 | 91.5 | schematic, divide-by-4 extracted | `loop` |
-| Model against transistors on a phase step | at most 20 % | 4.44 | 2.92 | 1.36 | model and schematic, divide-by-4 extracted | `loop` |
-| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.96 | 7.04 | 11.30 | schematic, divide-by-4 extracted | `loop` |
-| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | | | schematic, divide-by-4 extracted | `pump` |
-| Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | RTL and model | `logic` |
-| Routed logic: routing, antenna and DRC violations | 0 | 0 | | | routed layout | `flow` |
-| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0045, +0.078 | | | routed layout | `flow` |
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Oscillator lowest frequency | at most 6.112 GHz | 5.590 | 5.616 | 5.496 | 5.837 | 5.317 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.911 | 7.175 | 6.614 | 7.199 | 6.582 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap | at least 20 % | 76.9 | 75.8 | 79.7 | 78.8 | 76.1 | schematic, divide-by-4 extracted | `vco` |
+| Lowest frequency between the window trips | at most 6.112 GHz | 5.666 | 5.719 | 5.563 | 5.935 | 5.380 | schematic, divide-by-4 extracted | `vco` |
+| Highest frequency between the window trips | at least 6.368 GHz | 6.841 | 7.115 | 6.536 | 7.143 | 6.500 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap between the window trips | at least 20 % | 54.5 | 53.4 | 58.5 | 59.8 | 50.9 | schematic, divide-by-4 extracted | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.492 | 0.268 | 0.604 | 0.313 | 0.592 | schematic, divide-by-4 extracted | `vco` |
+| Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.7 | 2.8 | 2.5 | 2.9 | 2.5 | extracted | `div4` |
+| Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted | `div4` |
+| Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted | `div4` of `signoff/div4.toml` |
+| Lowest input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.5 | 2.9 | 2.4 | extracted | `div4` |
+| Highest input, code from the other temperature extreme | at least 6.7 GHz | 7.8 | 7.3 | 8.9 | 7.3 | 8.8 | extracted | `div4` |
+| Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | `div4_ctrl` |
+| Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, divide-by-4 extracted | `chain` |
+| Ibias codes beyond each calibration target, worst temperature | at least 3 | 14 | 8 | 8 |  |  | schematic, divide-by-4 extracted | `chain` |
+| Reference spur | at most -45 dBc | -62.0 | -60.1 | -66.0 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.388 | 0.530 | 0.299 |  |  | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 7.72 | 7.66 | 7.61 |  |  | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 4.15 | 4.51 | 3.91 |  |  | model | `model` |
+| Model rule breaches | 0 | 0 | 0 | 0 |  |  | model | `model` |
+| Codes held across temperature that fail | 0 | 0 | 0 | 0 |  |  | model | `model` |
+| Lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 100.7 | 46.0 | 85.4 |  |  | model | `model` |
+| Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 |  |  | schematic | `output` |
+| Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 |  |  | schematic | `outgate` |
+| Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 |  |  | schematic | `outgate` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 22.2 | 44.9 | 7.1 |  |  | schematic, fitted stand-ins | `loop` |
+| Count error (transistor run) | 0 | 0 | 0 | 0 |  |  | schematic, divide-by-4 extracted | `loop` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 81.8 | 94.0 | 68.4 |  |  | schematic, divide-by-4 extracted | `loop` |
+| Model against transistors on a phase step | at most 20 % | 5.11 | 3.70 | 13.53 |  |  | model and schematic, divide-by-4 extracted | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.97 | 7.10 | 11.04 |  |  | schematic, divide-by-4 extracted | `loop` |
+| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | 55.0 | 33.6 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | | | RTL and model | `logic` |
+| Routed logic: routing, antenna and DRC violations | 0 | 0 | | | | | routed layout | `flow` |
+| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0608, +0.0929 | | | | | routed layout | `flow` |
 
-Between the window comparators' trips, which the rows do not yet read, the same CI run gave the
-lowest band at 5.857, 5.949 and 5.728 GHz, the highest at 6.673, 6.891 and 6.426 GHz and the
-smallest overlap at 24.1, 11.6 and 39.2 % at tt, ss_hot and ff_cold (`vco` bench, schematic with the
-divide-by-4 extracted). The stretch row of the static phase is missed: 2 of its 12 samples lie over
-30 ps (`signoff/pending`).
+The stretch row of the static phase is missed: 7 of its 36 samples at the three corners lie over
+30 ps (`signoff/pending`). The window rows read the bands between the window comparators' trips, where
+ACQUIRE accepts a lock, and the edge-margin row a lock on either trip held from one temperature extreme
+to the other (`doc/notes/vco-window.md`, `doc/notes/vco-drift.md`).
 
 The divide-by-4's drawn area is 7173.9 um2 (`div4.area_um2`).
 
@@ -93,7 +95,8 @@ error over its last 20 cycles and their mean (the static error, `static_error_ps
 as transistors and starts in lock with a phase step. It gives the count, the correction and the power.
 The whole transistor loop (`make loop-full`, every block transistors and the divide-by-4 extracted,
 150 cycles from the preset) ended at 19.2, 10.9 and 4.4 ps at tt, ss_hot and ff_cold with no count
-error, in two CPU hours a corner (`doc/notes/loop-full.md`).
+error, in two CPU hours a corner (`doc/notes/loop-full.md`). Those runs hold the eight-band oscillator
+of 11db73c and have not been repeated with the sixteen-band one.
 
 The jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise
 analysis, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
@@ -109,7 +112,7 @@ at tt, ss_hot_bcs and ff_cold_wcs on commit 8e695b2, schematic with the divide-b
 sixteen bands of the present oscillator) and `phase_noise.png` (`model/plot_phase_noise.py` on the
 `model` run at tt of the CI run of 85a61b1, model estimate, eight-band oscillator). `make tuning-plot`
 and `make phase-noise` redraw them from runs of their own. `lock_transient.png` (`benches/plot_lock.py`,
-`make lock-plot`) shows the whole transistor loop at tt beside the CI bench's settling run, from the
+`make lock-plot`) shows the whole transistor loop at tt (eight-band oscillator) beside the CI bench's settling run, from the
 runs named in `doc/notes/loop-full.md`, with the divide-by-4 extracted.
 `div4_layout.png` (`make layout-plot`) shows the drawn divide-by-4.
 

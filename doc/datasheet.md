@@ -33,7 +33,7 @@ starts.
 In bypass, a reference that stops and restarts can still shorten one pulse, though never below the
 row's 40 % of the 1.592 GHz period. The worst case is a restart 0.1 ns before `ref_loss` rises, which
 leaves a pulse of 1103, 1535 and 830 ps at tt, ss_hot and ff_cold (bench `outgate`, row
-`outgate_restart`, schematic, CI run of 1e5733b). At ff_cold that is about a third of the reference's
+`outgate_restart`, schematic, CI run of 0125930). At ff_cold that is about a third of the reference's
 own high time, so logic clocked from the bypass output must close its timing on an 830 ps pulse across
 a loss and restart.
 
@@ -160,48 +160,54 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 ## Specification
 
 Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
-limit and its figure at the three sign-off corners. "CI" in the run column marks the clean-clone
-sign-off run of commit 1e5733b (`signoff run` on each configuration in `signoff/`, as `.ci/run` calls
-it, 3865 s, SIGNOFF PASS for both), whose figures are also in the README's results table. "Schematic, div4 extracted" means that every block is simulated from its
-schematic with junction areas and estimated wire loads, and the divide-by-4 from its drawn and
-extracted layout (capacitance only). Rows marked **unmet** stand in `signoff/pending` with their
-reason. A stretch row gates nothing.
+limit and its figure at each sign-off corner where it runs. The oscillator and divider rows run at all
+five corners, the two passive crossings ss_hot_bcs and ff_cold_wcs among them, and the other rows at
+tt, ss_hot and ff_cold. "CI" in the run column marks the clean-clone sign-off run of commit 0125930
+(`signoff run` on each configuration in `signoff/`, as `.ci/run` calls it, SIGNOFF PASS for both),
+whose figures are also in the README's results table. "Schematic, div4 extracted" means that every
+block is simulated from its schematic with junction areas and estimated wire loads, and the
+divide-by-4 from its drawn and extracted layout (capacitance only). Rows marked **unmet** stand in
+`signoff/pending` with their reason. A stretch row gates nothing.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
-|---|---|---|---|---|---|---|
-| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.802 | 5.893 | 5.680 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.728 | 6.956 | 6.475 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 59.7 | 55.3 | 65.2 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.497 | 0.297 | 0.606 | schematic, div4 extracted | CI, bench `vco` |
-| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.6 | 2.8 | 2.5 | extracted layout | CI, bench `div4` |
-| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted layout | CI, bench `div4` |
-| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.2 | 7.4 | 8.8 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
-| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.4 | extracted layout | CI, bench `div4` |
-| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 8.0 | 7.3 | 8.7 | extracted layout | CI, bench `div4` |
-| `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 | schematic | CI, bench `div4_ctrl` |
-| `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `chain` |
-| `ref_spur`, reference spur | at most -45 dBc | -64.8 | -61.0 | -65.1 | schematic, div4 extracted | CI, bench `pump` |
-| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | | | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples at tt |
-| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.351 | 0.520 | 0.309 | model | CI, bench `model` |
-| `jitter_stretch` (stretch) | at most 1.2 ps | 0.351 | 0.520 | 0.309 | model | CI, bench `model` |
-| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 6.84 | 7.73 | 6.71 | model | CI, bench `model` |
-| `ref_loss`, missing reference periods before the flag | at most 8 | 4.08 | 4.43 | 3.75 | model | CI, bench `model` |
-| `model_rules`, model rule breaches | 0 | 0 | 0 | 0 | model | CI, bench `model` |
-| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 | model | CI, bench `model` |
-| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 | schematic | CI, bench `output` |
-| `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 | schematic | CI, bench `outgate` |
-| `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 | schematic | CI, bench `outgate` |
-| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 26.8 | | | schematic, fitted stand-ins | CI, bench `loop`, settling run |
-| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 26.8 | 46.1 | 10.5 | schematic, fitted stand-ins | CI, bench `loop`, settling run |
-| `lock_count`, count error | 0 | 0 | 0 | 0 | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 66.0 | 77.8 | 91.5 | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `model_agreement`, model against transistors on a phase step | at most 20 % | 4.44 | 2.92 | 1.36 | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.96 | 7.04 | 11.30 | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `logic_failures`, logic testbench failures | 0 | 0 | | | RTL and model | CI, bench `logic` |
-| `logic_cases`, logic testbench cases run | at least 6 | 58 | | | RTL and model | CI, bench `logic` |
-| `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 | | | routed layout | CI, bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
-| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.0045 | | | routed layout | CI, bench `flow`, slow corner |
-| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.078 | | | routed layout | CI, bench `flow`, fast corner |
+| Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.590 | 5.616 | 5.496 | 5.837 | 5.317 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.911 | 7.175 | 6.614 | 7.199 | 6.582 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 76.9 | 75.8 | 79.7 | 78.8 | 76.1 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmin_window`, lowest frequency between the window comparators' trips | at most 6.112 GHz | 5.666 | 5.719 | 5.563 | 5.935 | 5.380 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax_window`, highest frequency between the trips | at least 6.368 GHz | 6.841 | 7.115 | 6.536 | 7.143 | 6.500 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap_window`, smallest overlap of adjacent bands between the trips | at least 20 % | 54.5 | 53.4 | 58.5 | 59.8 | 50.9 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.492 | 0.268 | 0.604 | 0.313 | 0.592 | schematic, div4 extracted | CI, bench `vco` |
+| `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.7 | 2.8 | 2.5 | 2.9 | 2.5 | extracted layout | CI, bench `div4` |
+| `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted layout | CI, bench `div4` |
+| `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
+| `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.5 | 2.9 | 2.4 | extracted layout | CI, bench `div4` |
+| `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 7.8 | 7.3 | 8.9 | 7.3 | 8.8 | extracted layout | CI, bench `div4` |
+| `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | CI, bench `div4_ctrl` |
+| `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, div4 extracted | CI, bench `chain` |
+| `ref_spur`, reference spur | at most -45 dBc | -62.0 | -60.1 | -66.0 |  |  | schematic, div4 extracted | CI, bench `pump` |
+| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | 55.0 | 33.6 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner |
+| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.388 | 0.530 | 0.299 |  |  | model | CI, bench `model` |
+| `jitter_stretch` (stretch) | at most 1.2 ps | 0.388 | 0.530 | 0.299 |  |  | model | CI, bench `model` |
+| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 7.72 | 7.66 | 7.61 |  |  | model | CI, bench `model` |
+| `ref_loss`, missing reference periods before the flag | at most 8 | 4.15 | 4.51 | 3.91 |  |  | model | CI, bench `model` |
+| `model_rules`, model rule breaches | 0 | 0 | 0 | 0 |  |  | model | CI, bench `model` |
+| `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 |  |  | model | CI, bench `model` |
+| `edge_margin`, lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 100.7 | 46.0 | 85.4 |  |  | model | CI, bench `model` |
+| `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 |  |  | schematic | CI, bench `output` |
+| `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 |  |  | schematic | CI, bench `outgate` |
+| `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 |  |  | schematic | CI, bench `outgate` |
+| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 22.2 |  |  |  |  | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 22.2 | 44.9 | 7.1 |  |  | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_count`, count error | 0 | 0 | 0 | 0 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 81.8 | 94.0 | 68.4 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `model_agreement`, model against transistors on a phase step | at most 20 % | 5.11 | 3.70 | 13.53 |  |  | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.97 | 7.10 | 11.04 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `logic_failures`, logic testbench failures | 0 | 0 |  |  |  |  | RTL and model | CI, bench `logic` |
+| `logic_cases`, logic testbench cases run | at least 6 | 58 |  |  |  |  | RTL and model | CI, bench `logic` |
+| `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 |  |  |  |  | routed layout | CI, bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
+| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.0608 |  |  |  |  | routed layout | CI, bench `flow`, slow corner |
+| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.0929 |  |  |  |  | routed layout | CI, bench `flow`, fast corner |
 
 The Ibias DAC takes its reference from the bias block: one constant-gm unit and 1.5 copies of the
 vdd/2 over Rb current, 48 uA at tt, into a 40-finger diode. The ring's current need rises about 11 %
@@ -353,8 +359,8 @@ and MIM footprints. The estimate leaves out the wiring between blocks, the suppl
 | Plot | Content | Source | How it was drawn |
 |---|---|---|---|
 | [tuning_curves.png](tuning_curves.png) | oscillator frequency against vctrl in every band at tt, ss_hot_bcs and ff_cold_wcs, with the locked range and the window comparators' trips | schematic, div4 extracted | `benches/plot_tuning.py` on `signoff sim` runs of the `vco` bench on commit 8e695b2 (`make tuning-plot` redraws it) |
-| [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic, div4 extracted | `benches/plot_lock.py` on the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`, commit 11db73c) and the settling run of the `loop` bench at tt in the CI run of 16f31a6 (`make lock-plot` redraws it) |
-| [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `model/plot_phase_noise.py` on the `model` run at tt of the CI run of 85a61b1 (406 fs, as the `jitter` row; `make phase-noise` redraws it) |
+| [lock_transient.png](lock_transient.png) | phase error and the mean vctrl of each cycle against time at tt | schematic, div4 extracted | `benches/plot_lock.py` on the whole transistor loop of `doc/notes/loop-full.md` (`signoff sim benches/loop_full.toml loop --corner tt`, commit 11db73c, eight-band oscillator) and the settling run of the `loop` bench at tt in the CI run of 16f31a6 (`make lock-plot` redraws it) |
+| [phase_noise.png](phase_noise.png) | locked phase noise at the oscillator by source at tt | model estimate from .noise and the impulse sensitivity function, schematic, div4 extracted | `model/plot_phase_noise.py` on the `model` run at tt of the CI run of 85a61b1 (406 fs, eight-band oscillator; `make phase-noise` redraws it) |
 | [div4_layout.png](div4_layout.png) | the drawn divide-by-4 | layout | `make layout-plot`, from `build/layout/div4.gds` |
 
 The tuning curves and the phase noise were drawn with the extracted divide-by-4 as it stood before

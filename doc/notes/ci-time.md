@@ -235,3 +235,33 @@ lock rows), and the divider's driven range at three temperatures (S1). The per-s
 extracted divider's 131 devices and the rest of the chain, and neither ngspice's output nor its
 tolerances reduce it. The item `ci-time` stays in `signoff/pending` with these three attempts and the
 best figure, 3750 s.
+
+## Five corners and sixteen bands
+
+The sign-off corners grew to five, with the oscillator and divider benches at all of them, the bank
+to four bits, and the divider benches to the converter and divide-by-8 as their load. A clean-clone
+CI run of 0125930 (CI=true, empty HOME, nothing else running) was green in 2718 s with SIGNOFF PASS
+for both configurations: tests and drawing about 30 s, the spec part of `signoff/trock.toml` 2528 s,
+its faults 161 s, and `signoff/div4.toml` 1279 s for its spec part on its one core. The last
+comparable runs are 3865 s (1e5733b) and 2174 s, both at three corners on other hosts. Hosts of this
+kind differ about twofold in speed, so these figures are not compared directly.
+
+Wall minutes of each bench in that run, from the start of the spec part (folder times):
+
+| Bench | minutes | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Ran in minutes |
+|---|---|---|---|---|---|---|---|
+| vco | 30 | 7.1 | 9.6 | 7.4 | 8.0 | 7.4 | 0 to 10 |
+| div4 | 30 | 14.1 | 8.1 | 8.9 | 7.9 | 8.7 | 0 to 17 |
+| pump, with 12 samples a corner | 15 | 4.1 | 3.5 | 4.4 | | | 10 to 19, samples to 31 |
+| model | 90 | 16.2 | 10.9 | 13.6 | | | 15 to 31 |
+| loop | 65 | 13.6 | 12.0 | 13.5 | | | 17 to 33 |
+| chain | 40 | 10.3 | 8.5 | 8.2 | | | 32 to 42 |
+
+The model bench took 28.1, 18.2 and 22.9 CPU minutes against 52.3, 37.3 and 41.7 in the run of
+1e5733b. It measures every band's mid-rail frequency and whole curves only for the bands in which the
+model can lock (bands 2 to 11 at tt), so sixteen bands cost it fewer oscillator runs than eight did.
+The oscillator bench runs four points a band (the window edges and the trips), 64 points against 40,
+about 1.5 times the CPU at a corner. The divider bench's runs carry the converter and divide-by-8, 42 %
+more a step, and its search counts five or six codes. The static phase row now takes its 12 mismatch
+samples at each of its three corners, as the locked limits name them. The chain bench still starts
+last and sets the end of the spec part. `ci-time` stays in `signoff/pending`.
