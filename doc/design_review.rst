@@ -450,7 +450,7 @@ under ``loop-bandwidth`` and ``static-error``.
        divide-by-4 extracted): between the trips the bands reach 5.666, 5.719, 5.563, 5.935 and
        5.380 GHz at the bottom and 6.841, 7.116, 6.536, 7.143 and 6.500 GHz at the top, at least
        1.5 % beyond the locked range, and adjacent bands overlap by 50.9 % at least. The smallest
-       swing is 0.268 V at ss_hot.
+       swing is 0.268 V at ss_hot. The clean-clone CI run of 0125930 gave the same figures.
    * - E2
      - Locked on the upper trip at 125 C and cooled to -40 C, the loop needed vctrl 14 mV beyond
        3vdd/4 at ff_cold, and 25 mV with ff devices and wcs passives. The cross-temperature cases

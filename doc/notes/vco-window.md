@@ -137,3 +137,8 @@ A bias that follows the NMOS threshold, with the diode in the lower leg of the d
 run. The runs show that the cold curves lie lower near the upper trip even though the threshold rises
 as the part cools, which alone would move them the other way, so such a bias would take away the
 part of the drift that helps.
+
+The first clean-clone CI run of the four-bit tree (c127abf) failed in the chain bench, whose
+oscillator, held off as the calibration holds it, still had three band pins, so ngspice stopped on
+the instance. The bench now ties all four low (0125930). Every bench that instantiates the
+oscillator by hand was then read for its pin count, and the next CI run (0125930) passed.
