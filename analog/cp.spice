@@ -1,4 +1,4 @@
-* cp: current-steering charge pump, 6 x ib, dummy branch held at vctrl
+* cp: current-steering charge pump, 4 x ib, dummy branch held at vctrl
 * The pump has no enable of its own. The detector's enable holds up and dn low, which steers
 * both currents into the dummy and leaves vctrl at high impedance, while the currents, the
 * cascode gates and the dummy follower stay at their operating point, so the first edge after
@@ -30,11 +30,11 @@ XMncp ncasc ib vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04
 XMncpc ncas pcas ncasc vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
 XMncb ncas ncas vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leaves 0.17 V across the nmos mirror
 
-* source and sink, 150 uA
-XMsrc srcc ib vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 6 x reference
-XMsrcc src pcas srcc vdd sg13_lv_pmos w=96u l=0.3u ng=24 as=17.68p ad=16.32p ps=24.84u pd=8.16u $ 0.3 V total headroom at vctrl = 0.9 V
-XMsnk snkc nbias vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ 6 x reference
-XMsnkc snk ncas snkc vss sg13_lv_nmos w=24u l=0.5u ng=12 as=4.76p ad=4.08p ps=12.76u pd=4.08u $ cascode against the nmos output slope
+* source and sink, 100 uA
+XMsrc srcc ib vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.24p ad=10.88p ps=22.12u pd=5.44u $ 4 x reference sets the 4 MHz crossover at the measured gain
+XMsrcc src pcas srcc vdd sg13_lv_pmos w=64u l=0.3u ng=16 as=12.24p ad=10.88p ps=22.12u pd=5.44u $ 0.3 V total headroom at vctrl = 0.9 V
+XMsnk snkc nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.4p ad=2.72p ps=11.4u pd=2.72u $ 4 x reference
+XMsnkc snk ncas snkc vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.4p ad=2.72p ps=11.4u pd=2.72u $ cascode against the nmos output slope
 
 * steering
 XMup vctrl upb src vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=0.68u $ 40 mV drop at vctrl = 0.9 V
