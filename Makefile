@@ -10,7 +10,7 @@ LAYOUT := build/layout/div4.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all loop loop-full blocks $(BLOCK_BENCHES) pump pump-samples model flow area logic logic-full synth \
-	typical-params plots tuning-plot lock-plot phase-noise layout layout-plot div4-layout crossings \
+	typical-params plots tuning-plot lock-plot phase-noise layout layout-plot div4-layout crossings agreement \
 	test signoff lock clean
 
 all: test signoff
@@ -76,6 +76,14 @@ flow:
 synth:
 	mkdir -p build/synth
 	yosys -q -p "read_slang rtl/*.sv --top trock_ctrl; synth -top trock_ctrl; stat" -l build/synth/yosys.log
+
+# the oscillator, model and loop benches' tuning points side by side at one corner
+AGREEMENT := build/agreement/$(CORNER)
+agreement: $(LAYOUT)
+	for bench in vco model loop; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(AGREEMENT) || exit 1; \
+	done
+	python3 benches/tuning_agreement.py $(AGREEMENT)/spec --corner $(CORNER)
 
 # committed typical parameter set for integrators and the logic testbench
 typical-params:

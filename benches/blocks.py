@@ -106,7 +106,9 @@ class Bench:
             raise RuntimeError(f"measure {name} failed") from None
 
     def oscillator_and_divider(self, band_and_enable):
-        """The oscillator, its coil and the divide-by-4 with its control and converter, as in the loop."""
+        """The oscillator, its coil and the divide-by-4 with its control and converter, loaded as in the
+        loop by the filter on vctrl and the analog top's wire loads. benches/vco.sp holds the same lines,
+        so that every bench tunes the same oscillator."""
         return [
             f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xvco tank_p tank_n vctrl {band_and_enable} vdd 0 {self.cell('vco')}",
@@ -114,15 +116,22 @@ class Bench:
             f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
             f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
             f"Xc2c q_p q_n ib_c2c clk4 vdd 0 {self.cell('c2c')}",
+            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
             "Rcp ib_cp vdd 20k",
             "Cload_clk4 clk4 0 20f",
+            *self.top_wire_loads(["vctrl", "tank_p", "tank_n", "clk4"]),
             *self.nodesets("xbias"),
         ]
+
+    def vctrl_setting(self, vctrl):
+        """vctrl set through 1 kohm onto the filter: the varactors' second harmonic then sees the node's
+        own capacitance as in the loop, while the gates' charge cannot walk vctrl away from its setting."""
+        return [f"Vvctrl vctrl_set 0 {vctrl}", f"Rvctrl vctrl_set vctrl {self.CHAIN_VCTRL_OHM:g}"]
 
     # oscillator tuning at one band and control voltage, loaded by the prescaler
     def oscillator_hz(self, band, vctrl):
         lines = self.preamble(f"oscillator band {band} at {vctrl:.3f} V") + [
-            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
+            f"Vdd vdd 0 {self.vdd}", *self.vctrl_setting(vctrl), f"Ven en 0 {self.vdd}",
             *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, IBIAS_MID),
             *self.oscillator_and_divider(f"{band_nets()} en"),
             f".ic v(tank_p)={self.vdd / 2 + 0.05} v(tank_n)={self.vdd / 2 - 0.05}",
@@ -229,13 +238,10 @@ class Bench:
         return [f"{name} {net} 0 {value}" for name, net, value in loads if net in nets]
 
     def chain_lines(self, title, band, code, vctrl):
-        # vctrl is set through 1 kohm onto the filter: the varactors' second harmonic then sees the node's
-        # own capacitance as in the loop, while the gates' charge cannot walk vctrl away from its setting
         return self.preamble(title) + [
-            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl_set 0 {vctrl}", f"Rvctrl vctrl_set vctrl {self.CHAIN_VCTRL_OHM:g}", f"Ven en 0 {self.vdd}",
-            f"Xlpf vctrl vdd 0 {self.cell('lpf')}", *self.top_wire_loads(["tank_p", "tank_n", "vctrl", "clk4", "fb"]),
+            f"Vdd vdd 0 {self.vdd}", *self.vctrl_setting(vctrl), f"Ven en 0 {self.vdd}",
             *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, code),
-            *self.oscillator_and_divider(f"{band_nets()} en"),
+            *self.oscillator_and_divider(f"{band_nets()} en"), *self.top_wire_loads(["fb"]),
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
             "Cload_fb fb 0 15f", "Cload_fb2 fb2 0 5f", self.RING_KICK,
         ]
@@ -273,19 +279,11 @@ class Bench:
     # model parameter runs
 
     def oscillator_lines(self, title, band, vctrl):
-        """The oscillator driving the divide-by-4, vctrl held. The converter's inputs are 15 fF each, as
-        in the oscillator bench."""
+        """The oscillator as every bench tunes it, at a band and a held vctrl."""
         return self.preamble(title) + [
-            f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl 0 {vctrl}", f"Ven en 0 {self.vdd}",
+            f"Vdd vdd 0 {self.vdd}", *self.vctrl_setting(vctrl), f"Ven en 0 {self.vdd}",
             *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, IBIAS_MID),
-            f"Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xvco tank_p tank_n vctrl {band_nets()} en vdd 0 {self.cell('vco')}",
-            "Xcoil tank_p tank_n 0 coil",
-            f"Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
-            f"Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 {self.cell('div4')}",
-            "Cc2c_p q_p 0 15f", "Cc2c_n q_n 0 15f",
-            "Rcp ib_cp vdd 20k", "Rc2c ib_c2c vdd 20k",
-            *self.nodesets("xbias"),
+            *self.oscillator_and_divider(f"{band_nets()} en"),
         ]
 
     def oscillator_wave(self, name, band, vctrl, initial, stop, nets=()):

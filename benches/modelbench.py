@@ -15,11 +15,13 @@ import loopmeas  # noqa: E402
 from blocks import BANDS, FREE_STEP_S, IBIAS_MID, ROOT  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "model"))
+import band_search  # noqa: E402
 import runner  # noqa: E402
 
 N = 32
 NOMINAL_HZ = 195e6
 REFERENCES_HZ = [191e6 + 1e6 * step for step in range(9)]
+CROSSOVER_AIM_HZ = 4e6
 WORKERS = 2
 DRIVERS = 3
 
@@ -328,19 +330,19 @@ def crossover(icp, kvco, resistance, c1, c2, n, delay):
     return low, math.degrees(margin)
 
 
-def lock_point(params, target_hz):
-    """Band, vctrl and gain where the oscillator reaches target_hz: the band whose mid-rail frequency
-    lies nearest, as the band search picks it, and the slope of its curve there."""
-    volts = np.asarray(params["vco_vctrl_v"], float)
-    middle = params["vdd_v"] / 2
-    curves = [np.asarray(params[f"vco_band{band}_hz"], float) for band in range(BANDS)]
-    band = min(range(BANDS), key=lambda band: abs(np.interp(middle, volts, curves[band]) - target_hz))
-    curve = curves[band]
-    vctrl = float(np.interp(target_hz, curve, volts)) if np.all(np.diff(curve) > 0) else middle
-    vctrl = min(max(vctrl, volts[0]), volts[-1])
-    index = min(max(int(np.searchsorted(volts, vctrl)), 1), volts.size - 1)
-    gain = (curve[index] - curve[index - 1]) / (volts[index] - volts[index - 1])
-    return band, vctrl, gain
+def loop_extremes(points, aim_hz):
+    """The lowest and highest gain and crossover, the least phase margin, and the crossover farthest from
+    aim_hz by ratio, over points of (band, vctrl, reference, gain, crossover, margin), each with its point."""
+    if not points:
+        raise ModelFailure("no lock point to judge the loop at")
+    for point in points:
+        if not all(math.isfinite(value) for value in point[1:]):
+            raise ModelFailure(f"loop figures at band {point[0]}, {point[1]:.3f} V are not numbers")
+    return {"gain_min": min(points, key=lambda point: point[3]), "gain_max": max(points, key=lambda point: point[3]),
+            "crossover_min": min(points, key=lambda point: point[4]),
+            "crossover_max": max(points, key=lambda point: point[4]),
+            "crossover_worst": max(points, key=lambda point: abs(math.log(point[4] / aim_hz))),
+            "margin_min": min(points, key=lambda point: point[5])}
 
 
 # band choice
@@ -513,15 +515,12 @@ def params_at(params, celsius, curves, middle_hz, thresholds, force):
 
 
 def static_lock_vctrl(params, band, target_hz):
-    """vctrl at which a band reaches target_hz along the model's table law, linear between points and
-    extended along the end segments, so a lock point outside the window is placed too."""
-    volts = np.asarray(params["vco_vctrl_v"], float)
-    curve = np.asarray(params[f"vco_band{band}_hz"], float)
-    if np.any(np.diff(curve) <= 0):
-        raise ParamsError(f"band {band} does not rise with vctrl")
-    segment = int(np.clip(np.searchsorted(curve, target_hz) - 1, 0, volts.size - 2))
-    gain = (curve[segment + 1] - curve[segment]) / (volts[segment + 1] - volts[segment])
-    return float(volts[segment] + (target_hz - curve[segment]) / gain)
+    """vctrl at which a band reaches target_hz along the model's table law, a lock point outside the
+    window included."""
+    try:
+        return band_search.lock_vctrl(params, band, target_hz)
+    except band_search.BandError as error:
+        raise ParamsError(str(error)) from None
 
 
 def band_shifts(before, after):
@@ -989,6 +988,18 @@ def model_runs(params_path, folder, pool):
     return starts, losses
 
 
+def stepped_search_level(params, reference, steps=2, pitch=0.01):
+    """The force level nearest below the measured one at which the search, along the table, leaves a band
+    that ACQUIRE must step out of the given number of times."""
+    level = params["force_v"]
+    while level - pitch > params["vco_vctrl_v"][0]:
+        level -= pitch
+        choice = band_search.acquire(dict(params, force_v=level), reference)
+        if choice is not None and choice["steps"] == steps:
+            return level
+    raise ModelFailure(f"no force level leaves {steps} band steps at {reference / 1e6:.1f} MHz")
+
+
 # cross-temperature runs
 
 def other_temperatures(temp_c):
@@ -1239,18 +1250,38 @@ def run(bench):
         print(f"parameter file {params_path}")
 
         # half a reference period of sampling delay, and vctrl's own load beside the drawn C2
-        worst = None
-        for reference in REFERENCES_HZ:
-            band, vctrl, gain = lock_point(params, N * reference)
+        def loop_at(band, vctrl, reference):
+            gain = band_search.gain_at(params, band, vctrl)
             frequency, margin = crossover((params["icp_up_a"] + params["icp_down_a"]) / 2, gain, params["lpf_r_ohm"],
                                           params["lpf_c1_f"], params["lpf_c2_f"] + params["vctrl_load_f"], N,
                                           1 / (2 * reference))
-            print(f"loop at {reference / 1e6:.0f} MHz: band {band}, vctrl {vctrl:.3f} V, gain {gain / 1e6:.0f} MHz/V, "
+            return gain, frequency, margin
+
+        for reference in REFERENCES_HZ:
+            choice = band_search.acquire(params, reference)
+            if choice is None:
+                print(f"loop at {reference / 1e6:.0f} MHz: ACQUIRE finds no band in the tuning table")
+                continue
+            gain, frequency, margin = loop_at(choice["band"], choice["vctrl"], reference)
+            print(f"loop at {reference / 1e6:.0f} MHz: band {choice['band']} after {choice['steps']} band steps, "
+                  f"vctrl {choice['vctrl']:.3f} V, gain {gain / 1e6:.0f} MHz/V, "
                   f"crossover {frequency / 1e6:.2f} MHz, margin {margin:.1f} deg")
-            if worst is None or margin < worst[1]:
-                worst = (frequency, margin)
-        print(f"crossover_mhz = {worst[0] / 1e6:.3f}")
-        print(f"phase_margin_deg = {worst[1]:.2f}")
+        points = [(band, vctrl, reference, *loop_at(band, vctrl, reference))
+                  for band, vctrl, reference in band_search.lock_points(params, REFERENCES_HZ)]
+        extremes = loop_extremes(points, CROSSOVER_AIM_HZ)
+        bands = sorted({point[0] for point in points})
+        print(f"lock points between the trips: bands {' '.join(str(band) for band in bands)}, {len(points)} points")
+        for name, label in (("gain_min", "lowest gain"), ("gain_max", "highest gain"),
+                            ("crossover_min", "lowest crossover"), ("crossover_max", "highest crossover"),
+                            ("margin_min", "least margin")):
+            band, vctrl, reference, gain, frequency, margin = extremes[name]
+            print(f"{label}: band {band} at {vctrl:.3f} V ({reference / 1e6:.2f} MHz), gain {gain / 1e6:.0f} MHz/V, "
+                  f"crossover {frequency / 1e6:.2f} MHz, margin {margin:.1f} deg")
+        print(f"gain_spread = {extremes['gain_max'][3] / extremes['gain_min'][3]:.3f}")
+        print(f"crossover_min_mhz = {extremes['crossover_min'][4] / 1e6:.3f}")
+        print(f"crossover_max_mhz = {extremes['crossover_max'][4] / 1e6:.3f}")
+        print(f"crossover_mhz = {extremes['crossover_worst'][4] / 1e6:.3f}")
+        print(f"phase_margin_deg = {extremes['margin_min'][5]:.2f}")
 
         try:
             import noise_budget
@@ -1270,9 +1301,18 @@ def run(bench):
             except Exception as error:  # noqa: BLE001
                 failures.append(f"noise budget: {error}")
 
+    stepped = []
     for reference, result in starts:
+        if result.get("band_steps"):
+            stepped.append((result.get("lock_time_s") or math.inf, reference, result["band_steps"]))
         print(f"cold start at {reference / 1e6:.0f} MHz: lock {result.get('lock_time_s')}, ibias {result.get('ibias')}, "
-              f"band {result.get('band')}, cal_fail {result.get('cal_fail')}, violations {result.get('violations')}")
+              f"band {result.get('band')} after {result.get('band_steps')} ACQUIRE band steps, "
+              f"cal_fail {result.get('cal_fail')}, violations {result.get('violations')}")
+    if stepped:
+        lock, reference, steps = max(stepped)
+        print(f"slowest cold start with ACQUIRE band steps: {steps} at {reference / 1e6:.0f} MHz, lock {lock * 1e6:.4f} us")
+    else:
+        print("no cold start took an ACQUIRE band step")
     unlocked = [f"{reference / 1e6:.0f} MHz" for reference, result in starts
                 if result.get("cal_fail") or not result.get("locked", True)]
     if unlocked:
@@ -1282,7 +1322,18 @@ def run(bench):
         lock_time, reference = worst_lock(starts, runner.COLD_START_S)
         print(f"slowest cold start at {reference / 1e6:.0f} MHz")
         print(f"lock_time_us = {lock_time * 1e6:.4f}")
-    except ModelFailure as error:
+
+        # ACQUIRE takes at most two band steps, so a search that ends two bands off bounds the lock time
+        level = stepped_search_level(params, reference)
+        moved = folder / "params_two_steps.txt"
+        write_params(moved, dict(params, force_v=level), f"{params_path} with force_v moved to {level:.3f} V")
+        (folder / "two_steps").mkdir(exist_ok=True)
+        result = runner.cold_start(str(moved), str(folder / "two_steps"), reference)
+        print(f"cold start at {reference / 1e6:.0f} MHz with the force level at {level:.3f} V: band {result['band']} "
+              f"after {result['band_steps']} ACQUIRE band steps, lock {result['lock_time_s'] * 1e6:.4f} us, "
+              f"cal_fail {result['cal_fail']}")
+        print(f"lock_time_two_steps_us = {result['lock_time_s'] * 1e6:.4f}")
+    except (ModelFailure, RuntimeError, ValueError) as error:
         failures.append(str(error))
     try:
         silent = [case for case, result in losses if result.get("loss_periods") == math.inf]

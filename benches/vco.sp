@@ -1,17 +1,28 @@
 Trock oscillator bench: steady-state tuning curves over the control window
 
-* oscillator, coil and the divide-by-4 that it drives
+* oscillator as the part loads it
+* The same lines as the loop and model benches' oscillator (benches/blocks.py, oscillator_and_divider):
+* the divide-by-4 with its control at code 16 and its converter, the filter on vctrl and the analog
+* top's wire loads. The tank's 8 fF a side alone move the oscillator by about 0.3 %.
+Xbias en ib_cp ib_ota ib_dac ib_c2c vdd 0 bias
 Xvco tank_p tank_n vctrl band3 band2 band1 band0 en vdd 0 vco
 Xcoil tank_p tank_n 0 coil
+Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 div4_ctrl
 Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 div4
-Xctrl vctrl vdd 0 0 0 0 en ib ib_ota vbiasp vdd 0 div4_ctrl
-* the bias block's DAC reference at tt, which puts code 16 near the Idc of the part's calibrated code
-Iib ib 0 48u
-Iota ib_ota 0 20u
-Cc2c_p q_p 0 15f
-Cc2c_n q_n 0 15f
-Cw_p tank_p 0 5f
-Cw_n tank_n 0 5f
+Xc2c q_p q_n ib_c2c clk4 vdd 0 c2c
+Xlpf vctrl vdd 0 lpf
+Rcp ib_cp vdd 20k
+Cload_clk4 clk4 0 20f
+Cw_vctrl vctrl 0 10f
+Cw_tank_p tank_p 0 8f
+Cw_tank_n tank_n 0 8f
+Cw_clk4 clk4 0 8f
+.nodeset v(xbias.vn)=0.36 v(xbias.vp)=0.69 v(xbias.vg)=0.46 v(xbias.nref)=0.43 v(xbias.ncas)=0.57
+Vi4 i4 0 {vdd}
+Vi3 i3 0 0
+Vi2 i2 0 0
+Vi1 i1 0 0
+Vi0 i0 0 0
 
 * window comparators on a control voltage of their own, swept once to find their trips
 Xvwin vctrl_sweep en trip_hi trip_lo vdd 0 vwin
@@ -24,11 +35,10 @@ Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 
-* control voltage, with the filter's C2 at the port
+* control voltage, set through 1 kohm onto the filter as in the other benches
 .param vc = 0.3
 Vctrl vctrl_source 0 {vc}
 Rctrl vctrl_source vctrl 1k
-Cfilter vctrl 0 0.7p
 
 * band code from logic drivers
 .param b3 = 0 b2 = 0 b1 = 0 b0 = 0

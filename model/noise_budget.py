@@ -16,6 +16,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 from blocks import BAND_BITS, BANDS, IBIAS_MID, band_nets  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+import band_search  # noqa: E402
+
 N = 32
 REFERENCE_HZ = 195e6
 BAND_LOW_HZ = 10e3
@@ -74,28 +77,19 @@ def need(params, name):
     return params[name]
 
 
-def operating_point(params, vdd, reference_hz=REFERENCE_HZ):
-    """Band, control voltage and gain at which the loop locks, from the tuning table. Among the bands that
-    reach the target inside the window, the one that locks nearest mid-rail is used, as the band search
-    would leave it."""
-    volts = np.asarray(need(params, "vco_vctrl_v"), float)
-    target = N * reference_hz
-    choices = []
-    for band in range(BANDS):
-        hertz = np.asarray(need(params, f"vco_band{band}_hz"), float)
-        if hertz.shape != volts.shape or volts.size < 2:
-            raise NoiseError(f"vco_band{band}_hz does not match vco_vctrl_v")
-        if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
-            raise NoiseError(f"band {band}: tuning table not rising")
-        if hertz[0] <= target <= hertz[-1]:
-            vctrl = float(np.interp(target, hertz, volts))
-            segment = min(max(np.searchsorted(volts, vctrl) - 1, 0), volts.size - 2)
-            gain = (hertz[segment + 1] - hertz[segment]) / (volts[segment + 1] - volts[segment])
-            choices.append((abs(vctrl - vdd / 2), band, vctrl, gain))
-    if not choices:
-        raise NoiseError(f"no band reaches {target / 1e9:.4f} GHz inside the tuning table")
-    _, band, vctrl, gain = min(choices)
-    return {"band": band, "vctrl": vctrl, "gain": gain, "hertz": target}
+def operating_point(params, reference_hz=REFERENCE_HZ):
+    """Band, control voltage and gain at which the loop locks: the band that the logic's search and
+    ACQUIRE leave, along the tuning table."""
+    for name in ("vco_vctrl_v", "force_v", "vwin_hi_v", "vwin_lo_v", *[f"vco_band{band}_hz" for band in range(BANDS)]):
+        need(params, name)
+    try:
+        choice = band_search.acquire(params, reference_hz)
+        if choice is None:
+            raise NoiseError(f"ACQUIRE finds no band for {reference_hz / 1e6:.1f} MHz in the tuning table")
+        gain = band_search.gain_at(params, choice["band"], choice["vctrl"])
+    except band_search.BandError as error:
+        raise NoiseError(str(error)) from None
+    return {"band": choice["band"], "vctrl": choice["vctrl"], "gain": gain, "hertz": N * reference_hz}
 
 
 # impulse sensitivity function
@@ -539,7 +533,7 @@ def on_grid(frequency, density, grid):
 
 def estimate(bench, params, reference_hz=REFERENCE_HZ):
     """Phase noise by source at the oscillator and the integrated jitter, at the bench's corner."""
-    point = operating_point(params, bench.vdd, reference_hz)
+    point = operating_point(params, reference_hz)
     band, vctrl, gain, carrier = point["band"], point["vctrl"], point["gain"], point["hertz"]
     pump_amps = (need(params, "icp_up_a") + need(params, "icp_down_a")) / 2
     resistance, c1 = need(params, "lpf_r_ohm"), need(params, "lpf_c1_f")

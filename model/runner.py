@@ -175,7 +175,7 @@ def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S,
     results, _, output = run(params, folder, "cold_start", reference_hz=float(reference_hz),
                              window_phase=float(window_phase), run_s=float(run_s),
                              band=-1 if band is None else int(band), ibias=-1 if ibias is None else int(ibias))
-    _required(results, ["lock_time_s", "cal_fail", "locked", "ibias", "band", "vctrl_v", "node1_v"])
+    _required(results, ["lock_time_s", "cal_fail", "locked", "ibias", "band", "band_steps", "vctrl_v", "node1_v"])
     lock_time = results["lock_time_s"]
     return {
         "lock_time_s": math.inf if lock_time is None else lock_time,
@@ -183,6 +183,7 @@ def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S,
         "locked": int(results["locked"]),
         "ibias": int(results["ibias"]),
         "band": int(results["band"]),
+        "band_steps": int(results["band_steps"]),
         "vctrl_v": results["vctrl_v"],
         "node1_v": results["node1_v"],
         "violations": int(results["violations"]),

@@ -148,6 +148,15 @@ module tb_trock;
     entered_s = -1;
   end
 
+  // ACQUIRE forces vctrl to mid-rail again after each band step it takes
+  int acquire_steps;
+
+  initial acquire_steps = 0;
+
+  always @(posedge dut.force_mid)
+    if (measuring && dut.control.state_name() == "ACQUIRE")
+      acquire_steps++;
+
   always @(posedge dut.fb)
     if (measuring) begin
       if (last_fb_s >= 0) begin
@@ -199,6 +208,7 @@ module tb_trock;
     $display("result locked %0d", lock === 1'b1);
     $display("result ibias %0d", dut.ibias);
     $display("result band %0d", dut.band);
+    $display("result band_steps %0d", acquire_steps);
     $display("result vctrl_v %.6f", dut.vctrl);
     $display("result node1_v %.6f", dut.node1);
   endtask

@@ -56,3 +56,15 @@ def test_varactor_bias_takes_each_slope_against_top_from_the_two_supplies():
 def test_varactor_bias_fails_on_a_missing_or_garbled_point(log):
     with pytest.raises(RuntimeError):
         bias_bench(log).varactor_bias()
+
+
+def test_oscillator_bench_tunes_the_same_oscillator_as_the_other_benches(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    bench = blocks.Bench([])
+    shared = bench.oscillator_and_divider(f"{blocks.band_nets('band')} en")
+    deck = (blocks.ROOT / "benches" / "vco.sp").read_text().splitlines()
+    start = deck.index("* oscillator as the part loads it")
+    section = [line for line in deck[start:deck.index("", start)] if not line.startswith(("*", "Vi"))]
+    assert sorted(" ".join(line.split()) for line in section) == sorted(" ".join(line.split()) for line in shared)

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loopmeas  # noqa: E402
 import modelbench  # noqa: E402
+import band_search  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -165,6 +166,26 @@ def test_doubling_the_pump_current_moves_the_crossover_up():
     assert margin < 61.0
 
 
+def test_loop_extremes_pick_each_worst_in_either_order():
+    # (band, vctrl, reference, gain, crossover, margin)
+    slow = (9, 0.74, 191e6, 450e6, 3.3e6, 61.0)
+    fast = (5, 0.46, 199e6, 620e6, 4.5e6, 54.0)
+    for points in ([slow, fast], [fast, slow]):
+        extremes = modelbench.loop_extremes(points, 4e6)
+        assert extremes["gain_min"] == slow and extremes["gain_max"] == fast
+        assert extremes["crossover_min"] == slow and extremes["crossover_max"] == fast
+        assert extremes["margin_min"] == fast
+        # 3.3 MHz is 19 % below 4 MHz, 4.5 MHz 12 % above
+        assert extremes["crossover_worst"] == slow
+
+
+def test_loop_extremes_fail_on_no_point_or_a_number_missing():
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.loop_extremes([], 4e6)
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.loop_extremes([(5, 0.5, 195e6, 500e6, float("nan"), 55.0)], 4e6)
+
+
 def test_crossover_refuses_a_negative_gain():
     values, _, _ = known_loop()
     with pytest.raises(ValueError):
@@ -186,15 +207,6 @@ def test_filter_elements_refuse_a_bare_capacitor():
     rows = [(hertz, 0.0, 2 * math.pi * hertz * 1e-12) for hertz in (10e3, 4e6, 40e6)]
     with pytest.raises(loopmeas.MeasurementError):
         modelbench.filter_elements(rows)
-
-
-def test_lock_point_takes_the_band_nearest_at_mid_rail_and_its_slope():
-    params = modelbench.read_params(CASES / "params_complete.txt")
-    band, vctrl, gain = modelbench.lock_point(params, 32 * 195e6)
-    middles = [np.interp(0.6, params["vco_vctrl_v"], params[f"vco_band{index}_hz"]) for index in range(modelbench.BANDS)]
-    assert band == int(np.argmin(np.abs(np.array(middles) - 32 * 195e6)))
-    assert gain == pytest.approx(0.4e9, rel=1e-6)
-    assert np.interp(vctrl, params["vco_vctrl_v"], params[f"vco_band{band}_hz"]) == pytest.approx(32 * 195e6, rel=1e-9)
 
 
 # waveform measurements
@@ -863,3 +875,17 @@ def test_diode_targets_move_each_bias_node_along_its_own_slope():
     assert modelbench.diode_targets(bias, 1.16) == pytest.approx({"xvco.bias_low": 0.78, "xvco.bias_high": 0.99})
     assert modelbench.diode_targets(bias, 1.14) == pytest.approx({"xvco.bias_low": 0.78 - 0.0172,
                                                                   "xvco.bias_high": 0.99 - 0.0188})
+
+
+def test_search_level_for_two_band_steps():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    level = modelbench.stepped_search_level(params, 195e6)
+    assert level < params["force_v"]
+    assert band_search.acquire(dict(params, force_v=level), 195e6)["steps"] == 2
+    assert band_search.acquire(dict(params, force_v=level + 0.01), 195e6)["steps"] != 2
+
+
+def test_search_level_fails_where_no_level_gives_two_steps():
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    with pytest.raises(modelbench.ModelFailure):
+        modelbench.stepped_search_level(params, 195e6, steps=5)

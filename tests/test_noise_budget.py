@@ -219,36 +219,39 @@ def test_missing_or_garbled_noise_output_fails(name):
         nb.read_spectrum(CASES / name)
 
 
-def test_operating_point_from_the_tuning_table():
-    point = nb.operating_point(nb.read_params(CASES / "noise_params.txt"), 1.2)
-    assert point["band"] == 3
-    assert point["vctrl"] == pytest.approx(0.6)
+def test_operating_point_is_the_logic_search_result():
+    # band 4 is the slowest band still fast at the force level, so the search ends there and not in
+    # band 3, which would lock at mid-rail
+    point = nb.operating_point(nb.read_params(CASES / "noise_params.txt"))
+    assert point["band"] == 4
+    assert point["vctrl"] == pytest.approx(0.42)
     assert point["gain"] == pytest.approx(0.1e9 / 0.3)
 
 
-def test_operating_point_takes_the_band_nearest_mid_rail_in_either_order():
+def test_operating_point_follows_acquire_past_a_trip():
     params = nb.read_params(CASES / "noise_params.txt")
-    params["vco_band3_hz"], params["vco_band4_hz"] = params["vco_band4_hz"], params["vco_band3_hz"]
-    assert nb.operating_point(params, 1.2)["band"] == 4
+    params["vwin_lo_v"] = 0.45
+    params["vco_band5_hz"] = [6.14e9, 6.24e9, 6.34e9]
+    point = nb.operating_point(params)
+    assert point["band"] == 5 and point["vctrl"] == pytest.approx(0.6)
 
 
-def test_operating_point_looks_through_all_sixteen_bands():
+def test_operating_point_fails_without_its_parameters():
     params = nb.read_params(CASES / "noise_params.txt")
-    params["vco_band3_hz"] = [6.10e9, 6.20e9, 6.30e9]
-    params["vco_band12_hz"] = [6.15e9, 6.25e9, 6.35e9]
-    point = nb.operating_point(params, 1.2)
-    assert point["band"] == 12 and point["vctrl"] == pytest.approx(0.57)
+    del params["force_v"]
+    with pytest.raises(nb.NoiseError):
+        nb.operating_point(params)
+    params = nb.read_params(CASES / "noise_params.txt")
     del params["vco_band15_hz"]
     with pytest.raises(nb.NoiseError):
-        nb.operating_point(params, 1.2)
+        nb.operating_point(params)
 
 
-def test_operating_point_fails_when_no_band_reaches_the_target():
+def test_operating_point_fails_when_no_band_locks_inside_the_trips():
     params = nb.read_params(CASES / "noise_params.txt")
-    params["vco_band3_hz"] = [5.0e9, 5.1e9, 5.2e9]
-    params["vco_band4_hz"] = [5.0e9, 5.1e9, 5.2e9]
+    params["vwin_lo_v"], params["vwin_hi_v"] = 0.58, 0.62
     with pytest.raises(nb.NoiseError):
-        nb.operating_point(params, 1.2)
+        nb.operating_point(params)
 
 
 def test_worst_varactor_group_in_either_order():
