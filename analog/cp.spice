@@ -5,8 +5,8 @@
 * an enable meets a settled pump.
 .subckt cp up upb dn dnb force ib vctrl vdd vss
 
-XMfo1 forceb force vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMfo2 forceb force vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfo1 forceb force vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ opens the 24 um header 60 ps after force falls
+XMfo2 forceb force vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * reference diode, cascoded
 * No finger is wider than 8 um. A single finger much wider than 10 um is clamped by the
@@ -59,11 +59,19 @@ XCdum dummy vss cap_cmim w=18u l=18u $ 0.5 pF takes the charge of short one-side
 
 * mid-rail force
 * Both halves switch at the rails. The header is 3 x the footer so their resistances match
-* and the midpoint stays within 2 mV of vdd/2.
+* and the midpoint stays within 2 mV of vdd/2. With the filter's own leg on C1, vctrl is within
+* 1.6 mV of the held level 20 ns after a 205 ns force from 3/8 vdd at tt, ss_hot and ff_cold.
 XMfh fhi forceb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.44p ad=4.08p ps=18.72u pd=2.04u
-XRfh fhi vctrl vss rppd w=2u l=12u b=0 $ 1.6 kohm halves: 10 mV of the final value in 0.2 us
+XRfh fhi vctrl vss rppd w=2u l=12u b=0 $ 1.6 kohm halves, 835 ohm as a leg with the switches at tt
 XRfl vctrl flo vss rppd w=2u l=12u b=0
-XMfl flo force vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+XMfl flo forced vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+
+* footer drive
+* The footer takes force through a second inverter, so that it opens with the header. Driven from
+* force itself, it opened 130 ps before the header, and the header's pull in that time left 15 to
+* 22 mV on vctrl 20 ns after the release.
+XMfd1 forced forceb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as the first stage, so the footer opens 20 ps after the header
+XMfd2 forced forceb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 Cwsrc src vss 3f
 Cwsnk snk vss 3f

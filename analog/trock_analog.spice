@@ -12,7 +12,7 @@ Xrefdiv2 ref_in ref_buf clk_half vdd vss refdiv2
 * detector, pump and filter
 Xpfd ref_buf fb pump_en guard up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb force ib_cp vctrl vdd vss cp
-Xlpf vctrl vdd vss lpf
+Xlpf vctrl force vdd vss lpf
 Xvwin vctrl vco_en hi lo vdd vss vwin
 
 * oscillator and coil

@@ -19,6 +19,9 @@ BAND_BITS = 4
 BANDS = 2 ** BAND_BITS
 # loads on the bias block's unused outputs, each dropping about 0.25 V at its current (20, 48 and 50 uA)
 SPARE_OHMS = {"ib_ota": "12k", "ib_dac": "5k", "ib_c2c": "5k"}
+# test current into each force leg, a few mV across its resistance, and the most taken as a leg
+FORCE_TEST_A = 10e-6
+FORCE_MAX_OHM = 100e3
 
 
 def band_nets(prefix="b"):
@@ -186,25 +189,33 @@ class Bench:
         text = self.simulate("pump", lines)
         return self.measure(text, "up_current"), self.measure(text, "down_current")
 
-    def vctrl_load_farads(self, band, code, vctrl):
+    def vctrl_load_farads(self, band, code, vctrl, pump_only=False):
+        """Capacitance on vctrl besides the filter: the pump, the window comparators, the oscillator and
+        the divider control, or the pump's own share alone."""
         frequency = 1e6
+        if pump_only:
+            others = [f"R{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac")]
+        else:
+            others = [
+                *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, code),
+                f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
+                f"Xvco tank_p tank_n vctrl {band_nets()} on vdd 0 {self.cell('vco')}",
+                "Xcoil tank_p tank_n 0 coil",
+                f"Xctrl vctrl i4 i3 i2 i1 i0 on ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
+                "Rvbiasp vbiasp vdd 5k",
+            ]
         lines = self.preamble("load on vctrl") + [
             f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
             f"Vvctrl vctrl 0 dc {vctrl} ac 1",
-            *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, code),
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xcp off vdd off vdd off ib_cp vctrl vdd 0 {self.cell('cp')}",
-            f"Xvwin vctrl on hi lo vdd 0 {self.cell('vwin')}",
-            f"Xvco tank_p tank_n vctrl {band_nets()} on vdd 0 {self.cell('vco')}",
-            "Xcoil tank_p tank_n 0 coil",
-            f"Xctrl vctrl i4 i3 i2 i1 i0 on ib_dac ib_ota vbiasp vdd 0 {self.cell('div4_ctrl')}",
-            "Rvbiasp vbiasp vdd 5k",
+            *others,
             *self.nodesets("xbias", "xcp", "ib_cp"),
             "Rc2c ib_c2c vdd 20k",
             f".ac lin 1 {frequency} {frequency}",
             ".control", "run", f"let load = -imag(i(Vvctrl))/(2*pi*{frequency})", "print load", ".endc",
         ]
-        return self.measure(self.simulate("vctrl_load", lines), "load")
+        return self.measure(self.simulate("pump_load" if pump_only else "vctrl_load", lines), "load")
 
     # oscillator, divide-by-4, converter and divide-by-8 at a held control voltage, with the
     # given initial conditions, saving the nets that the steady state is read from
@@ -233,7 +244,7 @@ class Bench:
         # own capacitance as in the loop, while the gates' charge cannot walk vctrl away from its setting
         return self.preamble(title) + [
             f"Vdd vdd 0 {self.vdd}", f"Vvctrl vctrl_set 0 {vctrl}", f"Rvctrl vctrl_set vctrl {self.CHAIN_VCTRL_OHM:g}", f"Ven en 0 {self.vdd}",
-            f"Xlpf vctrl vdd 0 {self.cell('lpf')}", *self.top_wire_loads(["tank_p", "tank_n", "vctrl", "clk4", "fb"]),
+            f"Xlpf vctrl 0 vdd 0 {self.cell('lpf')}", *self.top_wire_loads(["tank_p", "tank_n", "vctrl", "clk4", "fb"]),
             *self.code_sources("b", BAND_BITS, band), *self.code_sources("i", 5, code),
             *self.oscillator_and_divider(f"{band_nets()} en"),
             f"Xdiv8 clk4 en fb fb2 vdd 0 {self.cell('div8')}",
@@ -393,7 +404,7 @@ class Bench:
         lines = self.preamble("loop filter admittance") + [
             f"Vdd vdd 0 {self.vdd}",
             f"Vvctrl vctrl 0 dc {self.vdd / 2} ac 1",
-            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
+            f"Xlpf vctrl 0 vdd 0 {self.cell('lpf')}",
             ".control",
             *[f"ac lin 1 {hertz} {hertz}\nlet y{index}r = -real(i(Vvctrl))\nlet y{index}i = -imag(i(Vvctrl))\n"
               f"print y{index}r y{index}i" for index, hertz in enumerate(frequencies)],
@@ -403,18 +414,44 @@ class Bench:
         return [(hertz, self.measure(text, f"y{index}r"), self.measure(text, f"y{index}i"))
                 for index, hertz in enumerate(frequencies)]
 
-    def force_volts(self):
-        """vctrl as the pump's force path holds it with the pump disabled, loaded by the filter."""
-        lines = self.preamble("force level") + [
+    def force_legs(self):
+        """Level that the pump's and the filter's force legs hold vctrl at together, and each leg's own
+        level and Thevenin resistance, from operating points without and with a test current into it.
+        The filter's leg is read at C1's node behind R, which carries the test current unchanged."""
+        lines = self.preamble("force legs") + [
             f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
             f"Xcp off vdd off vdd on ib_cp vctrl vdd 0 {self.cell('cp')}",
-            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
-            *[f"R{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac", "ib_c2c")],
-            *self.nodesets("xbias", "xcp", "ib_cp"),
-            ".control", "op", "let held = v(vctrl)", "print held", ".endc",
+            f"Xlpf vctrl on vdd 0 {self.cell('lpf')}",
+            f"Xbias_pump on ib_pump ib_ota_pump ib_dac_pump ib_c2c_pump vdd 0 {self.cell('bias')}",
+            f"Xcp_pump off vdd off vdd on ib_pump pump_leg vdd 0 {self.cell('cp')}",
+            f"Xlpf_filter filter_leg on vdd 0 {self.cell('lpf')}",
+            "Ipump 0 pump_leg 0", "Ifilter 0 filter_leg 0",
+            *[f"R{port}{suffix} {port}{suffix} vdd {SPARE_OHMS[port]}"
+              for suffix in ("", "_pump") for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            *self.nodesets("xbias", "xcp", "ib_cp"), *self.nodesets("xbias_pump", "xcp_pump", "ib_pump"),
+            ".control",
+            "op", "let held = v(vctrl)", "let pump_open = v(pump_leg)", "let filter_open = v(xlpf_filter.n1)",
+            "print held pump_open filter_open",
+            f"alter Ipump dc = {FORCE_TEST_A}", f"alter Ifilter dc = {FORCE_TEST_A}",
+            "op", "let pump_loaded = v(pump_leg)", "let filter_loaded = v(xlpf_filter.n1)",
+            "print pump_loaded filter_loaded",
+            ".endc",
         ]
-        return self.measure(self.simulate("force", lines), "held")
+        text = self.simulate("force_legs", lines)
+        values = {name: self.measure(text, name)
+                  for name in ("held", "pump_open", "filter_open", "pump_loaded", "filter_loaded")}
+        if not all(math.isfinite(value) for value in values.values()):
+            raise RuntimeError("the force legs' operating points are not numbers")
+        legs = {"held_v": values["held"], "vctrl_v": values["pump_open"], "c1_v": values["filter_open"],
+                "vctrl_ohm": (values["pump_loaded"] - values["pump_open"]) / FORCE_TEST_A,
+                "c1_ohm": (values["filter_loaded"] - values["filter_open"]) / FORCE_TEST_A}
+        for name in ("vctrl_ohm", "c1_ohm"):
+            if not 0 < legs[name] < FORCE_MAX_OHM:
+                raise RuntimeError(f"force leg {name} = {legs[name]:.4g}, outside 0 to {FORCE_MAX_OHM:g} ohm")
+        if not 0 < legs["held_v"] < self.vdd:
+            raise RuntimeError(f"the force holds vctrl at {legs['held_v']:.4g} V, outside the supply")
+        return legs
 
     def window_thresholds(self):
         """vctrl at which the window comparators' hi and lo outputs switch, from a slow sweep."""

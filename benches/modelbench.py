@@ -72,7 +72,7 @@ CODES = 32
 VECTORS = ["vco_vctrl_v", *[f"vco_band{band}_hz" for band in range(BANDS)],
            "div4_vctrl_v", *[f"div4_free_code{code}_hz" for code in range(CODES)]]
 SCALARS = ["vdd_v", "temp_c", "div4_driven_min_hz", "div4_driven_max_hz", "icp_up_a", "icp_down_a",
-           "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "vctrl_load_f", "force_v", "pfd_reset_s",
+           "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "vctrl_load_f", "force_v", "force_ohm", "force_c1_ohm", "pfd_reset_s",
            "refdiv2_delay_s", "c2c_delay_s", "div8_delay_s", "vwin_hi_v", "vwin_lo_v"]
 ORDER = ["corner", "vdd_v", "temp_c", *VECTORS, *SCALARS[2:]]
 
@@ -88,7 +88,8 @@ class ModelFailure(RuntimeError):
 # parameter file
 
 def check_params(params):
-    """Every name present once, numbers finite, vectors of the right length and ascending."""
+    """Every name present once, numbers finite, force resistances positive, vectors of the right length
+    and ascending."""
     missing = [name for name in ORDER if name not in params]
     if missing:
         raise ParamsError(f"parameter {missing[0]} missing")
@@ -108,6 +109,8 @@ def check_params(params):
             raise ParamsError(f"{name} is not a finite number")
         if name in SCALARS and values.size != 1:
             raise ParamsError(f"{name} takes one value")
+    if not (params["force_ohm"] > 0 and params["force_c1_ohm"] > 0):
+        raise ParamsError("the force legs' resistances must be positive")
     for axis, prefix, least in (("vco_vctrl_v", "vco_band", 5), ("div4_vctrl_v", "div4_free_code", 3)):
         volts = np.asarray(params[axis], float)
         if volts.size < least:
@@ -500,16 +503,23 @@ def filled_curve(volts, own, measured_volts, measured_hz):
     return list(own + np.interp(volts, measured_volts, shift))
 
 
-def params_at(params, celsius, curves, middle_hz, thresholds, force):
+def params_at(params, celsius, curves, middle_hz, thresholds, legs):
     """The corner's parameters with what the calibration sees taken at celsius: the band curves, the
-    free-running table, the window thresholds and the force level."""
-    other = dict(params, temp_c=float(celsius), force_v=float(force))
+    free-running table, the window thresholds and the force legs."""
+    other = dict(params, temp_c=float(celsius))
+    other.update(force_parameters(legs))
     other["vwin_hi_v"], other["vwin_lo_v"] = thresholds
     for band in range(BANDS):
         other[f"vco_band{band}_hz"] = list(curves[band])
     other.update(free_table_at(params, middle_hz))
     check_params(other)
     return other
+
+
+def force_parameters(legs):
+    """The model's force parameters from the measured legs (blocks.Bench.force_legs)."""
+    return {"force_v": float(legs["held_v"]), "force_ohm": float(legs["vctrl_ohm"]),
+            "force_c1_ohm": float(legs["c1_ohm"])}
 
 
 def static_lock_vctrl(params, band, target_hz):
@@ -888,7 +898,7 @@ def measure_parameters(bench, pool, plans):
     pump = pool.submit(bench.pump_amps, vdd / 2)
     load = pool.submit(bench.vctrl_load_farads, SEED_BAND, IBIAS_MID, vdd / 2)
     admittance = pool.submit(bench.filter_admittance, [10e3, 4e6, 40e6])
-    force = pool.submit(bench.force_volts)
+    force = pool.submit(bench.force_legs)
     thresholds = pool.submit(bench.window_thresholds)
     buffer = pool.submit(bench.reference_buffer_wave, "refdiv2", NOMINAL_HZ, 1e-9 + 4 / NOMINAL_HZ)
     detector = pool.submit(bench.detector_wave, "detector", NOMINAL_HZ, 1e-9 + 2.2 / NOMINAL_HZ)
@@ -912,7 +922,7 @@ def measure_parameters(bench, pool, plans):
     params["icp_up_a"], params["icp_down_a"] = pump.result()
     params["vctrl_load_f"] = load.result()
     params["lpf_r_ohm"], params["lpf_c1_f"], params["lpf_c2_f"] = filter_elements(admittance.result())
-    params["force_v"] = force.result()
+    params.update(force_parameters(force.result()))
     params["vwin_hi_v"], params["vwin_lo_v"] = thresholds.result()
 
     level = vdd / 2
@@ -999,7 +1009,7 @@ def other_temperatures(temp_c):
 def measure_other_temperature(own, pool, celsius, plans, covering):
     """The runs at another temperature that the calibration sees: every band at mid-rail and the bands
     that lock there or at a temperature in covering at three control voltages, the free-running table at
-    mid-rail, the thresholds and the force level. They need nothing from the corner's own runs, so they
+    mid-rail, the thresholds and the force legs. They need nothing from the corner's own runs, so they
     go beside them."""
     bench = own.at_temperature(celsius, f"temp{celsius:+.0f}")
     middle = own.vdd / 2
@@ -1008,7 +1018,7 @@ def measure_other_temperature(own, pool, celsius, plans, covering):
     sweep = pool.submit(free_running, bench, middle)
     anchors = pool.submit(sweep_codes, bench, "free_anchors", middle, ANCHOR_CODES, ANCHOR_DWELLS, True)
     thresholds = pool.submit(bench.window_thresholds)
-    force = pool.submit(bench.force_volts)
+    force = pool.submit(bench.force_legs)
     ohms = pool.submit(bench.coil_ohms)
     middles, whole = measure_bands(bench, pool, volts, seed, plans, celsius, covering)
 

@@ -18,7 +18,7 @@ Rfba fba_s fba 100
 Xba en ibcpa iota_a idac_a ic2c_a vdd 0 bias
 Xpa refa fba en off upa upba dna dnba vdd 0 pfd
 Xca upa upba dna dnba off ibcpa vctrla vdd 0 cp
-Xfa vctrla vdd 0 lpf
+Xfa vctrla off vdd 0 lpf
 Cnodea vctrla 0 0.77p
 
 * fb leads ref by 200 ps
@@ -29,7 +29,7 @@ Rfbb fbb_s fbb 100
 Xbb en ibcpb iota_b idac_b ic2c_b vdd 0 bias
 Xpb refb fbb en off upb_ upbb dnb_ dnbb vdd 0 pfd
 Xcb upb_ upbb dnb_ dnbb off ibcpb vctrlb vdd 0 cp
-Xfb vctrlb vdd 0 lpf
+Xfb vctrlb off vdd 0 lpf
 Cnodeb vctrlb 0 0.77p
 
 * aligned, on its own supply for the power figure
@@ -40,7 +40,7 @@ Rfbc fbc_s fbc 100
 Xbc en ibcpc iota_c idac_c ic2c_c vddc 0 bias
 Xpc refc fbc en off upc upbc dnc dnbc vddc 0 pfd
 Xcc upc upbc dnc dnbc off ibcpc vctrlc vddc 0 cp
-Xfc vctrlc vddc 0 lpf
+Xfc vctrlc off vddc 0 lpf
 Cnodec vctrlc 0 0.77p
 
 * guard on, locked at 3/4 vdd, ref stops low after cycle 1 and returns at cycle 7
@@ -53,7 +53,7 @@ Xbd en ibcpd iota_d idac_d ic2c_d vdd 0 bias
 Xpd refd fbd en en upd upbd dnd dnbd vdd 0 pfd
 Xcd upd upbd dnd dnbd off ibcpd pumpd vdd 0 cp
 Vpumpd pumpd vctrld 0
-Xfd vctrld vdd 0 lpf
+Xfd vctrld off vdd 0 lpf
 Cnoded vctrld 0 0.77p
 
 * as above, with ref stopped high after cycle 2
@@ -67,7 +67,7 @@ Xbe en ibcpe iota_e idac_e ic2c_e vdd 0 bias
 Xpe refe fbe en en upe upbe dne dnbe vdd 0 pfd
 Xce upe upbe dne dnbe off ibcpe pumpe vdd 0 cp
 Vpumpe pumpe vctrle 0
-Xfe vctrle vdd 0 lpf
+Xfe vctrle off vdd 0 lpf
 Cnodee vctrle 0 0.77p
 
 * static pump at vdd/2, up held on (f) and dn held on (g), then f idles for a ramp

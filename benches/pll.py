@@ -423,6 +423,7 @@ def write_parameters(bench, setting, settled, curve, run):
     detector = loopmeas.read_wrdata(bench.detector_wave("detector", REFERENCE_HZ, 12e-9), ["time", "v(up)", "v(dn)"])
     widths = np.concatenate([loopmeas.pulse_widths(detector["time"], detector[net], bench.vdd / 2) for net in ("v(up)", "v(dn)")])
     high, low = bench.window_thresholds()
+    legs = bench.force_legs()
     driven = list(curve["driven"])
     if loopmeas.count_error(run["compared"], run["feedback"], 1 / REFERENCE_HZ) == 0:
         swept = np.interp(run["compared"], run["waves"]["time"], run["waves"]["v(x1.vctrl)"])
@@ -448,7 +449,7 @@ def write_parameters(bench, setting, settled, curve, run):
         f"icp_up_a {setting['pump_up']:.9g}", f"icp_down_a {setting['pump_down']:.9g}",
         f"lpf_r_ohm {resistance:.9g}", f"lpf_c1_f {c1:.9g}", f"lpf_c2_f {c2:.9g}",
         f"vctrl_load_f {setting['load']:.9g}",
-        f"force_v {bench.force_volts():.9g}",
+        f"force_v {legs['held_v']:.9g}", f"force_ohm {legs['vctrl_ohm']:.9g}", f"force_c1_ohm {legs['c1_ohm']:.9g}",
         f"pfd_reset_s {np.median(widths):.9g}",
         f"refdiv2_delay_s {run['buffer_delay']:.9g}",
         f"c2c_delay_s {settled['c2c_delay']:.9g}", f"div8_delay_s {settled['div8_delay']:.9g}",

@@ -1,15 +1,23 @@
 #!/usr/bin/env python3
-"""Pump bench: reference spur from the locked ripple and the oscillator gain, static phase under mismatch."""
+"""Pump bench: reference spur from the locked ripple and the oscillator gain, static phase under mismatch,
+and the settling of both filter nodes under the force after a band step."""
 
 import os
+import re
 import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
+import modelbench  # noqa: E402
 import pumpmeas  # noqa: E402
-from blocks import BAND_BITS, IBIAS_MID, SPARE_OHMS, STEP_S, Bench, band_nets  # noqa: E402
+from blocks import BAND_BITS, IBIAS_MID, ROOT, SPARE_OHMS, STEP_S, Bench, band_nets  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "model"))
+import runner  # noqa: E402
 
 N = 32
 REFERENCE_HZ = 195e6
@@ -17,6 +25,7 @@ PERIOD_S = 1 / REFERENCE_HZ
 EDGE_S = 50e-12
 SOURCE_OHM = 100
 FIRST_EDGE_S = 2e-9
+TYPICAL_PARAMS = ROOT / "model" / "params" / "typical.txt"
 
 RIPPLE_PERIODS = 10
 RIPPLE_WINDOW = 4
@@ -24,6 +33,27 @@ RIPPLE_WINDOW = 4
 SETTLE_CYCLES = 2
 CHARGE_CYCLES = 4
 OFFSETS_S = (-20e-12, 20e-12)
+
+
+def centre_wait():
+    """clk_half cycles that the sequencer holds force after a band step, from the logic itself."""
+    found = re.search(r"localparam logic \[\d+:0\] CENTRE_WAIT\s*=\s*\d+'d(\d+);", (ROOT / "rtl" / "ctrl_sequencer.sv").read_text())
+    if not found:
+        raise RuntimeError("rtl/ctrl_sequencer.sv declares no CENTRE_WAIT")
+    return int(found.group(1))
+
+
+# force after a band step, from 3/8 vdd on both filter nodes, read 20 ns after the release
+FORCE_HOLD_S = centre_wait() * 2 / REFERENCE_HZ
+FORCE_START_S = 2e-9
+FORCE_FROM = 3 / 8
+FORCE_READ_S = 20e-9
+# The release leaves about a millivolt on vctrl, finer than the default reltol (1e-3 of 0.6 V)
+# resolves, so the run is held to 1e-5. A 50 ps step then moves the figure by a few microvolts. The
+# output is interpolated onto a 10 ps grid, which places the 50 ps release edge.
+FORCE_STEP_S = 200e-12
+FORCE_GRID_S = 10e-12
+FORCE_RELTOL = 1e-5
 
 
 class PumpBench(Bench):
@@ -41,12 +71,12 @@ class PumpBench(Bench):
         lines.append(f"Rfb fb_source fb {SOURCE_OHM}")
         return lines
 
-    def detector_and_pump(self, output):
+    def detector_and_pump(self, output, enable="on", force="off"):
         return [
             f"Xbias on ib_cp ib_ota ib_dac ib_c2c vdd 0 {self.cell('bias')}",
-            f"Xpfd ref fb on on up upb dn dnb vdd 0 {self.cell('pfd')}",
-            f"Xcp up upb dn dnb off ib_cp {output} vdd 0 {self.cell('cp')}",
-            f"Xlpf vctrl vdd 0 {self.cell('lpf')}",
+            f"Xpfd ref fb {enable} {enable} up upb dn dnb vdd 0 {self.cell('pfd')}",
+            f"Xcp up upb dn dnb {force} ib_cp {output} vdd 0 {self.cell('cp')}",
+            f"Xlpf vctrl {force} vdd 0 {self.cell('lpf')}",
             *self.nodesets("xbias", "xcp", "ib_cp"),
         ]
 
@@ -116,6 +146,33 @@ class PumpBench(Bench):
             print(f"feedback delay {offset * 1e12:+.0f} ps: {measured[-1] * 1e15:+.3f} fC a cycle")
         return measured
 
+    # Both filter nodes start at 3/8 vdd with the pump disabled, as after a band step, and the force is
+    # held for CENTRE_WAIT clk_half cycles. rest_farads stands in for the oscillator, the window
+    # comparators and the divider control on vctrl.
+    def force_wave(self, rest_farads):
+        start = FORCE_FROM * self.vdd
+        high = FORCE_HOLD_S - EDGE_S
+        stop = FORCE_START_S + FORCE_HOLD_S + FORCE_READ_S + 5e-9
+        lines = self.preamble("force after a band step") + [
+            f"Vdd vdd 0 {self.vdd}", f"Von on 0 {self.vdd}", "Voff off 0 0",
+            f"Vforce force 0 PULSE(0 {self.vdd} {FORCE_START_S} {EDGE_S} {EDGE_S} {high} 1)",
+            "Vref ref 0 0", "Vfb fb 0 0",
+            *self.detector_and_pump("vctrl", enable="off", force="force"),
+            f"Crest vctrl 0 {rest_farads:.6g}",
+            *[f"Rspare_{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            f".ic v(vctrl)={start} v(xlpf.n1)={start}",
+            f".options method=trap reltol={FORCE_RELTOL}",
+            ".control",
+            "save v(force) v(vctrl) v(xlpf.n1)",
+            f"tran {FORCE_GRID_S} {stop} 0 {FORCE_STEP_S}",
+            "linearize v(force) v(vctrl) v(xlpf.n1)",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata force.txt v(force) v(vctrl) v(xlpf.n1)",
+            ".endc",
+        ]
+        self.simulate("force", lines)
+        return loopmeas.read_wrdata(self.folder / "force.txt", ["time", "v(force)", "v(vctrl)", "v(xlpf.n1)"])
+
 
 def tuning(bench):
     """Band that the sequencer's search keeps for 32 times the reference at mid-rail, the control
@@ -157,6 +214,37 @@ def nominal(bench):
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
     print(f"ripple_uv = {amplitude * 1e6:.3f}")
     print(f"spur_dbc = {pumpmeas.spur_dbc(gain, amplitude, REFERENCE_HZ):.2f}")
+    force_settling(bench, band, vctrl, load)
+
+
+def force_settling(bench, band, vctrl, load):
+    legs = bench.force_legs()
+    print(f"force legs: the pump's holds {legs['vctrl_v']:.4f} V through {legs['vctrl_ohm']:.0f} ohm, the filter's "
+          f"{legs['c1_v']:.4f} V through {legs['c1_ohm']:.0f} ohm, together {legs['held_v']:.4f} V")
+    print(f"force_ohm = {legs['vctrl_ohm']:.1f}")
+    print(f"force_c1_ohm = {legs['c1_ohm']:.1f}")
+    pump = bench.vctrl_load_farads(band, IBIAS_MID, vctrl, pump_only=True)
+    waves = bench.force_wave(load - pump)
+    release = pumpmeas.force_release(waves["time"], waves["v(force)"], bench.vdd / 2)
+    at_release = {net: float(np.interp(release, waves["time"], waves[net])) for net in ("v(vctrl)", "v(xlpf.n1)")}
+    print(f"at the release vctrl {at_release['v(vctrl)']:.4f} V and C1 {at_release['v(xlpf.n1)']:.4f} V")
+    settle = pumpmeas.force_settle(waves["time"], waves["v(vctrl)"], waves["v(force)"], bench.vdd / 2,
+                                   legs["held_v"], FORCE_READ_S)
+    print(f"force_settle_mv = {settle * 1e3:.3f}")
+
+    # the same case in the model, with this corner's legs, filter and load
+    resistance, c1, c2 = modelbench.filter_elements(bench.filter_admittance([10e3, 4e6, 40e6]))
+    params = modelbench.read_params(TYPICAL_PARAMS)
+    params.update(corner=os.environ["SIGNOFF_CORNER"], vdd_v=bench.vdd, temp_c=float(os.environ["SIGNOFF_TEMP"]),
+                  lpf_r_ohm=resistance, lpf_c1_f=c1, lpf_c2_f=c2, vctrl_load_f=load)
+    params.update(modelbench.force_parameters(legs))
+    path = bench.folder / "force_params.txt"
+    modelbench.write_params(path, params, "force case of benches/pump.py: filter, load and force legs of this "
+                                          "corner, the rest from model/params/typical.txt and unused")
+    model = runner.force_settle(path, bench.folder / "model", FORCE_FROM * bench.vdd, FORCE_HOLD_S, FORCE_READ_S,
+                                REFERENCE_HZ)
+    print(f"model at the release vctrl {model['release_vctrl_v']:.4f} V and C1 {model['release_node1_v']:.4f} V")
+    print(f"force_settle_model_mv = {abs(model['vctrl_v'] - legs['held_v']) * 1e3:.3f}")
 
 
 def mismatch(bench):
@@ -175,7 +263,7 @@ def main():
             mismatch(bench)
         else:
             nominal(bench)
-    except (RuntimeError, loopmeas.MeasurementError) as error:
+    except (RuntimeError, loopmeas.MeasurementError, modelbench.ParamsError) as error:
         print(f"pump bench: {error}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,4 +1,4 @@
-"""Reference spur and static phase from the detector and pump's waveforms."""
+"""Reference spur, static phase and force settling from the detector, pump and filter's waveforms."""
 
 import math
 
@@ -81,3 +81,31 @@ def zero_charge_offset(offsets, charges):
     if not slope > 0:
         raise MeasurementError("the charge does not rise with the feedback delay, so the detector or pump is reversed")
     return float(-intercept / slope)
+
+
+def force_release(time, force, threshold):
+    """Time at which force falls through threshold. The run must hold one rise and, after it, one fall."""
+    time, force = np.asarray(time, float), np.asarray(force, float)
+    if time.shape != force.shape or time.size < 2 or not np.all(np.isfinite(force)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the force needs matching, finite samples in time order")
+    above = force > threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise MeasurementError(f"force rose {rises.size} and fell {falls.size} times, not once each in turn")
+    index = falls[0]
+    share = (force[index] - threshold) / (force[index] - force[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def force_settle(time, vctrl, force, threshold, held, delay):
+    """Distance of vctrl from the level that the force holds, delay after force's release."""
+    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
+    if time.shape != vctrl.shape or not np.all(np.isfinite(vctrl)) or not math.isfinite(held):
+        raise MeasurementError("the force settling needs matching, finite vctrl samples and a held level")
+    if delay <= 0:
+        raise MeasurementError("vctrl is read after the release, so the delay must be positive")
+    read = force_release(time, force, threshold) + delay
+    if read > time[-1]:
+        raise MeasurementError(f"the run ends {(read - time[-1]) * 1e9:.2f} ns before vctrl is read")
+    return float(abs(np.interp(read, time, vctrl) - held))

@@ -25,17 +25,18 @@ package trock_model;
 
   real icp_up_a, icp_down_a;
   real lpf_r_ohm, lpf_c1_f, lpf_c2_f, vctrl_load_f;
-  real force_v;
+  real force_v, force_ohm, force_c1_ohm;
   real pfd_reset_s, refdiv2_delay_s, c2c_delay_s, div8_delay_s;
   real vwin_hi_v, vwin_lo_v;
 
   // parameter file parsing
 
-  localparam int SCALARS = 17;
+  localparam int SCALARS = 19;
   string scalar_names [0:SCALARS-1] = '{"vdd_v", "temp_c", "div4_driven_min_hz", "div4_driven_max_hz",
                                          "icp_up_a", "icp_down_a", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f",
-                                         "vctrl_load_f", "force_v", "pfd_reset_s", "refdiv2_delay_s",
-                                         "c2c_delay_s", "div8_delay_s", "vwin_hi_v", "vwin_lo_v"};
+                                         "vctrl_load_f", "force_v", "force_ohm", "force_c1_ohm",
+                                         "pfd_reset_s", "refdiv2_delay_s", "c2c_delay_s", "div8_delay_s",
+                                         "vwin_hi_v", "vwin_lo_v"};
   string words [0:MAX_POINTS];
 
   // |x|, since $abs is not a system function of IEEE 1800-2017
@@ -226,12 +227,14 @@ package trock_model;
     lpf_c2_f = scalars[8];
     vctrl_load_f = scalars[9];
     force_v = scalars[10];
-    pfd_reset_s = scalars[11];
-    refdiv2_delay_s = scalars[12];
-    c2c_delay_s = scalars[13];
-    div8_delay_s = scalars[14];
-    vwin_hi_v = scalars[15];
-    vwin_lo_v = scalars[16];
+    force_ohm = scalars[11];
+    force_c1_ohm = scalars[12];
+    pfd_reset_s = scalars[13];
+    refdiv2_delay_s = scalars[14];
+    c2c_delay_s = scalars[15];
+    div8_delay_s = scalars[16];
+    vwin_hi_v = scalars[17];
+    vwin_lo_v = scalars[18];
 
     // ranges
     if (vco_points < 5)
@@ -246,11 +249,14 @@ package trock_model;
         $fatal(1, "%s: div4_vctrl_v does not ascend", path);
     if (vdd_v <= 0 || lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f + vctrl_load_f <= 0)
       $fatal(1, "%s: supply, filter resistor and capacitors must be positive", path);
+    if (force_ohm <= 0 || force_c1_ohm <= 0)
+      $fatal(1, "%s: the force legs' resistances must be positive", path);
     if (icp_up_a < 0 || icp_down_a < 0 || pfd_reset_s < 0 || refdiv2_delay_s < 0 || c2c_delay_s < 0 || div8_delay_s < 0)
       $fatal(1, "%s: pump currents and delays must not be negative", path);
     if (div4_driven_min_hz >= div4_driven_max_hz || vwin_lo_v >= vwin_hi_v)
       $fatal(1, "%s: divider range or window is empty", path);
     prepare_filter();
+    prepare_force();
     loaded = 1;
   endtask
 
@@ -320,6 +326,49 @@ package trock_model;
     node1_after = mean_after - filter_cv / filter_total * difference;
     integral = mean * seconds + amps * seconds * seconds / (2 * filter_total)
                + lpf_c1_f / filter_total * (settled * seconds + (vctrl - node1 - settled) * filter_tau * (1 - decay));
+  endtask
+
+  // force law
+  // While force is high the pump is off, and each node is pulled to force_v through its own leg:
+  //   Cv dv/dt = (force_v - v) / force_ohm    + (n - v) / R
+  //   C1 dn/dt = (force_v - n) / force_c1_ohm + (v - n) / R
+  // The deviations x = v - force_v and y = n - force_v follow d[x y]/dt = A [x y] with
+  //   A = [force_vv force_vn; force_nv force_nn],
+  // and exp(A t) = (exp(slow t) (A - fast I) - exp(fast t) (A - slow I)) / (slow - fast), where fast
+  // and slow are A's two eigenvalues (both negative and always distinct).
+
+  real force_vv, force_vn, force_nv, force_nn, force_fast, force_slow;
+
+  task automatic prepare_force();
+    real root;
+    force_vv = -(1 / force_ohm + 1 / lpf_r_ohm) / filter_cv;
+    force_vn = 1 / (lpf_r_ohm * filter_cv);
+    force_nv = 1 / (lpf_r_ohm * lpf_c1_f);
+    force_nn = -(1 / force_c1_ohm + 1 / lpf_r_ohm) / lpf_c1_f;
+    root = $sqrt((force_vv - force_nn) * (force_vv - force_nn) + 4 * force_vn * force_nv);
+    force_fast = (force_vv + force_nn - root) / 2;
+    force_slow = (force_vv + force_nn + root) / 2;
+  endtask
+
+  // State and integral of vctrl after the next seconds with force high
+  task automatic force_step(input real vctrl, input real node1, input real seconds,
+                            output real vctrl_after, output real node1_after, output real integral);
+    real x = vctrl - force_v;
+    real y = node1 - force_v;
+    real split = force_slow - force_fast;
+
+    // the two modes' shares of x and y, (A - fast I) [x y] and (A - slow I) [x y]
+    real slow_x = (force_vv - force_fast) * x + force_vn * y;
+    real slow_y = force_nv * x + (force_nn - force_fast) * y;
+    real fast_x = (force_vv - force_slow) * x + force_vn * y;
+    real fast_y = force_nv * x + (force_nn - force_slow) * y;
+
+    real slow_decay = $exp(force_slow * seconds);
+    real fast_decay = $exp(force_fast * seconds);
+    vctrl_after = force_v + (slow_decay * slow_x - fast_decay * fast_x) / split;
+    node1_after = force_v + (slow_decay * slow_y - fast_decay * fast_y) / split;
+    integral = force_v * seconds
+               + ((slow_decay - 1) / force_slow * slow_x - (fast_decay - 1) / force_fast * fast_x) / split;
   endtask
 
 endpackage

@@ -10,6 +10,7 @@ module div4_model (
   input  real        vctrl,
   input  real        node1,
   input  real        amps,
+  input  logic       forcing,
   input  logic       update,
   output logic       out,
   output logic       free_running
@@ -29,7 +30,7 @@ module div4_model (
 
   phase_accumulator ring (
     .run(free_running), .ring(1'b1), .code(ibias),
-    .vctrl(vctrl), .node1(node1), .amps(amps), .update(update),
+    .vctrl(vctrl), .node1(node1), .amps(amps), .forcing(forcing), .update(update),
     .tick(ring_tick), .frequency_hz(ring_hz)
   );
 

@@ -382,7 +382,7 @@ def filter_noise(bench, vctrl, load):
     A noiseless 1 Tohm resistor gives the floating node its DC level."""
     lines = bench.preamble("filter noise on vctrl") + [
         f"Vdd vdd 0 {bench.vdd}",
-        f"Xlpf vctrl vdd 0 {bench.cell('lpf')}",
+        f"Xlpf vctrl 0 vdd 0 {bench.cell('lpf')}",
         f"Cload vctrl 0 {load}",
         f"Vhold hold 0 dc {vctrl} ac 1", "Rhold hold vctrl 1e12 noisy=0",
     ]

@@ -8,6 +8,7 @@ module phase_accumulator (
   input  real        vctrl,
   input  real        node1,
   input  real        amps,
+  input  logic       forcing,
   input  logic       update,
   output logic       tick,
   output real        frequency_hz
@@ -18,6 +19,7 @@ module phase_accumulator (
   // free-running table (ring high, code = Ibias code). Between filter updates the frequency is
   // taken as linear in vctrl about the anchor, and the integral of vctrl is exact.
   real anchor_s, anchor_vctrl, anchor_node1, anchor_amps;
+  bit anchor_forcing;
   real anchor_hz, gain;
   real phase;
   logic active;
@@ -30,6 +32,7 @@ module phase_accumulator (
     anchor_vctrl = 0;
     anchor_node1 = 0;
     anchor_amps = 0;
+    anchor_forcing = 0;
     anchor_hz = 0;
     gain = 0;
     frequency_hz = 0;
@@ -46,7 +49,10 @@ module phase_accumulator (
   // phase gained and vctrl reached after the next seconds
   task automatic look_ahead(input real seconds, output real cycles, output real vctrl_after, output real node1_after);
     real integral;
-    filter_step(anchor_vctrl, anchor_node1, anchor_amps, seconds, vctrl_after, node1_after, integral);
+    if (anchor_forcing)
+      force_step(anchor_vctrl, anchor_node1, seconds, vctrl_after, node1_after, integral);
+    else
+      filter_step(anchor_vctrl, anchor_node1, anchor_amps, seconds, vctrl_after, node1_after, integral);
     cycles = anchor_hz * seconds + gain * (integral - anchor_vctrl * seconds);
   endtask
 
@@ -130,6 +136,7 @@ module phase_accumulator (
     anchor_vctrl = vctrl;
     anchor_node1 = node1;
     anchor_amps = amps;
+    anchor_forcing = forcing === 1'b1;
     linearise();
     moves++;
   end

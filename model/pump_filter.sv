@@ -1,5 +1,5 @@
 // Charge pump into the second-order filter: icp_up_a in while up is set, icp_down_a out while dn is set,
-// vctrl on C2 and its own load, R and C1 behind it; force holds both nodes at force_v
+// vctrl on C2 and its own load, R and C1 behind it; force pulls both nodes to force_v through their legs
 `timescale 1ps/1fs
 
 module pump_filter_model (
@@ -10,12 +10,14 @@ module pump_filter_model (
   output real  vctrl,
   output real  node1,
   output real  amps,
+  output logic forcing,
   output logic update
 );
   import trock_model::*;
 
-  // Every change of current and every refresh advances the exact solution to now and publishes
-  // the new trajectory. update toggles in the NBA region, after the real outputs have settled.
+  // Every change of current or force and every refresh advances the exact solution to now and
+  // publishes the new trajectory. amps and forcing hold the law in effect since the last advance.
+  // update toggles in the NBA region, after the real outputs have settled.
   localparam real REFRESH_PS = 1000;
 
   real anchor_s;
@@ -24,6 +26,7 @@ module pump_filter_model (
     vctrl = 0;
     node1 = 0;
     amps = 0;
+    forcing = 0;
     anchor_s = 0;
     update = 0;
   end
@@ -35,11 +38,11 @@ module pump_filter_model (
   task automatic advance();
     real seconds = $realtime * 1e-12 - anchor_s;
     real vctrl_after, node1_after, integral;
-    if (force_mid === 1'b1) begin
-      vctrl = force_v;
-      node1 = force_v;
-    end else if (seconds > 0) begin
-      filter_step(vctrl, node1, amps, seconds, vctrl_after, node1_after, integral);
+    if (seconds > 0) begin
+      if (forcing)
+        force_step(vctrl, node1, seconds, vctrl_after, node1_after, integral);
+      else
+        filter_step(vctrl, node1, amps, seconds, vctrl_after, node1_after, integral);
       vctrl = clamp(vctrl_after);
       node1 = clamp(node1_after);
     end
@@ -47,7 +50,8 @@ module pump_filter_model (
   endtask
 
   task automatic publish();
-    if (en === 1'b1 && force_mid !== 1'b1)
+    forcing = force_mid === 1'b1;
+    if (en === 1'b1 && !forcing)
       amps = (up === 1'b1 ? icp_up_a : 0) - (dn === 1'b1 ? icp_down_a : 0);
     else
       amps = 0;

@@ -243,3 +243,15 @@ def phase_step(params, folder, band, ibias, vctrl_v, reference_hz, step_s, cycle
                             ibias=int(ibias), vctrl_v=float(vctrl_v), step_s=float(step_s), cycles=int(cycles))
     errors = phase_errors(edges["reference"], edges["feedback"], 1 / reference_hz, int(cycles))
     return {"errors_s": errors, "violations": int(results["violations"])}
+
+
+def force_settle(params, folder, start_v, hold_s, read_s, reference_hz=195e6):
+    """Both filter nodes from start_v, force high for hold_s, then read_s with the pump off. Returns the
+    nodes at the release and read_s after it."""
+    if hold_s < 0 or read_s < 0:
+        raise ValueError("hold_s and read_s must not be negative")
+    results, _, _ = run(params, folder, "force_settle", reference_hz=float(reference_hz), start_v=float(start_v),
+                        hold_s=float(hold_s), read_s=float(read_s))
+    names = ["release_vctrl_v", "release_node1_v", "vctrl_v", "node1_v"]
+    _required(results, names)
+    return {name: results[name] for name in names} | {"violations": int(results["violations"])}

@@ -367,6 +367,39 @@ module tb_trock;
     wait_until(compared_s + cycles * period_s);
   endtask
 
+  // force settling
+  // The logic is held in reset and its outputs forced, with the pump off as in an ACQUIRE band step.
+  // Both filter nodes start at start_v, force is high for hold_s, and the filter is advanced to the
+  // instant of each reading, since its outputs are otherwise up to one refresh old.
+  task automatic force_settle();
+    real start_v, hold_s, read_s;
+    start_v = real_plusarg("start_v");
+    hold_s = real_plusarg("hold_s");
+    read_s = real_plusarg("read_s");
+    if (hold_s < 0 || read_s < 0)
+      $fatal(1, "hold_s and read_s must not be negative");
+
+    force dut.vco_en = 0;
+    force dut.div_en = 0;
+    force dut.pump_en = 0;
+    force dut.guard = 0;
+    force dut.force_mid = 0;
+    #1;
+    dut.loop_filter.preset(start_v);
+
+    wait_until(now_s() + 1e-9);
+    force dut.force_mid = 1;
+    wait_until(now_s() + hold_s);
+    dut.loop_filter.advance();
+    $display("result release_vctrl_v %.9f", dut.loop_filter.vctrl);
+    $display("result release_node1_v %.9f", dut.loop_filter.node1);
+    force dut.force_mid = 0;
+    wait_until(now_s() + read_s);
+    dut.loop_filter.advance();
+    $display("result vctrl_v %.9f", dut.loop_filter.vctrl);
+    $display("result node1_v %.9f", dut.loop_filter.node1);
+  endtask
+
   initial begin
     wait (loaded);
     if (!$value$plusargs("scenario=%s", scenario))
@@ -383,6 +416,8 @@ module tb_trock;
       mode_changes();
     else if (scenario == "phase_step")
       phase_step();
+    else if (scenario == "force_settle")
+      force_settle();
     else
       $fatal(1, "unknown scenario %s", scenario);
     finish();

@@ -18,7 +18,7 @@ module trock (
   import trock_model::*;
 
   logic ref_buf, clk_half, fb, fb2, clk4, divided, quarter;
-  logic up, dn, hi, lo, update, free_running;
+  logic up, dn, hi, lo, forcing, update, free_running;
   logic pll_on, ref_on, vco_on, div_on;
   wire vco_en, div_en, pump_en, guard, force_mid, sel_pll, sel_ref;
   wire [BAND_BITS-1:0] band;
@@ -47,19 +47,19 @@ module trock (
 
   pump_filter_model loop_filter (
     .up(up), .dn(dn), .en(pump_en), .force_mid(force_mid),
-    .vctrl(vctrl), .node1(node1), .amps(amps), .update(update)
+    .vctrl(vctrl), .node1(node1), .amps(amps), .forcing(forcing), .update(update)
   );
 
   vwin_model vwin (.en(vco_en), .vctrl(vctrl), .update(update), .hi(hi), .lo(lo));
 
   vco_model vco (
-    .en(vco_on), .band(band), .vctrl(vctrl), .node1(node1), .amps(amps), .update(update),
+    .en(vco_on), .band(band), .vctrl(vctrl), .node1(node1), .amps(amps), .forcing(forcing), .update(update),
     .quarter(quarter), .frequency_hz(vco_hz)
   );
 
   div4_model div4 (
     .en(div_on), .quarter(quarter), .vco_hz(vco_hz), .ibias(ibias),
-    .vctrl(vctrl), .node1(node1), .amps(amps), .update(update),
+    .vctrl(vctrl), .node1(node1), .amps(amps), .forcing(forcing), .update(update),
     .out(divided), .free_running(free_running)
   );
 

@@ -7,6 +7,7 @@ module vco_model (
   input  real        vctrl,
   input  real        node1,
   input  real        amps,
+  input  logic       forcing,
   input  logic       update,
   output logic       quarter,
   output real        frequency_hz
@@ -15,7 +16,7 @@ module vco_model (
 
   phase_accumulator tank (
     .run(en), .ring(1'b0), .code(5'(band)),
-    .vctrl(vctrl), .node1(node1), .amps(amps), .update(update),
+    .vctrl(vctrl), .node1(node1), .amps(amps), .forcing(forcing), .update(update),
     .tick(quarter), .frequency_hz(quarter_hz)
   );
 

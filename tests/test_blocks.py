@@ -6,6 +6,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 
 def ladder_bench(step_hz=40e6, fastest_hz=6.6e9):
     """A bench whose oscillator runs step_hz slower with each band code, recording the bands it tried."""
@@ -40,7 +42,7 @@ def bias_bench(log):
     bench = object.__new__(blocks.Bench)
     bench.vdd = 1.2
     bench.oscillator_lines = lambda title, band, vctrl: []
-    bench.simulate = lambda name, lines: (Path(__file__).resolve().parent / "cases" / log).read_text()
+    bench.simulate = lambda name, lines: (CASES / log).read_text()
     return bench
 
 
@@ -56,3 +58,35 @@ def test_varactor_bias_takes_each_slope_against_top_from_the_two_supplies():
 def test_varactor_bias_fails_on_a_missing_or_garbled_point(log):
     with pytest.raises(RuntimeError):
         bias_bench(log).varactor_bias()
+
+
+def legs_bench(text):
+    bench = object.__new__(blocks.Bench)
+    bench.vdd = 1.2
+    bench.preamble = lambda title: []
+    bench.cell = lambda block: block
+    bench.nodesets = lambda *nets: []
+    bench.simulate = lambda name, lines: text
+    return bench
+
+
+def test_force_legs_take_each_resistance_from_the_test_current():
+    legs = legs_bench((CASES / "force_legs.log").read_text()).force_legs()
+    assert legs["held_v"] == pytest.approx(0.59916964027)
+    assert legs["vctrl_v"] == pytest.approx(0.59916964063) and legs["c1_v"] == pytest.approx(0.5991696327)
+    # 10 uA lifts the pump's leg by 8.35 mV and the filter's by 16.71 mV
+    assert legs["vctrl_ohm"] == pytest.approx((0.60752226503 - 0.59916964063) / 10e-6, rel=1e-9)
+    assert legs["c1_ohm"] == pytest.approx((0.61587482943 - 0.5991696327) / 10e-6, rel=1e-9)
+    assert legs["vctrl_ohm"] == pytest.approx(835.26, abs=0.01) and legs["c1_ohm"] == pytest.approx(1670.52, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["force_legs_nan.log", "force_legs_missing.log"])
+def test_force_legs_fail_on_a_missing_or_garbled_point(case):
+    with pytest.raises(RuntimeError):
+        legs_bench((CASES / case).read_text()).force_legs()
+
+
+def test_force_legs_fail_when_the_test_current_lowers_a_leg():
+    text = (CASES / "force_legs.log").read_text().replace("pump_loaded = 6.0752226503e-01", "pump_loaded = 5.9081701623e-01")
+    with pytest.raises(RuntimeError):
+        legs_bench(text).force_legs()

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,6 +226,51 @@ def test_phase_step_falls_toward_zero_as_the_loop_predicts(folder, step):
     assert errors[10] == pytest.approx(expected[10], abs=0.01 * STEP_S)
 
 
+# force settling
+
+def force_expected(values, start, hold, read):
+    """Both nodes at the release and read seconds later, from the two linear networks' matrix exponentials:
+    each node pulled to force_v through its leg with R between them, then R alone."""
+    resistor, c1 = values["lpf_r_ohm"][0], values["lpf_c1_f"][0]
+    cv = values["lpf_c2_f"][0] + values["vctrl_load_f"][0]
+    level, vctrl_leg, c1_leg = values["force_v"][0], values["force_ohm"][0], values["force_c1_ohm"][0]
+    forced = np.array([[-(1 / vctrl_leg + 1 / resistor) / cv, 1 / (resistor * cv)],
+                       [1 / (resistor * c1), -(1 / c1_leg + 1 / resistor) / c1]])
+    free = np.array([[-1 / (resistor * cv), 1 / (resistor * cv)], [1 / (resistor * c1), -1 / (resistor * c1)]])
+
+    def exponential(matrix, seconds):
+        rates, vectors = np.linalg.eig(matrix)
+        return vectors @ np.diag(np.exp(rates * seconds)) @ np.linalg.inv(vectors)
+    released = level + exponential(forced, hold) @ np.array([start - level, start - level])
+    return released, exponential(free, read) @ released
+
+
+@pytest.mark.parametrize("old, new", [(None, None), ("force_c1_ohm 1600", "force_c1_ohm 3200"),
+                                      ("force_ohm 800\nforce_c1_ohm 1600", "force_ohm 1600\nforce_c1_ohm 800")],
+                         ids=["hand estimate", "C1's leg doubled", "legs swapped"])
+@pytest.mark.parametrize("hold", [10.45e-9, 40.3e-9, 40 / 195e6])
+def test_force_moves_both_nodes_as_the_linear_network(folder, tmp_path, old, new, hold):
+    path = TYPICAL
+    if old:
+        path = tmp_path / "params.txt"
+        path.write_text(TYPICAL.read_text().replace(old, new, 1))
+    released, read = force_expected(read_parameters(path), 0.45, hold, 20e-9)
+    result = runner.force_settle(path, folder, 0.45, hold, 20e-9)
+    assert [result["release_vctrl_v"], result["release_node1_v"]] == pytest.approx(released, abs=2e-6)
+    assert [result["vctrl_v"], result["node1_v"]] == pytest.approx(read, abs=2e-6)
+    assert result["violations"] == 0
+
+
+def test_force_settles_c1_within_the_wait_with_the_typical_parameters(folder):
+    typical = ROOT / "model" / "params" / "typical.txt"
+    level = read_parameters(typical)["force_v"][0]
+    settled = runner.force_settle(typical, folder, 0.45, 40 / 195e6, 20e-9)
+    assert abs(settled["vctrl_v"] - level) < 0.1e-3 and abs(settled["node1_v"] - level) < 0.1e-3
+    # C1 is still well away after 10 ns, so the model does not set it at once
+    early = runner.force_settle(typical, folder, 0.45, 10e-9, 20e-9)
+    assert level - early["release_node1_v"] > 50e-3
+
+
 @pytest.mark.parametrize("case", ["model_missing.txt", "model_garbled.txt", "no_such_file.txt"])
 def test_a_missing_or_garbled_parameter_stops_the_run(folder, case):
     with pytest.raises(RuntimeError):
@@ -239,7 +285,11 @@ def test_a_missing_or_garbled_parameter_stops_the_run(folder, case):
     ("vco_vctrl_v 0.3 0.4", "vco_vctrl_v 0.4 0.3"),
     ("div4_vctrl_v 0.3 ", "div4_vctrl_v 0.2 0.3 "),
     ("vco_band15_hz", "vco_band16_hz"),
-], ids=["repeated", "two values", "two points", "unknown", "descending", "short table", "no band 15"])
+    ("force_c1_ohm 1600\n", ""),
+    ("force_ohm 800", "force_ohm -800"),
+    ("force_c1_ohm 1600", "force_c1_ohm 16OO"),
+], ids=["repeated", "two values", "two points", "unknown", "descending", "short table", "no band 15",
+        "no C1 leg", "negative leg", "garbled leg"])
 def test_a_wrong_parameter_file_stops_the_run(folder, tmp_path, old, new):
     text = TYPICAL.read_text()
     assert old in text

@@ -72,6 +72,15 @@ def test_writer_refuses_a_value_that_is_not_finite(tmp_path):
         modelbench.write_params(tmp_path / "params.txt", params, "test")
 
 
+@pytest.mark.parametrize("name", ["force_ohm", "force_c1_ohm"])
+@pytest.mark.parametrize("value", [0.0, -800.0])
+def test_writer_refuses_a_force_leg_that_is_not_a_resistance(tmp_path, name, value):
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    params[name] = value
+    with pytest.raises(modelbench.ParamsError):
+        modelbench.write_params(tmp_path / "params.txt", params, "test")
+
+
 def test_reader_refuses_a_descending_axis(tmp_path):
     text = (CASES / "params_complete.txt").read_text().replace("div4_vctrl_v 0.3 0.6 0.9", "div4_vctrl_v 0.3 0.9 0.6")
     path = tmp_path / "params.txt"
@@ -342,7 +351,7 @@ def test_parameters_from_the_runs_at_another_temperature():
     middle = {band: params[f"vco_band{band}_hz"][2] + 20e6 for band in range(modelbench.BANDS)}
     counted = [params[f"div4_free_code{code}_hz"][1] * 1.05 for code in range(32)]
     measured = {"volts": volts, "middle": middle, "tuning": tuning, "counted": counted, "thresholds": (0.8, 0.4),
-                "force": 0.62}
+                "force": {"held_v": 0.62, "vctrl_v": 0.621, "c1_v": 0.619, "vctrl_ohm": 1000.0, "c1_ohm": 2000.0}}
     other = modelbench.params_from_runs(params, 125, measured)
     assert other["temp_c"] == 125
     assert other["vco_band4_hz"] == pytest.approx([hertz + 20e6 for hertz in params["vco_band4_hz"]])
@@ -352,6 +361,7 @@ def test_parameters_from_the_runs_at_another_temperature():
     assert other["vco_band0_hz"][0] == pytest.approx(6.70e9 - 120e6 * 1.10557, rel=1e-5)
     assert other["div4_free_code16_hz"][1] == pytest.approx(1.05 * params["div4_free_code16_hz"][1])
     assert (other["vwin_hi_v"], other["vwin_lo_v"], other["force_v"]) == (0.8, 0.4, 0.62)
+    assert (other["force_ohm"], other["force_c1_ohm"]) == (1000.0, 2000.0)
     tuning[3] = tuning[3][:1]
     with pytest.raises(modelbench.ParamsError):
         modelbench.params_from_runs(params, 125, measured)
@@ -395,16 +405,18 @@ def test_parameters_at_another_temperature_keep_the_rest():
     params = modelbench.read_params(CASES / "params_complete.txt")
     curves = {band: [hertz * 0.99 for hertz in params[f"vco_band{band}_hz"]] for band in range(modelbench.BANDS)}
     middle = [params[f"div4_free_code{code}_hz"][1] * 0.9 for code in range(32)]
-    other = modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), 0.61)
+    legs = {"held_v": 0.61, "vctrl_v": 0.61, "c1_v": 0.61, "vctrl_ohm": 700.0, "c1_ohm": 1400.0}
+    other = modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), legs)
     assert other["temp_c"] == -40
     assert other["vco_band4_hz"] == pytest.approx([hertz * 0.99 for hertz in params["vco_band4_hz"]])
     assert other["div4_free_code16_hz"][1] == pytest.approx(0.9 * 1.54e9)
     assert (other["vwin_hi_v"], other["vwin_lo_v"], other["force_v"]) == (0.83, 0.37, 0.61)
+    assert (other["force_ohm"], other["force_c1_ohm"]) == (700.0, 1400.0) and params["force_ohm"] == 800
     assert other["lpf_c1_f"] == params["lpf_c1_f"] and other["icp_up_a"] == params["icp_up_a"]
     assert params["temp_c"] == 27 and params["vco_band4_hz"][0] == pytest.approx(6.11912e9)
     curves[2] = curves[2][:4]
     with pytest.raises(modelbench.ParamsError):
-        modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), 0.61)
+        modelbench.params_at(params, -40, curves, middle, (0.83, 0.37), legs)
 
 
 def test_static_lock_point_inside_and_beyond_the_curve():

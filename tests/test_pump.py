@@ -112,3 +112,59 @@ def test_a_reversed_charge_curve_fails():
         pumpmeas.zero_charge_offset([-20e-12, 20e-12], [3e-15, -3e-15])
     with pytest.raises(MeasurementError):
         pumpmeas.zero_charge_offset([20e-12], [3e-15])
+
+
+# force settling
+
+HOLD = 205e-9
+RELEASE = 2e-9 + HOLD
+
+
+def force_case(left=50e-3, tau=10e-9, step=0.1e-9, stop=RELEASE + 30e-9):
+    """force high from 2 ns for HOLD, vctrl left above 0.6 V at the release and decaying with tau."""
+    time = np.arange(0, stop, step)
+    force = np.interp(time, [0, 2e-9, 2.05e-9, RELEASE - 0.025e-9, RELEASE + 0.025e-9, stop], [0, 0, 1.2, 1.2, 0, 0])
+    vctrl = 0.6 + left * np.exp(-np.clip(time - RELEASE, 0, None) / tau)
+    return time, vctrl, force
+
+
+def test_force_release_is_the_falling_crossing():
+    time, _, force = force_case()
+    assert pumpmeas.force_release(time, force, 0.6) == pytest.approx(RELEASE, abs=1e-13)
+
+
+def test_force_settling_of_a_known_decay():
+    # 50 mV left at the release falls to 50 e^-2 = 6.767 mV in 20 ns
+    time, vctrl, force = force_case()
+    assert pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 20e-9) == pytest.approx(50e-3 * math.exp(-2), rel=1e-3)
+    # read from the release, not from the rise, and a factor of 2 in the delay shows
+    assert pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 10e-9) == pytest.approx(50e-3 * math.exp(-1), rel=1e-3)
+
+
+def test_force_settling_is_a_distance_on_either_side():
+    time, vctrl, force = force_case(left=-30e-3)
+    assert pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 20e-9) == pytest.approx(30e-3 * math.exp(-2), rel=1e-3)
+    time, vctrl, force = force_case(left=0)
+    assert pumpmeas.force_settle(time, vctrl, force, 0.6, 0.605, 20e-9) == pytest.approx(5e-3, rel=1e-9)
+    assert pumpmeas.force_settle(time, vctrl, force, 0.6, 0.595, 20e-9) == pytest.approx(5e-3, rel=1e-9)
+
+
+def test_force_settling_fails_on_a_bad_run():
+    time, vctrl, force = force_case()
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 40e-9)
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, np.zeros_like(force), 0.6, 0.6, 20e-9)
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, np.where((time > 100e-9) & (time < 101e-9), 0.0, force), 0.6, 0.6, 20e-9)
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, 1.2 - force, 0.6, 0.6, 20e-9)
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl[:-1], force, 0.6, 0.6, 20e-9)
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, force, 0.6, float("nan"), 20e-9)
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 0.0)
+    vctrl[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 20e-9)

@@ -149,7 +149,7 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 | div_en | trock_ctrl | div4_ctrl, div8 | | prescaler enable, always high |
 | pump_en | trock_ctrl | pfd | clk_half, cleared from fb2 | detector enable, low while ref_loss is high |
 | guard | trock_ctrl | pfd | clk_half | detector guard, high in LOCKED |
-| force | trock_ctrl | cp | clk_half | holds vctrl at mid-rail |
+| force | trock_ctrl | cp, lpf | clk_half | holds vctrl and C1 at mid-rail |
 | band3 to band0 | trock_ctrl | vco | clk_half | oscillator band, 0 the fastest |
 | ibias4 to ibias0 | trock_ctrl | div4_ctrl | clk_half | divider bias code |
 | sel_pll, sel_ref | trock_ctrl | outgate | clk_half, cleared from fb2 | output gate selects |

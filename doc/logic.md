@@ -35,7 +35,7 @@ is asynchronous, and `pll_on` reaches `vco_en` through one OR gate.
 | div_en | out | prescaler enable, always high |
 | pump_en | out | detector enable (low holds up and dn low, so the pump idles into its dummy), dropped at once by ref_loss |
 | guard | out | detector guard, high in LOCKED |
-| force | out | holds vctrl at mid-rail |
+| force | out | holds vctrl and C1 at mid-rail |
 | band[3:0] | out | oscillator band, 0 the fastest |
 | ibias[4:0] | out | divider bias code |
 | sel_pll, sel_ref | out | output gate selects |

@@ -5,7 +5,7 @@ the top `trock`, which has the IP's own ports. It runs in Icarus Verilog (`-g201
 analog figure from a parameter file made at one corner, so the same source serves every corner.
 
 The loop is modelled at the clk4 level. The oscillator's phase is integrated in cycles along the exact
-solution of the pump and filter, which is recomputed at every change of pump current, and each clk4 edge
+solution of the pump and filter, which is recomputed at every change of pump current or force, and each clk4 edge
 is placed by a Newton search on that phase and rounded to 1 fs. Between filter updates the tuning curve
 is taken as linear about the present vctrl. This keeps a 10 us cold start near 3 CPU seconds while the
 phase step response stays within a fraction of a picosecond of a cycle-by-cycle integration of the same
@@ -15,10 +15,10 @@ loop (`tests/test_model_runner.py`).
 
 | File | Module | Law |
 |---|---|---|
-| `base.sv` | package `trock_model` | parameter file reader, tuning and free-running tables, filter solution |
+| `base.sv` | package `trock_model` | parameter file reader, tuning and free-running tables, filter solutions with force low and high |
 | `refdiv2.sv` | `refdiv2_model` | ref_buf follows ref_in after `refdiv2_delay_s`, clk_half toggles on each ref_buf rising edge |
 | `pfd.sv` | `pfd_model` | tri-state detector, both outputs clear `pfd_reset_s` after the second is set, guard as below |
-| `pump_filter.sv` | `pump_filter_model` | `icp_up_a` and `icp_down_a` into vctrl (C2 and its own load), R and C1 behind it, force holds both nodes at `force_v` |
+| `pump_filter.sv` | `pump_filter_model` | `icp_up_a` and `icp_down_a` into vctrl (C2 and its own load), R and C1 behind it; with force high the pump is off and vctrl and C1 are pulled to `force_v` through `force_ohm` and `force_c1_ohm` |
 | `vwin.sv` | `vwin_model` | hi above `vwin_hi_v`, lo below `vwin_lo_v`, both low while disabled |
 | `vco.sv` | `vco_model` | the band's tuning curve at vctrl over 4, held off while en is low |
 | `div4.sv` | `div4_model` | divides while the oscillator lies in the driven range, otherwise free-runs at the Ibias code's table |
@@ -77,7 +77,8 @@ the typical set, from the `model` bench at tt on 66e51ea (signoff sim, schematic
 | `icp_up_a`, `icp_down_a` | pump currents |
 | `lpf_r_ohm`, `lpf_c1_f`, `lpf_c2_f` | filter, C2 the drawn one |
 | `vctrl_load_f` | vctrl's own capacitance besides the filter |
-| `force_v` | level that force holds vctrl at |
+| `force_v` | level that the two force legs hold vctrl and C1 at |
+| `force_ohm`, `force_c1_ohm` | Thevenin resistance of the pump's force leg on vctrl and of the filter's on C1 |
 | `pfd_reset_s` | width of the coincident up and dn pulses in lock |
 | `refdiv2_delay_s`, `c2c_delay_s`, `div8_delay_s` | ref_in to ref_buf, divider output to clk4, clk4 to fb |
 | `vwin_hi_v`, `vwin_lo_v` | window comparator thresholds |
@@ -100,6 +101,7 @@ a source changes), runs one `vvp` call with a bounded simulated time and returns
 | `loss(params, folder, reference_hz, state, mode, ibias, clk_half_phase, stopped_level, settle_s=0.2e-6)` | `loss_periods` (infinite if no flag within 20 periods) |
 | `phase_step(params, folder, band, ibias, vctrl_v, reference_hz, step_s, cycles)` | `errors_s`, one phase error a reference cycle, positive when fb lags |
 | `mode_changes(params, folder, reference_hz, delay_s=0, hold_s=2e-6)` | `min_pulse_pct`, the shortest output high or low time as a share of the faster clock's period |
+| `force_settle(params, folder, start_v, hold_s, read_s, reference_hz=195e6)` | `release_vctrl_v` and `release_node1_v` as force falls, `vctrl_v` and `node1_v` `read_s` later |
 
 A band or Ibias code given to `cold_start` is written to its register with the override bit four
 clk_half cycles after reset release, which is how a part calibrated at another temperature is checked.
@@ -111,7 +113,8 @@ after reset release when `state` is None), just after the rising edge that leave
 phase step forces the logic's outputs, presets vctrl, runs the loop open until fb's period is known,
 enables the pump half a period ahead of the first compared fb edge and places ref_buf `step_s` ahead of
 that edge. `mode_changes` locks, steps through all six changes between the modes (waiting for lock again
-in locked mode) and ends with a reset in locked mode.
+in locked mode) and ends with a reset in locked mode. `force_settle` holds the logic in reset with the pump
+off, starts both filter nodes at `start_v` and raises force for `hold_s`, as after an ACQUIRE band step.
 
 ## Checks
 
