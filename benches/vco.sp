@@ -10,7 +10,7 @@ Xcoil tank_p tank_n 0 coil
 Xctrl vctrl i4 i3 i2 i1 i0 en ib_dac ib_ota vbiasp vdd 0 div4_ctrl
 Xdiv4 tank_p tank_n vbiasp i_p i_n q_p q_n vdd 0 div4
 Xc2c q_p q_n ib_c2c clk4 vdd 0 c2c
-Xlpf vctrl vdd 0 lpf
+Xlpf vctrl 0 vdd 0 lpf
 Rcp ib_cp vdd 20k
 Cload_clk4 clk4 0 20f
 Cw_vctrl vctrl 0 10f
