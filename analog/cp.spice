@@ -42,19 +42,24 @@ XMupd dummy up src vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.3
 XMdn vctrl dn snk vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=0.68u $ 30 mV drop at vctrl = 0.3 V
 XMdnd dummy dnb snk vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=0.68u
 
-* dummy follower, nmos pair for the upper half of the range
-XMtn tailn nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u $ 75 uA
-XMin1 loadn vctrl tailn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMin2 dummy dummy tailn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMln1 loadn loadn vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMln2 dummy loadn vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* dummy follower, pmos pair for the lower half
-XMtp tailp ib vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u $ 75 uA
-XMip1 loadp vctrl tailp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMip2 dummy dummy tailp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMlp1 loadp loadp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMlp2 dummy loadp vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dummy follower
+* A folded cascode with both input pairs keeps dummy within 5 mV of vctrl across the lock
+* window at the three corners. Each millivolt between them moves about 0.05 fC a cycle into
+* vctrl through the source and sink nodes' capacitance as the steering pairs change over.
+XMtn tailn nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.36p ps=10.7u pd=2.72u $ 50 uA, upper half of the range
+XMin1 foldp1 vctrl tailn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+XMin2 foldp2 dummy tailn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=0.68u
+XMtp tailp ib vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6.8p ad=5.44p ps=41.7u pd=10.88u $ 50 uA, lower half
+XMip1 foldn1 vctrl tailp vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+XMip2 foldn2 dummy tailp vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=2.72p ps=18.04u pd=1.36u
+XMfs1 foldp1 ib vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u $ 75 uA, above the nmos pair's whole tail
+XMfs2 foldp2 ib vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u
+XMfc1 fold pcas foldp1 vdd sg13_lv_pmos w=48u l=0.3u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u
+XMfc2 dummy pcas foldp2 vdd sg13_lv_pmos w=48u l=0.3u ng=12 as=9.52p ad=8.16p ps=20.76u pd=4.08u
+XMfn1 fold ncas foldn1 vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u
+XMfn2 dummy ncas foldn2 vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u
+XMfm1 foldn1 fold vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u $ mirror, same density as the sink
+XMfm2 foldn2 fold vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=10.72u pd=2.04u
 XCdum dummy vss cap_cmim w=18u l=18u $ 0.5 pF takes the charge of short one-sided pulses
 
 * mid-rail force

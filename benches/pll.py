@@ -42,7 +42,9 @@ class Shape:
         self.pump_on, self.probe, self.cycles, self.step = pump_on, probe, cycles, step
 
 
-SETTLING = Shape(pump_on=20e-9, probe=30e-9, cycles=130, step=50e-12)
+# The settling run's steps are held to 10 ps. At 50 ps the stand-in's fb edge got one or two time
+# points, and the detector's timing wandered by up to 14 ps between cycles (doc/notes/static-error.md).
+SETTLING = Shape(pump_on=20e-9, probe=30e-9, cycles=130, step=10e-12)
 TRANSISTOR = Shape(pump_on=8e-9, probe=16.5e-9, cycles=11, step=STEP_S)
 FULL = Shape(pump_on=8e-9, probe=16.5e-9, cycles=150, step=STEP_S)
 
@@ -90,37 +92,43 @@ class LoopBench(Bench):
             ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in initial.items()),
             ".options method=trap",
             ".control",
-            "save v(x1.ref_buf) v(fb) v(x1.vctrl) vsupply#branch",
+            f"save {' '.join(self.SAVED)}",
             f"tran {STEP_S} {stop} 0 {step}",
             "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {output} v(x1.ref_buf) v(fb) v(x1.vctrl) vsupply#branch",
+            f"wrdata {output} {' '.join(self.SAVED)}",
             ".endc",
         ]
 
-    def edges(self, output):
-        waves = loopmeas.read_wrdata(self.folder / output, ["time", "v(x1.ref_buf)", "v(fb)", "v(x1.vctrl)", "vsupply#branch"])
+    # The phase is read on the detector's own clocks, behind its two matched input buffers. At ref_buf
+    # and fb the reading would also carry the difference between the refdiv2 driver's edge and the
+    # divide-by-8's (or its stand-in's), which the loop does not see as phase (doc/notes/static-error.md).
+    SAVED = ["v(x1.xpfd.ref_clock)", "v(x1.xpfd.fb_clock)", "v(x1.ref_buf)", "v(fb)", "v(x1.vctrl)", "vsupply#branch"]
+
+    def edges(self, output, nets=("v(x1.xpfd.ref_clock)", "v(x1.xpfd.fb_clock)")):
+        waves = loopmeas.read_wrdata(self.folder / output, ["time"] + self.SAVED)
         level = self.vdd / 2
-        return waves, loopmeas.rising_edges(waves["time"], waves["v(x1.ref_buf)"], level), \
-            loopmeas.rising_edges(waves["time"], waves["v(fb)"], level)
+        return waves, loopmeas.rising_edges(waves["time"], waves[nets[0]], level), \
+            loopmeas.rising_edges(waves["time"], waves[nets[1]], level)
 
 
 def preset(bench):
     target = N * REFERENCE_HZ
     middle = bench.vdd / 2
+    trips = bench.window_thresholds()
+    print(f"window comparators trip at {trips[1]:.4f} V (lo) and {trips[0]:.4f} V (hi)")
 
+    # the sequencer's search at mid-rail, then the steps that ACQUIRE takes on hi or lo
     band, tuning = bench.band_search(target)
-    if band < BANDS - 1:
-        tuning.setdefault(band + 1, bench.oscillator_hz(band + 1, middle))
-        if abs(tuning[band + 1] - target) < abs(tuning[band] - target):
-            band += 1
     for code, hertz in sorted(tuning.items()):
         print(f"band {code} at mid-rail: {hertz / 1e9:.4f} GHz")
+    print(f"band search keeps band {band}")
 
-    low, high = middle - 0.1, middle + 0.1
-    slope = (bench.oscillator_hz(band, high) - bench.oscillator_hz(band, low)) / (high - low)
-    if slope <= 0:
-        raise RuntimeError(f"oscillator gain at band {band} is not positive")
-    vctrl = min(max(middle + (target - tuning[band]) / slope, bench.vdd / 4), 3 * bench.vdd / 4)
+    def estimate(band):
+        if band not in tuning:
+            tuning[band] = bench.oscillator_hz(band, middle)
+        return lock_estimate(bench, band, tuning[band], target)
+
+    band, slope, vctrl = acquire(band, estimate, trips)
     print(f"oscillator: band {band}, gain {slope / 1e6:.0f} MHz/V, preset vctrl {vctrl:.4f} V")
 
     # search on the free-running prescaler, then the neighbour check that the logic makes
@@ -142,15 +150,54 @@ def preset(bench):
     for each in sorted(counted):
         print(f"ibias code {each}: free-running clk4 {counted[each] / 1e9:.4f} GHz")
 
-    return finish(bench, band, slope, vctrl, code)
+    return finish(bench, band, slope, vctrl, code, trips)
 
 
-def finish(bench, band, slope, vctrl, code):
+def acquire(band, estimate, trips):
+    """The band that ACQUIRE keeps after the band search. A lock estimate past the hi trip steps to the
+    faster band below and one past the lo trip to the slower band above, at most twice and never beyond
+    the last band. estimate(band) gives the gain and the lock vctrl, and trips are (hi, lo)."""
+    high_trip, low_trip = trips
+    if not low_trip < high_trip:
+        raise RuntimeError(f"the window comparators' trips are swapped or equal (hi {high_trip:.4f} V, lo {low_trip:.4f} V)")
+    for steps in range(3):
+        slope, vctrl = estimate(band)
+        high, low = vctrl > high_trip, vctrl < low_trip
+        # ACQUIRE gives up here, and the check on the lock vctrl then fails
+        if steps == 2 or not (high or low) or band == (0 if high else BANDS - 1):
+            return band, slope, vctrl
+        band += -1 if high else 1
+        print(f"lock estimate {vctrl:.4f} V is past the {'hi' if high else 'lo'} trip, so ACQUIRE steps to band {band}")
+
+
+def lock_estimate(bench, band, mid_rail_hz, target):
+    """Gain from 0.1 V either side of mid-rail, and the control voltage at which it puts the band on
+    target, held to the pump's range."""
+    middle = bench.vdd / 2
+    low, high = middle - 0.1, middle + 0.1
+    slope = (bench.oscillator_hz(band, high) - bench.oscillator_hz(band, low)) / (high - low)
+    if slope <= 0:
+        raise RuntimeError(f"oscillator gain at band {band} is not positive")
+    return slope, min(max(middle + (target - mid_rail_hz) / slope, bench.vdd / 4), 3 * bench.vdd / 4)
+
+
+def finish(bench, band, slope, vctrl, code, trips):
     up, down = bench.pump_amps(vctrl)
     load = bench.vctrl_load_farads(band, code, vctrl)
     return {"band": band, "gain": slope, "vctrl": vctrl, "code": code,
-            "pump_up": up, "pump_down": down, "load": load,
+            "pump_up": up, "pump_down": down, "load": load, "trips": trips,
             "filter": loopmeas.admittance_rc(bench.filter_admittance([1e3, 100e6]))}
+
+
+def inside_window(setting, lock):
+    """A lock outside the window comparators' trips is one that ACQUIRE would not accept."""
+    high, low = setting["trips"]
+    if not low < high:
+        raise RuntimeError(f"the window comparators' trips are swapped or equal (hi {high:.4f} V, lo {low:.4f} V)")
+    if not low < lock < high:
+        raise RuntimeError(f"band {setting['band']} locks at {lock:.4f} V, outside the window comparators' trips "
+                           f"({low:.4f} to {high:.4f} V), where ACQUIRE would step the band")
+    print(f"lock vctrl {lock:.4f} V lies {lock - low:.4f} V above the lo trip and {high - lock:.4f} V below the hi trip")
 
 
 def kicked(tank, coupled_p, coupled_n, held):
@@ -265,16 +312,20 @@ def place_reference(bench, lines_for, shape, name):
     bench.simulate(f"{name}_probe", lines_for(probe, shape.probe + 2e-9, shape.probe + 2e-9, f"{name}_probe.txt"))
     waves, reference, feedback = bench.edges(f"{name}_probe.txt")
     probed = reference[reference > shape.probe]
-    if probed.size == 0:
+    pins = bench.edges(f"{name}_probe.txt", ("v(x1.ref_buf)", "v(fb)"))[1]
+    pins = pins[pins > shape.probe]
+    if probed.size == 0 or pins.size == 0:
         raise RuntimeError("no reference edge passed the reference buffer in the probe run")
-    buffer_delay = probed[0] - (shape.probe + 50e-12)
+    clock_delay = probed[0] - (shape.probe + 50e-12)
+    buffer_delay = pins[0] - (shape.probe + 50e-12)
     later = feedback[feedback > shape.pump_on + period / 2]
     if later.size == 0 or later[0] > shape.probe:
         raise RuntimeError("the prescaler gave no feedback edge between the pump's enable and the probe")
     first = later[0]
     pump_on = first - period / 2
-    start = first - PHASE_STEP_S - buffer_delay - 50e-12
-    print(f"{name} probe: reference buffer delay {buffer_delay * 1e12:.1f} ps, first compared feedback edge at {first * 1e9:.3f} ns")
+    start = first - PHASE_STEP_S - clock_delay - 50e-12
+    print(f"{name} probe: reference buffer delay {buffer_delay * 1e12:.1f} ps, {clock_delay * 1e12:.1f} ps to the detector's "
+          f"clock, first compared feedback edge at {first * 1e9:.3f} ns")
     return pump_on, start, buffer_delay
 
 
@@ -296,6 +347,11 @@ def run_loop(bench, setting, vctrl, start, shape, name):
         raise RuntimeError(f"{compared.size - errors.size} reference edges had no feedback edge within half a period in the {name} run")
     for index in range(0, errors.size, 5 if errors.size < 60 else 20):
         print(f"{name} cycle {index}: phase error {errors[index] * 1e12:.1f} ps")
+    _, pin_reference, pin_feedback = bench.edges(f"{name}.txt", ("v(x1.ref_buf)", "v(fb)"))
+    pin_errors = loopmeas.phase_errors(pin_reference[(pin_reference > pump_on) & (pin_reference < stop - period / 2)],
+                                       pin_feedback[pin_feedback > pump_on], period)
+    print(f"{name}: mean phase error over the last {min(20, pin_errors.size)} cycles {np.mean(pin_errors[-20:]) * 1e12:.1f} ps "
+          f"read at ref_buf and fb, {np.mean(errors[-20:]) * 1e12:.1f} ps at the detector's clocks")
     last = loopmeas.cycle_means(waves["time"], waves["v(x1.vctrl)"], [waves["time"][-1]], period)[0]
     print(f"{name}: vctrl {waves['v(x1.vctrl)'][0]:.4f} V at the start, {last:.4f} V mean over the last cycle")
     return {"waves": waves, "compared": compared, "feedback": fed, "errors": errors, "buffer_delay": buffer_delay,
@@ -373,6 +429,7 @@ def main():
            "settled prescaler chain at the preset vctrl (transistors)")
 
     if arguments.bench == "loop-full":
+        inside_window(setting, setting["vctrl"])
         run, figures = transistor_run(bench, setting, settled["start"], setting["vctrl"], FULL, "full")
         errors = run["errors"]
         figures.update({"lock_error_ps": loopmeas.lock_error(errors) * 1e12,
@@ -383,6 +440,7 @@ def main():
         curve, start, pushed = tuning_curve(bench, setting, settled)
         cpu_note("the tuning runs")
         lock = curve["lock_vctrl"]
+        inside_window(setting, lock)
         # vctrl starts low by the charge that the varactors push onto it while the kicked swing grows,
         # which the node's own capacitance takes before the filter's resistor can pass it on
         fast = setting["load"] + setting["filter"][2]
@@ -422,7 +480,7 @@ def write_parameters(bench, setting, settled, curve, run):
     resistance, c1, c2 = setting["filter"]
     detector = loopmeas.read_wrdata(bench.detector_wave("detector", REFERENCE_HZ, 12e-9), ["time", "v(up)", "v(dn)"])
     widths = np.concatenate([loopmeas.pulse_widths(detector["time"], detector[net], bench.vdd / 2) for net in ("v(up)", "v(dn)")])
-    high, low = bench.window_thresholds()
+    high, low = setting["trips"]
     driven = list(curve["driven"])
     if loopmeas.count_error(run["compared"], run["feedback"], 1 / REFERENCE_HZ) == 0:
         swept = np.interp(run["compared"], run["waves"]["time"], run["waves"]["v(x1.vctrl)"])

@@ -166,6 +166,8 @@ def mismatch(bench):
     offset = pumpmeas.zero_charge_offset(OFFSETS_S, charges)
     print(f"zero net charge with the feedback {abs(offset) * 1e12:.2f} ps {'behind' if offset > 0 else 'ahead of'} the reference")
     print(f"static_phase_ps = {abs(offset) * 1e12:.3f}")
+    # signed, so that the samples' mean shows the systematic part and their sigma the spread
+    print(f"static_phase_offset_ps = {offset * 1e12:.3f}")
 
 
 def main():

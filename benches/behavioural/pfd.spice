@@ -10,4 +10,7 @@ Aor [both_d off_d] reset_any behav_or
 .model behav_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 Adelay reset_any reset_d behav_delay
 Aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] behav_dac
+* the clock nets on which the loop bench reads the phase
+Rref_clock ref ref_clock 1
+Rfb_clock fb fb_clock 1
 .ends pfd_behav
