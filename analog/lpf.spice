@@ -1,12 +1,14 @@
 * lpf: passive second-order loop filter, with a mid-rail force leg on C1
 .subckt lpf vctrl force vdd vss
 
-* R, 16 kohm
-* Four rppd segments w=1u l=15.3u, the same segment as Rb in the bias block, so Icp*R tracks.
-XR1 vctrl zr1 vss rppd w=1u l=15.3u b=0
-XR2 zr1 zr2 vss rppd w=1u l=15.3u b=0
-XR3 zr2 zr3 vss rppd w=1u l=15.3u b=0
-XR4 zr3 n1 vss rppd w=1u l=15.3u b=0
+* R, 17 kohm
+* Four rppd segments w=1u l=16.2u, the width and sheet of Rb in the bias block, so Icp*R tracks.
+* With the pump at 100 uA this puts the crossover at 3.5 to 4.4 MHz over the lock points between
+* the trips at tt, ss_hot and ff_cold.
+XR1 vctrl zr1 vss rppd w=1u l=16.2u b=0
+XR2 zr1 zr2 vss rppd w=1u l=16.2u b=0
+XR3 zr2 zr3 vss rppd w=1u l=16.2u b=0
+XR4 zr3 n1 vss rppd w=1u l=16.2u b=0
 
 * C1, 13.6 pF
 * Fourteen times vctrl's whole capacitance. The node's own load (varactors, pump, follower,
