@@ -29,31 +29,32 @@ XMSP tank_p enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMSN tank_n enb hold vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * varactor bias
-* The varactor gates are AC coupled and biased apart, the low group one diode
-* drop below top and the high group 35/75 of that drop below top. The drop grows
-* as the part cools, which moves the curves toward lower vctrl and offsets the
-* larger cold swing, so a lock taken on either trip stays inside vdd/4 to 3vdd/4
-* from one temperature extreme to the other.
-XMB top top bias_low vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ wide and lightly run, so that its drop falls about 0.45 mV/K as it warms
-XRB2 bias_low vss vss rppd w=0.5u l=25u b=0 $ about 60 uA, low group near 0.78 V at tt
+* The varactor groups are AC coupled and biased far apart, the high group at vdd and the low
+* group at 25/27 of the diode node one NMOS drop below top. At the small swing of ss_hot each
+* group's capacitance step lies mostly outside the trips, and the larger swing of tt and ff_cold
+* spreads it into them, so the gain between the trips changes little with the corner. The drop
+* grows as the part cools and lowers the low group's bias, which keeps a lock taken on either
+* trip inside vdd/4 to 3vdd/4 from one temperature extreme to the other.
+XMB top top diode vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ wide and lightly run, so that its drop falls about 0.45 mV/K as it warms
+XRB1 diode bias_low vss rppd w=0.5u l=2u b=0 $ tap 2 of 27 um down, low group near 0.72 V at tt
+XRB2 bias_low vss vss rppd w=0.5u l=25u b=0 $ about 55 uA through the diode
 XCB bias_low vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the low gates' common bias
-XRB3 top bias_high vss rppd w=0.5u l=35u b=0 $ 35 of 75 um across the diode, high group near 0.99 V at tt
-XRB4 bias_high bias_low vss rppd w=0.5u l=40u b=0 $ about 10 uA, a fifth of the diode's current
+XRB3 vdd bias_high vss rppd w=0.5u l=10u b=0 $ carries no DC current, so the high group sits at vdd, and with XCBH filters the supply above about 150 MHz
 XCBH bias_high vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, as XCB for the low group
 
 * varactors, low group, tank_p
-XVpL vctrl gate_low_p vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1 $ 5u x 0.3u fingers have the best Q (10 to 35); 13 of them leave adjacent bands at least 50 % overlap between the trips
-XCCpL tank_p gate_low_p cap_cmim w=22u l=22u $ 0.73 pF, several times the group, so most of the swing reaches the gates
+XVpL vctrl gate_low_p vctrl vss sg13_lv_nmos w=60u l=0.3u ng=12 as=12.28p ad=12.28p ps=69.53u pd=69.53u rfmode=1 $ 5u x 0.3u fingers have the best Q (10 to 35), and 12 here with 13 in the high group give 460 to 560 MHz/V at the lock points
+XCCpL tank_p gate_low_p cap_cmim w=21u l=21u $ 0.66 pF, several times the group, so most of the swing reaches the gates
 XRGpL gate_low_p bias_low vss rppd w=0.5u l=38u b=0 $ 20 kohm adds about 1 % to the tank loss
 
 * varactors, high group, tank_p
-XVpH vctrl gate_high_p vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1
-XCCpH tank_p gate_high_p cap_cmim w=22u l=22u
+XVpH vctrl gate_high_p vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1 $ mostly inverted between the trips, so each finger here costs more fixed capacitance than one of the low group
+XCCpH tank_p gate_high_p cap_cmim w=22u l=22u $ 0.73 pF
 XRGpH gate_high_p bias_high vss rppd w=0.5u l=38u b=0
 
 * varactors, low group, tank_n
-XVnL vctrl gate_low_n vctrl vss sg13_lv_nmos w=65u l=0.3u ng=13 as=13.3p ad=13.3p ps=75.32u pd=75.32u rfmode=1
-XCCnL tank_n gate_low_n cap_cmim w=22u l=22u
+XVnL vctrl gate_low_n vctrl vss sg13_lv_nmos w=60u l=0.3u ng=12 as=12.28p ad=12.28p ps=69.53u pd=69.53u rfmode=1
+XCCnL tank_n gate_low_n cap_cmim w=21u l=21u
 XRGnL gate_low_n bias_low vss rppd w=0.5u l=38u b=0
 
 * varactors, high group, tank_n
@@ -64,7 +65,7 @@ XRGnH gate_high_n bias_high vss rppd w=0.5u l=38u b=0
 * bank bit 3
 XB3P band3_b band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB3N band3_b band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC3P0 tank_p bank3_p cap_cmim w=4.7u l=4.7u $ 33 fF unit: fifteen steps of 0.9 to 1.3 % at tt cover the locked range at both passive crossings with 2 % to spare
+XC3P0 tank_p bank3_p cap_cmim w=4.7u l=4.7u $ 33 fF unit: fifteen steps of 0.9 to 1.3 % at tt cover the locked range at both passive crossings with 1.7 % to spare
 XC3N0 tank_n bank3_n cap_cmim w=4.7u l=4.7u
 XC3P1 tank_p bank3_p cap_cmim w=4.7u l=4.7u
 XC3N1 tank_n bank3_n cap_cmim w=4.7u l=4.7u
@@ -134,6 +135,7 @@ CwT tail vss 3f
 CwH top vss 3f
 CwB tail_bias vss 2f
 CwE enb vss 3f
+CwD diode vss 1f
 CwL bias_low vss 1f
 CwBH bias_high vss 1f
 CwGLP gate_low_p vss 2f

@@ -303,9 +303,10 @@ class Bench:
         return self.folder / f"{name}.txt"
 
     def varactor_bias(self):
-        """top and the varactor bias nodes with the tank still, and each bias node's slope against top.
-        The bias nodes hang on top through the diode, so the slope is taken from a second operating
-        point 10 mV up in supply, as in the oscillator bench."""
+        """top and the varactor bias nodes with the tank still, and the low node's slope against top.
+        The low group's bias hangs on top through the diode, so its slope is taken from a second
+        operating point 10 mV up in supply, as in the oscillator bench. The high group's bias sits at
+        vdd, so it has no slope against top."""
         nets = {"top": "xvco.top", "low": "xvco.bias_low", "high": "xvco.bias_high"}
         control = []
         for supply, suffix in ((self.vdd, "first"), (self.vdd + 0.01, "second")):
@@ -323,7 +324,7 @@ class Bench:
             raise RuntimeError("top does not rise with the supply")
         return {"top": first["top"],
                 "levels": {nets[name]: first[name] for name in ("low", "high")},
-                "slopes": {nets[name]: (second[name] - first[name]) / rise for name in ("low", "high")}}
+                "slopes": {nets["low"]: (second["low"] - first["low"]) / rise}}
 
     def free_running_wave(self, name, vctrl, codes, dwell, step):
         """The prescaler chain free-running with the oscillator off, stepping through the codes.

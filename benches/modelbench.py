@@ -33,7 +33,7 @@ COUPLED_NETS = {"xvco.gate_low_p": "xvco.bias_low", "xvco.gate_low_n": "xvco.bia
                 "xdiv4.ga": "vbiasp", "xdiv4.gb": "vbiasp", "xdiv4.gtp": "xdiv4.hold", "xdiv4.gtn": "xdiv4.hold"}
 FOLLOWER_NETS = ["xdiv4.tsp", "xdiv4.tsn", "xvco.tail"]
 FOLLOWER_TOLERANCE_V = 20e-3
-DIODE_NETS = ["xvco.bias_low", "xvco.bias_high"]
+DIODE_NETS = ["xvco.bias_low"]
 SLOW_NETS = [*COUPLED_NETS, *DIODE_NETS, "xvco.top", "vbiasp", "xdiv4.hold", *FOLLOWER_NETS]
 
 # free-running prescaler
@@ -669,8 +669,9 @@ def varactor_bias(bench):
 
 
 def diode_targets(bias, top):
-    """Levels of the varactor bias nodes at a mean of top, along their slopes from the operating point."""
-    return {net: level + bias["slopes"][net] * (top - bias["top"]) for net, level in bias["levels"].items()}
+    """Levels of the varactor bias nodes at a mean of top, along their slopes from the operating point.
+    A node with no slope (the high group's, on vdd) stays at its level."""
+    return {net: level + bias["slopes"].get(net, 0.0) * (top - bias["top"]) for net, level in bias["levels"].items()}
 
 
 def settle_oscillator(bench, band, vctrl, initial, name):
@@ -680,8 +681,9 @@ def settle_oscillator(bench, band, vctrl, initial, name):
     nanoseconds once the tank swings. Each run therefore starts with those nodes holding the charge
     that makes their mean equal to their bias node's, found from the run before, and with the tail
     nodes at their running levels. A run whose coupled nodes are off by over 10 mV (about 0.05 % of
-    frequency), or whose tails moved by over 20 mV, is repeated from the corrected start. The bias
-    nodes of the varactors follow the mean of top through the diode and start at that level."""
+    frequency), or whose tails moved by over 20 mV, is repeated from the corrected start. The low
+    group's bias node follows the mean of top through the diode and starts at that level, and the high
+    group's stays at vdd."""
     kick = {"tank_p": bench.vdd / 2 + 0.025, "tank_n": bench.vdd / 2 - 0.025}
     initial = dict(kick, **(initial or {}))
     bias = varactor_bias(bench)

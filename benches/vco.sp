@@ -47,8 +47,8 @@ Rband0 band0_source band0 1k
 * AC-coupled varactor and divider load gates need not settle through their 20 kohm resistors.
 .param kick = 0.08
 .param ic_cm = 0.65 ic_vctrl = 0.3 ic_top = 1.17 ic_tail = 0.15 ic_vbiasp = 0.58
-.param ic_bias_low = 0.70 ic_bias_high = 0.94
-.param ic_gate_low_p = 0.70 ic_gate_low_n = 0.70 ic_gate_high_p = 0.94 ic_gate_high_n = 0.94
+.param ic_bias_low = 0.70 ic_bias_high = 1.2
+.param ic_gate_low_p = 0.70 ic_gate_low_n = 0.70 ic_gate_high_p = 1.2 ic_gate_high_n = 1.2
 .param ic_ga = 0.58 ic_gb = 0.58
 .ic v(tank_p)={ic_cm + kick/2} v(tank_n)={ic_cm - kick/2} v(vctrl)={ic_vctrl} v(vbiasp)={ic_vbiasp}
 .ic v(xvco.top)={ic_top} v(xvco.tail)={ic_tail} v(xvco.bias_low)={ic_bias_low} v(xvco.bias_high)={ic_bias_high}
@@ -113,7 +113,6 @@ let bit1 = 0
 let bit0 = 0
 let volts = 0
 let slope_low = 0
-let slope_high = 0
 let supply_step = 0
 let ring_dc = 0
 let kick = 0.08
@@ -210,13 +209,12 @@ dowhile band < 16
       alterparam ring_cm = $&ring_dc
       destroy all
 
-      * The bias nodes hang on top through diodes, so their share of a change of top is taken
-      * from a second operating point 10 mV up in supply.
+      * The low group's bias hangs on top through the diode, so its share of a change of top is
+      * taken from a second operating point 10 mV up in supply. The high group's sits at vdd.
       let supply_step = supply + 0.01
       alter Vdd dc = $&supply_step
       op
       let slope_low = (v(xvco.bias_low) - dc[5])/(v(xvco.top) - dc[2])
-      let slope_high = (v(xvco.bias_high) - dc[6])/(v(xvco.top) - dc[2])
       alter Vdd dc = $&supply
       destroy all
     end
@@ -314,12 +312,12 @@ dowhile band < 16
           echo band $&band at $&volts V: no steady oscillation
         end
       else
-        * vctrl at its source, both bias nodes and their gates where the mean of top puts them,
-        * fast nodes at their own mean
+        * vctrl at its source, the low bias node and its gates where the mean of top puts them,
+        * the high ones at vdd, fast nodes at their own mean
         let target = means
         let target[1] = dc[1]
         let target[5] = dc[5] + slope_low*(means[2] - dc[2])
-        let target[6] = dc[6] + slope_high*(means[2] - dc[2])
+        let target[6] = dc[6]
         let target[7] = target[5]
         let target[8] = target[5]
         let target[9] = target[6]

@@ -2,8 +2,9 @@
 
 Coverage and overlap are given over the whole window, vdd/4 to 3vdd/4, and again between the window
 comparators' trips that the bench measures at its corner, where ACQUIRE accepts a lock (design review
-D3). Each band's gain is taken between the trips. The swing takes every point from vdd/4 to 3vdd/4,
-where vctrl may drift once locked."""
+D3). Each band's gain is taken between the trips, and its spread over the bands that a 191 to 199 MHz
+reference can select. The swing takes every point from vdd/4 to 3vdd/4, where vctrl may drift once
+locked."""
 
 import math
 import os
@@ -17,6 +18,7 @@ HEADER = "band vctrl_v frequency_hz swing_v runs residual_mv"
 TRIPS = "trips.txt"
 TRIPS_HEADER = "lo_trip_v hi_trip_v"
 SAME_V = 1e-4
+LOCKED_HZ = (32 * 191e6, 32 * 199e6)
 
 
 class TableError(Exception):
@@ -120,6 +122,15 @@ def trip_gain(points, trips):
     return (f_high - f_low) / (v_high - v_low)
 
 
+def locking_bands(inside):
+    """Bands whose range between the trips meets the locked range, the ones a reference can select."""
+    bands = [band for band in range(BANDS)
+             if band_range(inside[band])[0] <= LOCKED_HZ[1] and band_range(inside[band])[1] >= LOCKED_HZ[0]]
+    if not bands:
+        raise TableError("no band reaches the locked range between the trips")
+    return bands
+
+
 def figures(curves, vdd, trips):
     check_window(curves, vdd, trips)
     inside = accepted(curves, trips)
@@ -140,6 +151,9 @@ def figures(curves, vdd, trips):
         result[f"gain_b{band}_mhz_per_v"] = gain
     result["gain_min_mhz_per_v"] = min(gains)
     result["gain_max_mhz_per_v"] = max(gains)
+    locking = [gains[band] for band in locking_bands(inside)]
+    result["gain_lock_min_mhz_per_v"] = min(locking)
+    result["gain_lock_max_mhz_per_v"] = max(locking)
     result["swing_min_v"] = min(swing for _, _, swing in everything)
     return result
 

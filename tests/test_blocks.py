@@ -44,12 +44,12 @@ def bias_bench(log):
     return bench
 
 
-def test_varactor_bias_takes_each_slope_against_top_from_the_two_supplies():
+def test_varactor_bias_takes_the_low_slope_against_top_from_the_two_supplies():
     bias = bias_bench("varactor_bias.log").varactor_bias()
     assert bias["top"] == pytest.approx(1.1629072)
     assert bias["levels"] == pytest.approx({"xvco.bias_low": 0.7842507, "xvco.bias_high": 0.9861084})
-    assert bias["slopes"]["xvco.bias_low"] == pytest.approx(0.0077749 / 0.0090336, rel=1e-4)
-    assert bias["slopes"]["xvco.bias_high"] == pytest.approx(0.0084459 / 0.0090336, rel=1e-4)
+    # the high group's bias sits at vdd, so only the low one follows top
+    assert bias["slopes"] == pytest.approx({"xvco.bias_low": 0.0077749 / 0.0090336}, rel=1e-4)
 
 
 @pytest.mark.parametrize("log", ["varactor_bias_nan.log", "varactor_bias_missing.log"])

@@ -863,3 +863,9 @@ def test_diode_targets_move_each_bias_node_along_its_own_slope():
     assert modelbench.diode_targets(bias, 1.16) == pytest.approx({"xvco.bias_low": 0.78, "xvco.bias_high": 0.99})
     assert modelbench.diode_targets(bias, 1.14) == pytest.approx({"xvco.bias_low": 0.78 - 0.0172,
                                                                   "xvco.bias_high": 0.99 - 0.0188})
+
+
+def test_diode_targets_hold_a_node_without_a_slope():
+    # the high group's bias on vdd stays put while top falls 20 mV
+    bias = {"top": 1.16, "levels": {"xvco.bias_low": 0.72, "xvco.bias_high": 1.2}, "slopes": {"xvco.bias_low": 0.8}}
+    assert modelbench.diode_targets(bias, 1.14) == pytest.approx({"xvco.bias_low": 0.72 - 0.016, "xvco.bias_high": 1.2})

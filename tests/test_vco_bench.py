@@ -99,6 +99,34 @@ def test_gain_without_a_point_at_a_trip_fails():
         vco_tuning.trip_gain(points, (0.45, 0.76))
 
 
+def test_gain_spread_takes_only_the_bands_a_reference_selects():
+    # bands 5 to 9 reach 6.112 to 6.368 GHz between the trips, band 6 at 380 MHz/V and band 8 at 620;
+    # band 3 at 800 MHz/V and band 10 at 200 MHz/V come near the locked range but not into it
+    curves = vco_tuning.read_table(CASES / "vco_locking_bands.txt")
+    assert vco_tuning.locking_bands(vco_tuning.accepted(curves, EIGHTHS)) == [5, 6, 7, 8, 9]
+    result = figures("vco_locking_bands.txt")
+    assert (result["gain_b3_mhz_per_v"], result["gain_b10_mhz_per_v"]) == (pytest.approx(800), pytest.approx(200))
+    assert (result["gain_lock_min_mhz_per_v"], result["gain_lock_max_mhz_per_v"]) == (pytest.approx(380), pytest.approx(620))
+    assert (result["gain_min_mhz_per_v"], result["gain_max_mhz_per_v"]) == (pytest.approx(200), pytest.approx(800))
+
+
+def test_gain_spread_of_selected_bands_in_the_other_order():
+    # the two bent bands swapped about mid-rail, the stronger one first
+    curves = vco_tuning.read_table(CASES / "vco_locking_bands.txt")
+    curves[6], curves[8] = ([(volts, hz + 240e6 * (volts - 0.6), swing) for volts, hz, swing in curves[6]],
+                            [(volts, hz - 240e6 * (volts - 0.6), swing) for volts, hz, swing in curves[8]])
+    result = vco_tuning.figures(curves, VDD, EIGHTHS)
+    assert (result["gain_b6_mhz_per_v"], result["gain_b8_mhz_per_v"]) == (pytest.approx(620), pytest.approx(380))
+    assert (result["gain_lock_min_mhz_per_v"], result["gain_lock_max_mhz_per_v"]) == (pytest.approx(380), pytest.approx(620))
+
+
+def test_no_band_in_the_locked_range_fails():
+    curves = vco_tuning.read_table(CASES / "vco_locking_bands.txt")
+    curves = {band: [(volts, hz + 2e9, swing) for volts, hz, swing in points] for band, points in curves.items()}
+    with pytest.raises(vco_tuning.TableError):
+        vco_tuning.figures(curves, VDD, EIGHTHS)
+
+
 def test_swing_takes_the_whole_window():
     # the gain between the trips, and the swing over every point
     result = window_figures()

@@ -31,12 +31,14 @@ that state. The starting values are node voltages given by `.ic`.
 | top, tail, vbiasp | running mean | equal to their own mean |
 | vctrl | below its source by the lift that the oscillation gives it | mean equals the source (no DC current in the bench's 1 kohm) |
 | four varactor gates | running mean | mean equals the level of their bias node (no DC current in 20 kohm) |
-| bias_low, bias_high | running mean | mean equals its DC level moved by its slope against `top` times the change of top's mean |
+| bias_low | running mean | mean equals its DC level moved by its slope against `top` times the change of top's mean |
+| bias_high | DC level | stays at vdd |
 | divider load gates ga, gb | running mean | mean equals the mean of vbiasp |
 | divider latches l1 and l3 | 0.2 V apart, in opposite senses | the ring divides from the first cycle |
 
-The varactor bias nodes hang on `top` through a diode, so they do not follow it in proportion. The
-bench takes each node's slope against `top` from a second operating point 10 mV up in supply.
+The low group's bias node hangs on `top` through a diode, so it does not follow it in proportion.
+The bench takes its slope against `top` from a second operating point 10 mV up in supply. The high
+group's bias node sits at vdd (`doc/notes/vco-gain.md`).
 
 The differential step across the coil makes the operating point drive a current through the coil's
 series resistance, so the tank starts at a zero crossing with about the energy of its final swing
