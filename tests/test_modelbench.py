@@ -901,3 +901,9 @@ def test_search_level_fails_where_no_level_gives_two_steps():
     params = modelbench.read_params(CASES / "params_complete.txt")
     with pytest.raises(modelbench.ModelFailure):
         modelbench.stepped_search_level(params, 195e6, steps=5)
+
+
+def test_diode_targets_hold_a_node_without_a_slope():
+    # the high group's bias on vdd stays put while top falls 20 mV
+    bias = {"top": 1.16, "levels": {"xvco.bias_low": 0.72, "xvco.bias_high": 1.2}, "slopes": {"xvco.bias_low": 0.8}}
+    assert modelbench.diode_targets(bias, 1.14) == pytest.approx({"xvco.bias_low": 0.72 - 0.016, "xvco.bias_high": 1.2})
