@@ -1000,16 +1000,56 @@ def model_runs(params_path, folder, pool):
     return starts, losses
 
 
-def stepped_search_level(params, reference, steps=2, pitch=0.01):
-    """The force level nearest below the measured one at which the search, along the table, leaves a band
-    that ACQUIRE must step out of the given number of times."""
+# The search counts fb edges against 128 in a window of 64 clk_half cycles, so a band within one count
+# (0.8 %, most of the 1.1 % between bands) of the reference is kept or passed by the phase of the window
+TWO_STEP_ROUNDS = 3
+
+
+def stepped_search_levels(params, reference, steps=2, pitch=0.01):
+    """The widest run of force levels below the measured one at which the search, along the table, leaves
+    a band that ACQUIRE must step out of the given number of times, ordered from its middle outward."""
+    runs, current = [], []
     level = params["force_v"]
     while level - pitch > params["vco_vctrl_v"][0]:
         level -= pitch
         choice = band_search.acquire(dict(params, force_v=level), reference)
         if choice is not None and choice["steps"] == steps:
-            return level
-    raise ModelFailure(f"no force level leaves {steps} band steps at {reference / 1e6:.1f} MHz")
+            current.append(level)
+        elif current:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    widest = max(runs, key=len, default=[])
+    middle = len(widest) // 2
+    return sorted(widest, key=lambda value: (abs(widest.index(value) - middle), widest.index(value)))
+
+
+def two_step_starts(params, params_path, folder, pool, steps=2):
+    """Cold starts with the force level moved so that the search, along the table, ends the given number
+    of bands off, a level a reference. The logic's count decides a band near the reference by the
+    window's phase, so some take a step fewer. A round of every reference runs at the next level out
+    from the middle until a round has a start with the steps asked for. Each is (reference, level,
+    result)."""
+    place = worker_folders(folder / "two_steps")
+    levels = {reference: stepped_search_levels(params, reference, steps) for reference in REFERENCES_HZ}
+    if not any(levels.values()):
+        raise ModelFailure(f"no force level leaves {steps} band steps at any reference")
+
+    def start(case):
+        reference, level = case
+        moved = place()
+        changed = moved / "params_two_steps.txt"
+        write_params(changed, dict(params, force_v=level), f"{params_path} with force_v moved to {level:.3f} V")
+        return reference, level, runner.cold_start(str(changed), str(moved), reference)
+
+    done = []
+    for turn in range(TWO_STEP_ROUNDS):
+        cases = [(reference, found[turn]) for reference, found in levels.items() if turn < len(found)]
+        done += list(pool.map(start, cases))
+        if any(result["band_steps"] == steps for _, _, result in done):
+            break
+    return done
 
 
 # cross-temperature runs
@@ -1336,15 +1376,21 @@ def run(bench):
         print(f"lock_time_us = {lock_time * 1e6:.4f}")
 
         # ACQUIRE takes at most two band steps, so a search that ends two bands off bounds the lock time
-        level = stepped_search_level(params, reference)
-        moved = folder / "params_two_steps.txt"
-        write_params(moved, dict(params, force_v=level), f"{params_path} with force_v moved to {level:.3f} V")
-        (folder / "two_steps").mkdir(exist_ok=True)
-        result = runner.cold_start(str(moved), str(folder / "two_steps"), reference)
-        print(f"cold start at {reference / 1e6:.0f} MHz with the force level at {level:.3f} V: band {result['band']} "
-              f"after {result['band_steps']} ACQUIRE band steps, lock {result['lock_time_s'] * 1e6:.4f} us, "
-              f"cal_fail {result['cal_fail']}")
-        print(f"lock_time_two_steps_us = {result['lock_time_s'] * 1e6:.4f}")
+        stepped = two_step_starts(params, params_path, folder, pool)
+        for reference, level, result in stepped:
+            print(f"cold start at {reference / 1e6:.0f} MHz with the force level at {level:.3f} V: band {result['band']} "
+                  f"after {result['band_steps']} ACQUIRE band steps, lock {result['lock_time_s'] * 1e6:.4f} us, "
+                  f"cal_fail {result['cal_fail']}")
+        failed = [f"{reference / 1e6:.0f} MHz" for reference, _, result in stepped
+                  if result["cal_fail"] or not result["locked"]]
+        if failed:
+            raise ModelFailure("cold starts with the force level moved failed to lock at " + ", ".join(failed))
+        twice = [(reference, result) for reference, _, result in stepped if result["band_steps"] == 2]
+        if not twice:
+            raise ModelFailure("no cold start with the force level moved took two ACQUIRE band steps")
+        lock, reference = worst_lock(twice, runner.COLD_START_S)
+        print(f"slowest of {len(twice)} cold starts with two band steps at {reference / 1e6:.0f} MHz")
+        print(f"lock_time_two_steps_us = {lock * 1e6:.4f}")
     except (ModelFailure, RuntimeError, ValueError) as error:
         failures.append(str(error))
     try:

@@ -328,7 +328,7 @@ Review of the drawn divider and the whole IP
 --------------------------------------------
 
 The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
-The rows below are the findings taken up so far. The others (D5, D7, D8, D10) stand in
+The rows below are the findings taken up so far. The others (D5, D10) stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -416,6 +416,27 @@ The rows below are the findings taken up so far. The others (D5, D7, D8, D10) st
        from the preset, every block transistors and the divide-by-4 extracted, end at 19.2, 10.9 and
        4.4 ps (largest of the last 20 cycles) with no count error, in 112 to 125 CPU minutes a corner.
        ``doc/lock_transient.png`` redrawn from the tt run.
+   * - D7
+     - The loop's crossover was 5.8, 4.8 and 6.3 MHz at tt, ss_hot and ff_cold with 50, 54 and 49
+       degrees, because the oscillator gain came out at 456 to 516 MHz/V against the plan's 330.
+       With the sixteen-band oscillator it reached 7.34 MHz and 49.3 degrees at ss_hot.
+     - Degrades margin and jitter filtering of the reference
+     - The pump runs at 4 x its 25 uA reference (100 uA), the filter's R is 17 kohm, and the varactor
+       groups are biased far apart so that the gain between the trips changes little with the corner
+       (E5). The model bench judges the crossover at every lock point between the trips, not at the
+       band nearest mid-rail.
+     - Model bench ``crossover_min_mhz``, ``crossover_max_mhz`` and ``phase_margin_deg`` at tt,
+       ss_hot and ff_cold in CI, and at ss_hot_bcs and ff_cold_wcs by ``signoff sim`` (figures in
+       E5).
+   * - D8
+     - In the settling run the static phase error was 26.5, 44.5 and 10.3 ps at tt, ss_hot and
+       ff_cold, and the loop bench locked in a band that the logic would not have kept.
+     - Weakens the lock rows and hides the real operating point
+     - The loop bench's preset runs the logic's four-bit search and ACQUIRE's band steps, and fails
+       when the lock lies outside the trips. The systematic part came from where the phase was read,
+       from the dummy follower and from the settling run's time step (E6).
+     - Loop bench ``static_error_ps`` at every corner (figures in E6), with the lock vctrl printed
+       against the trips. Preset tests in ``tests/test_pll_preset.py``.
 
 Review of the calibration range at five corners
 -----------------------------------------------
@@ -423,8 +444,7 @@ Review of the calibration range at five corners
 The third landing was read again with a clean-clone CI run, the oscillator and model benches at the
 two passive crossings, and the divider bench against the count chain. The sign-off corners are now
 five: tt, ss_hot, ff_cold, and the crossings ss_hot_bcs and ff_cold_wcs, where the oscillator and
-divider rows run. The findings below are those taken up so far. E4 to E7 stand in ``signoff/pending``
-under ``loop-bandwidth`` and ``static-error``.
+divider rows run.
 
 .. list-table::
    :header-rows: 1
@@ -462,9 +482,11 @@ under ``loop-bandwidth`` and ``static-error``.
        (``doc/notes/vco-drift.md``). The model bench prints its edge margin as a row
        (``edge_margin``, at least 0 mV in both directions), adds a lock 2 mV inside each trip to
        the cross-temperature cases, and fails a case on any rule breach but the window rule's.
+       Since E5 the high group hangs on vdd and the low group on a tap at 25/27 of the diode node,
+       whose drop still grows as the part cools.
      - Model bench ``edge_margin_mv`` at tt, ss_hot and ff_cold: 100.7, 46.0 and 85.4 mV (signoff sim on the
        tree of 1649fbb, against -13.7 mV at ff_cold before), with no cross-temperature
-       failure. ``vco`` bench at both temperature extremes at the five corners' process, supply and
+       failure. With the bias of E5: 105.2, 68.4 and 68.3 mV (clean-clone CI run of ac93350), again with no cross-temperature failure. ``vco`` bench at both temperature extremes at the five corners' process, supply and
        passives: at least 36.0 mV inside the pump's range (band 15 at ss_hot, lower trip, 125 to -40
        C). Parser and judge tests in ``tests/test_model_runner.py`` and ``tests/test_modelbench.py``.
    * - E3
@@ -481,6 +503,63 @@ under ``loop-bandwidth`` and ``static-error``.
        and ff_cold, ``benches/crossings.toml`` at ss_bcs and ff_wcs): codes 16, 22, 10, 11 and 21
        against 16, 22, 10, 11 and 20, and within one at the other temperature extreme. Search tests
        on a stand-in ring in ``tests/test_deck_dividers.py``.
+   * - E4
+     - After an ACQUIRE band step the force pulled vctrl through 0.8 kohm for CENTRE_WAIT = 20
+       clk_half cycles, but C1 sat behind the filter's 16 kohm, so 41 % of a 150 mV step was left on
+       C1 at tt and vctrl fell back onto it after the release. The model set both nodes at once.
+     - Model optimistic on a model-judged row
+     - The filter has a force leg of its own on C1, half the pump's leg, and both legs drive their
+       footer through a second inverter so that it opens after the header
+       (``doc/notes/force-settling.md``). The model integrates both nodes through the legs'
+       resistances, which the model bench measures (``force_ohm``, ``force_c1_ohm``).
+     - Pump bench row ``force_settle`` (C1 and vctrl from 3/8 vdd, force for CENTRE_WAIT, vctrl 20 ns
+       after the release): 0.660, 1.675 and 0.096 mV at tt, ss_hot and ff_cold (clean-clone CI run of ac93350), with the model's figure of the
+       same case printed beside it. The model bench moves the force level at each reference so that
+       the search ends two bands off along the table, and prints the slowest cold start that took
+       two ACQUIRE band steps (``lock_time_two_steps_us``): 9.09 us at 197 MHz, 9.36 us at 194 MHz
+       and 9.32 us at 191 MHz at tt, ss_hot and ff_cold, where 1, 5 and 1 of 7, 9 and 6 starts took
+       two steps and the others one (``two_step_starts`` run on the model parameters of the
+       clean-clone CI run of ac93350, ``doc/notes/model-two-step-start.md``). Model tests in
+       ``tests/test_model_runner.py`` and ``tests/test_pump.py``.
+   * - E5
+     - Within one band the oscillator gain ran from 359 to 581 MHz/V between the lock points, so the
+       crossover ran from 3.9 to 6.3 MHz with 49 to 57 degrees. With sixteen bands the gain between
+       the trips spanned 457 to 782 MHz/V over the three corners, falling steeply with vctrl at ss_hot.
+     - Degrades margin
+     - The high varactor group hangs on vdd and the low group on a tap of the diode below ``top``, so
+       that each group's capacitance step lies mostly outside the trips at the small swing of ss_hot
+       and spreads into them at tt and ff_cold (``doc/notes/vco-gain.md``). Icp·R is set from the
+       measured gain (D7). The noise budget runs at the band and lock point of the logic's search.
+     - Model bench at tt, ss_hot and ff_cold (CI): gain between the trips 456 to 573, 488 to 544 and 466 to 564 MHz/V,
+       crossover 3.56 to 4.35, 3.52 to 3.88 and 3.89 to 4.60 MHz, least margin 55.9, 57.4 and 54.8 degrees (clean-clone CI run of ac93350). The margin at ff_cold misses 55 degrees and stands in ``signoff/pending``. At the passive crossings
+       (``signoff sim`` on the tree of ac93350): 3.25 to 3.69 MHz with at least 57.8 degrees at ss_hot_bcs and 3.94 to 4.63 MHz with 53.5 degrees at ff_cold_wcs, for a gain of 443 to 511 and 480 to 581 MHz/V. Oscillator bench
+       ``gain_lock_min_mhz_per_v`` and ``gain_lock_max_mhz_per_v`` at five corners. Tests in
+       ``tests/test_band_search.py`` and ``tests/test_modelbench.py``.
+   * - E6
+     - The settling runs ended with static errors of 10.2, 26.3 and 45.1 ps, and the pump bench's
+       mismatch samples had a mean near 20 ps, so the stretch row missed by its systematic part.
+     - Thins the lock rows
+     - Three causes (``doc/notes/static-error.md``). The detector's flops switch well away from vdd/2,
+       so their delay followed the different edges of ref_buf and fb; the detector now clocks both
+       through matched inverters into equal loads, and the bench reads the phase there, printing the
+       pin reading beside it. The dummy follower slid up to 21 mV off vctrl; a folded cascode with
+       both input pairs holds it within 6 mV. The settling run's 50 ps step left the stand-in's fb
+       edge on one or two time points; it is now 10 ps. The stretch figure's move from 16.4 to
+       42.9 ps came from 4a5a074, whose two new bias devices changed every later mismatch draw.
+     - Loop bench ``static_error_ps`` 0.89, 3.67 and -0.16 ps at tt, ss_hot and ff_cold, against 22.0, 37.2 and 11.3 ps read at ref_buf and fb (clean-clone CI run of ac93350). Pump bench
+       stretch rows ``static_phase`` (worst of 12) and ``static_phase_mean`` (mean of the signed
+       offsets): STRETCH_FIGURES.
+   * - E7
+     - At 195 MHz band 4 reached 6.24 GHz at 0.710 V in the model's parameters, 0.744 V in the
+       oscillator bench and 0.756 V in the loop bench's tuning runs, because each bench loaded and
+       drove the tank its own way.
+     - Weakens the model's window and lock-time figures
+     - Every bench tunes one oscillator: the divide-by-4 with its control and converter, the filter
+       on vctrl and the analog top's wire loads (``benches/blocks.py``, ``oscillator_and_divider``),
+       which ``benches/vco.sp`` repeats line for line.
+     - ``make agreement`` (``benches/tuning_agreement.py``) on the CI run's folders at tt:
+       AGREEMENT_FIGURES. ``tests/test_blocks.py`` fails when the oscillator bench's lines part from
+       the others.
    * - E8
      - In bypass, a reference that restarts 0.1 ns before ``ref_loss`` rises gives an output pulse
        of 830 ps at ff_cold, a third of the reference's own high time. It meets the row's 40 % of

@@ -20,13 +20,14 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "model" / "params" / "typical.txt"))
     parser.add_argument("--run", help="params.txt of a model bench run at tt to take instead of a new run, "
                                       "for example one of a sign-off run")
+    parser.add_argument("--label", help="words naming the run given by --run, for the file's first line")
     arguments = parser.parse_args()
 
     if arguments.run:
         produced = Path(arguments.run)
         if not produced.exists():
             raise SystemExit(f"{produced} does not exist")
-        source = f"`{produced}`"
+        source = (f"{arguments.label}, " if arguments.label else "") + f"`{produced}`"
     else:
         # The bench writes params.txt before its model runs, so a model failure later in the run still
         # leaves a complete file. Only a file written by this run is taken.

@@ -889,18 +889,64 @@ def test_diode_targets_move_each_bias_node_along_its_own_slope():
                                                                   "xvco.bias_high": 0.99 - 0.0188})
 
 
-def test_search_level_for_two_band_steps():
-    params = modelbench.read_params(CASES / "params_complete.txt")
-    level = modelbench.stepped_search_level(params, 195e6)
-    assert level < params["force_v"]
-    assert band_search.acquire(dict(params, force_v=level), 195e6)["steps"] == 2
-    assert band_search.acquire(dict(params, force_v=level + 0.01), 195e6)["steps"] != 2
+def stepped_acquire(runs):
+    """A stand-in for ACQUIRE that takes two band steps where the force level lies in one of the runs."""
+    def acquire(params, reference):
+        level = round(params["force_v"], 3)
+        return {"band": 3, "vctrl": 0.6, "steps": 2 if any(low <= level <= high for low, high in runs) else 1}
+    return acquire
 
 
-def test_search_level_fails_where_no_level_gives_two_steps():
+def test_search_levels_run_from_the_middle_of_the_widest_run(monkeypatch):
+    monkeypatch.setattr(band_search, "acquire", stepped_acquire([(0.33, 0.34), (0.40, 0.46)]))
+    params = {"force_v": 0.6, "vco_vctrl_v": [0.3, 0.45, 0.6, 0.75, 0.9]}
+    levels = modelbench.stepped_search_levels(params, 195e6)
+    assert levels == pytest.approx([0.43, 0.44, 0.42, 0.45, 0.41, 0.46, 0.40])
+    monkeypatch.setattr(band_search, "acquire", stepped_acquire([(0.40, 0.41), (0.32, 0.36)]))
+    assert modelbench.stepped_search_levels(params, 195e6) == pytest.approx([0.34, 0.35, 0.33, 0.36, 0.32])
+
+
+def test_search_levels_are_empty_where_no_level_gives_the_steps():
     params = modelbench.read_params(CASES / "params_complete.txt")
-    with pytest.raises(modelbench.ModelFailure):
-        modelbench.stepped_search_level(params, 195e6, steps=5)
+    assert modelbench.stepped_search_levels(params, 195e6, steps=5) == []
+
+
+def fake_starts(monkeypatch, levels, steps_at):
+    monkeypatch.setattr(modelbench, "stepped_search_levels", lambda params, reference, steps=2: levels.get(reference, []))
+    seen = []
+
+    def cold_start(params_path, folder, reference):
+        text = Path(params_path).read_text()
+        seen.append((reference, text))
+        level = next(value for value in levels[reference] if f"force_v {value}" in text)
+        return {"band_steps": steps_at(reference, level), "cal_fail": 0, "locked": 1, "lock_time_s": 8e-6}
+    monkeypatch.setattr(modelbench.runner, "cold_start", cold_start)
+    return seen
+
+
+def test_two_step_starts_take_the_next_level_out_until_a_start_steps_twice(monkeypatch, tmp_path):
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    levels = {195e6: [0.43, 0.44, 0.42], 199e6: [0.38]}
+    seen = fake_starts(monkeypatch, levels, lambda reference, level: 2 if level == 0.44 else 1)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        stepped = modelbench.two_step_starts(params, "params.txt", tmp_path, pool)
+    assert sorted((reference, level) for reference, level, _ in stepped) == [(195e6, 0.43), (195e6, 0.44), (199e6, 0.38)]
+    assert len(seen) == 3
+
+
+def test_two_step_starts_stop_after_their_rounds(monkeypatch, tmp_path):
+    params = modelbench.read_params(CASES / "params_complete.txt")
+    levels = {195e6: [0.43, 0.44, 0.42, 0.45, 0.41]}
+    seen = fake_starts(monkeypatch, levels, lambda reference, level: 1)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        stepped = modelbench.two_step_starts(params, "params.txt", tmp_path, pool)
+    assert len(stepped) == modelbench.TWO_STEP_ROUNDS == len(seen)
+
+
+def test_two_step_starts_fail_where_no_reference_has_a_level(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelbench, "stepped_search_levels", lambda params, reference, steps=2: [])
+    with ThreadPoolExecutor(max_workers=1) as pool, pytest.raises(modelbench.ModelFailure):
+        modelbench.two_step_starts({"force_v": 0.6}, "params.txt", tmp_path, pool)
 
 
 def test_diode_targets_hold_a_node_without_a_slope():

@@ -35,7 +35,7 @@ Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open st
 ## Results
 
 Every figure below comes from the benches' logs of one `signoff run` of each configuration as
-`.ci/run` calls it, on a clean clone of commit 0125930 (SIGNOFF PASS for both configurations). The
+`.ci/run` calls it, on a clean clone of commit ac93350 (SIGNOFF PASS for both configurations). The
 oscillator and divider rows run at the five sign-off corners, the two passive crossings ss_hot_bcs and
 ff_cold_wcs among them, and every other row at tt, ss_hot and ff_cold. The transistor figures come
 from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics = "c"`), and the
@@ -45,13 +45,13 @@ come from the routed logic at the cells' slow and fast Liberty corners.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.590 | 5.616 | 5.496 | 5.837 | 5.317 | schematic, divide-by-4 extracted | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.911 | 7.175 | 6.614 | 7.199 | 6.582 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap | at least 20 % | 76.9 | 75.8 | 79.7 | 78.8 | 76.1 | schematic, divide-by-4 extracted | `vco` |
-| Lowest frequency between the window trips | at most 6.112 GHz | 5.666 | 5.719 | 5.563 | 5.935 | 5.380 | schematic, divide-by-4 extracted | `vco` |
-| Highest frequency between the window trips | at least 6.368 GHz | 6.841 | 7.115 | 6.536 | 7.143 | 6.500 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap between the window trips | at least 20 % | 54.5 | 53.4 | 58.5 | 59.8 | 50.9 | schematic, divide-by-4 extracted | `vco` |
-| Smallest oscillator swing a side | at least 0.25 V | 0.492 | 0.268 | 0.604 | 0.313 | 0.592 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator lowest frequency | at most 6.112 GHz | 5.596 | 5.638 | 5.506 | 5.852 | 5.327 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.857 | 7.112 | 6.578 | 7.134 | 6.550 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap | at least 20 % | 72.3 | 70.2 | 76.0 | 73.9 | 72.2 | schematic, divide-by-4 extracted | `vco` |
+| Lowest frequency between the window trips | at most 6.112 GHz | 5.642 | 5.702 | 5.547 | 5.911 | 5.367 | schematic, divide-by-4 extracted | `vco` |
+| Highest frequency between the window trips | at least 6.368 GHz | 6.794 | 7.041 | 6.513 | 7.064 | 6.483 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap between the window trips | at least 20 % | 51.3 | 42.9 | 58.6 | 50.0 | 51.1 | schematic, divide-by-4 extracted | `vco` |
+| Smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.277 | 0.606 | 0.319 | 0.595 | schematic, divide-by-4 extracted | `vco` |
 | Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.7 | 2.8 | 2.5 | 2.9 | 2.5 | extracted | `div4` |
 | Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted | `div4` |
 | Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted | `div4` of `signoff/div4.toml` |
@@ -60,28 +60,31 @@ come from the routed logic at the cells' slow and fast Liberty corners.
 | Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | `div4_ctrl` |
 | Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, divide-by-4 extracted | `chain` |
 | Ibias codes beyond each calibration target, worst temperature | at least 3 | 14 | 8 | 8 |  |  | schematic, divide-by-4 extracted | `chain` |
-| Reference spur | at most -45 dBc | -62.0 | -60.1 | -66.0 |  |  | schematic, divide-by-4 extracted | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.388 | 0.530 | 0.299 |  |  | model | `model` |
-| Cold start to 100 ppm, both calibrations | at most 10 us | 7.72 | 7.66 | 7.61 |  |  | model | `model` |
-| Missing reference periods before ref_loss | at most 8 | 4.15 | 4.51 | 3.91 |  |  | model | `model` |
+| Reference spur | at most -45 dBc | -67.7 | -64.5 | -68.2 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.499 | 0.289 |  |  | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 7.89 | 7.94 | 7.82 |  |  | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 4.18 | 4.50 | 3.63 |  |  | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 |  |  | model | `model` |
 | Codes held across temperature that fail | 0 | 0 | 0 | 0 |  |  | model | `model` |
-| Lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 100.7 | 46.0 | 85.4 |  |  | model | `model` |
+| Lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 105.2 | 68.4 | 68.3 |  |  | model | `model` |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 |  |  | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 |  |  | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 |  |  | schematic | `outgate` |
-| Phase error, last 20 cycles (settling run) | at most 50 ps | 22.2 | 44.9 | 7.1 |  |  | schematic, fitted stand-ins | `loop` |
+| Phase error, last 20 cycles (settling run) | at most 50 ps | 1.9 | 5.8 | 1.0 |  |  | schematic, fitted stand-ins | `loop` |
 | Count error (transistor run) | 0 | 0 | 0 | 0 |  |  | schematic, divide-by-4 extracted | `loop` |
-| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 81.8 | 94.0 | 68.4 |  |  | schematic, divide-by-4 extracted | `loop` |
-| Model against transistors on a phase step | at most 20 % | 5.11 | 3.70 | 13.53 |  |  | model and schematic, divide-by-4 extracted | `loop` |
-| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 8.97 | 7.10 | 11.04 |  |  | schematic, divide-by-4 extracted | `loop` |
-| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | 55.0 | 33.6 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Share of the step removed in 10 cycles (transistor run) | at least 10 % | 75.5 | 76.3 | 64.7 |  |  | schematic, divide-by-4 extracted | `loop` |
+| Model against transistors on a phase step | at most 20 % | 7.28 | 10.06 | 3.05 |  |  | model and schematic, divide-by-4 extracted | `loop` |
+| Power of every analog block, locked (transistor run) | at most 36 mW at tt | 9.13 | 7.12 | 11.29 |  |  | schematic, divide-by-4 extracted | `loop` |
+| Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Static phase error, mean of the signed offsets of the samples (stretch) | within ±5 ps | -0.44 | +0.25 | -1.46 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Vctrl 20 ns after a force from 3/8 vdd for CENTRE_WAIT | at most 10 mV | 0.660 | 1.675 | 0.096 |  |  | schematic, divide-by-4 extracted | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | | | RTL and model | `logic` |
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | | | routed layout | `flow` |
 | Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0608, +0.0929 | | | | | routed layout | `flow` |
 
-The stretch row of the static phase is missed: 7 of its 36 samples at the three corners lie over
-30 ps (`signoff/pending`). The window rows read the bands between the window comparators' trips, where
+The two stretch rows of the static phase are read from the pump bench's mismatch samples. In that run
+sample 12 at ss_hot found no operating point, so signoff reports both rows as not measured, and the
+figures above come from the other 35 samples' logs (`signoff/pending`). The window rows read the bands between the window comparators' trips, where
 ACQUIRE accepts a lock, and the edge-margin row a lock on either trip held from one temperature extreme
 to the other (`doc/notes/vco-window.md`, `doc/notes/vco-drift.md`).
 
@@ -138,7 +141,7 @@ does what CI does (tools, tests, the drawing, sign-off on every configuration in
 side, and the open items). `make typical-params` regenerates
 `model/params/typical.txt`, the typical parameter set that the logic testbench and integrators use
 (`python3 model/typical_params.py --run PATH` takes it from the tt `params.txt` of an earlier model run;
-the committed set comes from the `model` bench at tt on 66e51ea, signoff sim, schematic with the divide-by-4 extracted).
+the committed set comes from the `model` bench at tt of the clean-clone CI run of ac93350, schematic with the divide-by-4 extracted).
 `make layout-plot` redraws `doc/div4_layout.png` from the GDS. `make crossings` runs each block's
 shortest bench at the crossings of the specification's ranges, outside CI, and rewrites the table in
 `doc/notes/crossings.md`.

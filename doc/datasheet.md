@@ -162,7 +162,7 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
 limit and its figure at each sign-off corner where it runs. The oscillator and divider rows run at all
 five corners, the two passive crossings ss_hot_bcs and ff_cold_wcs among them, and the other rows at
-tt, ss_hot and ff_cold. "CI" in the run column marks the clean-clone sign-off run of commit 0125930
+tt, ss_hot and ff_cold. "CI" in the run column marks the clean-clone sign-off run of commit ac93350
 (`signoff run` on each configuration in `signoff/`, as `.ci/run` calls it, SIGNOFF PASS for both),
 whose figures are also in the README's results table. "Schematic, div4 extracted" means that every
 block is simulated from its schematic with junction areas and estimated wire loads, and the
@@ -171,13 +171,13 @@ divide-by-4 from its drawn and extracted layout (capacitance only). Rows marked 
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.590 | 5.616 | 5.496 | 5.837 | 5.317 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.911 | 7.175 | 6.614 | 7.199 | 6.582 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 76.9 | 75.8 | 79.7 | 78.8 | 76.1 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmin_window`, lowest frequency between the window comparators' trips | at most 6.112 GHz | 5.666 | 5.719 | 5.563 | 5.935 | 5.380 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax_window`, highest frequency between the trips | at least 6.368 GHz | 6.841 | 7.115 | 6.536 | 7.143 | 6.500 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap_window`, smallest overlap of adjacent bands between the trips | at least 20 % | 54.5 | 53.4 | 58.5 | 59.8 | 50.9 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.492 | 0.268 | 0.604 | 0.313 | 0.592 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.596 | 5.638 | 5.506 | 5.852 | 5.327 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.857 | 7.112 | 6.578 | 7.134 | 6.550 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 72.3 | 70.2 | 76.0 | 73.9 | 72.2 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmin_window`, lowest frequency between the window comparators' trips | at most 6.112 GHz | 5.642 | 5.702 | 5.547 | 5.911 | 5.367 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax_window`, highest frequency between the trips | at least 6.368 GHz | 6.794 | 7.041 | 6.513 | 7.064 | 6.483 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap_window`, smallest overlap of adjacent bands between the trips | at least 20 % | 51.3 | 42.9 | 58.6 | 50.0 | 51.1 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.277 | 0.606 | 0.319 | 0.595 | schematic, div4 extracted | CI, bench `vco` |
 | `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.7 | 2.8 | 2.5 | 2.9 | 2.5 | extracted layout | CI, bench `div4` |
 | `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted layout | CI, bench `div4` |
 | `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
@@ -185,24 +185,26 @@ divide-by-4 from its drawn and extracted layout (capacitance only). Rows marked 
 | `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 7.8 | 7.3 | 8.9 | 7.3 | 8.8 | extracted layout | CI, bench `div4` |
 | `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | CI, bench `div4_ctrl` |
 | `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, div4 extracted | CI, bench `chain` |
-| `ref_spur`, reference spur | at most -45 dBc | -62.0 | -60.1 | -66.0 |  |  | schematic, div4 extracted | CI, bench `pump` |
-| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 42.9 | 55.0 | 33.6 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner |
-| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.388 | 0.530 | 0.299 |  |  | model | CI, bench `model` |
-| `jitter_stretch` (stretch) | at most 1.2 ps | 0.388 | 0.530 | 0.299 |  |  | model | CI, bench `model` |
-| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 7.72 | 7.66 | 7.61 |  |  | model | CI, bench `model` |
-| `ref_loss`, missing reference periods before the flag | at most 8 | 4.15 | 4.51 | 3.91 |  |  | model | CI, bench `model` |
+| `ref_spur`, reference spur | at most -45 dBc | -67.7 | -64.5 | -68.2 |  |  | schematic, div4 extracted | CI, bench `pump` |
+| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner (11 at ss_hot), read from the samples' logs |
+| `static_phase_mean`, mean of the samples' signed static phase offsets (stretch) | within ±5 ps | -0.44 | +0.25 | -1.46 |  |  | schematic, div4 extracted | CI, bench `pump`, as above |
+| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.499 | 0.289 |  |  | model | CI, bench `model` |
+| `jitter_stretch` (stretch) | at most 1.2 ps | 0.380 | 0.499 | 0.289 |  |  | model | CI, bench `model` |
+| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 7.89 | 7.94 | 7.82 |  |  | model | CI, bench `model` |
+| `ref_loss`, missing reference periods before the flag | at most 8 | 4.18 | 4.50 | 3.63 |  |  | model | CI, bench `model` |
 | `model_rules`, model rule breaches | 0 | 0 | 0 | 0 |  |  | model | CI, bench `model` |
 | `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 |  |  | model | CI, bench `model` |
-| `edge_margin`, lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 100.7 | 46.0 | 85.4 |  |  | model | CI, bench `model` |
+| `edge_margin`, lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 105.2 | 68.4 | 68.3 |  |  | model | CI, bench `model` |
+| `force_settle`, vctrl's distance from the force level 20 ns after a force of CENTRE_WAIT from 3/8 vdd | at most 10 mV | 0.660 | 1.675 | 0.096 |  |  | schematic, div4 extracted | CI, bench `pump` |
 | `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 |  |  | schematic | CI, bench `output` |
 | `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 |  |  | schematic | CI, bench `outgate` |
 | `outgate_restart`, pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 |  |  | schematic | CI, bench `outgate` |
-| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 22.2 |  |  |  |  | schematic, fitted stand-ins | CI, bench `loop`, settling run |
-| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 22.2 | 44.9 | 7.1 |  |  | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_typ`, phase error over the last 20 cycles | at most 50 ps | 1.9 |  |  |  |  | schematic, fitted stand-ins | CI, bench `loop`, settling run |
+| `lock_corners`, phase error over the last 20 cycles | at most 50 ps | 1.9 | 5.8 | 1.0 |  |  | schematic, fitted stand-ins | CI, bench `loop`, settling run |
 | `lock_count`, count error | 0 | 0 | 0 | 0 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 81.8 | 94.0 | 68.4 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `model_agreement`, model against transistors on a phase step | at most 20 % | 5.11 | 3.70 | 13.53 |  |  | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
-| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 8.97 | 7.10 | 11.04 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `lock_correction`, share of the step removed in 10 cycles | at least 10 % | 75.5 | 76.3 | 64.7 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `model_agreement`, model against transistors on a phase step | at most 20 % | 7.28 | 10.06 | 3.05 |  |  | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
+| `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 9.13 | 7.12 | 11.29 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
 | `logic_failures`, logic testbench failures | 0 | 0 |  |  |  |  | RTL and model | CI, bench `logic` |
 | `logic_cases`, logic testbench cases run | at least 6 | 58 |  |  |  |  | RTL and model | CI, bench `logic` |
 | `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 |  |  |  |  | routed layout | CI, bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
@@ -227,6 +229,18 @@ transistors and runs 11 reference cycles from a chain settled near lock, with a 
 transistor loop (`make loop-full`, 150 cycles from the preset, the divide-by-4 extracted) ended at
 19.2, 10.9 and 4.4 ps at tt, ss_hot and ff_cold with no count error (`doc/notes/loop-full.md`, runs of
 11db73c).
+
+The pump drives 100 µA, four times its 25 µA reference, into a filter of 17 kohm and 13.6 pF with
+0.1 pF on vctrl beside the oscillator's own load. Between the window trips the oscillator's gain is
+456 to 573 MHz/V at tt over the bands that a 191 to 199 MHz reference can select, 488 to 544 at
+ss_hot and 466 to 564 at ff_cold. The model bench takes the loop's crossover and phase margin from
+Icp Kvco Z(s) / (N s) with half a reference period of delay at every point between the trips where
+such a reference locks. In the CI run the crossover spans 3.56 to 4.35, 3.52 to 3.88 and 3.89 to
+4.60 MHz at tt, ss_hot and ff_cold, with at least 55.9, 57.4 and 54.8 degrees. The 54.8 degrees at
+ff_cold (band 0 near the lower trip) misses the 55 degrees we hold for a 4 MHz loop
+(`signoff/pending`). The settling run ends with a static error of 0.9, 3.7 and -0.2 ps read at the
+detector's clocks, and 22.0, 37.2 and 11.3 ps at ref_buf and fb, which adds the delay of the
+detector's input buffers.
 
 The jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so `model/noise_budget.py` takes the oscillator's impulse sensitivity function from charge
@@ -288,7 +302,7 @@ testbench's cold starts at 191, 195 and 199 MHz on the model with the typical se
 | LOCKED | four lock windows of 64 cycles within one count raise `lock` | about 290 | 2.9 µs |
 
 In those cold starts LOCKED was reached 7.5 to 7.8 µs after reset release and `lock` rose 10.2 to
-10.6 µs after reset release, in bands 9, 7 and 5 with no band step. The search's fourth step, which
+10.6 µs after reset release, in bands 8, 6 and 4 with no band step. The search's fourth step, which
 the three-bit bank did not need, takes about 90 cycles (0.9 µs). The frequency settles well before the flag rises. The
 `lock_time` row measures from reset release to the first of the fb periods that stay within 100 ppm of
 the reference, and takes the worst of cold starts at 191 to 199 MHz in 1 MHz steps on the model at
@@ -304,13 +318,13 @@ limit is 36 mW at tt.
 | Block | Power (mW) | Testbench at tt |
 |---|---|---|
 | every analog block, locked | 8.84 | `loop`, transistor run, mean over the last 5 reference cycles |
-| c2c | 1.18 | `c2c`, driven by the extracted divide-by-4 |
+| c2c | 42 | 3,341 |
 | bias, pfd and cp | 0.75 | `pfd_cp`, the aligned copy on its own supply at 195 MHz |
-| outgate | 0.61 | `outgate`, locked output at 1.59 GHz into 50 fF a side |
-| div8 | 0.16 | `div8`, the copy clocked at 1.55 GHz |
-| refdiv2 | 0.02 | `refdiv2`, 195 MHz reference |
+| outgate | 104 | 1,619 |
+| div8 | 50 | 745 |
+| refdiv2 | 17 | 285 |
 | vco, div4, div4_ctrl and vwin | 6.12 | the remainder of the locked loop |
-| lpf | 0 | no DC path |
+| lpf | 19 | 9,622 |
 | logic | not measured | |
 
 The loop figure and each block figure come from `signoff sim signoff/trock.toml BENCH --corner tt`
@@ -334,19 +348,19 @@ tail-gate MIMs leave room around them, so the estimate is a rough one and likely
 
 | Block | Devices | Area (µm²) | Source |
 |---|---|---|---|
-| vco (without the coil) | 64 | 15,910 | estimate |
-| lpf | 9 | 9,191 | estimate, nearly all of it C1 (13.6 pF) |
-| cp | 37 | 7,872 | estimate |
+| vco (without the coil) | 87 | 17,030 | estimate |
+| lpf | 19 | 9,622 | estimate, nearly all of it C1 (13.6 pF) |
+| cp | 43 | 9,860 | estimate |
 | div4 | 39 | 7,173.9 | drawn, `signoff run signoff/div4.toml` |
-| div4_ctrl | 53 | 4,553 | estimate |
-| bias | 57 | 4,262 | estimate |
+| div4_ctrl | 53 | 5,263 | estimate |
+| bias | 59 | 4,501 | estimate |
 | c2c | 42 | 3,341 | estimate |
 | outgate | 104 | 1,619 | estimate |
-| pfd | 80 | 1,313 | estimate |
+| pfd | 88 | 1,452 | estimate |
 | vwin | 45 | 1,246 | estimate |
 | div8 | 50 | 745 | estimate |
 | refdiv2 | 17 | 285 | estimate |
-| analog blocks in all | 597 | 57,511 | estimate with the drawn divide-by-4 |
+| analog blocks in all | 646 | 62,138 | estimate with the drawn divide-by-4 |
 | logic (`trock_ctrl`), standard cells without fill | 2,019 cells | 33,006 | routed, bench `flow` |
 | logic (`trock_ctrl`), die of the routed block | | 80,296 (283.4 µm square) | routed, bench `flow` |
 | coil | | not estimated | a pi model only, not drawn |

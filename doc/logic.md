@@ -90,7 +90,7 @@ logic bench (`cold_start_191`, `_195` and `_199` on the model, see Results).
 | ACQUIRE | 50 cycles with the loop closed, then a look at hi and lo (70 more for each band step) | 50 | 0.5 us |
 | LOCKED | four lock windows of 64 cycles within one count raise lock | about 290 | 2.9 us |
 
-LOCKED was reached 7.3 to 7.6 us after reset release and lock rose 10.2 to 10.6 us after it, with no
+LOCKED was reached 7.5 to 7.8 us after reset release and lock rose 10.2 to 10.6 us after it, with no
 band step, in the model's cold starts at 191, 195 and 199 MHz. Each band step in ACQUIRE adds 0.7 us.
 The fourth step of the band search, which the three-bit bank did not need, takes about 90 cycles.
 The codes reach the pins three clk_half cycles after the sequencer sets them (see the watchdog below),
@@ -226,11 +226,11 @@ unknown.
 
 ## Results
 
-The committed `model/params/typical.txt` is the sixteen-band set from the `model` bench at tt on
-66e51ea (signoff sim, schematic,
-divide-by-4 extracted). With it, `python3 tb/run.py` gave `failures = 0` and `cases = 58`, with 29 s
-of simulator CPU. The cold starts locked in bands 9, 7 and 5 at 191, 195 and 199 MHz. `python3
-tb/run.py --full` gave `failures = 0` and `cases = 66`, with 52 s of simulator CPU. Its model cases
+The committed `model/params/typical.txt` is the sixteen-band set from the `model` bench at tt of the
+clean-clone CI run of ac93350 (schematic, divide-by-4 extracted). With it, `python3 tb/run.py` gave
+`failures = 0` and `cases = 58`, with 34 s of simulator CPU. The model's cold starts locked in bands
+8, 6 and 4 at 191, 195 and 199 MHz. `python3 tb/run.py --full` gave `failures = 0` and `cases = 66`,
+with 51 s of simulator CPU. Its model cases
 include `loss_to_disabled` and `loss_to_bypass`, which stop the reference right after lock rises and
 had failed in an earlier full run, where the model's window rule fired on the last dn pulse before
 ref_loss. Before that set existed, a sixteen-band set split from the eight-band one in 1/f² gave the

@@ -1,10 +1,17 @@
 # Oscillator drift over temperature after lock
 
-The varactor groups are biased one diode drop below `top` (the low group) and 35/75 of that drop
-below `top` (the high group), from a wide diode-connected `sg13_lv_nmos`. The drop grows by about
-0.45 mV/K as the part cools, so the gates sit lower when cold and every band's curve moves toward
-lower vctrl. This keeps a lock that ACQUIRE accepted on either trip at one temperature extreme inside
-the pump's range, vdd/4 to 3vdd/4, at the other (design review E2).
+The low varactor group hangs on a tap at 25/27 of a diode node one NMOS drop below `top`, from a
+wide diode-connected `sg13_lv_nmos`, and the high group on vdd (`doc/notes/vco-gain.md`). The drop
+grows by about 0.45 mV/K as the part cools, so the low group's gates sit lower when cold and every
+band's curve moves toward lower vctrl. This keeps a lock that ACQUIRE accepted on either trip at one
+temperature extreme inside the pump's range, vdd/4 to 3vdd/4, at the other (design review E2).
+
+The margins below were worked out with the earlier bias, the low group one drop below `top` and the
+high group 35/75 of that drop below it, which also fell as the part cooled. With the present bias
+the model bench's edge margin (`edge_margin_mv`) is 110.6, 70.5 and 68.1 mV at tt, ss_hot and
+ff_cold (`signoff sim signoff/trock.toml model` on the varactor working tree based on 020053c), with
+no cross-temperature failure. The oscillator bench was not rerun at both temperature extremes with
+it.
 
 ## Why the curves move
 
