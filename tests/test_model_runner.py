@@ -335,11 +335,11 @@ def test_model_lints_in_verilator(tmp_path, top):
 
 
 def test_cold_start_counts_the_band_steps_of_acquire(folder, tmp_path):
-    # with the force level at 0.33 V the search ends two bands fast, and ACQUIRE steps back twice
+    # with the force level at 0.35 V the search at 197 MHz ends two bands fast, and ACQUIRE steps back twice
     typical = ROOT / "model" / "params" / "typical.txt"
     moved = tmp_path / "moved.txt"
-    moved.write_text("\n".join("force_v 0.33" if line.startswith("force_v ") else line
+    moved.write_text("\n".join("force_v 0.35" if line.startswith("force_v ") else line
                                for line in typical.read_text().splitlines()) + "\n")
-    assert runner.cold_start(str(typical), str(folder), 195e6)["band_steps"] == 0
-    stepped = runner.cold_start(str(moved), str(folder), 195e6)
+    assert runner.cold_start(str(typical), str(folder), 197e6)["band_steps"] == 0
+    stepped = runner.cold_start(str(moved), str(folder), 197e6)
     assert stepped["band_steps"] == 2 and stepped["locked"] == 1
