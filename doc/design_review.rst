@@ -548,7 +548,10 @@ divider rows run.
        42.9 ps came from 4a5a074, whose two new bias devices changed every later mismatch draw.
      - Loop bench ``static_error_ps`` 0.89, 3.67 and -0.16 ps at tt, ss_hot and ff_cold, against 22.0, 37.2 and 11.3 ps read at ref_buf and fb (clean-clone CI run of ac93350). Pump bench
        stretch rows ``static_phase`` (worst of 12) and ``static_phase_mean`` (mean of the signed
-       offsets): STRETCH_FIGURES.
+       offsets): worst 19.3, 25.7 and 14.4 ps, mean -0.44, +0.25 and -1.46 ps at tt, ss_hot and
+       ff_cold, read from the samples' logs of the clean-clone CI run of ac93350. Sample 12 at ss_hot
+       found no operating point there, so signoff reports both rows as not measured
+       (``pump-sample-op`` in ``signoff/pending``).
    * - E7
      - At 195 MHz band 4 reached 6.24 GHz at 0.710 V in the model's parameters, 0.744 V in the
        oscillator bench and 0.756 V in the loop bench's tuning runs, because each bench loaded and
@@ -558,8 +561,11 @@ divider rows run.
        on vctrl and the analog top's wire loads (``benches/blocks.py``, ``oscillator_and_divider``),
        which ``benches/vco.sp`` repeats line for line.
      - ``make agreement`` (``benches/tuning_agreement.py``) on the CI run's folders at tt:
-       AGREEMENT_FIGURES. ``tests/test_blocks.py`` fails when the oscillator bench's lines part from
-       the others.
+       the loop's two settled runs lie 3.5 and -0.8 mV from the model's table, and the model's points
+       lie 2.6 to 3.5 mV below the oscillator bench's at 0.3 V and 4.7 to 5.95 mV below at 0.9 V in
+       bands 2 to 10, 1.0 to 1.8 MHz in frequency. The points at 0.9 V miss 5 mV
+       (``tuning-agreement`` in ``signoff/pending``). ``tests/test_blocks.py`` fails when the
+       oscillator bench's lines part from the others.
    * - E8
      - In bypass, a reference that restarts 0.1 ns before ``ref_loss`` rises gives an output pulse
        of 830 ps at ff_cold, a third of the reference's own high time. It meets the row's 40 % of
