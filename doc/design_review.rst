@@ -328,7 +328,7 @@ Review of the drawn divider and the whole IP
 --------------------------------------------
 
 The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
-The rows below are the findings taken up so far. The others (D5, D7, D8, D10) stand in
+The rows below are the findings taken up so far. The others (D7, D8, D10) stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -416,6 +416,27 @@ The rows below are the findings taken up so far. The others (D5, D7, D8, D10) st
        from the preset, every block transistors and the divide-by-4 extracted, end at 19.2, 10.9 and
        4.4 ps (largest of the last 20 cycles) with no count error, in 112 to 125 CPU minutes a corner.
        ``doc/lock_transient.png`` redrawn from the tt run.
+   * - D5
+     - The register port was synchronous to clk_half, the reference halved inside the IP. clk_half is
+       not a pin of ``trock`` and stops while the reference is lost, so an integrator had no clock to
+       time a write against, and a write during a loss was dropped.
+     - Blocks integration
+     - A bus clock pin ``reg_clk`` (10 to 200 MHz, unrelated to the reference) clocks the registers,
+       with a reset synchroniser of its own (``rtl/ctrl_regs.sv``). After each write the writable
+       fields cross into clk_half as one held word with a toggled request and acknowledge
+       (``rtl/ctrl_handshake.sv``), the restart bit as a toggle inside it. The status word returns the
+       same way, and STATUS's ref_loss bit through a synchroniser of its own, so every access
+       completes with the reference stopped. The flow times reg_clk at 200 MHz and bounds its
+       crossings as the others (``flow/constraint.sdc``).
+     - Logic bench cases ``registers_loss_10``, ``_97`` and ``_200``, ``restart_in_loss`` and
+       ``reset_in_write`` with exact read-back values (``python3 tb/run.py``: 0 failures in 64 cases;
+       ``--full``: 0 in 76). Planted fault ``tests/faults/logic_restart_level.patch`` (the restart
+       taken as the toggle's level), caught by ``restart_in_loss`` and ``restart_after_cal_fail``.
+       ``flow`` bench at tt (``signoff sim``): 0 violations, setup +0.0632 ns, hold +0.0875 ns, the
+       read path from ``reg_addr`` to ``reg_rdata`` 0.43 ns inside its 2 ns at the slow corner. The
+       constraints' clocks and crossings in ``tests/test_flow.py``. A model cold start at 195 MHz
+       through ``model/runner.py`` locks at code 16 in band 7 after 7.48 us with no rule breach, as
+       before (``doc/notes/logic-register-clock.md``).
 
 Review of the calibration range at five corners
 -----------------------------------------------

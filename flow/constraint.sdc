@@ -2,10 +2,12 @@
 current_design trock_ctrl
 
 # clocks
-# clk_half is the 199 MHz reference halved, fb the free-running prescaler at its fastest, fb2 twice fb
+# clk_half is the 199 MHz reference halved, fb the free-running prescaler at its fastest, fb2 twice fb,
+# and reg_clk the integrator's bus clock at its fastest
 create_clock -name clk_half -period 10.05 [get_ports clk_half]
 create_clock -name fb -period 3.125 [get_ports fb]
 create_clock -name fb2 -period 1.6 [get_ports fb2]
+create_clock -name reg_clk -period 5.0 [get_ports reg_clk]
 set_clock_uncertainty -setup 0.05 [all_clocks]
 set_clock_uncertainty -hold 0.02 [all_clocks]
 
@@ -34,13 +36,13 @@ proc separate_clocks {port clocks} {
     }
 }
 
-# register port, synchronous to clk_half
+# Register port, synchronous to reg_clk. The integrator's side takes 30 % of the period at each end,
+# which leaves 40 % for the read path from reg_addr through the read multiplexer to reg_rdata.
 set register_inputs [get_ports {reg_we reg_addr* reg_wdata*}]
-set_input_delay -clock clk_half -max [expr {0.4 * [period clk_half]}] $register_inputs
-set_input_delay -clock clk_half -min [expr {0.1 * [period clk_half]}] $register_inputs
-set_output_delay -clock clk_half -max [expr {0.4 * [period clk_half]}] [get_ports reg_rdata*]
-set_output_delay -clock clk_half -min 0 [get_ports reg_rdata*]
-
+set_input_delay -clock reg_clk -max [expr {0.3 * [period reg_clk]}] $register_inputs
+set_input_delay -clock reg_clk -min [expr {0.1 * [period reg_clk]}] $register_inputs
+set_output_delay -clock reg_clk -max [expr {0.3 * [period reg_clk]}] [get_ports reg_rdata*]
+set_output_delay -clock reg_clk -min 0 [get_ports reg_rdata*]
 
 # Asynchronous inputs go through two-flop or reset synchronisers in each domain that reads them.
 # They must reach the first stage within half a period of that domain's clock, and have no hold
@@ -48,7 +50,7 @@ set_output_delay -clock clk_half -min 0 [get_ports reg_rdata*]
 foreach {names clocks} {
     {hi lo pll_on ref_on} {clk_half}
     {mode*}               {clk_half fb2}
-    {rst_n}               {clk_half fb fb2}
+    {rst_n}               {clk_half fb fb2 reg_clk}
 } {
     set ports [get_ports $names]
     foreach clock $clocks {
@@ -77,10 +79,12 @@ foreach {names clocks} {
 
 # Crossings
 # Every path between the clocks ends on a two-flop synchroniser, on a reset synchroniser's
-# asynchronous clear, or on the counter's held result, which stays still while its request is
-# high. Each is bounded by the faster clock's period, without latency, and has no hold check.
-foreach launch {clk_half fb fb2} {
-    foreach capture [other_clocks $launch {clk_half fb fb2}] {
+# asynchronous clear, on the counter's held result, which stays still while its request is high, or
+# on a held word of the register block, which stays still until its acknowledge is back. Each is
+# bounded by the faster clock's period, without latency, and has no hold check.
+set crossing_clocks {clk_half fb fb2 reg_clk}
+foreach launch $crossing_clocks {
+    foreach capture [other_clocks $launch $crossing_clocks] {
         set bound [expr {min([period $launch], [period $capture])}]
         set_max_delay $bound -ignore_clock_latency -from [get_clocks $launch] -to [get_clocks $capture]
         set_false_path -hold -from [get_clocks $launch] -to [get_clocks $capture]

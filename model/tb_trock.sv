@@ -13,7 +13,7 @@ module tb_trock;
   localparam logic [3:0] ADDRESS_BAND = 4'h2;
   localparam real RESET_RELEASE_S = 200e-9;
 
-  logic ref_in, rst_n, reg_we;
+  logic ref_in, rst_n, reg_clk, reg_we;
   logic [1:0] mode;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
@@ -21,8 +21,8 @@ module tb_trock;
   logic out_p, out_n, lock, ref_loss, cal_fail;
 
   trock dut (
-    .ref_in(ref_in), .rst_n(rst_n), .mode(mode), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .out_p(out_p), .out_n(out_n),
+    .ref_in(ref_in), .rst_n(rst_n), .mode(mode), .reg_clk(reg_clk), .reg_we(reg_we),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .out_p(out_p), .out_n(out_n),
     .lock(lock), .ref_loss(ref_loss), .cal_fail(cal_fail)
   );
 
@@ -37,6 +37,11 @@ module tb_trock;
     reg_addr = 0;
     reg_wdata = 0;
   end
+
+  // 50 MHz bus clock
+  initial reg_clk = 0;
+
+  always #10000 reg_clk = !reg_clk;
 
   // $realtime is taken into a variable first: Verilator 5.046 returns $realtime * 1e-12 from a
   // function in whole time units
@@ -110,19 +115,19 @@ module tb_trock;
     -> reference_start;
   endtask
 
-  // register port, synchronous to clk_half
-  // The logic's reset synchroniser holds the registers for two clk_half cycles after release, so writes
+  // register port, synchronous to reg_clk
+  // The logic's reset synchroniser holds the registers for two reg_clk cycles after release, so writes
   // wait four.
   task automatic registers_ready();
-    repeat (4) @(posedge dut.clk_half);
+    repeat (4) @(posedge reg_clk);
   endtask
 
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    @(negedge dut.clk_half);
+    @(negedge reg_clk);
     reg_addr = address;
     reg_wdata = data;
     reg_we = 1;
-    @(negedge dut.clk_half);
+    @(negedge reg_clk);
     reg_we = 0;
   endtask
 

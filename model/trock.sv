@@ -5,6 +5,7 @@ module trock (
   input  logic       ref_in,
   input  logic       rst_n,
   input  logic [1:0] mode,
+  input  logic       reg_clk,
   input  logic       reg_we,
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -34,7 +35,7 @@ module trock (
 
   trock_ctrl control (
     .clk_half(clk_half), .fb(fb), .fb2(fb2), .rst_n(rst_n), .mode(mode),
-    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .reg_clk(reg_clk), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .hi(hi), .lo(lo), .pll_on(pll_on), .ref_on(ref_on),
     .vco_en(vco_en), .div_en(div_en), .pump_en(pump_en), .guard(guard), .\force (force_mid),
     .band(band), .ibias(ibias), .sel_pll(sel_pll), .sel_ref(sel_ref),

@@ -1,13 +1,16 @@
 // Trock control logic: sequencer, registers, calibration counters, lock detector and watchdog.
-// The sequencer, registers and lock decisions run on clk_half, the counters run on fb behind a
-// synchronised window and a request and acknowledge, and the watchdog runs on fb2. While ref_loss is
-// high clk_half has stopped, so pump_en, lock and the output selects are gated from the fb2 side.
+// The sequencer and lock decisions run on clk_half, the counters run on fb behind a synchronised
+// window and a request and acknowledge, and the watchdog runs on fb2. The registers run on reg_clk,
+// the integrator's bus clock, and their fields reach clk_half through held words and toggles. While
+// ref_loss is high clk_half has stopped, so pump_en, lock and the output selects are gated from the
+// fb2 side.
 module trock_ctrl (
     input  logic       clk_half,
     input  logic       fb,
     input  logic       fb2,
     input  logic       rst_n,
     input  logic [1:0] mode,
+    input  logic       reg_clk,
     input  logic       reg_we,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -31,11 +34,12 @@ module trock_ctrl (
 );
 
     // resets
-    logic rst_half_n, rst_fb_n, rst_fb2_n, ref_good, ref_lost, lock_found;
+    logic rst_half_n, rst_fb_n, rst_fb2_n, rst_reg_n, ref_good, ref_lost, lock_found;
 
     ctrl_reset_sync half_reset (.clk(clk_half), .arst_n(rst_n), .rst_n(rst_half_n));
     ctrl_reset_sync fb_reset (.clk(fb), .arst_n(rst_n), .rst_n(rst_fb_n));
     ctrl_reset_sync fb2_reset (.clk(fb2), .arst_n(rst_n), .rst_n(rst_fb2_n));
+    ctrl_reset_sync reg_reset (.clk(reg_clk), .arst_n(rst_n), .rst_n(rst_reg_n));
 
     // ref_loss is seen on clk_half at once and released two cycles after it clears, because
     // clk_half itself stops while the flag rises
@@ -74,10 +78,11 @@ module trock_ctrl (
 
     // STATUS takes lock from clk_half flops, since the lock pin is cleared by ref_loss on fb2
     ctrl_regs regs (
-        .clk(clk_half), .rst_n(rst_half_n),
+        .reg_clk(reg_clk), .rst_reg_n(rst_reg_n),
         .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
+        .clk_half(clk_half), .rst_half_n(rst_half_n),
         .ibias_in_use(ibias), .band_in_use(band),
-        .lock(lock_found && !ref_lost), .ref_loss(ref_lost), .cal_fail(cal_fail), .state(state), .cal_count(cal_count),
+        .lock(lock_found && !ref_lost), .ref_lost(ref_lost), .cal_fail(cal_fail), .state(state), .cal_count(cal_count),
         .restart(restart), .ibias_force(ibias_force), .ibias_value(ibias_value),
         .band_force(band_force), .band_value(band_value),
         .lock_enable(lock_enable), .lock_window(lock_window), .lock_tolerance(lock_tolerance)

@@ -35,6 +35,11 @@ SHARED_CASES = {
     "loss_code0": 25,
     "loss_code16": 25,
     "loss_code31": 25,
+    "registers_loss_10": 20,
+    "registers_loss_97": 20,
+    "registers_loss_200": 20,
+    "restart_in_loss": 40,
+    "reset_in_write": 20,
 }
 
 PLANT_CASES = {
@@ -68,7 +73,7 @@ PLANT_CASES = {
 
 MODEL_CASES = ["reset_unknowns", "cold_start_191", "cold_start_195", "cold_start_199", "mode_changes",
                "loss_acquire", "loss_locked", "loss_disabled", "loss_bypass", "loss_to_disabled",
-               "loss_code0", "loss_code31"]
+               "loss_code0", "loss_code31", "registers_loss_97"]
 
 
 def case_list(full):

@@ -12,8 +12,13 @@ localparam logic [2:0] S_CAL_FAIL    = 3'd4;
 localparam logic [2:0] S_STANDBY     = 3'd5;
 localparam logic [2:0] S_REF_WAIT    = 3'd6;
 
-localparam logic [3:0] ADDR_CTRL  = 4'h0;
-localparam logic [3:0] ADDR_IBIAS = 4'h1;
+localparam logic [3:0] ADDR_CTRL     = 4'h0;
+localparam logic [3:0] ADDR_IBIAS    = 4'h1;
+localparam logic [3:0] ADDR_BAND     = 4'h2;
+localparam logic [3:0] ADDR_STATUS   = 4'h3;
+localparam logic [3:0] ADDR_LOCKCFG  = 4'h4;
+localparam logic [3:0] ADDR_CALCOUNT = 4'h5;
+localparam logic [3:0] ADDR_UNUSED   = 4'h7;
 
 localparam int BANDS = 16;
 
@@ -41,6 +46,12 @@ end
 always @(posedge reference)
     last_rise_ps = $realtime;
 
+// bus clock, unrelated to the reference
+real  reg_clk_hz = 50e6;
+logic reg_clk = 1'b0;
+
+always #(0.5e12 / reg_clk_hz) reg_clk = !reg_clk;
+
 // register port and pins
 logic       rst_n = 1'b1;
 logic [1:0] mode = MODE_LOCKED;
@@ -48,16 +59,37 @@ logic       reg_we = 1'b0;
 logic [3:0] reg_addr = 4'h0;
 logic [7:0] reg_wdata = 8'h00;
 
-// The register block leaves reset on the second clk_half edge after rst_n rises.
+// The register block leaves reset on the second reg_clk edge after rst_n rises.
 task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    while (`CTRL.rst_half_n !== 1'b1)
-        @(posedge `CTRL.clk_half);
-    @(negedge `CTRL.clk_half);
+    while (`CTRL.rst_reg_n !== 1'b1)
+        @(posedge reg_clk);
+    @(negedge reg_clk);
     reg_addr  = address;
     reg_wdata = data;
     reg_we    = 1'b1;
-    @(negedge `CTRL.clk_half);
+    @(negedge reg_clk);
     reg_we = 1'b0;
+endtask
+
+// read data is taken 1 ps before the rising edge, where a bus flop would take it
+task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(negedge reg_clk);
+    reg_addr = address;
+    #(0.5e12 / reg_clk_hz - 1);
+    data = reg_rdata;
+endtask
+
+task automatic expect_register(input logic [3:0] address, input logic [7:0] want, input string label);
+    logic [7:0] data;
+    read_register(address, data);
+    if (data !== want)
+        fail($sformatf("%s reads %h, not %h", label, data, want));
+endtask
+
+// long enough for a write to reach the pins and for STATUS to follow them back
+task automatic wait_crossings();
+    repeat (10) @(posedge `CTRL.clk_half);
+    repeat (10) @(posedge reg_clk);
 endtask
 
 function automatic real now_ns();
@@ -416,6 +448,192 @@ task automatic case_loss_mode_change(input logic [1:0] new_mode);
     wait_selects(0, new_mode == MODE_BYPASS, 2000, "after the outage");
 endtask
 
+// restart pulses that reach the sequencer
+int restarts_seen = 0;
+
+always @(posedge `CTRL.clk_half)
+    if (`CTRL.restart === 1'b1)
+        restarts_seen++;
+
+task automatic wait_flag(input logic level, input real limit_ns, output bit reached);
+    real deadline = now_ns() + limit_ns;
+    while (`CTRL.ref_loss !== level && now_ns() < deadline)
+        #100;
+    reached = `CTRL.ref_loss === level;
+endtask
+
+// Writes and reads on reg_clk alone with the reference stopped. The writes read back at once, stay
+// away from the sequencer while clk_half is stopped, and reach the pins once the reference is back.
+task automatic case_registers_loss(input real bus_hz);
+    logic [4:0] ibias_before;
+    bit reached;
+    reg_clk_hz = bus_hz;
+    power_up(195e6, MODE_DISABLED, 0.5);
+    wait_state(S_STANDBY, 6000, reached);
+    if (!reached) begin
+        fail("no STANDBY");
+        return;
+    end
+    wait_crossings();
+    ibias_before = `CTRL.ibias;
+    expect_register(ADDR_STATUS, {5'b00000, S_STANDBY}, "STATUS running");
+    expect_register(ADDR_IBIAS, {3'b000, ibias_before}, "IBIAS running");
+    expect_register(ADDR_CALCOUNT, `CTRL.cal_count, "CALCOUNT running");
+
+    @(posedge reference);
+    reference_running = 1'b0;
+    wait_flag(1'b1, 200, reached);
+    if (!reached) begin
+        fail("ref_loss never rose");
+        return;
+    end
+    repeat (3) @(posedge reg_clk);
+    expect_register(ADDR_STATUS, {3'b010, 2'b00, S_STANDBY}, "STATUS stopped");
+    write_register(ADDR_LOCKCFG, 8'h73);
+    write_register(ADDR_BAND, 8'hfa);
+    write_register(ADDR_IBIAS, 8'h07);
+    write_register(ADDR_CTRL, 8'h0e);
+    expect_register(ADDR_CTRL, 8'h0e, "CTRL stopped");
+    expect_register(ADDR_LOCKCFG, 8'h73, "LOCKCFG stopped");
+    expect_register(ADDR_IBIAS, {3'b000, ibias_before}, "IBIAS stopped");
+    expect_register(ADDR_BAND, 8'h00, "BAND stopped");
+    expect_register(ADDR_STATUS, {3'b010, 2'b00, S_STANDBY}, "STATUS after the writes");
+    expect_register(ADDR_UNUSED, 8'h00, "unused address stopped");
+    if (`CTRL.ibias_force !== 1'b0 || `CTRL.band_force !== 1'b0 || `CTRL.lock_window !== 4'd4
+        || `CTRL.ibias !== ibias_before || `CTRL.state !== S_STANDBY)
+        fail("a write acted with clk_half stopped");
+    $display("reference stopped for %0.1f ns at reg_clk %0.0f MHz", now_ns() - last_rise_ps / 1000,
+             reg_clk_hz / 1e6);
+
+    reference_running = 1'b1;
+    wait_flag(1'b0, 2000, reached);
+    if (!reached) begin
+        fail("ref_loss never cleared");
+        return;
+    end
+    #1000000;
+    wait_state(S_STANDBY, 4000, reached);
+    if (!reached)
+        fail("no STANDBY after the outage");
+    if (`CTRL.ibias !== 5'd7 || `CTRL.band !== 4'd10 || `CTRL.lock_window !== 4'd7
+        || `CTRL.lock_tolerance !== 4'd3 || `CTRL.lock_enable !== 1'b1)
+        fail("the writes did not reach the sequencer and pins");
+    wait_crossings();
+    expect_register(ADDR_IBIAS, 8'h07, "IBIAS after the outage");
+    expect_register(ADDR_BAND, 8'h0a, "BAND after the outage");
+    expect_register(ADDR_STATUS, {5'b00000, S_STANDBY}, "STATUS after the outage");
+    expect_register(ADDR_CALCOUNT, `CTRL.cal_count, "CALCOUNT after the outage");
+    expect_register(ADDR_CTRL, 8'h0e, "CTRL after the outage");
+    expect_register(ADDR_LOCKCFG, 8'h73, "LOCKCFG after the outage");
+endtask
+
+// A restart written while the reference is lost in LOCKED acts once the reference is back, so the
+// sequence starts again from IBIAS_CAL where it would otherwise resume in ACQUIRE.
+task automatic case_restart_in_loss(input real bus_hz);
+    real lock_ns;
+    bit reached;
+    reg_clk_hz = bus_hz;
+    power_up(195e6, MODE_LOCKED, 0.4);
+    wait_lock(16000, lock_ns);
+    if (lock_ns < 0) begin
+        fail("no lock before the outage");
+        return;
+    end
+    wait_crossings();
+    expect_register(ADDR_STATUS, {3'b100, 2'b00, S_LOCKED}, "STATUS locked");
+
+    @(posedge reference);
+    reference_running = 1'b0;
+    wait_flag(1'b1, 200, reached);
+    if (!reached) begin
+        fail("ref_loss never rose");
+        return;
+    end
+    repeat (3) @(posedge reg_clk);
+    expect_register(ADDR_STATUS, {3'b010, 2'b00, S_LOCKED}, "STATUS in the outage");
+    write_register(ADDR_CTRL, 8'h09);
+    expect_register(ADDR_CTRL, 8'h08, "CTRL after the restart");
+    #1000000;
+    if (restarts_seen != 0 || `CTRL.state !== S_LOCKED)
+        fail("the restart acted with clk_half stopped");
+
+    reference_running = 1'b1;
+    wait_flag(1'b0, 2000, reached);
+    if (!reached) begin
+        fail("ref_loss never cleared");
+        return;
+    end
+    wait_state(S_IBIAS_CAL, 2000, reached);
+    if (!reached)
+        fail("no IBIAS_CAL after the outage");
+    if (restarts_seen != 1)
+        fail($sformatf("%0d restarts reached the sequencer", restarts_seen));
+    wait_lock(16000, lock_ns);
+    if (lock_ns < 0) begin
+        fail("no lock after the restart");
+        return;
+    end
+    wait_crossings();
+    expect_register(ADDR_STATUS, {3'b100, 2'b00, S_LOCKED}, "STATUS locked again");
+    expect_register(ADDR_CTRL, 8'h08, "CTRL locked again");
+endtask
+
+// Reset falls a quarter period into a write of CTRL with the restart bit. Every register reads its
+// reset value in reset, no restart reaches the sequencer, and the first write after release counts.
+task automatic case_reset_in_write(input real bus_hz);
+    bit reached;
+    reg_clk_hz = bus_hz;
+    power_up(195e6, MODE_DISABLED, 0.6);
+    wait_state(S_STANDBY, 6000, reached);
+    if (!reached) begin
+        fail("no STANDBY");
+        return;
+    end
+    write_register(ADDR_LOCKCFG, 8'h52);
+    write_register(ADDR_IBIAS, 8'h05);
+    write_register(ADDR_CTRL, 8'h0a);
+    wait_crossings();
+    if (`CTRL.ibias !== 5'd5 || `CTRL.lock_window !== 4'd5)
+        fail("the writes before the reset did not reach the pins");
+
+    @(negedge reg_clk);
+    reg_addr  = ADDR_CTRL;
+    reg_wdata = 8'h0f;
+    reg_we    = 1'b1;
+    #(0.25e12 / reg_clk_hz);
+    rst_n = 1'b0;
+    @(negedge reg_clk);
+    reg_we = 1'b0;
+
+    expect_register(ADDR_CTRL, 8'h08, "CTRL in reset");
+    expect_register(ADDR_IBIAS, 8'h10, "IBIAS in reset");
+    expect_register(ADDR_BAND, 8'h00, "BAND in reset");
+    expect_register(ADDR_STATUS, 8'h40, "STATUS in reset");
+    expect_register(ADDR_LOCKCFG, 8'h41, "LOCKCFG in reset");
+    expect_register(ADDR_CALCOUNT, 8'h00, "CALCOUNT in reset");
+    if (`CTRL.ibias_force !== 1'b0 || `CTRL.lock_window !== 4'd4 || `CTRL.lock_tolerance !== 4'd1
+        || `CTRL.ibias !== 5'd16)
+        fail("clk_half side not at its reset values");
+    #100000;
+    rst_n = 1'b1;
+
+    write_register(ADDR_LOCKCFG, 8'h63);
+    expect_register(ADDR_LOCKCFG, 8'h63, "LOCKCFG after the reset");
+    expect_register(ADDR_CTRL, 8'h08, "CTRL after the reset");
+    wait_crossings();
+    if (`CTRL.lock_window !== 4'd6 || `CTRL.lock_tolerance !== 4'd3 || `CTRL.ibias_force !== 1'b0)
+        fail("the write after the reset did not reach clk_half");
+    wait_state(S_STANDBY, 6000, reached);
+    if (!reached)
+        fail("no STANDBY after the reset");
+    wait_crossings();
+    expect_register(ADDR_STATUS, {5'b00000, S_STANDBY}, "STATUS after the reset");
+    expect_register(ADDR_IBIAS, {3'b000, `CTRL.ibias}, "IBIAS after the reset");
+    expect_register(ADDR_CALCOUNT, `CTRL.cal_count, "CALCOUNT after the reset");
+    if (restarts_seen != 0)
+        fail("a restart cut by reset reached the sequencer");
+endtask
+
 task automatic run_shared_case(input string name, output bit known);
     known = 1'b1;
     if (name == "cold_start_191")            case_cold_start(191e6, 0.0);
@@ -438,6 +656,11 @@ task automatic run_shared_case(input string name, output bit known);
     else if (name == "loss_code0")           case_loss_code(0, `LOSS_TRIALS);
     else if (name == "loss_code16")          case_loss_code(16, `LOSS_TRIALS);
     else if (name == "loss_code31")          case_loss_code(31, `LOSS_TRIALS);
+    else if (name == "registers_loss_10")    case_registers_loss(10e6);
+    else if (name == "registers_loss_97")    case_registers_loss(97e6);
+    else if (name == "registers_loss_200")   case_registers_loss(200e6);
+    else if (name == "restart_in_loss")      case_restart_in_loss(10e6);
+    else if (name == "reset_in_write")       case_reset_in_write(200e6);
     else known = 1'b0;
 endtask
 

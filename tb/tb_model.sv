@@ -13,8 +13,8 @@ module tb_model;
 `include "scenarios.svh"
 
     trock dut (
-        .ref_in(reference), .rst_n(rst_n), .mode(mode), .reg_we(reg_we), .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .out_p(out_p), .out_n(out_n),
+        .ref_in(reference), .rst_n(rst_n), .mode(mode), .reg_clk(reg_clk), .reg_we(reg_we),
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .out_p(out_p), .out_n(out_n),
         .lock(lock), .ref_loss(ref_loss), .cal_fail(cal_fail)
     );
 

@@ -17,7 +17,7 @@ module tb_plant;
 
     trock_ctrl ctrl (
         .clk_half(clk_half), .fb(fb), .fb2(fb2), .rst_n(rst_n), .mode(mode),
-        .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+        .reg_clk(reg_clk), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .hi(hi), .lo(lo), .pll_on(pll_on), .ref_on(ref_on),
         .vco_en(vco_en), .div_en(div_en), .pump_en(pump_en), .guard(guard), .\force (force_mid),
         .band(band), .ibias(ibias), .sel_pll(sel_pll), .sel_ref(sel_ref),
@@ -190,20 +190,6 @@ module tb_plant;
             fail("flag not cleared or CAL_FAIL left");
     endtask
 
-    task automatic read_register(input logic [3:0] address, output logic [7:0] data);
-        @(negedge clk_half);
-        reg_addr = address;
-        #1000;
-        data = reg_rdata;
-    endtask
-
-    task automatic expect_register(input logic [3:0] address, input logic [7:0] want, input string label);
-        logic [7:0] data;
-        read_register(address, data);
-        if (data !== want)
-            fail($sformatf("%s reads %h, not %h", label, data, want));
-    endtask
-
     // Register map: reset values, read-back, overrides and the status fields
     task automatic case_registers();
         logic [2:0] final_state;
@@ -212,6 +198,7 @@ module tb_plant;
         expect_register(4'h0, 8'h08, "CTRL after reset");
         expect_register(4'h4, 8'h41, "LOCKCFG after reset");
         wait_end(6000, final_state);
+        wait_crossings();
         expect_register(4'h3, {3'b000, 2'b00, S_STANDBY}, "STATUS in STANDBY");
         expect_register(4'h1, {3'b000, ibias}, "IBIAS");
         expect_register(4'h5, 8'(counts[$]), "CALCOUNT");
@@ -219,7 +206,7 @@ module tb_plant;
         expect_register(4'h4, 8'h52, "LOCKCFG");
         write_register(4'h2, 8'hfb);
         write_register(4'h0, 8'h0c);
-        repeat (4) @(posedge clk_half);
+        wait_crossings();
         if (band !== 4'd11)
             fail("band override not at the pins");
         expect_register(4'h2, 8'h0b, "BAND");
@@ -227,7 +214,7 @@ module tb_plant;
         expect_register(4'h7, 8'h00, "unused address");
         write_register(4'h1, 8'h03);
         write_register(4'h0, 8'h0a);
-        repeat (4) @(posedge clk_half);
+        wait_crossings();
         expect_register(4'h1, 8'h03, "IBIAS override");
         if (ibias !== 5'd3)
             fail("Ibias override not at the pins");

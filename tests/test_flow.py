@@ -2,6 +2,7 @@
 
 import importlib.util
 import shutil
+import tkinter
 from pathlib import Path
 
 import pytest
@@ -104,3 +105,60 @@ def test_missing_report_fails_and_prints_no_figure(tmp_path, capsys, missing):
     assert output.out == ""
     assert "missing report" in output.err
     assert " = " not in output.err
+
+
+# constraints
+
+def sdc_calls():
+    """Reads flow/constraint.sdc in a Tcl interpreter whose SDC commands only record their arguments."""
+    tcl = tkinter.Tcl()
+    periods = {}
+    calls = []
+
+    def create_clock(*args):
+        periods[args[args.index("-name") + 1]] = float(args[args.index("-period") + 1])
+
+    def recorder(name):
+        def command(*args):
+            calls.append((name, args))
+        return command
+
+    tcl.createcommand("create_clock", create_clock)
+    tcl.createcommand("get_ports", lambda pattern: pattern)
+    tcl.createcommand("get_clocks", lambda name: name)
+    tcl.createcommand("get_property", lambda clock, key: str(periods[clock]))
+    for name in ("current_design", "set_clock_uncertainty", "set_timing_derate", "set_driving_cell",
+                 "set_load", "all_clocks", "all_inputs", "all_outputs", "set_input_delay",
+                 "set_output_delay", "set_false_path", "set_max_delay"):
+        tcl.createcommand(name, recorder(name))
+    tcl.eval(f"source {{{ROOT / 'flow' / 'constraint.sdc'}}}")
+    return periods, calls
+
+
+def option(args, name):
+    return args[args.index(name) + 1]
+
+
+def test_bus_clock_is_timed_at_200_mhz_beside_the_others():
+    periods, _ = sdc_calls()
+    assert periods == {"clk_half": 10.05, "fb": 3.125, "fb2": 1.6, "reg_clk": 5.0}
+
+
+def test_register_port_is_timed_on_the_bus_clock_alone():
+    _, calls = sdc_calls()
+    delays = [(name, args) for name, args in calls if name in ("set_input_delay", "set_output_delay")
+              and "reg_" in args[-1]]
+    assert len(delays) == 4
+    assert {option(args, "-clock") for _, args in delays} == {"reg_clk"}
+    assert {float(args[args.index("-max") + 1]) for _, args in delays if "-max" in args} == {1.5}
+
+
+@pytest.mark.parametrize("launch, capture", [("reg_clk", "clk_half"), ("clk_half", "reg_clk")])
+def test_register_crossings_are_bounded_both_ways_without_hold(launch, capture):
+    _, calls = sdc_calls()
+    bounds = [float(args[0]) for name, args in calls if name == "set_max_delay"
+              and option(args, "-from") == launch and option(args, "-to") == capture]
+    holds = [args for name, args in calls if name == "set_false_path" and "-hold" in args
+             and "-from" in args and option(args, "-from") == launch and option(args, "-to") == capture]
+    assert bounds == [5.0]
+    assert len(holds) == 1

@@ -9,9 +9,10 @@ one module a file, and Yosys reads it with `read_slang`.
 
 | Domain | Clock | Rate | Contents |
 |---|---|---|---|
-| clk_half | reference / 2 | 95.5 to 99.5 MHz | sequencer, registers, lock decisions, mode pins |
+| clk_half | reference / 2 | 95.5 to 99.5 MHz | sequencer, lock decisions, mode pins, the registers' clk_half copy |
 | fb | feedback (div8 output) | 92 to 312 MHz | calibration and lock counter |
 | fb2 | middle tap of div8 | 184 to 625 MHz | watchdog, mode pins during a reference loss |
+| reg_clk | integrator's bus clock | 10 to 200 MHz | registers and the register port |
 
 Every domain has its own reset synchroniser (asserted with `rst_n`, released on the second edge of its
 own clock). The counter window crosses into fb through a two-flop synchroniser together with a two-bit
@@ -20,6 +21,18 @@ clk_half as data. `ref_loss` leaves fb2 as the asynchronous reset of a two-flop 
 sequencer sees the loss on its very first edge after the reference returns. For timing, every crossing
 is asynchronous, and `pll_on` reaches `vco_en` through one OR gate.
 
+The registers run on reg_clk so that an integrator can time an access against a clock of its own,
+also while the reference and with it clk_half are stopped. `ctrl_handshake` carries a multi-bit value
+between two clocks: the sender loads a held copy and toggles a request, the receiver takes the copy
+once the synchronised request has changed and returns the toggle as the acknowledge, and the held
+copy stays still until that acknowledge is back. After each write the writable fields go to clk_half
+this way as one word. The restart bit rides in that word as a toggle, which clk_half turns into a
+one-cycle pulse, and a restart written while a transfer is under way waits for the next one, so two
+restarts can merge but never cancel. The status word (lock, cal_fail, state, the codes at the pins
+and the calibration count) goes back to reg_clk in a loop that sends again as soon as the last word
+is acknowledged. `ref_lost` has its own two-flop synchroniser into reg_clk, because it rises while
+clk_half is stopped and STATUS must show it.
+
 ## Ports
 
 | Port | Dir | Meaning |
@@ -27,7 +40,8 @@ is asynchronous, and `pll_on` reaches `vco_en` through one OR gate.
 | clk_half, fb, fb2 | in | clocks |
 | rst_n | in | asynchronous reset, active low |
 | mode[1:0] | in | 00 disabled, 01 locked output, 10 reference bypass (11 acts as disabled) |
-| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write port, sampled on the rising clk_half edge |
+| reg_clk | in | register port clock, 10 to 200 MHz |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register write port, sampled on the rising reg_clk edge |
 | reg_rdata[7:0] | out | read data for reg_addr, combinational |
 | hi, lo | in | window comparators (vctrl above 5/8 vdd, below 3/8 vdd) |
 | pll_on, ref_on | in | the output gate's retimed selects |
@@ -55,15 +69,24 @@ connected as `.\force (net)`.
 | 0x1 | IBIAS | 4:0 | 16 | write: override value. Read: the code at the pins |
 | 0x2 | BAND | 3:0 | 0 | write: override value. Read: the band at the pins |
 | 0x3 | STATUS | 7, 5 | 0 | lock, cal_fail, both as clk_half sees them |
-| | | 6 | 1 | ref_loss as clk_half sees it, high in reset and until the second clk_half edge after it |
+| | | 6 | 1 | ref_loss as clk_half sees it, high in reset and for about two cycles of each clock after it |
 | | | 2:0 | 0 | sequencer state (table below) |
 | 0x4 | LOCKCFG | 7:4 | 4 | lock window in units of 16 clk_half cycles (0 acts as 1) |
 | | | 3:0 | 1 | lock tolerance in counts |
 | 0x5 | CALCOUNT | 7:0 | 0 | last calibration count (Ibias or band step), saturating at 255 |
 
-Unused bits and addresses read 0. The register block leaves reset on the second clk_half edge after
+Unused bits and addresses read 0. The register block leaves reset on the second reg_clk edge after
 `rst_n` rises, so the first write that counts is the one sampled on the third edge. A bench that writes
 at once after reset loses its write.
+
+CTRL and LOCKCFG read back the reg_clk registers at once. IBIAS, BAND, CALCOUNT and STATUS read the
+status word, which follows the logic within six cycles of each clock and keeps its last values while
+clk_half is stopped. A write is sent on the reg_clk edge after it is sampled and reaches the
+sequencer on the third clk_half edge after that. The restart pulse follows one clk_half cycle later,
+and an overridden code reaches its pins three clk_half cycles after its field. With the reference
+stopped the fields wait in the register block, and a restart written then acts after the reference
+returns, while `ref_lost` is still high, so the sequence starts again from IBIAS_CAL instead of
+resuming in ACQUIRE.
 
 | Code | State | Blocks on (besides the prescaler) |
 |---|---|---|
@@ -184,8 +207,9 @@ Two testbenches share the cases in `tb/scenarios.svh`. `tb_model` wraps the real
 `build/logic/typical.txt` until that file is committed). `tb_plant` drives `trock_ctrl` from a
 bench-side stand-in (`tb/plant.sv`) whose divider table, bands and fb rates can be set to misbehave.
 Every shared case runs on the stand-in. To stay within a CPU minute, the default run keeps
-loss_ibias_cal, loss_band_search, loss_to_bypass, loss_code16 and the four resets in the middle of a
-step off the model.
+loss_ibias_cal, loss_band_search, loss_to_bypass, loss_code16, the four resets in the middle of a
+step and the register cases other than registers_loss_97 off the model. The benches run reg_clk at
+50 MHz unless a case sets another rate, and drive the register port on its falling edge.
 
 Every case checks, at every clk_half edge from the moment reset is applied, that no output of `trock_ctrl` (and of `trock`)
 is unknown or floating, that the two gate branches are never both selected, that the pump is never on
@@ -219,6 +243,9 @@ fail on any rule violation that the model counts.
 | lock_watch | stand-in | a 3 % frequency error in LOCKED drops lock, which returns after it |
 | acquire_band_step | stand-in | bands 180 MHz apart, the search ends on band 7, one step in ACQUIRE, lock on band 8 |
 | loss_flapping | stand-in | three short returns of the reference keep the flag up and the band frozen, then lock |
+| registers_loss_10, _97, _200 | both (97 on the model, the others on the stand-in) | reg_clk at 10, 97 and 200 MHz: STATUS reads ref_loss with the reference stopped, four writes read back at once and reach neither the sequencer nor the pins until the reference returns, then every register reads its written value or the code at the pins |
+| restart_in_loss | stand-in | reg_clk at 10 MHz: a restart written during a loss in LOCKED does nothing while clk_half is stopped, then exactly one restart pulse takes the sequence to IBIAS_CAL and it locks again; STATUS 0x83, 0x43 and 0x83 |
+| reset_in_write | stand-in | reg_clk at 200 MHz: reset falls a quarter period into a write of 0x0f to CTRL; every register reads its reset value, no restart reaches the sequencer, and the first write after release reaches clk_half |
 
 For simulation, apply reset after time 0 (drive `rst_n` high, then low), because an asynchronous reset
 only acts on its edge in an event simulator. A clock domain whose clock never runs otherwise stays
@@ -234,7 +261,9 @@ tb/run.py --full` gave `failures = 0` and `cases = 66`, with 52 s of simulator C
 include `loss_to_disabled` and `loss_to_bypass`, which stop the reference right after lock rises and
 had failed in an earlier full run, where the model's window rule fired on the last dn pulse before
 ref_loss. Before that set existed, a sixteen-band set split from the eight-band one in 1/f² gave the
-same counts, with the cold starts in bands 10, 8 and 5.
+same counts, with the cold starts in bands 10, 8 and 5. With the register port on reg_clk and its
+five cases added, `python3 tb/run.py` gave `failures = 0` and `cases = 64` with 33 s of simulator CPU,
+and `--full` gave `failures = 0` and `cases = 76` with 59 s.
 
 Without the STANDBY recalibration (the sequencer of commit a89a9fe), the case
 standby_recalibration fails twice: the sequencer goes from STANDBY straight to BAND_SEARCH and locks
@@ -243,4 +272,7 @@ at code 16.
 The stand-in cases test the logic alone and say nothing about the analog blocks. The fault in
 `tests/faults/logic_farther_code.patch` (the nearer-code test reversed) makes nine stand-in cases fail
 on the four-bit tree, as it did on the three-bit one: four of the six calibration cases,
-dead_codes_above_target, loss_band_search, loss_locked, loss_disabled and loss_bypass.
+dead_codes_above_target, loss_band_search, loss_locked, loss_disabled and loss_bypass. The fault in
+`tests/faults/logic_restart_level.patch` takes the restart as the level of its toggle, which holds
+the sequencer in IBIAS_CAL after the first restart, and makes restart_in_loss and
+restart_after_cal_fail fail.

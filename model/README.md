@@ -104,7 +104,8 @@ a source changes), runs one `vvp` call with a bounded simulated time and returns
 | `force_settle(params, folder, start_v, hold_s, read_s, reference_hz=195e6)` | `release_vctrl_v` and `release_node1_v` as force falls, `vctrl_v` and `node1_v` `read_s` later |
 
 A band or Ibias code given to `cold_start` is written to its register with the override bit four
-clk_half cycles after reset release, which is how a part calibrated at another temperature is checked.
+cycles of the bench's 50 MHz `reg_clk` after reset release, which is how a part calibrated at another
+temperature is checked.
 The lock time runs from reset release to the fb edge that ends the first period of the last unbroken run
 of fb periods within 100 ppm of the reference. In `loss`, the Ibias code is forced through the IBIAS
 register and its override bit, the reference stops `settle_s` after the sequencer enters `state` (or
