@@ -328,7 +328,7 @@ Review of the drawn divider and the whole IP
 --------------------------------------------
 
 The landed IP with its drawn divider was read again with its benches, logs and a clean-clone CI run.
-The rows below are the findings taken up so far. The others (D5, D7, D8, D10) stand in
+The rows below are the findings taken up so far. The others (D5, D7, D8) stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -416,6 +416,24 @@ The rows below are the findings taken up so far. The others (D5, D7, D8, D10) st
        from the preset, every block transistors and the divide-by-4 extracted, end at 19.2, 10.9 and
        4.4 ps (largest of the last 20 cycles) with no count error, in 112 to 125 CPU minutes a corner.
        ``doc/lock_transient.png`` redrawn from the tt run.
+   * - D10
+     - The model is delivered for chip teams' simulators, but it compiled only in Icarus. Verilator
+       5.046 stopped on ``$abs`` and on ``disable`` of blocks that are not named ancestors. Once those
+       were replaced, its cold start at 195 MHz with the typical parameters locked in band 6 after
+       7.503 us where Icarus locked in band 7 after 7.216 us, and the loss and mode-change scenarios
+       never ended.
+     - Blocks integration in other simulators
+     - Standard SystemVerilog only, with four fixes where Verilator parted from Icarus: the filter
+       reads ``$realtime`` into a variable before scaling it, the reference buffer takes ref_in's
+       level before its first wait, the divider toggles only on a tick that moved, and the divider
+       takes the logic's reset code until clk_half has run one cycle. The bench waits with
+       ``join_any`` and ``disable fork`` (``doc/notes/verilator-lock-time.md``). ``model/runner.py``
+       builds in Verilator with ``simulator="verilator"``.
+     - ``tests/test_model_runner.py``: ``verilator --lint-only --timing`` of the model and its bench,
+       and one Verilator build (about 24 CPU seconds) whose cold starts at 195 MHz (7.216 us) and
+       199 MHz and loss in lock give the same lock time, band, code, flag delay and breaches as Icarus.
+       Each fix taken back fails one of the cold starts. Scratch runs of every runner scenario agreed
+       to the last printed digit, with the Icarus results of ac93350 unchanged.
 
 Review of the calibration range at five corners
 -----------------------------------------------

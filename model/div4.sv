@@ -34,11 +34,20 @@ module div4_model (
     .tick(ring_tick), .frequency_hz(ring_hz)
   );
 
-  always @(quarter)
-    if (driven)
-      out = ~out;
+  // A toggle counts only when the tick has really moved, since Verilator runs a block with a plain
+  // event list once at time 0 without any event.
+  logic quarter_seen = 1'b0;
+  logic ring_seen = 1'b0;
 
-  always @(ring_tick)
-    if (free_running)
+  always @(quarter) begin
+    if (driven && quarter !== quarter_seen)
       out = ~out;
+    quarter_seen = quarter;
+  end
+
+  always @(ring_tick) begin
+    if (free_running && ring_tick !== ring_seen)
+      out = ~out;
+    ring_seen = ring_tick;
+  end
 endmodule

@@ -35,8 +35,16 @@ module pump_filter_model (
     return volts < 0 ? 0 : volts > vdd_v ? vdd_v : volts;
   endfunction
 
+  // $realtime is taken into a variable first: Verilator 5.046 truncates $realtime to whole time units
+  // when it is multiplied
+  function automatic real now_s();
+    realtime now;
+    now = $realtime;
+    return now * 1e-12;
+  endfunction
+
   task automatic advance();
-    real seconds = $realtime * 1e-12 - anchor_s;
+    real seconds = now_s() - anchor_s;
     real vctrl_after, node1_after, integral;
     if (seconds > 0) begin
       if (forcing)
@@ -46,7 +54,7 @@ module pump_filter_model (
       vctrl = clamp(vctrl_after);
       node1 = clamp(node1_after);
     end
-    anchor_s = $realtime * 1e-12;
+    anchor_s = now_s();
   endtask
 
   task automatic publish();

@@ -13,8 +13,12 @@ module refdiv2_model (
     clk_half = 0;
   end
 
-  always @(ref_in)
+  // The level is taken once before the first wait, because a bench that raises ref_in at time 0 may do
+  // so before this process has started, and Verilator then never wakes it for that edge.
+  always begin
     ref_buf <= #(refdiv2_delay_s * 1e12) ref_in === 1'b1;
+    @(ref_in);
+  end
 
   always @(posedge ref_buf)
     clk_half <= ~clk_half;

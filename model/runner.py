@@ -1,4 +1,4 @@
-"""Compile the Trock model with Icarus once per work folder and run one scenario per vvp call."""
+"""Compile the Trock model once per work folder, in Icarus or Verilator, and run one scenario per call."""
 
 import hashlib
 import math
@@ -19,6 +19,8 @@ LOSS_WATCH_PERIODS = 20
 SETTLE_S = 0.2e-6
 STATES = ("IBIAS_CAL", "BAND_SEARCH", "ACQUIRE", "LOCKED")
 MODES = ("disabled", "locked", "bypass")
+SIMULATORS = ("icarus", "verilator")
+VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-j", "2", "--top-module", TOP]
 
 # model rule breaches by rule, told apart by the text that trock_checks prints
 BREACH = re.compile(r"model rule breach at (\S+) ns: (.*)")
@@ -55,31 +57,48 @@ def sources():
     return logic + model
 
 
-def compile_model(folder):
-    """Compile into folder unless the same sources are already compiled there; returns the vvp file."""
+def compile_model(folder, simulator="icarus"):
+    """Compile into folder unless the same sources are already compiled there for this simulator;
+    returns the vvp file or the Verilator executable."""
+    if simulator not in SIMULATORS:
+        raise ValueError(f"simulator must be one of {SIMULATORS}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp") if simulator == "icarus" else ("verilator",):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not installed")
     files = sources()
     digest = hashlib.sha256()
+    if simulator == "verilator":
+        digest.update(" ".join(VERILATOR_FLAGS).encode())
     for path in files:
         digest.update(str(path).encode())
         digest.update(path.read_bytes())
     stamp = digest.hexdigest()
-    compiled = folder / "trock_model.vvp"
-    stamp_file = folder / "trock_model.sha256"
+    name = "trock_model.vvp" if simulator == "icarus" else "trock_model_verilator"
+    compiled = folder / name
+    stamp_file = folder / f"{compiled.stem}.sha256"
     if compiled.exists() and stamp_file.exists() and stamp_file.read_text() == stamp:
         return compiled
 
     # Compile under a private name and rename, so runs sharing the folder never see half a file.
-    partial = folder / f"trock_model.{os.getpid()}.{threading.get_ident()}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(partial), *map(str, files)],
-                            capture_output=True, text=True, timeout=TIMEOUT_S)
+    private = f"{os.getpid()}.{threading.get_ident()}"
+    if simulator == "icarus":
+        partial = folder / f"trock_model.{private}.vvp"
+        command = ["iverilog", "-g2012", "-s", TOP, "-o", str(partial), *map(str, files)]
+    else:
+        build = folder / f"verilator.{private}"
+        partial = build / "trock_model"
+        command = ["verilator", *VERILATOR_FLAGS, "--Mdir", str(build), "-o", "trock_model", *map(str, files)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{simulator} compile did not finish within {TIMEOUT_S} s") from None
     if result.returncode != 0 or not partial.exists():
-        raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+        raise RuntimeError(f"{command[0]} failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
     os.replace(partial, compiled)
+    if simulator == "verilator":
+        shutil.rmtree(build, ignore_errors=True)
     stamp_file.write_text(stamp)
     return compiled
 
@@ -137,22 +156,23 @@ def _number(text, line):
     return value
 
 
-def run(params, folder, scenario, **settings):
-    """One vvp call; returns its results, its edges and its whole output."""
+def run(params, folder, scenario, simulator="icarus", **settings):
+    """One simulation call; returns its results, its edges and its whole output."""
     params = Path(params).resolve()
     if not params.is_file():
         raise RuntimeError(f"no parameter file {params}")
-    compiled = compile_model(folder)
+    compiled = compile_model(folder, simulator)
     arguments = [f"+params={params}", f"+scenario={scenario}"]
     arguments += [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
                   for name, value in settings.items()]
+    command = ["vvp", "-n", str(compiled)] if simulator == "icarus" else [str(compiled)]
     try:
-        result = subprocess.run(["vvp", "-n", str(compiled), *arguments], capture_output=True, text=True,
-                                timeout=TIMEOUT_S, cwd=folder)
+        result = subprocess.run([*command, *arguments], capture_output=True, text=True, timeout=TIMEOUT_S,
+                                cwd=folder)
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"{scenario} did not finish within {TIMEOUT_S} s") from None
     output = result.stdout + result.stderr
-    if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
+    if result.returncode != 0 or any(word in output for word in ("FATAL", "ERROR", "%Fatal", "%Error")):
         raise RuntimeError(f"{scenario} failed (exit {result.returncode}):\n{output[-3000:]}")
     results, edges = parse(output)
     return results, edges, output
@@ -164,7 +184,8 @@ def _required(results, names):
         raise RuntimeError(f"the run printed no {', '.join(missing)}")
 
 
-def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S, band=None, ibias=None):
+def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S, band=None, ibias=None,
+               simulator="icarus"):
     """Reset release to lock in locked mode. lock_time_s is infinite when the frequency never settled
     within 100 ppm for good. A band or Ibias code given here is held through its register override, as
     for a part calibrated at another temperature. breaches holds the count of each rule's breaches."""
@@ -172,7 +193,7 @@ def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S,
         raise ValueError("window_phase is a fraction of a reference period, from 0 to below 1")
     if band is not None and not 0 <= int(band) < BANDS or ibias is not None and not 0 <= int(ibias) <= 31:
         raise ValueError(f"band is 0 to {BANDS - 1} and ibias 0 to 31")
-    results, _, output = run(params, folder, "cold_start", reference_hz=float(reference_hz),
+    results, _, output = run(params, folder, "cold_start", simulator, reference_hz=float(reference_hz),
                              window_phase=float(window_phase), run_s=float(run_s),
                              band=-1 if band is None else int(band), ibias=-1 if ibias is None else int(ibias))
     _required(results, ["lock_time_s", "cal_fail", "locked", "ibias", "band", "band_steps", "vctrl_v", "node1_v"])
@@ -191,7 +212,8 @@ def cold_start(params, folder, reference_hz, window_phase=0, run_s=COLD_START_S,
     }
 
 
-def loss(params, folder, reference_hz, state, mode, ibias, clk_half_phase, stopped_level, settle_s=SETTLE_S):
+def loss(params, folder, reference_hz, state, mode, ibias, clk_half_phase, stopped_level, settle_s=SETTLE_S,
+         simulator="icarus"):
     """Stop the reference settle_s after the sequencer reaches state (or after reset release when state is
     None), in the given mode and with the Ibias code forced. loss_periods is infinite when ref_loss never
     rose within 20 periods."""
@@ -201,20 +223,20 @@ def loss(params, folder, reference_hz, state, mode, ibias, clk_half_phase, stopp
         raise ValueError(f"mode must be one of {MODES}")
     if not 0 <= int(ibias) <= 31 or clk_half_phase not in (0, 1) or stopped_level not in (0, 1):
         raise ValueError("ibias is 0 to 31, clk_half_phase and stopped_level are 0 or 1")
-    results, _, _ = run(params, folder, "loss", reference_hz=float(reference_hz), state=state or "none",
-                        mode=mode, ibias=int(ibias), clk_half_phase=clk_half_phase,
+    results, _, _ = run(params, folder, "loss", simulator, reference_hz=float(reference_hz),
+                        state=state or "none", mode=mode, ibias=int(ibias), clk_half_phase=clk_half_phase,
                         stopped_level=stopped_level, settle_s=float(settle_s))
     _required(results, ["loss_periods"])
     periods = results["loss_periods"]
     return {"loss_periods": math.inf if periods is None else periods, "violations": int(results["violations"])}
 
 
-def mode_changes(params, folder, reference_hz, delay_s=0.0, hold_s=2e-6):
+def mode_changes(params, folder, reference_hz, delay_s=0.0, hold_s=2e-6, simulator="icarus"):
     """Cold start, then every change between the three modes and a reset in locked mode, each held for
     hold_s. min_pulse_pct is the shortest output high or low time as a share of the faster clock's period,
     or None when the output never toggled."""
-    results, _, _ = run(params, folder, "mode_changes", reference_hz=float(reference_hz), delay_s=float(delay_s),
-                        hold_s=float(hold_s))
+    results, _, _ = run(params, folder, "mode_changes", simulator, reference_hz=float(reference_hz),
+                        delay_s=float(delay_s), hold_s=float(hold_s))
     _required(results, ["min_pulse_pct"])
     return {"min_pulse_pct": results["min_pulse_pct"], "violations": int(results["violations"])}
 
@@ -235,24 +257,25 @@ def phase_errors(reference, feedback, period, cycles):
     return errors
 
 
-def phase_step(params, folder, band, ibias, vctrl_v, reference_hz, step_s, cycles):
+def phase_step(params, folder, band, ibias, vctrl_v, reference_hz, step_s, cycles, simulator="icarus"):
     """The loop's blocks running at band, code and vctrl with the pump enabled and the reference step_s
     ahead of the first compared feedback edge; errors_s holds one phase error a reference cycle."""
     if not 0 <= int(band) < BANDS or not 0 <= int(ibias) <= 31 or int(cycles) < 1:
         raise ValueError(f"band is 0 to {BANDS - 1}, ibias 0 to 31 and cycles at least 1")
-    results, edges, _ = run(params, folder, "phase_step", reference_hz=float(reference_hz), band=int(band),
-                            ibias=int(ibias), vctrl_v=float(vctrl_v), step_s=float(step_s), cycles=int(cycles))
+    results, edges, _ = run(params, folder, "phase_step", simulator, reference_hz=float(reference_hz),
+                            band=int(band), ibias=int(ibias), vctrl_v=float(vctrl_v), step_s=float(step_s),
+                            cycles=int(cycles))
     errors = phase_errors(edges["reference"], edges["feedback"], 1 / reference_hz, int(cycles))
     return {"errors_s": errors, "violations": int(results["violations"])}
 
 
-def force_settle(params, folder, start_v, hold_s, read_s, reference_hz=195e6):
+def force_settle(params, folder, start_v, hold_s, read_s, reference_hz=195e6, simulator="icarus"):
     """Both filter nodes from start_v, force high for hold_s, then read_s with the pump off. Returns the
     nodes at the release and read_s after it."""
     if hold_s < 0 or read_s < 0:
         raise ValueError("hold_s and read_s must not be negative")
-    results, _, _ = run(params, folder, "force_settle", reference_hz=float(reference_hz), start_v=float(start_v),
-                        hold_s=float(hold_s), read_s=float(read_s))
+    results, _, _ = run(params, folder, "force_settle", simulator, reference_hz=float(reference_hz),
+                        start_v=float(start_v), hold_s=float(hold_s), read_s=float(read_s))
     names = ["release_vctrl_v", "release_node1_v", "vctrl_v", "node1_v"]
     _required(results, names)
     return {name: results[name] for name in names} | {"violations": int(results["violations"])}

@@ -38,8 +38,8 @@ module tb_trock;
     reg_wdata = 0;
   end
 
-  // $realtime is taken into a variable first: Verilator 5.046 returns $realtime * 1e-12 from a
-  // function in whole time units
+  // $realtime is taken into a variable first: Verilator 5.046 truncates $realtime to whole time units
+  // when it is multiplied
   function automatic real now_s();
     realtime now;
     now = $realtime;
@@ -260,16 +260,13 @@ module tb_trock;
     stop_requested = 1;
     wait (!reference_on);
     limit_s = last_rise_s + 20 * period_s;
-    fork : flag_wait
-      begin
-        @(posedge ref_loss);
-        disable flag_wait;
-      end
-      begin
-        wait_until(limit_s);
-        disable flag_wait;
-      end
-    join
+    // join_any and disable fork rather than disabling the named fork from inside, which never returns
+    // in Verilator 5.046
+    fork
+      @(posedge ref_loss);
+      wait_until(limit_s);
+    join_any
+    disable fork;
     if (ref_loss === 1'b1) begin
       flag_s = now_s();
       $display("result loss_periods %.6f", (flag_s - last_rise_s) / period_s);
@@ -283,16 +280,11 @@ module tb_trock;
   // for hold_s, and locked mode also until lock is flagged again. A reset in locked mode comes last.
   // delay_s shifts every change against the clocks.
   task automatic wait_for_lock();
-    fork : lock_wait
-      begin
-        wait (lock === 1'b1);
-        disable lock_wait;
-      end
-      begin
-        wait_until(now_s() + 12e-6);
-        disable lock_wait;
-      end
-    join
+    fork
+      wait (lock === 1'b1);
+      wait_until(now_s() + 12e-6);
+    join_any
+    disable fork;
     if (lock !== 1'b1)
       $fatal(1, "no lock within 12 us in locked mode");
   endtask

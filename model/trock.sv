@@ -28,6 +28,21 @@ module trock (
 
   initial load_parameters();
 
+  // In Verilator every variable starts at 0, so a reset held low from time 0 reaches the logic's flops
+  // only at their first clock edge and ibias reads 0 until then. The divider takes the reset code in
+  // place of that 0 until clk_half has run one cycle, as Icarus and the silicon give it at once.
+  localparam logic [4:0] IBIAS_RESET_CODE = 5'd16;
+  logic clk_half_started = 1'b0;
+  wire [4:0] div4_ibias;
+
+  initial begin
+    wait (clk_half === 1'b1);
+    wait (clk_half === 1'b0);
+    clk_half_started = 1'b1;
+  end
+
+  assign div4_ibias = !clk_half_started && ibias === 5'd0 ? IBIAS_RESET_CODE : ibias;
+
   // The gate's returned select holds the oscillator and divider on until the pll branch has closed.
   assign vco_on = vco_en === 1'b1 || pll_on === 1'b1;
   assign div_on = div_en === 1'b1 || pll_on === 1'b1;
@@ -58,7 +73,7 @@ module trock (
   );
 
   div4_model div4 (
-    .en(div_on), .quarter(quarter), .vco_hz(vco_hz), .ibias(ibias),
+    .en(div_on), .quarter(quarter), .vco_hz(vco_hz), .ibias(div4_ibias),
     .vctrl(vctrl), .node1(node1), .amps(amps), .forcing(forcing), .update(update),
     .out(divided), .free_running(free_running)
   );

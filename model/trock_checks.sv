@@ -43,8 +43,8 @@ module trock_checks (
     outside_window = 0;
   end
 
-  // $realtime is taken into a variable first: Verilator 5.046 returns $realtime * 1e-12 from a
-  // function in whole time units
+  // $realtime is taken into a variable first: Verilator 5.046 truncates $realtime to whole time units
+  // when it is multiplied
   function automatic real now_s();
     realtime now;
     now = $realtime;

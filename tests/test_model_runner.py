@@ -1,4 +1,5 @@
-"""Tests of the model runner: parsing of a run's printed lines, and short Icarus runs of the phase step."""
+"""Tests of the model runner: parsing of a run's printed lines, short Icarus runs, and the model in Verilator
+against Icarus."""
 
 import math
 import subprocess
@@ -332,6 +333,40 @@ def test_model_lints_in_verilator(tmp_path, top):
                              *map(str, runner.sources())], capture_output=True, text=True, timeout=300, cwd=tmp_path)
     assert result.returncode == 0, result.stderr[-3000:]
     assert "%Error" not in result.stderr, result.stderr[-3000:]
+
+
+# One Verilator build of the model and its bench (about 24 CPU seconds), shared by the cases below. A
+# missing verilator fails them.
+
+# At 199 MHz and phase 0.81 the first clk_half edge comes 4.2 ns after time 0, late enough that the
+# divider's code before it and the filter's time steps change the calibration or the lock time.
+@pytest.mark.parametrize("reference_hz, window_phase", [(195e6, 0), (199e6, 0.81)], ids=["195 MHz", "199 MHz"])
+def test_cold_start_in_verilator_matches_icarus(folder, reference_hz, window_phase):
+    typical = ROOT / "model" / "params" / "typical.txt"
+    icarus = runner.cold_start(typical, folder, reference_hz, window_phase)
+    verilator = runner.cold_start(typical, folder, reference_hz, window_phase, simulator="verilator")
+    assert icarus["locked"] == 1 and math.isfinite(icarus["lock_time_s"])
+    clk_half_s = 2 / reference_hz
+    assert abs(verilator["lock_time_s"] - icarus["lock_time_s"]) <= clk_half_s
+    for name in ("cal_fail", "locked", "ibias", "band", "band_steps", "violations", "breaches"):
+        assert verilator[name] == icarus[name], name
+
+
+def test_reference_loss_in_verilator_matches_icarus(folder):
+    typical = ROOT / "model" / "params" / "typical.txt"
+    icarus = runner.loss(typical, folder, 195e6, "LOCKED", "locked", 16, 1, 1)
+    verilator = runner.loss(typical, folder, 195e6, "LOCKED", "locked", 16, 1, 1, simulator="verilator")
+    assert icarus["loss_periods"] < 8
+    assert verilator["loss_periods"] == pytest.approx(icarus["loss_periods"], abs=0.01)
+    assert verilator["violations"] == icarus["violations"] == 0
+
+
+def test_a_missing_or_unknown_simulator_is_an_error(folder, monkeypatch):
+    with pytest.raises(ValueError):
+        runner.compile_model(folder, "nosim")
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(RuntimeError, match="verilator is not installed"):
+        runner.compile_model(folder, "verilator")
 
 
 def test_cold_start_counts_the_band_steps_of_acquire(folder, tmp_path):

@@ -78,16 +78,18 @@ about 3 fF. The logic's own clock clk_half is the reference divided by two.
 blocks of the analog circuits, and counts breaches of the design's rules (no cut output pulse,
 prescaler free-running only with the oscillator off, pump and band frozen after a reference loss,
 locked vctrl inside the window). It was run in Icarus Verilog 13 with `-g2012`, which every bench and
-test here uses:
+test here uses, and in Verilator 5.046 with `--binary --timing`:
 
     iverilog -g2012 -s tb_trock -o trock.vvp rtl/*.sv model/base.sv $(ls model/*.sv | grep -v base.sv)
-    vvp -n trock.vvp +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6
+    vvp -n trock.vvp +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6 +band=-1 +ibias=-1
 
 The model and its bench are standard SystemVerilog and pass Verilator 5.046's lint (`verilator
---lint-only --timing`, a test in `tests/test_model_runner.py`). A Verilator build of the cold start at
-195 MHz with the earlier eight-band typical parameters (`--binary --timing`) locks in the same band at
-the same Ibias code with no rule breach, but after 6.687 us where Icarus gives 6.498 us, so the model
-is not yet given for Verilator (`model-verilator` in `signoff/pending`).
+--lint-only --timing`). Built in Verilator, the cold start at 195 MHz with the typical parameters locks
+after 7.216 us in band 7 at Ibias code 16 with no rule breach, and a reference lost in lock raises
+ref_loss after 2.86 periods, the same figures as Icarus (tests in `tests/test_model_runner.py`). Scratch
+runs of every scenario of `model/runner.py`, among them cold starts at 191, 195 and 199 MHz and 18 loss
+cases, also agreed to the last printed digit. `model/README.md` gives the Verilator build and what a
+testbench of one's own must allow for at time 0.
 
 An integrator's own testbench instantiates `trock` and passes `+params=PATH`. `model/base.sv` must be
 compiled before the other blocks, and one simulation holds one `trock` at one corner. The committed

@@ -1,8 +1,9 @@
 # Trock real-number model
 
 The model is the control logic of `rtl/` wrapped in real-number SystemVerilog blocks, one a file, under
-the top `trock`, which has the IP's own ports. It runs in Icarus Verilog (`-g2012`) and takes every
-analog figure from a parameter file made at one corner, so the same source serves every corner.
+the top `trock`, which has the IP's own ports. It runs in Icarus Verilog 13 (`-g2012`) and in Verilator
+5.046 (`--binary --timing`) with the same results, and takes every analog figure from a parameter file
+made at one corner, so the same source serves every corner.
 
 The loop is modelled at the clk4 level. The oscillator's phase is integrated in cycles along the exact
 solution of the pump and filter, which is recomputed at every change of pump current or force, and each clk4 edge
@@ -41,7 +42,24 @@ gate). The oscillator and divider enables are held on while pll_on is high, as t
 must be compiled before the blocks that import it:
 
     iverilog -g2012 -s tb_trock -o trock.vvp rtl/*.sv model/base.sv $(ls model/*.sv | grep -v base.sv)
-    vvp -n trock.vvp +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6
+    vvp -n trock.vvp +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6 +band=-1 +ibias=-1
+
+In Verilator the same files build into one executable, which takes the same plusargs. The build takes
+about 24 CPU seconds:
+
+    verilator --binary --timing -Wno-fatal -j 2 --top-module tb_trock --Mdir obj_trock -o trock_model \
+        rtl/*.sv model/base.sv $(ls model/*.sv | grep -v base.sv)
+    obj_trock/trock_model +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6 +band=-1 +ibias=-1
+
+`-Wno-fatal` lets the build go on past width and timescale warnings (the logic in `rtl/` has no
+`` `timescale `` and no delays). Verilator differs from Icarus at time 0, and a bench of one's own should
+allow for it. Every variable starts at 0 without an event, so a reset that is low from time 0 reaches the
+logic's flops only at their first clock edge (the model covers the one place where that shows, the
+divider's code). A process that has not yet started misses a change made at time 0, and a block with a
+plain event list such as `always @(a)` runs once at time 0. Note also that Verilator 5.046 truncates
+`$realtime` to whole time units when it is multiplied, so the model takes it into a `realtime` variable
+first, and that a comment whose first word is `verilator` is read as a Verilator directive
+(`doc/notes/verilator-lock-time.md`).
 
 An integrator's own bench instantiates `trock` and passes `+params=PATH`. A missing file, a missing,
 repeated, unknown or unparsable parameter, or a table of the wrong length stops the simulation with
@@ -91,9 +109,10 @@ is measured at the calibrated code only, so the model does not narrow it at othe
 ## Runner
 
 Each function takes the parameter file and a work folder, compiles the model there once (again only when
-a source changes), runs one `vvp` call with a bounded simulated time and returns a dict that includes
-`violations`. A failed compile or run, a time-out, and a missing or garbled result line raise
-`RuntimeError`.
+a source changes), runs one simulation with a bounded simulated time and returns a dict that includes
+`violations`. Every function also takes `simulator`, `"icarus"` (the default) or `"verilator"`, and the two
+builds live side by side in the folder. A failed compile or run, a missing simulator, a time-out, and a
+missing or garbled result line raise `RuntimeError`.
 
 | Function | Returns |
 |---|---|
