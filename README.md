@@ -149,8 +149,9 @@ shortest bench at the crossings of the specification's ranges, outside CI, and r
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout 0.30 (the `klayout`
-binary with the kit's PCell library, and its Python module), Icarus Verilog 13, Yosys with
-`read_slang` for `make synth`, Python 3 with NumPy, pytest and matplotlib, and `signoff`, the sign-off
+binary with the kit's PCell library, and its Python module), Icarus Verilog 13, Verilator 5 for the
+model's second-simulator tests, Yosys with `read_slang` for `make synth`, Python 3 with NumPy, pytest,
+matplotlib and tkinter (the flow tests read the constraints in Tcl), and `signoff`, the sign-off
 command installed on the design machines. `signoff` runs the DRC, the extraction and the LVS of the
 drawn block with the kit's decks, Magic and Netgen. `signoff` judges every figure against the locked limits in
 `signoff/trock.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
