@@ -114,6 +114,25 @@ class PumpBench(Bench):
         second = pumpmeas.periodic_component(waves["time"], waves["v(vctrl)"], PERIOD_S, start, RIPPLE_WINDOW, harmonic=2, average=average)
         return amplitude, second, waves["v(vctrl)"][-1]
 
+    def charge_nodesets(self):
+        """Starting guesses for the charge run's operating point: the detector idle with every flop
+        clear, the dummy follower settled, and the bias block's two resistor strings in twelve even
+        steps from vdd."""
+        vdd = self.vdd
+        high = ["refn", "fbn", "upre", "ux", "uy", "dpre", "dx", "dy", "nboth", "gpre", "grst", "gy", "apre", "ay",
+                "idle1", "idle", "keep1", "idle1d", "idled", "ua", "da"]
+        low = ["ref_clock", "fb_clock", "uq", "dq", "rst", "rs1", "rs2", "gx", "gq", "ax", "aq", "keep", "ub", "db"]
+        guesses = {f"xpfd.{net}": vdd for net in high} | {f"xpfd.{net}": 0 for net in low}
+        guesses |= {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd}
+        guesses |= {"xcp.fold": 0.42, "xcp.foldn1": 0.21, "xcp.foldn2": 0.21, "xcp.tailn": 0.23,
+                    "xcp.foldp1": vdd - 0.2, "xcp.foldp2": vdd - 0.2, "xcp.tailp": vdd - 0.1}
+        rb = [f"rb{step}" for step in range(1, 6)] + ["rbx"]
+        divider = ["dtop", *[f"d{step}" for step in range(1, 6)], "vref", *[f"d{step}" for step in range(7, 12)], "dbot"]
+        guesses |= {f"xbias.{net}": vdd * (11 - step) / 12 for step, net in enumerate(rb)}
+        guesses |= {f"xbias.{net}": vdd * (12 - step) / 12 for step, net in enumerate(divider)}
+        entries = [f"v({net})={volts:.4g}" for net, volts in guesses.items()]
+        return [".nodeset " + " ".join(entries[start:start + 8]) for start in range(0, len(entries), 8)]
+
     # net charge a cycle at two feedback delays, in one run so that both see the same mismatch
     def charges(self, vctrl):
         first, second = OFFSETS_S
@@ -128,8 +147,12 @@ class PumpBench(Bench):
             # on vctrl beyond the meter and carry none of the pump's net charge.
             "Vmeter pump_out vctrl 0",
             *[f"Rspare_{port} {port} vdd {SPARE_OHMS[port]}" for port in ("ib_ota", "ib_dac", "ib_c2c")],
+            # From the bias loops' guesses alone the operating point needed gmin or source stepping at
+            # every draw and lost one to a singular matrix. With these guesses and node damping it
+            # converges directly (doc/notes/pump-charge-operating-point.md).
+            *self.charge_nodesets(),
             f".ic v(vctrl)={vctrl} v(xlpf.n1)={vctrl}",
-            ".options method=trap",
+            ".options method=trap nodedamping",
             ".control",
             "save i(Vmeter)",
             f"tran 2p {stop} 0 10p",

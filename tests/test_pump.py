@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -6,9 +7,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pump  # noqa: E402
 import pumpmeas  # noqa: E402
 from loopmeas import MeasurementError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FREF = 195e6
 PERIOD = 1 / FREF
@@ -168,3 +171,49 @@ def test_force_settling_fails_on_a_bad_run():
     vctrl[100] = np.nan
     with pytest.raises(MeasurementError):
         pumpmeas.force_settle(time, vctrl, force, 0.6, 0.6, 20e-9)
+
+
+# starting guesses of the charge run
+
+def subcircuit_nets(block):
+    nets = set()
+    for line in (ROOT / "analog" / f"{block}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            nets |= set(words[2:])
+        elif words[0][0] in "Xx":
+            # terminals run up to the model name, the last word before the parameters
+            end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            nets |= set(words[1:end - 1])
+        elif words[0][0] in "RCrc":
+            nets |= set(words[1:3])
+    return nets
+
+
+def charge_bench(vdd=1.2):
+    bench = object.__new__(pump.PumpBench)
+    bench.vdd = vdd
+    return bench
+
+
+def test_charge_run_guesses_only_nets_that_exist():
+    # ngspice ignores a nodeset on a missing net with no more than a warning
+    known = {f"x{block}.{net}" for block in ("bias", "pfd", "cp") for net in subcircuit_nets(block)}
+    known |= {"up", "upb", "dn", "dnb"}
+    guesses = re.findall(r"v\(([^)]+)\)=", " ".join(charge_bench().charge_nodesets()))
+    assert len(guesses) == len(set(guesses)) > 60
+    assert [net for net in guesses if net not in known] == []
+
+
+def test_charge_run_guesses_follow_the_supply():
+    for vdd in (1.14, 1.26):
+        lines = charge_bench(vdd).charge_nodesets()
+        assert all(line.startswith(".nodeset ") for line in lines)
+        guesses = {net: float(volts) for net, volts in re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(lines))}
+        assert guesses["xpfd.uy"] == guesses["upb"] == guesses["xbias.dtop"] == pytest.approx(vdd)
+        assert guesses["xpfd.uq"] == guesses["up"] == guesses["xbias.dbot"] == 0
+        assert guesses["xbias.vref"] == guesses["xbias.rbx"] == pytest.approx(vdd / 2, abs=1e-3)
+        assert guesses["xbias.rb1"] == guesses["xbias.d1"] == pytest.approx(vdd * 11 / 12, abs=1e-3)
+        assert guesses["xcp.tailp"] == pytest.approx(vdd - 0.1, abs=1e-3)
