@@ -586,10 +586,11 @@ divider rows run.
        42.9 ps came from 4a5a074, whose two new bias devices changed every later mismatch draw.
      - Loop bench ``static_error_ps`` 0.89, 3.67 and -0.16 ps at tt, ss_hot and ff_cold, against 22.0, 37.2 and 11.3 ps read at ref_buf and fb (clean-clone CI run of ac93350). Pump bench
        stretch rows ``static_phase`` (worst of 12) and ``static_phase_mean`` (mean of the signed
-       offsets): worst 19.3, 25.7 and 14.4 ps, mean -0.44, +0.25 and -1.46 ps at tt, ss_hot and
-       ff_cold, read from the samples' logs of the clean-clone CI run of ac93350. Sample 12 at ss_hot
-       found no operating point there, so signoff reports both rows as not measured
-       (``pump-sample-op`` in ``signoff/pending``).
+       offsets): worst 19.3 and 14.4 ps, mean -0.44 and -1.46 ps at tt and ff_cold, read from the
+       samples' logs of the clean-clone CI run of ac93350. Sample 12 at ss_hot found no operating
+       point there, so signoff reported both rows as not measured. With starting guesses for the
+       charge run (``doc/notes/pump-charge-operating-point.md``) all 12 ran at ss_hot, worst 25.7 ps
+       and mean -0.18 ps (``signoff sim`` on the tree of b9fac06).
    * - E7
      - At 195 MHz band 4 reached 6.24 GHz at 0.710 V in the model's parameters, 0.744 V in the
        oscillator bench and 0.756 V in the loop bench's tuning runs, because each bench loaded and

@@ -76,15 +76,17 @@ come from the routed logic at the cells' slow and fast Liberty corners.
 | Model against transistors on a phase step | at most 20 % | 7.28 | 10.06 | 3.05 |  |  | model and schematic, divide-by-4 extracted | `loop` |
 | Power of every analog block, locked (transistor run) | at most 36 mW at tt | 9.13 | 7.12 | 11.29 |  |  | schematic, divide-by-4 extracted | `loop` |
 | Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, divide-by-4 extracted | `pump` |
-| Static phase error, mean of the signed offsets of the samples (stretch) | within ±5 ps | -0.44 | +0.25 | -1.46 |  |  | schematic, divide-by-4 extracted | `pump` |
+| Static phase error, mean of the signed offsets of the samples (stretch) | within ±5 ps | -0.44 | -0.18 | -1.46 |  |  | schematic, divide-by-4 extracted | `pump` |
 | Vctrl 20 ns after a force from 3/8 vdd for CENTRE_WAIT | at most 10 mV | 0.660 | 1.675 | 0.096 |  |  | schematic, divide-by-4 extracted | `pump` |
 | Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | | | RTL and model | `logic` |
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | | | routed layout | `flow` |
 | Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0608, +0.0929 | | | | | routed layout | `flow` |
 
-The two stretch rows of the static phase are read from the pump bench's mismatch samples. In that run
-sample 12 at ss_hot found no operating point, so signoff reports both rows as not measured, and the
-figures above come from the other 35 samples' logs (`signoff/pending`). The window rows read the bands between the window comparators' trips, where
+The two stretch rows of the static phase are read from the pump bench's mismatch samples. In the CI
+run sample 12 at ss_hot found no operating point, so signoff reported both rows as not measured. With
+the bench's starting guesses for the charge run (`doc/notes/pump-charge-operating-point.md`) the 12
+samples at ss_hot ran in `signoff sim signoff/trock.toml pump --corner ss_hot` on the tree of b9fac06,
+and their figures stand in the ss_hot column. The window rows read the bands between the window comparators' trips, where
 ACQUIRE accepts a lock, and the edge-margin row a lock on either trip held from one temperature extreme
 to the other (`doc/notes/vco-window.md`, `doc/notes/vco-drift.md`).
 

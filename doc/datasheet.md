@@ -191,8 +191,8 @@ divide-by-4 from its drawn and extracted layout (capacitance only). Rows marked 
 | `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | CI, bench `div4_ctrl` |
 | `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, div4 extracted | CI, bench `chain` |
 | `ref_spur`, reference spur | at most -45 dBc | -67.7 | -64.5 | -68.2 |  |  | schematic, div4 extracted | CI, bench `pump` |
-| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner (11 at ss_hot), read from the samples' logs |
-| `static_phase_mean`, mean of the samples' signed static phase offsets (stretch) | within ±5 ps | -0.44 | +0.25 | -1.46 |  |  | schematic, div4 extracted | CI, bench `pump`, as above |
+| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner, read from the samples' logs (ss_hot: `signoff sim` on the tree of b9fac06, where the 12th sample first ran) |
+| `static_phase_mean`, mean of the samples' signed static phase offsets (stretch) | within ±5 ps | -0.44 | -0.18 | -1.46 |  |  | schematic, div4 extracted | CI, bench `pump`, as above |
 | `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.499 | 0.289 |  |  | model | CI, bench `model` |
 | `jitter_stretch` (stretch) | at most 1.2 ps | 0.380 | 0.499 | 0.289 |  |  | model | CI, bench `model` |
 | `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 7.89 | 7.94 | 7.82 |  |  | model | CI, bench `model` |
