@@ -29,14 +29,19 @@ DRIVERS = 3
 VCO_POINTS = 5
 OSCILLATOR_STOP_S = 2.3e-9
 OSCILLATOR_WINDOW_S = 0.9e-9
-COUPLED_TOLERANCE_V = 10e-3
+OSCILLATOR_RUNS = 6
+COUPLED_TOLERANCE_V = 5e-3
 COUPLED_NETS = {"xvco.gate_low_p": "xvco.bias_low", "xvco.gate_low_n": "xvco.bias_low",
                 "xvco.gate_high_p": "xvco.bias_high", "xvco.gate_high_n": "xvco.bias_high",
                 "xdiv4.ga": "vbiasp", "xdiv4.gb": "vbiasp", "xdiv4.gtp": "xdiv4.hold", "xdiv4.gtn": "xdiv4.hold"}
 FOLLOWER_NETS = ["xdiv4.tsp", "xdiv4.tsn", "xvco.tail"]
-FOLLOWER_TOLERANCE_V = 20e-3
+FOLLOWER_TOLERANCE_V = 10e-3
 DIODE_NETS = ["xvco.bias_low"]
-SLOW_NETS = [*COUPLED_NETS, *DIODE_NETS, "xvco.top", "vbiasp", "xdiv4.hold", *FOLLOWER_NETS]
+# vctrl's start below its setting, carried under this key, moves by 4 times the lift of its mean,
+# because within a run the mean follows only 0.1 to 0.26 of a change of the start
+VCTRL_DROP = "vctrl_drop"
+VCTRL_GAIN = 4.0
+SLOW_NETS = [*COUPLED_NETS, *DIODE_NETS, "xvco.top", "vbiasp", "xdiv4.hold", *FOLLOWER_NETS, "vctrl"]
 
 # free-running prescaler
 FREE_WARMUP_S = 30e-9
@@ -683,39 +688,56 @@ def diode_targets(bias, top):
     return {net: level + bias["slopes"].get(net, 0.0) * (top - bias["top"]) for net, level in bias["levels"].items()}
 
 
+def next_start(vctrl, kick, starts, means, targets):
+    """The start of the next run at vctrl from one run's starting values and window means, and that
+    run's worst error against steady state. vctrl's error counts three times, since it moves all four
+    varactor groups. Its start is carried as a drop below the setting, so that it moves with the point."""
+    following = dict(kick, **{net: targets[net] for net in DIODE_NETS})
+    error = max(abs(targets[net] - means[net]) for net in DIODE_NETS)
+    for net, source in COUPLED_NETS.items():
+        following[net] = starts[net] + targets[source] - means[net]
+        error = max(error, abs(targets[source] - means[net]))
+    lift = means["vctrl"] - vctrl
+    following[VCTRL_DROP] = vctrl - starts["vctrl"] + VCTRL_GAIN * lift
+    error = max(error, 3 * abs(lift))
+    following.update({net: means[net] for net in FOLLOWER_NETS})
+    return following, error
+
+
 def settle_oscillator(bench, band, vctrl, initial, name):
     """One steady-state frequency, and the start that the next run at a nearby point should take.
 
     The varactor gates and the divider's clock coupling nodes are AC-coupled and settle over tens of
     nanoseconds once the tank swings. Each run therefore starts with those nodes holding the charge
     that makes their mean equal to their bias node's, found from the run before, and with the tail
-    nodes at their running levels. A run whose coupled nodes are off by over 10 mV (about 0.05 % of
-    frequency), or whose tails moved by over 20 mV, is repeated from the corrected start. The low
+    nodes at their running levels. The swing also lifts vctrl by a few mV as it grows, and the
+    bench's 1 kohm takes nanoseconds to pull it back, so vctrl starts below its setting by as much as
+    puts its mean on the setting. A run whose coupled nodes are off by over 5 mV, whose vctrl is off
+    by over 1.7 mV, or whose tails moved by over 10 mV, is repeated from the corrected start. The low
     group's bias node follows the mean of top through the diode and starts at that level, and the high
     group's stays at vdd."""
     kick = {"tank_p": bench.vdd / 2 + 0.025, "tank_n": bench.vdd / 2 - 0.025}
-    initial = dict(kick, **(initial or {}))
+    start = dict(kick, **(initial or {}))
+    drop = start.pop(VCTRL_DROP, 0.0)
     bias = varactor_bias(bench)
-    for attempt in range(4):
-        path = bench.oscillator_wave(f"{name}_{attempt}", band, vctrl, initial, OSCILLATOR_STOP_S, SLOW_NETS)
+    for attempt in range(OSCILLATOR_RUNS):
+        path = bench.oscillator_wave(f"{name}_{attempt}", band, vctrl, dict(start, vctrl=vctrl - drop),
+                                     OSCILLATOR_STOP_S, SLOW_NETS)
         waves = loopmeas.read_wrdata(path, ["time", "v(tank_p)", "v(tank_n)", *[f"v({net})" for net in SLOW_NETS]])
         time = waves["time"]
         frequency, inside = tank_window(time, waves["v(tank_p)"] - waves["v(tank_n)"], OSCILLATOR_WINDOW_S)
         means = {net: window_mean(time, waves[f"v({net})"], inside) for net in SLOW_NETS}
         starts = {net: waves[f"v({net})"][0] for net in SLOW_NETS}
         targets = diode_targets(bias, means["xvco.top"]) | {"vbiasp": means["vbiasp"], "xdiv4.hold": means["xdiv4.hold"]}
-        following = dict(kick, **{net: targets[net] for net in DIODE_NETS})
-        error = max(abs(targets[net] - means[net]) for net in DIODE_NETS)
-        for net, source in COUPLED_NETS.items():
-            following[net] = starts[net] + targets[source] - means[net]
-            error = max(error, abs(targets[source] - means[net]))
+        following, error = next_start(vctrl, kick, starts, means, targets)
         drift = max(abs(means[net] - starts[net]) for net in FOLLOWER_NETS)
-        following.update({net: means[net] for net in FOLLOWER_NETS})
         print(f"  band {band} at {vctrl:.3f} V, run {attempt}: {frequency / 1e9:.5f} GHz, "
-              f"coupled nodes off by {error * 1e3:.1f} mV, tails moved {drift * 1e3:.1f} mV")
+              f"state off by {error * 1e3:.1f} mV, vctrl {(means['vctrl'] - vctrl) * 1e3:+.1f} mV from its setting, "
+              f"tails moved {drift * 1e3:.1f} mV")
         if error < COUPLED_TOLERANCE_V and drift < FOLLOWER_TOLERANCE_V:
             return frequency, following
-        initial = following
+        start = dict(following)
+        drop = start.pop(VCTRL_DROP)
     raise RuntimeError(f"band {band} at {vctrl:.3f} V: the oscillator's coupled nodes did not settle")
 
 

@@ -32,24 +32,19 @@ Clo trip_lo 0 5f
 
 * supply and enable
 Vdd vdd 0 {vdd}
-Ven en_source 0 {vdd}
-Ren en_source en 1k
+Ven en 0 {vdd}
 
 * control voltage, set through 1 kohm onto the filter as in the other benches
 .param vc = 0.3
 Vctrl vctrl_source 0 {vc}
 Rctrl vctrl_source vctrl 1k
 
-* band code from logic drivers
+* band code, driven straight as in the loop's chain runs and the model bench
 .param b3 = 0 b2 = 0 b1 = 0 b0 = 0
-Vband3 band3_source 0 {b3*vdd}
-Vband2 band2_source 0 {b2*vdd}
-Vband1 band1_source 0 {b1*vdd}
-Vband0 band0_source 0 {b0*vdd}
-Rband3 band3_source band3 1k
-Rband2 band2_source band2 1k
-Rband1 band1_source band1 1k
-Rband0 band0_source band0 1k
+Vband3 band3 0 {b3*vdd}
+Vband2 band2 0 {b2*vdd}
+Vband1 band1 0 {b1*vdd}
+Vband0 band0 0 {b0*vdd}
 
 * starting state of the running oscillator
 * The tank starts at its common mode with a differential step across the coil, whose current
@@ -276,7 +271,9 @@ dowhile band < 16
       alterparam ic_gb = $&s12
       alterparam kick = $&kick
       reset
-      tran 3p $&stop 0 3p
+      * The loop and model benches' step. The trapezoidal rule reads the tank 0.13 % slow at 3.2 ps,
+      * so a bench on 3 ps reads about 150 ppm above them.
+      tran 3.2p $&stop 0 3.2p
 
       .include measure/vco_frequency.ngspice
       if rises ge 8

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -70,6 +71,15 @@ def test_oscillator_bench_tunes_the_same_oscillator_as_the_other_benches(tmp_pat
     start = deck.index("* oscillator as the part loads it")
     section = [line for line in deck[start:deck.index("", start)] if not line.startswith(("*", "Vi"))]
     assert sorted(" ".join(line.split()) for line in section) == sorted(" ".join(line.split()) for line in shared)
+
+
+def test_oscillator_bench_steps_and_drives_its_band_as_the_other_benches():
+    deck = (blocks.ROOT / "benches" / "vco.sp").read_text()
+    steps = re.findall(r"(?m)^\s*tran\s+(\S+)p\s+\S+\s+0\s+(\S+)p\s*$", deck)
+    assert steps and all(float(step) * 1e-12 == pytest.approx(blocks.STEP_S) for pair in steps for step in pair)
+    sources = re.findall(r"(?m)^Vband(\d)\s+(\S+)\s+0\s", deck)
+    assert sorted(sources) == [(str(bit), f"band{bit}") for bit in range(blocks.BAND_BITS)]
+    assert re.search(r"(?m)^Ven\s+en\s+0\s", deck)
 
 
 def legs_bench(text):

@@ -341,6 +341,49 @@ def test_ripple_delay_longer_than_a_clock_period():
     assert modelbench.ripple_delay(clocks, middle - 200e-12, last - 200e-12, period) == pytest.approx(470e-12)
 
 
+# oscillator steady state
+
+KICK = {"tank_p": 0.625, "tank_n": 0.575}
+
+
+def oscillator_run(vctrl_mean=0.6, gate_mean=0.7):
+    """One run at 0.6 V whose vctrl started 20 mV below its setting, with every coupled node on its bias
+    node but gate_high_n."""
+    starts = dict.fromkeys(modelbench.SLOW_NETS, 0.7) | {"vctrl": 0.58}
+    means = dict.fromkeys(modelbench.SLOW_NETS, 0.7) | {"vctrl": vctrl_mean, "xvco.gate_high_n": gate_mean}
+    targets = {"xvco.bias_low": 0.7, "xvco.bias_high": 0.7, "vbiasp": 0.7, "xdiv4.hold": 0.7}
+    return starts, means, targets
+
+
+def test_settled_run_keeps_its_start():
+    following, error = modelbench.next_start(0.6, KICK, *oscillator_run())
+    assert error == pytest.approx(0.0, abs=1e-12)
+    assert following[modelbench.VCTRL_DROP] == pytest.approx(0.02)
+    assert following["xvco.gate_high_n"] == pytest.approx(0.7) and following["tank_p"] == 0.625
+
+
+def test_vctrl_above_its_setting_starts_lower_and_counts_three_times():
+    following, error = modelbench.next_start(0.6, KICK, *oscillator_run(vctrl_mean=0.602))
+    assert error == pytest.approx(0.006)
+    assert following[modelbench.VCTRL_DROP] == pytest.approx(0.02 + 4 * 0.002)
+    following, error = modelbench.next_start(0.6, KICK, *oscillator_run(vctrl_mean=0.598))
+    assert following[modelbench.VCTRL_DROP] == pytest.approx(0.02 - 4 * 0.002)
+
+
+def test_coupled_node_above_its_bias_starts_lower():
+    following, error = modelbench.next_start(0.6, KICK, *oscillator_run(gate_mean=0.703))
+    assert error == pytest.approx(0.003)
+    assert following["xvco.gate_high_n"] == pytest.approx(0.697)
+    assert following["xvco.gate_high_p"] == pytest.approx(0.7)
+
+
+def test_run_without_its_vctrl_mean_fails():
+    starts, means, targets = oscillator_run()
+    del means["vctrl"]
+    with pytest.raises(KeyError):
+        modelbench.next_start(0.6, KICK, starts, means, targets)
+
+
 # cross-temperature cases
 
 @pytest.mark.parametrize("temp_c, pairs", [(125.0, [(-40.0, 125.0)]), (-40.0, [(125.0, -40.0)]),
