@@ -1376,7 +1376,8 @@ def run(bench):
         print(f"lock_time_us = {lock_time * 1e6:.4f}")
 
         # ACQUIRE takes at most two band steps, so a search that ends two bands off bounds the lock time
-        stepped = two_step_starts(params, params_path, folder, pool)
+        with ThreadPoolExecutor(WORKERS) as starting:
+            stepped = two_step_starts(params, params_path, folder, starting)
         for reference, level, result in stepped:
             print(f"cold start at {reference / 1e6:.0f} MHz with the force level at {level:.3f} V: band {result['band']} "
                   f"after {result['band_steps']} ACQUIRE band steps, lock {result['lock_time_s'] * 1e6:.4f} us, "
