@@ -602,9 +602,13 @@ divider rows run.
      - ``make agreement`` (``benches/tuning_agreement.py``) on the CI run's folders at tt:
        the loop's two settled runs lie 3.5 and -0.8 mV from the model's table, and the model's points
        lie 2.6 to 3.5 mV below the oscillator bench's at 0.3 V and 4.7 to 5.95 mV below at 0.9 V in
-       bands 2 to 10, 1.0 to 1.8 MHz in frequency. The points at 0.9 V miss 5 mV
-       (``tuning-agreement`` in ``signoff/pending``). ``tests/test_blocks.py`` fails when the
-       oscillator bench's lines part from the others.
+       bands 2 to 10, 1.0 to 1.8 MHz in frequency. The oscillator bench then stepped at 3 ps where
+       the others step at 3.2 ps, drove its band pins through 1 kohm, and the model's runs left vctrl
+       and the high varactor gates unsettled (``doc/notes/tuning-agreement.md``). With those mended,
+       ``signoff sim`` of the ``vco`` and ``model`` benches at tt on the tree of b4da6ef against the
+       CI run's loop log: the model within -0.5 to +1.3 mV of the oscillator bench, and the loop's
+       runs -0.7 and -4.9 mV from the model. ``tests/test_blocks.py`` fails when the oscillator
+       bench's lines part from the others.
    * - E8
      - In bypass, a reference that restarts 0.1 ns before ``ref_loss`` rises gives an output pulse
        of 830 ps at ff_cold, a third of the reference's own high time. It meets the row's 40 % of
