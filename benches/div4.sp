@@ -11,14 +11,18 @@ div4: divided input range with Ibias at its calibrated code, over the control wi
 .param b1 = 0
 .param b0 = 0
 
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vctrl vctrl 0 {vc}
-Vb4 ibias4 0 {vdd*b4}
-Vb3 ibias3 0 {vdd*b3}
-Vb2 ibias2 0 {vdd*b2}
-Vb1 ibias1 0 {vdd*b1}
-Vb0 ibias0 0 {vdd*b0}
+* The start from 0 V (rest = 0, rise = 1n) ramps every supply and the oscillator's hold level from 0 V.
+* Otherwise they stay at their levels, and the ramp's end at 1 s puts no breakpoint into any run.
+.param rest = 1
+.param rise = 1
+Vdd vdd 0 pwl(0 {vdd*rest} {rise} {vdd})
+Ven en 0 pwl(0 {vdd*rest} {rise} {vdd})
+Vctrl vctrl 0 pwl(0 {vc*rest} {rise} {vc})
+Vb4 ibias4 0 pwl(0 {vdd*b4*rest} {rise} {vdd*b4})
+Vb3 ibias3 0 pwl(0 {vdd*b3*rest} {rise} {vdd*b3})
+Vb2 ibias2 0 pwl(0 {vdd*b2*rest} {rise} {vdd*b2})
+Vb1 ibias1 0 pwl(0 {vdd*b1*rest} {rise} {vdd*b1})
+Vb0 ibias0 0 pwl(0 {vdd*b0*rest} {rise} {vdd*b0})
 
 * bias block: the DAC takes the bias block's own reference current, so the calibrated code is the part's
 Xbias en ib_cp ib_ota ib ib_c2c vdd 0 bias
@@ -28,8 +32,9 @@ Rcp ib_cp vdd 20k
 Xctrl vctrl ibias4 ibias3 ibias2 ibias1 ibias0 en ib ib_ota vbiasp vdd 0 div4_ctrl
 
 * oscillator tank through 100 ohm a side
-Voscp oscp 0 sin({vdd/2} {amp*drive} {fin})
-Voscn oscn 0 sin({vdd/2} {-amp*drive} {fin})
+Vhold hold 0 pwl(0 {vdd/2*rest} {rise} {vdd/2})
+Voscp oscp hold sin(0 {amp*drive} {fin})
+Voscn oscn hold sin(0 {-amp*drive} {fin})
 Roscp oscp clk_p 100
 Roscn oscn clk_n 100
 
@@ -53,6 +58,21 @@ Cw_clk4 clk4 0 8f
 * rather than set an imbalance by .ic, which moves the converter's slow nodes away from their running
 * state, so that a short count then reads several codes slow.
 Ikick q_n q_p pulse(0 10u 0.2n 10p 10p 20p)
+
+* latched state for the start check (latched = 1, release = 10p)
+* Both outputs of latches 1 and 3 are held at 0.2 V and both of latches 2 and 4 at vdd through 10 ohm for
+* the operating point, and let go over the first 10 ps.
+.param latched = 0
+.param release = 1
+Vlatch latch 0 pwl(0 {latched} {release} 0)
+Bl1p xdiv.l1_p 0 i=v(latch)*(v(xdiv.l1_p) - 0.2)/10
+Bl1n xdiv.l1_n 0 i=v(latch)*(v(xdiv.l1_n) - 0.2)/10
+Bl3p xdiv.l3_p 0 i=v(latch)*(v(xdiv.l3_p) - 0.2)/10
+Bl3n xdiv.l3_n 0 i=v(latch)*(v(xdiv.l3_n) - 0.2)/10
+Bip i_p 0 i=v(latch)*(v(i_p) - v(vdd))/10
+Bin i_n 0 i=v(latch)*(v(i_n) - v(vdd))/10
+Bqp q_p 0 i=v(latch)*(v(q_p) - v(vdd))/10
+Bqn q_n 0 i=v(latch)*(v(q_n) - v(vdd))/10
 
 * The 10 Gohm shunts let gmin stepping finish on the floating TSPC nodes of div8.
 .options rshunt=1e10
@@ -103,6 +123,7 @@ let own_code = 0
 let cross_code = 0
 let own_free = 0
 .include measure/div4_cal_setup.ngspice
+.include measure/div4_start_setup.ngspice
 
 * mid-rail starts as multiples of four times the free-running frequency, the upper one where that
 * edge sat at tt on the drawn block
@@ -134,6 +155,9 @@ while run lt runs
   let trim_ghz = freerun[best]/1e9
   let free_ghz = trim_ghz
   let run_code[run] = best
+  if run eq 0
+    let start_hz = freerun[start_code]
+  end
   let heat = divide_temp[run]
   let trimmed_at = trim_temp[run]
   if run gt 0
@@ -268,6 +292,14 @@ while run lt runs
   echo "trimmed at $&trimmed_at C and divided at $&heat C: code $&best, divides from $&shown to $&ghz GHz"
   let run = run + 1
 end
+
+* starts at the reset code from the latched state and from 0 V, free-running at the corner's own
+* temperature with vctrl at mid-rail
+let heat = corner
+let volts = supply/2
+alterparam vc = $&volts
+alterparam drive = 0
+.include measure/div4_starts.ngspice
 
 .include measure/div4_range.ngspice
 .endc

@@ -116,6 +116,15 @@ Rc2c_g ic2c_g vdd 10k
 .ic v(vctrlc)={vdd/2} v(xfc.n1)={vdd/2}
 .ic v(vctrld)={0.75*vdd} v(xfd.n1)={0.75*vdd} v(vctrle)={0.75*vdd} v(xfe.n1)={0.75*vdd}
 
+* Each detector flop's keeper holds either state, so the operating point starts every flop reset, where
+* the first edge finds it. Left to choose, no stepping method found the operating point at ss, 1.14 V and
+* -40 C.
+.ic v(xpa.uy)={vdd} v(xpa.uq)=0 v(xpa.dy)={vdd} v(xpa.dq)=0 v(xpa.gy)={vdd} v(xpa.gq)=0 v(xpa.ay)={vdd} v(xpa.aq)=0
+.ic v(xpb.uy)={vdd} v(xpb.uq)=0 v(xpb.dy)={vdd} v(xpb.dq)=0 v(xpb.gy)={vdd} v(xpb.gq)=0 v(xpb.ay)={vdd} v(xpb.aq)=0
+.ic v(xpc.uy)={vdd} v(xpc.uq)=0 v(xpc.dy)={vdd} v(xpc.dq)=0 v(xpc.gy)={vdd} v(xpc.gq)=0 v(xpc.ay)={vdd} v(xpc.aq)=0
+.ic v(xpd.uy)={vdd} v(xpd.uq)=0 v(xpd.dy)={vdd} v(xpd.dq)=0 v(xpd.gy)={vdd} v(xpd.gq)=0 v(xpd.ay)={vdd} v(xpd.aq)=0
+.ic v(xpe.uy)={vdd} v(xpe.uq)=0 v(xpe.dy)={vdd} v(xpe.dq)=0 v(xpe.gy)={vdd} v(xpe.gq)=0 v(xpe.ay)={vdd} v(xpe.aq)=0
+
 * start the self-biased loops of bias and cp near their operating points
 .nodeset v(xba.vn)=0.36 v(xba.vp)=0.69 v(xba.vg)=0.46 v(xba.nref)=0.43 v(xba.ncas)=0.57
 .nodeset v(ibcpa)=0.7 v(xca.pcas)=0.55 v(xca.ncas)=0.6 v(xca.nbias)=0.43 v(xca.dummy)={vdd/2}

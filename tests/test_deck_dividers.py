@@ -293,6 +293,66 @@ def test_drawn_block_figures_come_from_the_run_at_the_corner(tmp_path):
     assert figures(simulate(tmp_path, "layout_range.sp", runs=1))["fmax_ghz"] == 7.9
 
 
+# ring start from the latched state and from 0 V
+
+def start(tmp_path, **params):
+    return figures(simulate(tmp_path, "start.sp", **params))
+
+
+def test_start_times_of_both_starts(tmp_path):
+    # a ring of 0.3 V a side at 1.5 GHz completes its first full-swing cycle one period and 46 ps
+    # after it starts, the time to cross 0.125 V on the way up
+    result = start(tmp_path)
+    assert result["start_latched_ns"] == pytest.approx(5.71, abs=0.02)
+    assert result["start_rest_ns"] == pytest.approx(30.71, abs=0.02)
+    assert result["start_ns"] == pytest.approx(30.71, abs=0.02)
+
+
+def test_start_takes_the_later_start_in_either_order(tmp_path):
+    result = start(tmp_path, latched_at="30n", rest_at="5n")
+    assert result["start_latched_ns"] == pytest.approx(30.71, abs=0.02)
+    assert result["start_rest_ns"] == pytest.approx(5.71, abs=0.02)
+    assert result["start_ns"] == pytest.approx(30.71, abs=0.02)
+
+
+def test_start_run_ends_once_the_ring_has_started(tmp_path):
+    # eight cycles from 30.71 ns end at 35.38 ns, and the run goes on to the next 2 ns look
+    assert start(tmp_path)["last_run_ns"] == pytest.approx(36, abs=0.1)
+
+
+@pytest.mark.parametrize("case", [{"amp": 0}, {"amp": 0.05}, {"hz": "0.6g"}, {"calibrated_hz": 0}])
+def test_a_ring_that_does_not_run_reads_the_whole_run(tmp_path, case):
+    # held still, swinging 0.1 V across q, taking 2.5 calibrated periods a cycle, or with no calibrated
+    # frequency to judge its cycles by
+    result = start(tmp_path, **case)
+    assert result["start_latched_ns"] == pytest.approx(100, abs=0.01)
+    assert result["start_rest_ns"] == pytest.approx(100, abs=0.01)
+    assert result["start_ns"] == pytest.approx(100, abs=0.01)
+    assert result["last_run_ns"] == pytest.approx(100, abs=0.01)
+
+
+def test_a_ring_up_to_twice_its_calibrated_period_runs(tmp_path):
+    # 0.9 GHz: one period, 1.111 ns, and 76 ps to 0.125 V after 5 ns
+    assert start(tmp_path, hz="0.9g")["start_latched_ns"] == pytest.approx(6.19, abs=0.02)
+
+
+@pytest.mark.parametrize("cycles, latched_ns", [(8, 20.71), (9, 2.71)])
+def test_a_burst_counts_only_with_eight_full_cycles(tmp_path, cycles, latched_ns):
+    # a burst of n cycles from 2 ns holds n - 1 full-swing cycles before the ring starts at 20 ns
+    result = start(tmp_path, latched_at="20n", burst_at="2n", burst_cycles=cycles)
+    assert result["start_latched_ns"] == pytest.approx(latched_ns, abs=0.02)
+
+
+def test_start_check_without_its_input_fails(tmp_path):
+    assert voided(simulate(tmp_path, "start_no_q_n.sp"), "start_ns")
+
+
+def test_div4_bench_runs_the_start_check():
+    lines = [line.strip() for line in (ROOT / "benches" / "div4.sp").read_text().splitlines()]
+    assert ".include measure/div4_start_setup.ngspice" in lines
+    assert ".include measure/div4_starts.ngspice" in lines
+
+
 # div4_ctrl tracking
 
 def test_exact_tracking_has_no_error(tmp_path):

@@ -50,6 +50,18 @@ def test_every_bench_measures_through_its_measurement_file():
         assert not re.search(r"^\s*(echo|wrdata|let)\b", text, re.MULTILINE), deck
 
 
+def test_pfd_cp_starts_every_detector_flop_reset():
+    # a flop left to choose its state stopped the operating point at ss, 1.14 V and -40 C
+    text = (ROOT / "benches" / "pfd_cp.sp").read_text()
+    detectors = re.findall(r"(?m)^(Xp\w+) .* pfd$", text)
+    held = {name.lower(): value for name, value in re.findall(r"v\((xp\w+\.[udga][yq])\)=(\S+)", text)}
+    assert len(detectors) == 5
+    for detector in detectors:
+        for flop in "udga":
+            assert held[f"{detector.lower()}.{flop}y"] == "{vdd}", detector
+            assert held[f"{detector.lower()}.{flop}q"] == "0", detector
+
+
 # refdiv2
 
 REFDIV2 = dict(tref=1 / 195e6, delay="115p", buffer_high=VDD, half_high=VDD)
