@@ -296,8 +296,11 @@ checked by recomputation or by a run.
      - Stops the divider at power-up
      - One tail source a clock phase, so latches 1 and 3 draw no more than their own source gives
        (``doc/notes/div4-cross-temperature.md``).
-     - Scratch runs of the free-running schematic ring from 0 V and from the forced latched state at
-       ff_cold only. No committed bench starts from that state, which stands in ``signoff/pending``.
+     - ``div4`` bench at every corner (row ``div4_start``, at most 80 ns, ``doc/notes/div4-start.md``):
+       the extracted ring at code 16 starts 0.97 to 1.56 ns after the latched state is let go and
+       30.5 to 42.4 ns after a 1 ns ramp from 0 V (``signoff sim`` runs of 3eb0889 at tt, ss_hot,
+       ff_cold, ss_hot_bcs and ff_cold_wcs). A scratch copy with the two tail sources joined stays
+       latched from both starts at ff_cold. ``tests/test_deck_dividers.py`` checks the measurement.
 
 Changes after the review of the first loop
 ------------------------------------------

@@ -31,16 +31,17 @@ judges every figure against the same row's limit at the crossing.
 | div8 | `div8` | |
 | outgate | `outgate` | the shorter of its two benches |
 
-The loop, model, pump, chain and output benches are left out, since every block has a shorter bench.
-The rows judged here are `vco_fmin`, `vco_fmax`, `vco_overlap`, `vco_swing`, `div4_fmin`,
-`div4_fmax`, `div4_ctrl_tracking`, `outgate_pulse` and `outgate_restart`. Note that signoff calls
-every row "met on the schematic" when any cell of its bench is a schematic. In the div4, c2c and vco
-benches the divider itself is the extracted layout.
+The chain bench runs as well, since the count path from the free-running divider through c2c and
+div8 has no shorter bench. The loop, model, pump and output benches are left out. The rows judged
+here are `vco_fmin`, `vco_fmax`, `vco_overlap`, `vco_swing`, `div4_fmin`, `div4_fmax`,
+`div4_ctrl_tracking`, `chain_miscount`, `div4_dac_span`, `outgate_pulse` and `outgate_restart`. Note
+that signoff calls every row "met on the schematic" when any cell of its bench is a schematic. In
+the div4, c2c and vco benches the divider itself is the extracted layout.
 
 ## Running
 
 `make crossings` makes the GDS (`make layout`) and then runs `benches/crossings.sh`. The script runs
-the 36 bench and corner pairs two at a time, each with its own `--out build/crossings/CORNER/BENCH`,
+the 40 bench and corner pairs two at a time, each with its own `--out build/crossings/CORNER/BENCH`,
 and goes on past a failing run. Because signoff empties its `--out` folder, the script keeps the log
 of each run (`BENCH.log`) and its exit status and CPU time (`BENCH.run`) beside it. It records the
 commit and a fingerprint of the tracked changes and the GDS before and after the runs.
@@ -78,16 +79,14 @@ extracted layout (C only).
 
 ### Detector and pump at ss_cold
 
-The `pfd_cp` bench gives no figures at ss_cold, because ngspice finds no operating point: dynamic
-and true gmin stepping and source stepping all fail, and the transient fallback stops with a time
-step too small. The circuit itself has an operating point. One copy of bias, detector, pump and
-filter alone converges by source stepping (scratch deck), and the bias cell then sits at vn, vp and
-vg of 0.41, 0.60 and 0.55 V, against the deck's nodesets of 0.36, 0.69 and 0.46 V from tt. With
-`rshunt=1e10` added to the deck's `.options`, as `benches/c2c.sp` already has for its floating TSPC
-nodes, the whole deck converges by source stepping and runs (scratch copy of the first run's deck at
-ss_cold, 69 s of CPU). It gives an Icp of 130.1 uA up and 129.7 uA down, a filter R of 17.4 kohm, so
-Icp R = 2.27 V against 2.22 V at ss_bcs, and 0.56 mW. We propose that mend for `benches/pfd_cp.sp`.
-No block stops working here.
+The `pfd_cp` bench gave no figures at ss_cold, because ngspice found no operating point: dynamic
+and true gmin stepping and source stepping all failed, and the transient fallback stopped with a time
+step too small. The cause was the detectors' flops, each of which holds either state through its
+keeper (`doc/notes/pfd-cp-cold-operating-point.md`). The deck now starts every flop reset with an
+`.ic`, and the bench finds its operating point by dynamic gmin stepping at every crossing and every
+sign-off corner. An earlier proposal, `rshunt=1e10` in the deck's `.options`, converged at ss_cold
+but sent tt to the transient fallback, which ignores the deck's `.ic` on the filters. No block stops
+working here.
 
 The pump's Icp R is 2.63 V at ff_wcs against 2.22 to 2.33 V at the other crossings. That is no
 crossing effect, because Icp follows vdd/Rb and ff_wcs has the high supply. In scratch operating
@@ -155,6 +154,13 @@ matters only if the free-running chain reaches about 2.7 GHz at ss_bcs while the
 which the chain bench (`chain_miscount`) at ss_bcs would show. It was not run here. If it slips
 there, the mend is a converter duty loop that settles without that overshoot at bcs passives.
 
+The chain bench has run in `make crossings` since 4a5a074. At ss_bcs on the tree of 3eb0889 it
+counted all 32 codes at mid-rail and codes 0, 16 and 31 at both ends of the window with no miscount,
+and the free-running clk4 spanned 1.25 to 2.10 GHz. The chain therefore never reaches the 2.7 GHz at
+which the div8 bench's third copy slips, and with the loop locked clk4 is at most 1.592 GHz. The div8
+bench at ss_bcs still reads `ratio_c` 11.05 on that tree. No row reads it, and the converter was left
+as it is.
+
 ### Other blocks
 
 The output gate meets both its rows at every crossing, with a shortest pulse of 307.6 to 310.6 ps
@@ -192,6 +198,30 @@ unchanged while it ran. Every row is met at every crossing. Against the earlier 
 - `div4_ctrl_tracking` is met at every crossing (2.7 to 6.1 %).
 - `pfd_cp` still finds no operating point at ss_cold.
 - The 2.7 GHz copy in the `div8` bench still slips one count at ss_bcs (`ratio_c` 11.05).
+
+## Detector bench and count chain on 3eb0889
+
+These runs were made one at a time with `signoff sim -j 1 benches/crossings.toml BENCH --corner
+CORNER` on the tree of 3eb0889, where the `pfd_cp` deck starts its detectors' flops reset. They are
+not in the generated table below, which still holds the run of 85a61b1.
+
+| Figure | ss_cold | ff_hot_lv | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| `pfd_cp.icp_up_ua` | 86.81 | 106.0 | 101.0 | 100.7 |
+| `pfd_cp.icp_dn_ua` | 86.71 | 108.3 | 101.5 | 101.9 |
+| `pfd_cp.icp_mismatch_pct` | 0.114 | -2.162 | -0.478 | -1.199 |
+| `pfd_cp.rfilt_kohm` | 17.43 | 14.70 | 14.70 | 17.43 |
+| `pfd_cp.icp_r_v` | 1.513 | 1.557 | 1.484 | 1.755 |
+| `pfd_cp.dvctrl_lead_mv` | 1.226 | 1.627 | 1.612 | 1.294 |
+| `pfd_cp.dvctrl_lag_mv` | -1.171 | -1.589 | -1.599 | -1.342 |
+| `pfd_cp.pulse_up_ps` | 343.6 | 251.5 | 366.4 | 193.0 |
+| `pfd_cp.pulse_dn_ps` | 355.1 | 253.5 | 373.8 | 197.5 |
+| `pfd_cp.power_mw` | 0.631 | 0.873 | 0.814 | 0.836 |
+| `pfd_cp` CPU (s) | 52.9 | 50.0 | 51.4 | 51.3 |
+
+The chain bench at ss_bcs met `chain_miscount` (0) and `div4_dac_span` (9, with 9 codes wholly below
+1.528 GHz and 20 wholly above 1.592 GHz) in 482.5 CPU seconds, and the div8 bench there took 31.5 CPU seconds. The other
+benches were not run at the crossings on this tree.
 
 ## Results
 

@@ -171,7 +171,8 @@ moved against the last sign-off run.
 
 The oscillator bench at tt, the model, pump, output and loop benches, the crossings and a mismatch run
 were not run with the new divider. The attempts were judged on the schematic in free-running decks,
-and the start from 0 V and from the forced latched state exist only there, not in a committed bench.
+and the start from 0 V and from the forced latched state existed only there until the div4 bench
+took them up (`doc/notes/div4-start.md`).
 In the chain bench, whose reference current comes from the bias block, 1.528 to 1.592 GHz now lies
 between codes 11 and 14 at tt, 13 and 16 at ff_cold and 5 and 9 at ss_hot. The planted dropped DAC leg
 (codes 16 to 31 lost) then no longer puts the target out of reach at ff_cold, so it may not end in
