@@ -474,8 +474,9 @@ The rows below are the findings taken up so far.
        ``join_any`` and ``disable fork`` (``doc/notes/verilator-lock-time.md``). ``model/runner.py``
        builds in Verilator with ``simulator="verilator"``.
      - ``tests/test_model_runner.py``: ``verilator --lint-only --timing`` of the model and its bench,
-       and one Verilator build (about 24 CPU seconds) whose cold starts at 195 MHz (7.216 us) and
-       199 MHz and loss in lock give the same lock time, band, code, flag delay and breaches as Icarus.
+       and one Verilator build (about 24 CPU seconds) whose cold starts at 195 MHz and 199 MHz and loss
+       in lock give the same lock time, band, code, flag delay and breaches as Icarus (7.764 us in band
+       6 at 195 MHz with the committed typical set, in the clean-clone CI run of a4634e7 and by hand).
        Each fix taken back fails one of the cold starts. Scratch runs of every runner scenario agreed
        to the last printed digit, with the Icarus results of ac93350 unchanged.
 
@@ -527,7 +528,7 @@ divider rows run.
        whose drop still grows as the part cools.
      - Model bench ``edge_margin_mv`` at tt, ss_hot and ff_cold: 100.7, 46.0 and 85.4 mV (signoff sim on the
        tree of 1649fbb, against -13.7 mV at ff_cold before), with no cross-temperature
-       failure. With the bias of E5: 105.2, 68.4 and 68.3 mV (clean-clone CI run of ac93350), again with no cross-temperature failure. ``vco`` bench at both temperature extremes at the five corners' process, supply and
+       failure. With the bias of E5: 104.3, 69.1 and 75.4 mV (clean-clone CI run of a4634e7), again with no cross-temperature failure. ``vco`` bench at both temperature extremes at the five corners' process, supply and
        passives: at least 36.0 mV inside the pump's range (band 15 at ss_hot, lower trip, 125 to -40
        C). Parser and judge tests in ``tests/test_model_runner.py`` and ``tests/test_modelbench.py``.
    * - E3
@@ -554,13 +555,12 @@ divider rows run.
        (``doc/notes/force-settling.md``). The model integrates both nodes through the legs'
        resistances, which the model bench measures (``force_ohm``, ``force_c1_ohm``).
      - Pump bench row ``force_settle`` (C1 and vctrl from 3/8 vdd, force for CENTRE_WAIT, vctrl 20 ns
-       after the release): 0.660, 1.675 and 0.096 mV at tt, ss_hot and ff_cold (clean-clone CI run of ac93350), with the model's figure of the
+       after the release): 0.660, 1.675 and 0.096 mV at tt, ss_hot and ff_cold (clean-clone CI run of a4634e7), with the model's figure of the
        same case printed beside it. The model bench moves the force level at each reference so that
        the search ends two bands off along the table, and prints the slowest cold start that took
-       two ACQUIRE band steps (``lock_time_two_steps_us``): 9.09 us at 197 MHz, 9.36 us at 194 MHz
-       and 9.32 us at 191 MHz at tt, ss_hot and ff_cold, where 1, 5 and 1 of 7, 9 and 6 starts took
-       two steps and the others one (``two_step_starts`` run on the model parameters of the
-       clean-clone CI run of ac93350, ``doc/notes/model-two-step-start.md``). Model tests in
+       two ACQUIRE band steps (``lock_time_two_steps_us``): 9.36 us at 192 MHz, 9.36 us at 194 MHz
+       and 9.32 us at 191 MHz at tt, ss_hot and ff_cold, the slowest of 1, 3 and 4 starts that took
+       two steps (clean-clone CI run of a4634e7, ``doc/notes/model-two-step-start.md``). Model tests in
        ``tests/test_model_runner.py`` and ``tests/test_pump.py``.
    * - E5
      - Within one band the oscillator gain ran from 359 to 581 MHz/V between the lock points, so the
@@ -571,8 +571,10 @@ divider rows run.
        that each group's capacitance step lies mostly outside the trips at the small swing of ss_hot
        and spreads into them at tt and ff_cold (``doc/notes/vco-gain.md``). Icp·R is set from the
        measured gain (D7). The noise budget runs at the band and lock point of the logic's search.
-     - Model bench at tt, ss_hot and ff_cold (CI): gain between the trips 456 to 573, 488 to 544 and 466 to 564 MHz/V,
-       crossover 3.56 to 4.35, 3.52 to 3.88 and 3.89 to 4.60 MHz, least margin 55.9, 57.4 and 54.8 degrees (clean-clone CI run of ac93350). The margin at ff_cold misses 55 degrees and stands in ``signoff/pending``. At the passive crossings
+     - Model bench at tt, ss_hot and ff_cold: gain between the trips 447 to 573, 491 to 546 and
+       470 to 562 MHz/V, crossover 3.50 to 4.35, 3.54 to 3.89 and 3.92 to 4.58 MHz, least margin
+       55.9, 57.4 and 54.9 degrees (clean-clone CI run of a4634e7). The margin at ff_cold misses 55
+       degrees and stands in ``signoff/pending``. At the passive crossings
        (``signoff sim`` on the tree of ac93350): 3.25 to 3.69 MHz with at least 57.8 degrees at ss_hot_bcs and 3.94 to 4.63 MHz with 53.5 degrees at ff_cold_wcs, for a gain of 443 to 511 and 480 to 581 MHz/V. Oscillator bench
        ``gain_lock_min_mhz_per_v`` and ``gain_lock_max_mhz_per_v`` at five corners. Tests in
        ``tests/test_band_search.py`` and ``tests/test_modelbench.py``.
@@ -587,13 +589,12 @@ divider rows run.
        both input pairs holds it within 6 mV. The settling run's 50 ps step left the stand-in's fb
        edge on one or two time points; it is now 10 ps. The stretch figure's move from 16.4 to
        42.9 ps came from 4a5a074, whose two new bias devices changed every later mismatch draw.
-     - Loop bench ``static_error_ps`` 0.89, 3.67 and -0.16 ps at tt, ss_hot and ff_cold, against 22.0, 37.2 and 11.3 ps read at ref_buf and fb (clean-clone CI run of ac93350). Pump bench
-       stretch rows ``static_phase`` (worst of 12) and ``static_phase_mean`` (mean of the signed
-       offsets): worst 19.3 and 14.4 ps, mean -0.44 and -1.46 ps at tt and ff_cold, read from the
-       samples' logs of the clean-clone CI run of ac93350. Sample 12 at ss_hot found no operating
-       point there, so signoff reported both rows as not measured. With starting guesses for the
-       charge run (``doc/notes/pump-charge-operating-point.md``) all 12 ran at ss_hot, worst 25.7 ps
-       and mean -0.18 ps (``signoff sim`` on the tree of b9fac06).
+     - Loop bench ``static_error_ps`` 0.89, 3.67 and -0.16 ps at tt, ss_hot and ff_cold, against
+       22.0, 37.2 and 11.3 ps read at ref_buf and fb. Pump bench stretch rows ``static_phase`` (worst
+       of 12) and ``static_phase_mean`` (mean of the signed offsets): worst 19.3, 25.7 and 14.4 ps,
+       mean -0.44, -0.18 and -1.46 ps (both from the clean-clone CI run of a4634e7). In the CI run
+       of ac93350 sample 12 at ss_hot found no operating point, and the charge run now has starting
+       guesses (``doc/notes/pump-charge-operating-point.md``).
    * - E7
      - At 195 MHz band 4 reached 6.24 GHz at 0.710 V in the model's parameters, 0.744 V in the
        oscillator bench and 0.756 V in the loop bench's tuning runs, because each bench loaded and
@@ -608,9 +609,8 @@ divider rows run.
        bands 2 to 10, 1.0 to 1.8 MHz in frequency. The oscillator bench then stepped at 3 ps where
        the others step at 3.2 ps, drove its band pins through 1 kohm, and the model's runs left vctrl
        and the high varactor gates unsettled (``doc/notes/tuning-agreement.md``). With those mended,
-       ``signoff sim`` of the ``vco`` and ``model`` benches at tt on the tree of b4da6ef against the
-       CI run's loop log: the model within -0.5 to +1.3 mV of the oscillator bench, and the loop's
-       runs -0.7 and -4.9 mV from the model. ``tests/test_blocks.py`` fails when the oscillator
+       the clean-clone CI run of a4634e7 gives the model within -0.5 to +1.3 mV of the oscillator
+       bench, and the loop's runs -0.7 and -4.9 mV from the model. ``tests/test_blocks.py`` fails when the oscillator
        bench's lines part from the others.
    * - E8
      - In bypass, a reference that restarts 0.1 ns before ``ref_loss`` rises gives an output pulse

@@ -35,7 +35,7 @@ Liberty corners with a 5 % derate (`doc/notes/flow-*.md`). What is still open st
 ## Results
 
 Every figure below comes from the benches' logs of one `signoff run` of each configuration as
-`.ci/run` calls it, on a clean clone of commit ac93350 (SIGNOFF PASS for both configurations). The
+`.ci/run` calls it, on a clean clone of commit a4634e7 (SIGNOFF PASS for both configurations). The
 oscillator and divider rows run at the five sign-off corners, the two passive crossings ss_hot_bcs and
 ff_cold_wcs among them, and every other row at tt, ss_hot and ff_cold. The transistor figures come
 from the schematic with the divide-by-4 extracted from its drawn layout (`parasitics = "c"`), and the
@@ -45,28 +45,29 @@ come from the routed logic at the cells' slow and fast Liberty corners.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Oscillator lowest frequency | at most 6.112 GHz | 5.596 | 5.638 | 5.506 | 5.852 | 5.327 | schematic, divide-by-4 extracted | `vco` |
-| Oscillator highest frequency | at least 6.368 GHz | 6.857 | 7.112 | 6.578 | 7.134 | 6.550 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator lowest frequency | at most 6.112 GHz | 5.595 | 5.637 | 5.505 | 5.851 | 5.326 | schematic, divide-by-4 extracted | `vco` |
+| Oscillator highest frequency | at least 6.368 GHz | 6.856 | 7.111 | 6.577 | 7.132 | 6.549 | schematic, divide-by-4 extracted | `vco` |
 | Band overlap | at least 20 % | 72.3 | 70.2 | 76.0 | 73.9 | 72.2 | schematic, divide-by-4 extracted | `vco` |
-| Lowest frequency between the window trips | at most 6.112 GHz | 5.642 | 5.702 | 5.547 | 5.911 | 5.367 | schematic, divide-by-4 extracted | `vco` |
-| Highest frequency between the window trips | at least 6.368 GHz | 6.794 | 7.041 | 6.513 | 7.064 | 6.483 | schematic, divide-by-4 extracted | `vco` |
-| Band overlap between the window trips | at least 20 % | 51.3 | 42.9 | 58.6 | 50.0 | 51.1 | schematic, divide-by-4 extracted | `vco` |
+| Lowest frequency between the window trips | at most 6.112 GHz | 5.641 | 5.701 | 5.546 | 5.910 | 5.366 | schematic, divide-by-4 extracted | `vco` |
+| Highest frequency between the window trips | at least 6.368 GHz | 6.794 | 7.040 | 6.513 | 7.063 | 6.482 | schematic, divide-by-4 extracted | `vco` |
+| Band overlap between the window trips | at least 20 % | 51.3 | 42.9 | 58.5 | 50.0 | 51.1 | schematic, divide-by-4 extracted | `vco` |
 | Smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.277 | 0.606 | 0.319 | 0.595 | schematic, divide-by-4 extracted | `vco` |
 | Divide-by-4 lowest input at the calibrated code | at most 5.8 GHz | 2.7 | 2.8 | 2.5 | 2.9 | 2.5 | extracted | `div4` |
 | Divide-by-4 highest input at the calibrated code | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted | `div4` |
 | Drawn divide-by-4 alone, highest input | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted | `div4` of `signoff/div4.toml` |
 | Lowest input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.5 | 2.9 | 2.4 | extracted | `div4` |
 | Highest input, code from the other temperature extreme | at least 6.7 GHz | 7.8 | 7.3 | 8.9 | 7.3 | 8.8 | extracted | `div4` |
+| Divide-by-4 start from the latched state and from 0 V, the later | at most 80 ns | 34.5 | 41.8 | 30.5 | 34.9 | 42.4 | extracted | `div4` |
 | Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | `div4_ctrl` |
 | Running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, divide-by-4 extracted | `chain` |
 | Ibias codes beyond each calibration target, worst temperature | at least 3 | 14 | 8 | 8 |  |  | schematic, divide-by-4 extracted | `chain` |
 | Reference spur | at most -45 dBc | -67.7 | -64.5 | -68.2 |  |  | schematic, divide-by-4 extracted | `pump` |
-| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.499 | 0.289 |  |  | model | `model` |
-| Cold start to 100 ppm, both calibrations | at most 10 us | 7.89 | 7.94 | 7.82 |  |  | model | `model` |
-| Missing reference periods before ref_loss | at most 8 | 4.18 | 4.50 | 3.63 |  |  | model | `model` |
+| Integrated jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.494 | 0.290 |  |  | model | `model` |
+| Cold start to 100 ppm, both calibrations | at most 10 us | 7.88 | 7.81 | 7.80 |  |  | model | `model` |
+| Missing reference periods before ref_loss | at most 8 | 4.32 | 4.59 | 3.89 |  |  | model | `model` |
 | Model rule breaches | 0 | 0 | 0 | 0 |  |  | model | `model` |
 | Codes held across temperature that fail | 0 | 0 | 0 | 0 |  |  | model | `model` |
-| Lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 105.2 | 68.4 | 68.3 |  |  | model | `model` |
+| Lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 104.3 | 69.1 | 75.4 |  |  | model | `model` |
 | Shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 |  |  | schematic | `output` |
 | Shortest pulse in the gate check deck | at least 251 ps | 312 | 308 | 311 |  |  | schematic | `outgate` |
 | Pulse after a restart 0.1 ns before ref_loss | at least 251 ps | 1103 | 1535 | 830 |  |  | schematic | `outgate` |
@@ -78,15 +79,11 @@ come from the routed logic at the cells' slow and fast Liberty corners.
 | Static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, divide-by-4 extracted | `pump` |
 | Static phase error, mean of the signed offsets of the samples (stretch) | within ±5 ps | -0.44 | -0.18 | -1.46 |  |  | schematic, divide-by-4 extracted | `pump` |
 | Vctrl 20 ns after a force from 3/8 vdd for CENTRE_WAIT | at most 10 mV | 0.660 | 1.675 | 0.096 |  |  | schematic, divide-by-4 extracted | `pump` |
-| Logic testbench failures, cases run | 0, at least 6 | 0, 58 | | | | | RTL and model | `logic` |
+| Logic testbench failures, cases run | 0, at least 6 | 0, 64 | | | | | RTL and model | `logic` |
 | Routed logic: routing, antenna and DRC violations | 0 | 0 | | | | | routed layout | `flow` |
-| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0608, +0.0929 | | | | | routed layout | `flow` |
+| Routed logic: worst setup, worst hold slack at slow and fast, 5 % derate | at least 0 ns | +0.0632, +0.0875 | | | | | routed layout | `flow` |
 
-The two stretch rows of the static phase are read from the pump bench's mismatch samples. In the CI
-run sample 12 at ss_hot found no operating point, so signoff reported both rows as not measured. With
-the bench's starting guesses for the charge run (`doc/notes/pump-charge-operating-point.md`) the 12
-samples at ss_hot ran in `signoff sim signoff/trock.toml pump --corner ss_hot` on the tree of b9fac06,
-and their figures stand in the ss_hot column. The window rows read the bands between the window comparators' trips, where
+The window rows read the bands between the window comparators' trips, where
 ACQUIRE accepts a lock, and the edge-margin row a lock on either trip held from one temperature extreme
 to the other (`doc/notes/vco-window.md`, `doc/notes/vco-drift.md`).
 

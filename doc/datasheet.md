@@ -84,11 +84,12 @@ test here uses, and in Verilator 5.046 with `--binary --timing`:
     vvp -n trock.vvp +params=model/params/typical.txt +scenario=cold_start +reference_hz=195e6 +window_phase=0 +run_s=14e-6 +band=-1 +ibias=-1
 
 The model and its bench are standard SystemVerilog and pass Verilator 5.046's lint (`verilator
---lint-only --timing`). Built in Verilator, the cold start at 195 MHz with the typical parameters locks
-after 7.216 us in band 7 at Ibias code 16 with no rule breach, and a reference lost in lock raises
-ref_loss after 2.86 periods, the same figures as Icarus (tests in `tests/test_model_runner.py`). Scratch
-runs of every scenario of `model/runner.py`, among them cold starts at 191, 195 and 199 MHz and 18 loss
-cases, also agreed to the last printed digit. `model/README.md` gives the Verilator build and what a
+--lint-only --timing`). Built in Verilator, the cold start at 195 MHz with the committed typical
+parameters settles after 7.764 us in band 6 at Ibias code 16 with no rule breach, and a reference lost
+in lock raises ref_loss after 2.82 periods, the same figures as Icarus (`model/runner.py` in both
+simulators, tests in `tests/test_model_runner.py`). With the typical set before it, scratch runs of
+every scenario of `model/runner.py`, among them cold starts at 191, 195 and 199 MHz and 18 loss cases,
+also agreed to the last printed digit. `model/README.md` gives the Verilator build and what a
 testbench of one's own must allow for at time 0.
 
 An integrator's own testbench instantiates `trock`, drives `reg_clk` and passes `+params=PATH`. `model/base.sv` must be
@@ -167,7 +168,7 @@ Between the analog top `trock_analog` and the logic `trock_ctrl` the nets are:
 Every row of the specification and every project row of `signoff/trock.toml` is listed below with its
 limit and its figure at each sign-off corner where it runs. The oscillator and divider rows run at all
 five corners, the two passive crossings ss_hot_bcs and ff_cold_wcs among them, and the other rows at
-tt, ss_hot and ff_cold. "CI" in the run column marks the clean-clone sign-off run of commit ac93350
+tt, ss_hot and ff_cold. "CI" in the run column marks the clean-clone sign-off run of commit a4634e7
 (`signoff run` on each configuration in `signoff/`, as `.ci/run` calls it, SIGNOFF PASS for both),
 whose figures are also in the README's results table. "Schematic, div4 extracted" means that every
 block is simulated from its schematic with junction areas and estimated wire loads, and the
@@ -176,30 +177,31 @@ divide-by-4 from its drawn and extracted layout (capacitance only). Rows marked 
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.596 | 5.638 | 5.506 | 5.852 | 5.327 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.857 | 7.112 | 6.578 | 7.134 | 6.550 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmin`, lowest oscillator frequency over bands and window | at most 6.112 GHz | 5.595 | 5.637 | 5.505 | 5.851 | 5.326 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax`, highest oscillator frequency | at least 6.368 GHz | 6.856 | 7.111 | 6.577 | 7.132 | 6.549 | schematic, div4 extracted | CI, bench `vco` |
 | `vco_overlap`, smallest overlap of adjacent bands | at least 20 % | 72.3 | 70.2 | 76.0 | 73.9 | 72.2 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmin_window`, lowest frequency between the window comparators' trips | at most 6.112 GHz | 5.642 | 5.702 | 5.547 | 5.911 | 5.367 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_fmax_window`, highest frequency between the trips | at least 6.368 GHz | 6.794 | 7.041 | 6.513 | 7.064 | 6.483 | schematic, div4 extracted | CI, bench `vco` |
-| `vco_overlap_window`, smallest overlap of adjacent bands between the trips | at least 20 % | 51.3 | 42.9 | 58.6 | 50.0 | 51.1 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmin_window`, lowest frequency between the window comparators' trips | at most 6.112 GHz | 5.641 | 5.701 | 5.546 | 5.910 | 5.366 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_fmax_window`, highest frequency between the trips | at least 6.368 GHz | 6.794 | 7.040 | 6.513 | 7.063 | 6.482 | schematic, div4 extracted | CI, bench `vco` |
+| `vco_overlap_window`, smallest overlap of adjacent bands between the trips | at least 20 % | 51.3 | 42.9 | 58.5 | 50.0 | 51.1 | schematic, div4 extracted | CI, bench `vco` |
 | `vco_swing`, smallest oscillator swing a side | at least 0.25 V | 0.494 | 0.277 | 0.606 | 0.319 | 0.595 | schematic, div4 extracted | CI, bench `vco` |
 | `div4_fmin`, lowest divided input at the calibrated code | at most 5.8 GHz | 2.7 | 2.8 | 2.5 | 2.9 | 2.5 | extracted layout | CI, bench `div4` |
 | `div4_fmax`, highest divided input at the calibrated code | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted layout | CI, bench `div4` |
 | `div4_layout_fmax`, drawn divide-by-4 alone | at least 6.7 GHz | 8.1 | 7.3 | 8.9 | 7.3 | 8.9 | extracted layout | CI, bench `div4` of `signoff/div4.toml` |
 | `div4_fmin_cross`, lowest divided input, code from the other temperature extreme | at most 5.8 GHz | 3.1 | 2.8 | 2.5 | 2.9 | 2.4 | extracted layout | CI, bench `div4` |
 | `div4_fmax_cross`, highest divided input, code from the other temperature extreme | at least 6.7 GHz | 7.8 | 7.3 | 8.9 | 7.3 | 8.8 | extracted layout | CI, bench `div4` |
+| `div4_start`, the later start of the free-running ring at code 16 from the latched state and from 0 V | at most 80 ns | 34.5 | 41.8 | 30.5 | 34.9 | 42.4 | extracted layout | CI, bench `div4` |
 | `div4_ctrl_tracking`, Idc against Ibias + Vctrl/R1 | at most 10 % | 1.42 | 3.09 | 7.31 |  |  | schematic | CI, bench `div4_ctrl` |
 | `chain_miscount`, running codes miscounted through c2c and div8 | 0 | 0 | 0 | 0 |  |  | schematic, div4 extracted | CI, bench `chain` |
 | `ref_spur`, reference spur | at most -45 dBc | -67.7 | -64.5 | -68.2 |  |  | schematic, div4 extracted | CI, bench `pump` |
-| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner, read from the samples' logs (ss_hot: `signoff sim` on the tree of b9fac06, where the 12th sample first ran) |
-| `static_phase_mean`, mean of the samples' signed static phase offsets (stretch) | within ±5 ps | -0.44 | -0.18 | -1.46 |  |  | schematic, div4 extracted | CI, bench `pump`, as above |
-| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.499 | 0.289 |  |  | model | CI, bench `model` |
-| `jitter_stretch` (stretch) | at most 1.2 ps | 0.380 | 0.499 | 0.289 |  |  | model | CI, bench `model` |
-| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 7.89 | 7.94 | 7.82 |  |  | model | CI, bench `model` |
-| `ref_loss`, missing reference periods before the flag | at most 8 | 4.18 | 4.50 | 3.63 |  |  | model | CI, bench `model` |
+| `static_phase`, static phase error, worst of 12 mismatch samples (stretch) | at most 30 ps | 19.3 | 25.7 | 14.4 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner |
+| `static_phase_mean`, mean of the samples' signed static phase offsets (stretch) | within ±5 ps | -0.44 | -0.18 | -1.46 |  |  | schematic, div4 extracted | CI, bench `pump`, 12 mismatch samples a corner |
+| `jitter`, integrated jitter 10 kHz to 40 MHz (estimate) | at most 1.5 ps | 0.380 | 0.494 | 0.290 |  |  | model | CI, bench `model` |
+| `jitter_stretch` (stretch) | at most 1.2 ps | 0.380 | 0.494 | 0.290 |  |  | model | CI, bench `model` |
+| `lock_time`, cold start to 100 ppm with both calibrations | at most 10 µs | 7.88 | 7.81 | 7.80 |  |  | model | CI, bench `model` |
+| `ref_loss`, missing reference periods before the flag | at most 8 | 4.32 | 4.59 | 3.89 |  |  | model | CI, bench `model` |
 | `model_rules`, model rule breaches | 0 | 0 | 0 | 0 |  |  | model | CI, bench `model` |
 | `xtemp_failures`, codes held across temperature that fail | 0 | 0 | 0 | 0 |  |  | model | CI, bench `model` |
-| `edge_margin`, lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 105.2 | 68.4 | 68.3 |  |  | model | CI, bench `model` |
+| `edge_margin`, lock on a trip held across temperature, margin to vdd/4 and 3vdd/4 | at least 0 mV | 104.3 | 69.1 | 75.4 |  |  | model | CI, bench `model` |
 | `force_settle`, vctrl's distance from the force level 20 ns after a force of CENTRE_WAIT from 3/8 vdd | at most 10 mV | 0.660 | 1.675 | 0.096 |  |  | schematic, div4 extracted | CI, bench `pump` |
 | `output_pulse`, shortest output pulse across mode changes | at least 40 % | 49.5 | 48.6 | 49.0 |  |  | schematic | CI, bench `output` |
 | `outgate_pulse`, shortest pulse in the gate's check deck | at least 251 ps | 312 | 308 | 311 |  |  | schematic | CI, bench `outgate` |
@@ -211,10 +213,10 @@ divide-by-4 from its drawn and extracted layout (capacitance only). Rows marked 
 | `model_agreement`, model against transistors on a phase step | at most 20 % | 7.28 | 10.06 | 3.05 |  |  | model and schematic, div4 extracted | CI, bench `loop`, transistor run |
 | `power`, every analog block, locked (limit at tt only) | at most 36 mW at tt | 9.13 | 7.12 | 11.29 |  |  | schematic, div4 extracted | CI, bench `loop`, transistor run |
 | `logic_failures`, logic testbench failures | 0 | 0 |  |  |  |  | RTL and model | CI, bench `logic` |
-| `logic_cases`, logic testbench cases run | at least 6 | 58 |  |  |  |  | RTL and model | CI, bench `logic` |
+| `logic_cases`, logic testbench cases run | at least 6 | 64 |  |  |  |  | RTL and model | CI, bench `logic` |
 | `flow_violations`, routing, antenna and DRC violations of the routed logic | 0 | 0 |  |  |  |  | routed layout | CI, bench `flow` (`flow/run.sh`), slow and fast Liberty corners |
-| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.0608 |  |  |  |  | routed layout | CI, bench `flow`, slow corner |
-| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.0929 |  |  |  |  | routed layout | CI, bench `flow`, fast corner |
+| `flow_setup`, worst setup slack, slow and fast with 5 % derate | at least 0 ns | +0.0632 |  |  |  |  | routed layout | CI, bench `flow`, slow corner |
+| `flow_hold`, worst hold slack, slow and fast with 5 % derate | at least 0 ns | +0.0875 |  |  |  |  | routed layout | CI, bench `flow`, fast corner |
 
 The Ibias DAC takes its reference from the bias block: one constant-gm unit and 1.5 copies of the
 vdd/2 over Rb current, 48 uA at tt, into a 40-finger diode. The ring's current need rises about 11 %
@@ -237,11 +239,11 @@ transistor loop (`make loop-full`, 150 cycles from the preset, the divide-by-4 e
 
 The pump drives 100 µA, four times its 25 µA reference, into a filter of 17 kohm and 13.6 pF with
 0.1 pF on vctrl beside the oscillator's own load. Between the window trips the oscillator's gain is
-456 to 573 MHz/V at tt over the bands that a 191 to 199 MHz reference can select, 488 to 544 at
-ss_hot and 466 to 564 at ff_cold. The model bench takes the loop's crossover and phase margin from
+447 to 573 MHz/V at tt over the bands that a 191 to 199 MHz reference can select, 491 to 546 at
+ss_hot and 470 to 562 at ff_cold. The model bench takes the loop's crossover and phase margin from
 Icp Kvco Z(s) / (N s) with half a reference period of delay at every point between the trips where
-such a reference locks. In the CI run the crossover spans 3.56 to 4.35, 3.52 to 3.88 and 3.89 to
-4.60 MHz at tt, ss_hot and ff_cold, with at least 55.9, 57.4 and 54.8 degrees. The 54.8 degrees at
+such a reference locks. In the CI run the crossover spans 3.50 to 4.35, 3.54 to 3.89 and 3.92 to
+4.58 MHz at tt, ss_hot and ff_cold, with at least 55.9, 57.4 and 54.9 degrees. The 54.9 degrees at
 ff_cold (band 0 near the lower trip) misses the 55 degrees we hold for a 4 MHz loop
 (`signoff/pending`). The settling run ends with a static error of 0.9, 3.7 and -0.2 ps read at the
 detector's clocks, and 22.0, 37.2 and 11.3 ps at ref_buf and fb, which adds the delay of the

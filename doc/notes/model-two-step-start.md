@@ -23,3 +23,7 @@ rounds, until a round holds a start with two steps. It prints every start, fails
 not lock or none took two steps, and gives the slowest of those that did. On the CI run's parameters
 1, 5 and 1 of 7, 9 and 6 first-round starts took two steps at tt, ss_hot and ff_cold, the slowest
 9.09, 9.36 and 9.32 us (`two_step_starts` run on those parameters outside the bench).
+
+In the clean-clone CI run of a4634e7, 1, 3 and 4 starts took two steps at tt, ss_hot and ff_cold, and
+the slowest took 9.36 us at 192 MHz, 9.36 us at 194 MHz and 9.32 us at 191 MHz, inside the 10 us of
+the `lock_time` row.

@@ -8,9 +8,8 @@ temperature extreme inside the pump's range, vdd/4 to 3vdd/4, at the other (desi
 
 The margins below were worked out with the earlier bias, the low group one drop below `top` and the
 high group 35/75 of that drop below it, which also fell as the part cooled. With the present bias
-the model bench's edge margin (`edge_margin_mv`) is 110.6, 70.5 and 68.1 mV at tt, ss_hot and
-ff_cold (`signoff sim signoff/trock.toml model` on the varactor working tree based on 020053c), with
-no cross-temperature failure. The oscillator bench was not rerun at both temperature extremes with
+the model bench's edge margin (`edge_margin_mv`) is 104.3, 69.1 and 75.4 mV at tt, ss_hot and
+ff_cold (clean-clone CI run of a4634e7), with no cross-temperature failure. The oscillator bench was not rerun at both temperature extremes with
 it.
 
 ## Why the curves move
