@@ -476,7 +476,7 @@ The rows below are the findings taken up so far.
      - ``tests/test_model_runner.py``: ``verilator --lint-only --timing`` of the model and its bench,
        and one Verilator build (about 24 CPU seconds) whose cold starts at 195 MHz and 199 MHz and loss
        in lock give the same lock time, band, code, flag delay and breaches as Icarus (7.764 us in band
-       6 at 195 MHz with the committed typical set, in the clean-clone CI run of a4634e7 and by hand).
+       6 at 195 MHz with the committed typical set, from ``model/runner.py`` in both simulators).
        Each fix taken back fails one of the cold starts. Scratch runs of every runner scenario agreed
        to the last printed digit, with the Icarus results of ac93350 unchanged.
 
