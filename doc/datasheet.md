@@ -344,13 +344,13 @@ limit is 36 mW at tt.
 | Block | Power (mW) | Testbench at tt |
 |---|---|---|
 | every analog block, locked | 8.84 | `loop`, transistor run, mean over the last 5 reference cycles |
-| c2c | 42 | 3,341 |
+| c2c | 1.18 | `c2c`, driven by the extracted divide-by-4 |
 | bias, pfd and cp | 0.75 | `pfd_cp`, the aligned copy on its own supply at 195 MHz |
-| outgate | 104 | 1,619 |
-| div8 | 50 | 745 |
-| refdiv2 | 17 | 285 |
+| outgate | 0.61 | `outgate`, locked output at 1.59 GHz into 50 fF a side |
+| div8 | 0.16 | `div8`, the copy clocked at 1.55 GHz |
+| refdiv2 | 0.02 | `refdiv2`, 195 MHz reference |
 | vco, div4, div4_ctrl and vwin | 6.12 | the remainder of the locked loop |
-| lpf | 19 | 9,622 |
+| lpf | 0 | no DC path |
 | logic | not measured | |
 
 The loop figure and each block figure come from `signoff sim signoff/trock.toml BENCH --corner tt`
